@@ -1,0 +1,266 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gialt import measure
+from gialt.measure import MeasureError
+from gialt.prbs import prbs7
+
+CASES = Path(__file__).parent / "cases"
+
+UI = 62.5e-12
+STEP = 0.25e-12
+AMPLITUDE = 0.1
+EDGE = 12.5e-12
+DELAY = 110e-12
+TIME = np.arange(0, 32e-9, STEP)
+PATTERN = prbs7(127)
+
+# the transmitter starts 17 bits into the period, so bit 14 carries pattern bit 31
+SENT = PATTERN[(17 + np.arange(508)) % 127]
+OFFSET = 31
+COMPARED = 3 * 127
+
+# slot 0 starts at bit 14, half a phase step late so no crossing falls on the phase grid
+T_BEGIN = DELAY + 14 * UI + UI / 128
+
+
+def nrz(bits, delay=DELAY, spread=0.0):
+    """Linear-edge NRZ at +/-AMPLITUDE with bit 0 from delay, boundaries alternately late and early by spread."""
+    levels = AMPLITUDE * (2.0 * bits - 1)
+    k = np.arange(1, len(bits))
+    centres = delay + k * UI + spread * (-1.0) ** k
+    times = np.column_stack((centres - EDGE / 2, centres + EDGE / 2)).ravel()
+    values = np.column_stack((levels[:-1], levels[1:])).ravel()
+    return np.interp(TIME, times, values)
+
+
+def labels(offset=OFFSET, count=COMPARED):
+    return PATTERN[(offset + np.arange(count)) % 127]
+
+
+def toggling(t, centres, ramp=10e-12, high=0.7):
+    """Waveform that starts low and toggles between 0 and high with a linear ramp centred on each time."""
+    levels = high * (np.arange(len(centres) + 1) % 2)
+    times = np.column_stack((np.array(centres) - ramp / 2, np.array(centres) + ramp / 2)).ravel()
+    values = np.column_stack((levels[:-1], levels[1:])).ravel()
+    return np.interp(t, times, values)
+
+
+# reading wrdata
+def test_read_wrdata_returns_the_named_columns():
+    wave = measure.read_wrdata(CASES / "measure_good.txt", ["v(rx_n)", "vdd#branch"])
+    assert set(wave) == {"time", "v(rx_n)", "vdd#branch"}
+    assert np.array_equal(wave["time"], [0.0, 0.25e-12, 0.5e-12])
+    assert np.array_equal(wave["v(rx_n)"], [-0.1, -0.09, -0.08])
+    assert np.array_equal(wave["vdd#branch"], [-0.01, -0.012, -0.014])
+
+
+@pytest.mark.parametrize("name", [
+    "measure_absent.txt",
+    "measure_empty.txt",
+    "measure_header_only.txt",
+    "measure_no_time.txt",
+    "measure_short_row.txt",
+    "measure_text_value.txt",
+    "measure_nan_value.txt",
+    "measure_time_repeated.txt",
+])
+def test_garbled_wrdata_fails(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name, ["v(rx_p)"])
+
+
+def test_absent_vector_fails():
+    with pytest.raises(MeasureError, match="v\\(rx_q\\)"):
+        measure.read_wrdata(CASES / "measure_good.txt", ["v(rx_p)", "v(rx_q)"])
+
+
+# crossings
+def test_crossings_are_interpolated_by_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert np.allclose(measure.crossings(t, v, 0.25, "rise"), [0.25, 2.25])
+    assert np.allclose(measure.crossings(t, v, 0.25, "fall"), [1.75, 3.75])
+    assert np.allclose(measure.crossings(t, v, 0.25, "both"), [0.25, 1.75, 2.25, 3.75])
+
+
+def test_crossings_refuse_a_flat_waveform_and_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.crossings(t, np.full(11, 0.2), 0.35, "both")
+    with pytest.raises(MeasureError):
+        measure.crossings(t, np.linspace(0, 0.7, 11), 0.35, "up")
+    with pytest.raises(MeasureError):
+        measure.crossings(t, np.linspace(0, 0.7, 10), 0.35, "rise")
+    with pytest.raises(MeasureError):
+        measure.crossings(t[::-1], np.linspace(0, 0.7, 11), 0.35, "rise")
+
+
+# bit comparison
+def test_align_bits_finds_the_offset():
+    assert measure.align_bits(PATTERN[(50 + np.arange(200)) % 127], PATTERN) == (50, 0)
+    received = PATTERN[(50 + np.arange(200)) % 127].copy()
+    received[[3, 150]] ^= 1
+    assert measure.align_bits(received, PATTERN) == (50, 2)
+
+
+def test_align_bits_refuses_too_few_bits():
+    with pytest.raises(MeasureError):
+        measure.align_bits(PATTERN[:126], PATTERN)
+    with pytest.raises(MeasureError):
+        measure.align_bits(np.full(200, 2), PATTERN)
+
+
+def test_compare_bits_on_a_clean_lane():
+    found = measure.compare_bits(TIME, nrz(SENT), UI, T_BEGIN, COMPARED, PATTERN)
+    assert found["errors"] == 0
+    assert found["compared"] == COMPARED
+    assert found["offset"] == OFFSET
+    assert EDGE / 2 - UI / 128 <= found["phase"] <= UI - EDGE / 2 - UI / 128
+
+
+def test_compare_bits_offset_follows_the_delay():
+    found = measure.compare_bits(TIME, nrz(SENT, DELAY + 3 * UI), UI, T_BEGIN, COMPARED, PATTERN)
+    assert (found["errors"], found["offset"]) == (0, OFFSET - 3)
+
+
+def test_compare_bits_counts_one_flipped_bit():
+    flipped = SENT.copy()
+    flipped[14 + 200] ^= 1
+    found = measure.compare_bits(TIME, nrz(flipped), UI, T_BEGIN, COMPARED, PATTERN)
+    assert (found["errors"], found["offset"]) == (1, OFFSET)
+
+
+def test_compare_bits_counts_an_inverted_lane():
+    # an inverted m-sequence differs from every shift of itself in 63 bits a period
+    found = measure.compare_bits(TIME, -nrz(SENT), UI, T_BEGIN, COMPARED, PATTERN)
+    assert found["errors"] == 3 * 63
+
+
+def test_compare_bits_refuses_short_windows():
+    with pytest.raises(MeasureError):
+        measure.compare_bits(TIME, nrz(SENT), UI, T_BEGIN, 100, PATTERN)
+    with pytest.raises(MeasureError):
+        measure.compare_bits(TIME, nrz(SENT), UI, T_BEGIN, 600, PATTERN)
+    with pytest.raises(MeasureError):
+        measure.compare_bits(TIME, nrz(SENT), UI, -1e-9, COMPARED, PATTERN)
+
+
+# eye
+def test_eye_of_ideal_trapezoid():
+    # the inner opening of linear edges closes only at the crossing, so the width is a full UI
+    opened = measure.eye(TIME, nrz(SENT), UI, T_BEGIN, COMPARED, labels())
+    assert opened["height"] == pytest.approx(0.2, abs=1e-9)
+    assert opened["width_ui"] == pytest.approx(1.0)
+    assert EDGE / 2 - UI / 128 <= opened["phase"] <= UI - EDGE / 2 - UI / 128
+
+
+def test_eye_width_of_spread_edges():
+    spread = 5e-12
+    opened = measure.eye(TIME, nrz(SENT, spread=spread), UI, T_BEGIN, COMPARED, labels())
+    assert opened["height"] == pytest.approx(0.2, abs=1e-9)
+    assert opened["width_ui"] == pytest.approx(1 - 2 * spread / UI, abs=1 / 64)
+
+
+def test_eye_height_loses_the_isi():
+    # a post-cursor of 15 mV moves each level by 15 mV both ways
+    wave = nrz(SENT) + 0.15 * nrz(SENT, DELAY + UI)
+    opened = measure.eye(TIME, wave, UI, T_BEGIN, COMPARED, labels())
+    assert opened["height"] == pytest.approx(0.2 - 2 * 0.015, abs=1e-9)
+
+
+def test_closed_eye_is_negative_with_no_width():
+    wave = nrz(SENT) + 0.75 * nrz(SENT, DELAY + UI) + 0.75 * nrz(SENT, DELAY - UI)
+    opened = measure.eye(TIME, wave, UI, T_BEGIN, COMPARED, labels())
+    assert opened["height"] == pytest.approx(0.2 - 4 * 0.075, abs=1e-9)
+    assert opened["width_ui"] == 0
+
+
+def test_eye_centred_on_the_slot_boundary_keeps_its_width():
+    spread = 5e-12
+    wave = nrz(SENT, DELAY + UI / 2, spread=spread)
+    found = measure.compare_bits(TIME, wave, UI, T_BEGIN, COMPARED, PATTERN)
+    opened = measure.eye(TIME, wave, UI, T_BEGIN, COMPARED, labels(found["offset"]))
+    assert found["errors"] == 0
+    assert opened["height"] == pytest.approx(0.2, abs=1e-9)
+    assert opened["width_ui"] == pytest.approx(1 - 2 * spread / UI, abs=1 / 64)
+
+
+def test_eye_of_wrong_labels_is_closed():
+    opened = measure.eye(TIME, -nrz(SENT), UI, T_BEGIN, COMPARED, labels())
+    assert opened["height"] == pytest.approx(-0.2, abs=1e-9)
+    assert opened["width_ui"] == 0
+
+
+def test_eye_refuses_bad_labels():
+    with pytest.raises(MeasureError):
+        measure.eye(TIME, nrz(SENT), UI, T_BEGIN, COMPARED, labels()[:-1])
+    with pytest.raises(MeasureError):
+        measure.eye(TIME, nrz(SENT), UI, T_BEGIN, COMPARED, np.ones(COMPARED))
+
+
+# energy
+def test_energy_of_a_constant_supply():
+    t = np.arange(0, 10e-9, 1e-12)
+    current = np.full(t.size, -10e-3)
+    assert measure.energy_pj_per_bit(t, current, 0.7, 2e-9, 6e-9, 16e9) == pytest.approx(0.4375, rel=1e-9)
+    assert measure.energy_pj_per_bit(t, current, np.full(t.size, 0.7), 2e-9, 6e-9, 16e9) == pytest.approx(0.4375)
+
+
+def test_energy_averages_over_the_window_only():
+    t = np.arange(0, 10e-9, 1e-12)
+    current = np.select([t < 5e-9, t < 8e-9], [-10e-3, -30e-3], -50e-3)
+    assert measure.energy_pj_per_bit(t, current, 0.7, 3e-9, 7e-9, 16e9) == pytest.approx(0.875, rel=1e-3)
+    assert measure.energy_pj_per_bit(t, current, 0.7, 5.5e-9, 7.5e-9, 16e9) == pytest.approx(1.3125, rel=1e-9)
+
+
+def test_energy_refuses_a_supply_that_absorbs_power():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.energy_pj_per_bit(t, np.full(t.size, 10e-3), 0.7, 2e-9, 6e-9, 16e9)
+
+
+@pytest.mark.parametrize("t_begin, t_end", [(-1e-9, 4e-9), (6e-9, 11e-9), (2e-9, 2.5e-9)])
+def test_energy_refuses_a_bad_window(t_begin, t_end):
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.energy_pj_per_bit(t, np.full(t.size, -10e-3), 0.7, t_begin, t_end, 16e9)
+
+
+# setup and hold at a latch
+CLOCK_TIME = np.arange(0, 700e-12, STEP)
+CLOCK = toggling(CLOCK_TIME, [100e-12, 200e-12, 300e-12, 400e-12, 500e-12, 600e-12])
+
+
+def test_crossing_margin_is_exact():
+    data = toggling(CLOCK_TIME, [80e-12, 130e-12])
+    margin = measure.crossing_margin(CLOCK_TIME, data, CLOCK, 0.35, "rise")
+    assert margin["setup"] == pytest.approx(20e-12, abs=1e-16)
+    assert margin["hold"] == pytest.approx(30e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("toggles", [[85e-12, 135e-12, 255e-12, 325e-12], [55e-12, 125e-12, 285e-12, 335e-12]])
+def test_crossing_margin_takes_the_worst_cycle(toggles):
+    # setups of 15 and 45 ps and holds of 35 and 25 ps, in both orders
+    data = toggling(CLOCK_TIME, toggles)
+    margin = measure.crossing_margin(CLOCK_TIME, data, CLOCK, 0.35, "rise")
+    assert margin["setup"] == pytest.approx(15e-12, abs=1e-16)
+    assert margin["hold"] == pytest.approx(25e-12, abs=1e-16)
+
+
+def test_crossing_margin_on_the_falling_edge():
+    data = toggling(CLOCK_TIME, [85e-12, 135e-12, 255e-12, 325e-12])
+    margin = measure.crossing_margin(CLOCK_TIME, data, CLOCK, 0.35, "fall")
+    assert margin["setup"] == pytest.approx(65e-12, abs=1e-16)
+    assert margin["hold"] == pytest.approx(55e-12, abs=1e-16)
+
+
+def test_crossing_margin_refuses_idle_data():
+    with pytest.raises(MeasureError):
+        measure.crossing_margin(CLOCK_TIME, np.zeros(CLOCK_TIME.size), CLOCK, 0.35, "rise")
+    with pytest.raises(MeasureError):
+        measure.crossing_margin(CLOCK_TIME, toggling(CLOCK_TIME, [650e-12]), CLOCK, 0.35, "rise")
+    with pytest.raises(MeasureError):
+        measure.crossing_margin(CLOCK_TIME, toggling(CLOCK_TIME, [80e-12, 130e-12]), CLOCK, 0.35, "both")
