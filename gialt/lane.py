@@ -20,11 +20,12 @@ BIT_RATE = 1 / UI
 PRBS7_PERIOD = 127
 COMPARED_BITS = 2 * PRBS7_PERIOD
 
-RESET_RELEASE = 0.3e-9
+RESET_RELEASE = 0.5e-9
+SUPPLY_RAMP = 100e-12
 EDGE = 20e-12
 # first rising edge of clk2g after rst_n crosses vdd/2, from the serialiser bench at tt;
 # the planes change half a word period away from it, so corner spread of tens of ps is harmless
-CLK2G_FIRST_RISE = 0.55e-9
+CLK2G_FIRST_RISE = 0.38e-9
 STARTUP = 3.0e-9
 SETTLE = 1.0e-9
 PLANE_MARGIN_MIN = 100e-12
@@ -33,7 +34,7 @@ NETLISTS = ["netlists/clock.sp", "netlists/serialiser.sp", "netlists/frontend.sp
 CHANNEL = "channel/channel_1m.sp"
 
 # first tap latches: the 4:2 output and the clock edge that closes its latch
-CROSSINGS = {"even": ("xlane.clk_p", "rise"), "odd": ("xlane.clk_n", "rise")}
+CROSSINGS = {"even": ("xlane.clk_n", "fall"), "odd": ("xlane.clk_p", "fall")}
 
 
 def load_codes(path=ROOT / "netlists/codes.toml"):
@@ -97,10 +98,10 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
         *(f".include {ROOT / path}" for path in netlists),
         f".include {ROOT / channel}",
         "",
-        "* supplies; vdd is counted, vdd_gbx feeds the gearbox flops alone",
-        "vdd vdd 0 {vdd}",
-        "vgbx vdd_gbx 0 {vdd}",
-        "iref vdd iref 50u",
+        "* supplies ramp up from zero; vdd is counted, vdd_gbx feeds the gearbox flops alone",
+        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
+        f"vgbx vdd_gbx 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
+        "iref vdd iref 40u",
         "",
         "* 8 GHz clock through 50 ohm",
         f"vckp ckp_src 0 pulse({low} {high} 0 {EDGE} {EDGE} {high_time} {CLOCK_PERIOD})",
@@ -121,7 +122,8 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
         "crx_p rx_p 0 150f",
         "crx_n rx_n 0 150f",
         "",
-        f".tran 0.5p {stop:.4e} 0 0.5p",
+        "* the lane powers up from zero, because the latches' operating point has no unique solution",
+        f".tran 0.5p {stop:.4e} 0 0.5p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
