@@ -3,7 +3,8 @@ CONFIG := signoff/gialt.toml
 
 .PHONY: check channel test lane signoff pending lock
 
-check: channel test signoff pending
+check: channel test
+	status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -123,7 +123,7 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
         "crx_n rx_n 0 150f",
         "",
         "* the lane powers up from zero, because the latches' operating point has no unique solution",
-        f".tran 0.5p {stop:.4e} 0 0.5p uic",
+        f".tran 1p {stop:.4e} 0 2p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
