@@ -30,7 +30,7 @@ def figure(folder, title, output):
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(output, metadata={"Software": None})
+    fig.savefig(output, dpi=80, metadata={"Software": None})
 
 
 def main():

@@ -106,7 +106,7 @@ def test_netlist_header(name):
     assert f".subckt {name} in_p in_n out_p out_n" in lines
     assert lines[-1] == f".ends {name}"
     assert netlist.stat().st_size < 200_000
-    delays = [float(value) for value in re.findall(r"^T\S+ .* td=(\S+)$", text, re.MULTILINE)]
+    delays = [float(value) for value in re.findall(r"^T\S+ .* td=(\S+) rel=10$", text, re.MULTILINE)]
     assert len(delays) == 2
     assert np.allclose(delays, generate.pure_delay(line_length(name)), rtol=1e-6)
 

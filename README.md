@@ -20,7 +20,36 @@ rst_n -> rst_sync (clk8g) -> div2 -> clk4g_i/q -> div2 -> clk2g
 
 ## Results
 
-RESULTS_TABLE
+The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. The codes are set by hand in `netlists/codes.toml`: corrector code 64, tail code 21, and the 1 m preset of 2 pre and 18 post units (main 44), which `channel/preset.py` chose on the channel model for the widest eye at ss. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared.
+
+Lane figures come from `signoff run signoff/gialt.toml`, bench `lane`, on the schematic, with 254 bits compared after start-up and flight at each corner.
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| bit errors over bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 errors, 254 bits or more | schematic, lane |
+| eye height at the bench receiver (mVppd) | 19.3 | 9.5 | 39.8 | 40 or more, **unmet** | schematic, lane |
+| eye width (UI) | 0.81 | 0.75 | 0.83 | 0.5 or more | schematic, lane |
+| energy (pJ/bit) | 0.78 | 0.62 | 0.96 | 1.9 or less at tt (stretch 1.2) | schematic, lane |
+| 4:2 to tap-latch crossing margin (ps) | 34.6 | 46.4 | 26.6 | 10 or more (own row) | schematic, lane |
+| CML mux output time constant (ps) | 7.6 | 9.7 | 6.6 | 10 or less (own row) | schematic, cml_mux |
+
+Energy counts the supply of the data path, clock path, front end and tail reference, and leaves out the gearbox flops' own supply and the bench.
+
+Block benches run by hand with `signoff sim` give these figures (schematic):
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| launch swing, taps off (Vppd) | 0.396 | 0.347 | 0.428 | frontend |
+| de-emphasis, post 22 units (dB) | 9.74 | 9.55 | 9.74 | frontend |
+| corrector range from code 64, low / high (ps) | 16.4 / 16.0 | 26.4 / 17.8 | 16.3 / 16.0 | clock_path |
+| corrector step near code 64, worst (ps) | 0.256 | 0.303 | 0.260 | clock_path |
+| clock edge 20-80%, slowest (ps) | 9.8 | 12.8 | 7.8 | clock_path |
+
+The channel model loses 14.00 dB at 8 GHz over 1 m and 18.00 dB over the longer length (model, `channel/generate.py`). On the channel model the 1 m preset gives an estimated 76.1 mVppd and 0.91 UI at tt and 66.5 mVppd at ss, with an ideal transmitter edge and no jitter or noise (model, `channel/preset.py`).
+
+![channel loss](doc/img/channel_loss.png) ![eye at tt](doc/img/eye_tt.png)
+
+The lane's eye height is the main open item. It is well under both the limit and the channel model's estimate for the same taps, and the eye shows long-run levels that differ by about 20 mV. Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Use
 
