@@ -29,8 +29,10 @@ CLK2G_FIRST_RISE = 0.38e-9
 STARTUP = 3.0e-9
 SETTLE = 1.0e-9
 PLANE_MARGIN_MIN = 100e-12
+PLANE_FIRST_CHANGE = RESET_RELEASE + CLK2G_FIRST_RISE + WORD_PERIOD / 2
 
 NETLISTS = ["netlists/clock.sp", "netlists/serialiser.sp", "netlists/frontend.sp", "netlists/lane.sp"]
+STANDINS = ["standin/clock.sp", "standin/serialiser.sp", "standin/frontend.sp", "netlists/lane.sp"]
 CHANNEL = "channel/channel_1m.sp"
 
 # first tap latches: the 4:2 output and the clock edge that closes its latch
@@ -69,24 +71,23 @@ def window_start(flight):
 def plane_sources(stream, cycles):
     """PWL sources for the eight gearbox planes; cycle k holds serial bits 8k to 8k + 7."""
     lines = []
-    first_change = RESET_RELEASE + CLK2G_FIRST_RISE + WORD_PERIOD / 2
     for plane in range(8):
         values = stream[plane::8][:cycles]
         points = [(0.0, values[0])]
         for k in range(1, cycles):
             if values[k] != values[k - 1]:
-                start = first_change + (k - 1) * WORD_PERIOD
+                start = PLANE_FIRST_CHANGE + (k - 1) * WORD_PERIOD
                 points += [(start, values[k - 1]), (start + EDGE, values[k])]
         pwl = " ".join(f"{time:.4e} {{{level}*vdd}}" for time, level in points)
         lines.append(f"vp{plane} p{plane}_src 0 pwl({pwl})")
         lines.append(f"rp{plane} p{plane}_src p{plane} 100")
-    return lines, first_change
+    return lines
 
 
-def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channel=CHANNEL, duty=0.5):
-    high_time = duty * CLOCK_PERIOD - EDGE
+def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channel=CHANNEL):
+    high_time = CLOCK_PERIOD / 2 - EDGE
     low, high = "{vdd/2-0.2}", "{vdd/2+0.2}"
-    planes, _ = plane_sources(stream, cycles)
+    planes = plane_sources(stream, cycles)
     ports = (["ck8_p", "ck8_n", "rst_n"] + [f"p{j}" for j in range(8)]
              + tie(codes["dcc_code"], 7) + tie(codes["tail_code"], 6)
              + tie(codes["pre"], 5) + tie(codes["post"], 5) + tie(codes["main"], 5)
@@ -149,7 +150,7 @@ def run_ngspice(folder, text):
         raise measure.MeasureError(f"ngspice failed (exit {done.returncode}): {bad[:3]}; see {log}")
 
 
-def analyse(folder, vdd, t_begin, pattern, plane_change):
+def analyse(folder, vdd, t_begin, pattern):
     names = ["time", "rx_p", "rx_n", "vdd#branch", "xlane.clk2g", "xlane.xser.even", "xlane.xser.odd",
              "xlane.clk_p", "xlane.clk_n"]
     wave = measure.read_wrdata(folder / "lane.txt", names)
@@ -166,7 +167,7 @@ def analyse(folder, vdd, t_begin, pattern, plane_change):
                for stream, (clock, edge) in CROSSINGS.items()]
 
     clk2g_rises = measure.crossings(t, wave["xlane.clk2g"], vdd / 2, "rise")
-    changes = plane_change + np.arange(0, t[-1] / WORD_PERIOD + 1) * WORD_PERIOD
+    changes = PLANE_FIRST_CHANGE + np.arange(0, t[-1] / WORD_PERIOD + 1) * WORD_PERIOD
     plane_margin = min(np.min(np.abs(changes - rise)) for rise in clk2g_rises)
 
     return {
@@ -184,11 +185,11 @@ def analyse(folder, vdd, t_begin, pattern, plane_change):
     }
 
 
-def standin_header(folder, first_change):
+def standin_header(folder):
     """Typical-corner parameters for a run of the behavioural stand-ins, outside every sign-off bench."""
     path = folder / "standin_header.sp"
     path.write_text(".param vdd=0.7 res_scale=1 cap_scale=1\n"
-                    f".param standin_t0={first_change - WORD_PERIOD:.6e} standin_word={WORD_PERIOD:.6e} standin_ui={UI:.6e}\n")
+                    f".param standin_t0={PLANE_FIRST_CHANGE - WORD_PERIOD:.6e} standin_word={WORD_PERIOD:.6e} standin_ui={UI:.6e}\n")
     (folder / "standin_cells.sp").write_text("* no transistor cells in a stand-in run\n")
     return str(path), str(folder / "standin_cells.sp"), 0.7
 
@@ -198,7 +199,6 @@ def main(arguments):
     folder.mkdir(parents=True, exist_ok=True)
     codes = load_codes()
     channel = arguments[arguments.index("--channel") + 1] if "--channel" in arguments else CHANNEL
-    netlists = [path.replace("netlists/", "standin/") if "lane" not in path else path for path in NETLISTS]
 
     t_begin = window_start(channel_delay(ROOT / channel))
     stop = t_begin + (COMPARED_BITS + 2) * UI
@@ -206,16 +206,16 @@ def main(arguments):
     pattern = prbs7(PRBS7_PERIOD)
     stream = np.resize(pattern, 8 * cycles)
 
-    _, plane_change = plane_sources(stream, cycles)
     if "--standin" in arguments:
-        header, netlist, vdd = standin_header(folder, plane_change)
+        netlists = STANDINS
+        header, netlist, vdd = standin_header(folder)
     else:
         netlists = NETLISTS
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
 
     run_ngspice(folder, deck(header, netlist, codes, stop, stream, cycles, netlists, channel))
-    figures = analyse(folder, vdd, t_begin, pattern, plane_change)
+    figures = analyse(folder, vdd, t_begin, pattern)
 
     if figures["plane_margin_ps"] < PLANE_MARGIN_MIN * 1e12:
         raise measure.MeasureError(f"gearbox planes change {figures['plane_margin_ps']:.0f} ps from a clk2g edge")

@@ -33,7 +33,8 @@ def test_tie_is_lsb_first():
 
 def test_planes_carry_serial_bits_in_order():
     stream = np.array([1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0])
-    lines, first_change = lane.plane_sources(stream, 3)
+    lines = lane.plane_sources(stream, 3)
+    first_change = lane.PLANE_FIRST_CHANGE
     sources = {line.split()[0]: line for line in lines if line.startswith("vp")}
     # plane 0 starts high and falls at the first change
     assert "0.0000e+00 {1*vdd}" in sources["vp0"]

@@ -9,7 +9,7 @@ The first lane run on the behavioural stand-ins stalled near 4.7 ns with the tim
 Stand-in tap delays mismatched
 ------------------------------
 
-The stand-in serialiser delayed the main and post streams through two 50 ohm lines, with a 50 ohm termination at the main node as well as the second line's input. The main stream came out at two thirds of its level with echoes, and the stand-in lane showed an eye of 10 mVppd and 0.38 UI. The termination at the main node was removed, so each line sees only a matched load, and the stand-in lane gave 0 errors over 254 bits with 62.8 mVppd and 0.75 UI at tt (behavioural stand-ins, 1 m channel model, ``python -m gialt.lane --standin``).
+The stand-in serialiser delayed the main and post streams through two 50 ohm lines, with a 50 ohm termination at the main node as well as the second line's input. The main stream came out at two thirds of its level with echoes, and the stand-in lane showed an eye of 10 mVppd and 0.38 UI. The termination at the main node was removed, so each line sees only a matched load, and the stand-in lane now gives 0 errors over 254 bits with 61.4 mVppd and 0.75 UI at tt (behavioural stand-ins, 1 m channel model, ``python -m gialt.lane --standin``).
 
 No operating point for the transistor lane
 ------------------------------------------
