@@ -1,9 +1,9 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/gialt.toml
 
-.PHONY: check channel test lane signoff pending lock
+.PHONY: check channel rtl test lane model dcc logic lane-step crossed signoff pending lock
 
-check: channel test
+check: channel rtl test
 	status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 lock:
@@ -11,13 +11,34 @@ lock:
 
 channel:
 	$(PYTHON) channel/generate.py
-	git diff --exit-code -- channel/ || { echo "channel netlists differ from their generator" >&2; exit 1; }
+	$(PYTHON) channel/preset.py
+	git diff --exit-code -- channel/ rtl/presets_pkg.sv || { echo "channel netlists or presets differ from their generator" >&2; exit 1; }
+
+rtl:
+	cd rtl && yosys -q -s synth.ys
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 lane:
 	signoff sim $(CONFIG) lane --corner tt
+
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+dcc:
+	signoff sim $(CONFIG) dcc --corner tt
+
+logic:
+	signoff sim $(CONFIG) logic
+
+# outside CI: the hand-coded lane at tt at a 2 ps and a 1 ps step limit, two runs side by side
+lane-step:
+	signoff sim $(CONFIG) lane_coarse lane_fine --corner tt -j 2
+
+# outside CI: each block's shortest bench at the crossed corners
+crossed:
+	$(PYTHON) -m gialt.crossed
 
 signoff:
 	signoff run $(CONFIG)

@@ -56,7 +56,7 @@ Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
 Vt5 t5 0 0
-Xdac iref t0 t1 t2 t3 t4 t5 ibias vdd_dac 0 tail_dac
+Xdac iref t0 t1 t2 t3 t4 t5 high ibias vdd_dac 0 tail_dac
 * res_scale as a node voltage, for the code search
 Vscale scale 0 {res_scale}
 
@@ -169,7 +169,7 @@ if qn_high - qn_low < cml_swing_v
 end
 print cml_swing_v
 meas tran out_low find v(out_n) at=$&t_after
-meas tran tail_node find v(xtap.tail) at=$&t_after
+meas tran tail_node find v(xtap.tail_fixed) at=$&t_after
 let headroom_v = out_low - tail_node
 print headroom_v out_low tail_node
 

@@ -27,20 +27,20 @@ Nshrink3p shrink3 ncode3 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-
 Nshrink3n shrink3 ncode3 vss vss nmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ one fin a fin of load on its channel
 Nstretch3p stretch3 shrink3 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ one fin a fin of load on its channel
 Nstretch3n stretch3 shrink3 vss vss nmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ one fin a fin of load on its channel
-Ncode4p ncode4 c4 vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ static, light load on the logic
-Ncode4n ncode4 c4 vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ static, light load on the logic
+Ncode4p ncode4 c4 vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ light load on the logic, settles a code in a period
+Ncode4n ncode4 c4 vss vss nmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ light load on the logic, settles a code in a period
 Nshrink4p shrink4 ncode4 vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ one fin a fin of load on its channel
 Nshrink4n shrink4 ncode4 vss vss nmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ one fin a fin of load on its channel
 Nstretch4p stretch4 shrink4 vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ one fin a fin of load on its channel
 Nstretch4n stretch4 shrink4 vss vss nmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ one fin a fin of load on its channel
-Ncode5p ncode5 c5 vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ static, light load on the logic
-Ncode5n ncode5 c5 vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ static, light load on the logic
+Ncode5p ncode5 c5 vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ light load on the logic, settles a code in a period
+Ncode5n ncode5 c5 vss vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ light load on the logic, settles a code in a period
 Nshrink5p shrink5 ncode5 vdd vdd pmos_lvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ one fin a fin of load on its channel
 Nshrink5n shrink5 ncode5 vss vss nmos_lvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ one fin a fin of load on its channel
 Nstretch5p stretch5 shrink5 vdd vdd pmos_lvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ one fin a fin of load on its channel
 Nstretch5n stretch5 shrink5 vss vss nmos_lvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ one fin a fin of load on its channel
-Ncode6p ncode6 c6 vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ static, light load on the logic
-Ncode6n ncode6 c6 vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ static, light load on the logic
+Ncode6p ncode6 c6 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ light load on the logic, settles a code in a period
+Ncode6n ncode6 c6 vss vss nmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ light load on the logic, settles a code in a period
 Nshrink6p shrink6 ncode6 vdd vdd pmos_lvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ one fin a fin of load on its channel
 Nshrink6n shrink6 ncode6 vss vss nmos_lvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ one fin a fin of load on its channel
 Nstretch6p stretch6 shrink6 vdd vdd pmos_lvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ one fin a fin of load on its channel
@@ -49,86 +49,73 @@ Nstretch6n stretch6 shrink6 vss vss nmos_lvt nfin=64 l=20n asej=8.96e-14 adej=8.
 * input buffer
 Ninputap inputb ck_in vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ light load on the receiver
 Ninputan inputb ck_in vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ light load on the receiver
-Ninputbp drive inputb vdd vdd pmos_lvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ drives the first line and reference
-Ninputbn drive inputb vss vss nmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ drives the first line and reference
+Ninputbp drive inputb vdd vdd pmos_lvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ drives the first line
+Ninputbn drive inputb vss vss nmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ drives the first line
 
-* stage 1 reference, slow to rise and fast to fall
-Nref1ap refa1 drive vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ strong pull-up speeds the fall
-Nref1an refa1 drive vss vss nmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ weak pull-down delays the rise
-Nref1bp refb1 refa1 vdd vdd pmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ weak pull-up delays the rise
-Nref1bn refb1 refa1 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ strong pull-down speeds the fall
-Nref1cp refc1 refb1 vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ same as the line's sharpening pair
-Nref1cn refc1 refb1 vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ same as the line's sharpening pair
-Nref1dp ref1 refc1 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ same as the line's sharpening pair
-Nref1dn ref1 refc1 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ same as the line's sharpening pair
+* four loaded lines in turn, each delaying one edge of the clock. the rise lines carry the
+* loads of the zero bits and the fall lines those of the one bits. every weight above bit 0
+* is split evenly between the two lines of its kind, so a carry adds no step of its own,
+* and a phase is never shortened by more than one line before the next line restores it.
 
-* stage 1 line
-Nline1p line1 drive vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ resets the loaded line within the short phase
-Nline1n line1 drive vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ sets about 0.13 ps a fin of load
-Nload1_0 shrink0 line1 shrink0 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ weight 1, on while its channel side is low
-Nload1_1 shrink1 line1 shrink1 vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ weight 2, on while its channel side is low
-Nload1_2 shrink2 line1 shrink2 vss nmos_slvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ weight 4, on while its channel side is low
-Nload1_3 shrink3 line1 shrink3 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ weight 8, on while its channel side is low
-Nload1_4 shrink4 line1 shrink4 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ weight 16, on while its channel side is low
-Nload1_5 shrink5 line1 shrink5 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ weight 32, on while its channel side is low
-Nload1_6 shrink6 line1 shrink6 vss nmos_slvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ weight 64, on while its channel side is low
-Nrestore1p restore1 line1 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ trip point just above vdd/2
-Nrestore1n restore1 line1 vss vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ trip point just above vdd/2
-Nsharp1ap sharpb1 restore1 vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ squares the slow edge
-Nsharp1an sharpb1 restore1 vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ squares the slow edge
-Nsharp1bp sharp1 sharpb1 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ drives the top of the stack
-Nsharp1bn sharp1 sharpb1 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ drives the top of the stack
+* rise 0 line
+Nrise0p riseline0 drive vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ resets the loaded line early in the next phase
+Nrise0n riseline0 drive vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ weak, sets the delay of a fin of load
+Nrise0load0 shrink0 riseline0 shrink0 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ weight 1, on while its channel side is low
+Nrise0load1 shrink1 riseline0 shrink1 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ half of weight 2, on while its channel side is low
+Nrise0load2 shrink2 riseline0 shrink2 vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ half of weight 4, on while its channel side is low
+Nrise0load3 shrink3 riseline0 shrink3 vss nmos_slvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ half of weight 8, on while its channel side is low
+Nrise0load4 shrink4 riseline0 shrink4 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ half of weight 16, on while its channel side is low
+Nrise0load5 shrink5 riseline0 shrink5 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ half of weight 32, on while its channel side is low
+Nrise0load6 shrink6 riseline0 shrink6 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ half of weight 64, on while its channel side is low
+Nriseout0p riseout0 riseline0 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ trip point just above vdd/2
+Nriseout0n riseout0 riseline0 vss vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ trip point just above vdd/2
+Nriseinv0p riseinv0 riseout0 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ squares the restored edge and inverts it for the next line
+Nriseinv0n riseinv0 riseout0 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ squares the restored edge and inverts it for the next line
 
-* stage 1 nand, line on top
-Nnand1pa shrunk ref1 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ the reference's early fall ends the pulse
-Nnand1pb shrunk sharp1 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ matches the other pull-up
-Nnand1na shrunk sharp1 stack1 vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ the line's late rise starts the pulse
-Nnand1nb stack1 ref1 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ on before the line arrives
+* fall 0 line
+Nfall0p fallline0 riseinv0 vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ resets the loaded line early in the next phase
+Nfall0n fallline0 riseinv0 vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ weak, sets the delay of a fin of load
+Nfall0load0 stretch0 fallline0 stretch0 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ weight 1, on while its channel side is low
+Nfall0load1 stretch1 fallline0 stretch1 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ half of weight 2, on while its channel side is low
+Nfall0load2 stretch2 fallline0 stretch2 vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ half of weight 4, on while its channel side is low
+Nfall0load3 stretch3 fallline0 stretch3 vss nmos_slvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ half of weight 8, on while its channel side is low
+Nfall0load4 stretch4 fallline0 stretch4 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ half of weight 16, on while its channel side is low
+Nfall0load5 stretch5 fallline0 stretch5 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ half of weight 32, on while its channel side is low
+Nfall0load6 stretch6 fallline0 stretch6 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ half of weight 64, on while its channel side is low
+Nfallout0p fallout0 fallline0 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ trip point just above vdd/2
+Nfallout0n fallout0 fallline0 vss vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ trip point just above vdd/2
+Nfallinv0p fallinv0 fallout0 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ squares the restored edge and inverts it for the next line
+Nfallinv0n fallinv0 fallout0 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ squares the restored edge and inverts it for the next line
 
-* second stage driven like the first
-Nmidap midb shrunk vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ same as the input buffer
-Nmidan midb shrunk vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ same as the input buffer
-Nmidbp middrive midb vdd vdd pmos_lvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ same as the input buffer
-Nmidbn middrive midb vss vss nmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ same as the input buffer
+* rise 1 line
+Nrise1p riseline1 fallinv0 vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ resets the loaded line early in the next phase
+Nrise1n riseline1 fallinv0 vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ weak, sets the delay of a fin of load
+Nrise1load1 shrink1 riseline1 shrink1 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ half of weight 2, on while its channel side is low
+Nrise1load2 shrink2 riseline1 shrink2 vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ half of weight 4, on while its channel side is low
+Nrise1load3 shrink3 riseline1 shrink3 vss nmos_slvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ half of weight 8, on while its channel side is low
+Nrise1load4 shrink4 riseline1 shrink4 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ half of weight 16, on while its channel side is low
+Nrise1load5 shrink5 riseline1 shrink5 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ half of weight 32, on while its channel side is low
+Nrise1load6 shrink6 riseline1 shrink6 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ half of weight 64, on while its channel side is low
+Nriseout1p riseout1 riseline1 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ trip point just above vdd/2
+Nriseout1n riseout1 riseline1 vss vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ trip point just above vdd/2
+Nriseinv1p riseinv1 riseout1 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ squares the restored edge and inverts it for the next line
+Nriseinv1n riseinv1 riseout1 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ squares the restored edge and inverts it for the next line
 
-* stage 2 reference, slow to rise and fast to fall
-Nref2ap refa2 middrive vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ strong pull-up speeds the fall
-Nref2an refa2 middrive vss vss nmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ weak pull-down delays the rise
-Nref2bp refb2 refa2 vdd vdd pmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ weak pull-up delays the rise
-Nref2bn refb2 refa2 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ strong pull-down speeds the fall
-Nref2cp refc2 refb2 vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ same as the line's sharpening pair
-Nref2cn refc2 refb2 vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ same as the line's sharpening pair
-Nref2dp ref2 refc2 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ same as the line's sharpening pair
-Nref2dn ref2 refc2 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ same as the line's sharpening pair
-
-* stage 2 line
-Nline2p line2 middrive vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ resets the loaded line within the short phase
-Nline2n line2 middrive vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ sets about 0.13 ps a fin of load
-Nload2_0 stretch0 line2 stretch0 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ weight 1, on while its channel side is low
-Nload2_1 stretch1 line2 stretch1 vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ weight 2, on while its channel side is low
-Nload2_2 stretch2 line2 stretch2 vss nmos_slvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ weight 4, on while its channel side is low
-Nload2_3 stretch3 line2 stretch3 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ weight 8, on while its channel side is low
-Nload2_4 stretch4 line2 stretch4 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ weight 16, on while its channel side is low
-Nload2_5 stretch5 line2 stretch5 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ weight 32, on while its channel side is low
-Nload2_6 stretch6 line2 stretch6 vss nmos_slvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ weight 64, on while its channel side is low
-Nrestore2p restore2 line2 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ trip point just above vdd/2
-Nrestore2n restore2 line2 vss vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ trip point just above vdd/2
-Nsharp2ap sharpb2 restore2 vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ squares the slow edge
-Nsharp2an sharpb2 restore2 vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ squares the slow edge
-Nsharp2bp sharp2 sharpb2 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ drives the top of the stack
-Nsharp2bn sharp2 sharpb2 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ drives the top of the stack
-
-* stage 2 nand, line on top
-Nnand2pa stretched ref2 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ the reference's early fall ends the pulse
-Nnand2pb stretched sharp2 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ matches the other pull-up
-Nnand2na stretched sharp2 stack2 vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ the line's late rise starts the pulse
-Nnand2nb stack2 ref2 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ on before the line arrives
+* fall 1 line
+Nfall1p fallline1 riseinv1 vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ resets the loaded line early in the next phase
+Nfall1n fallline1 riseinv1 vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ weak, sets the delay of a fin of load
+Nfall1load1 stretch1 fallline1 stretch1 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ half of weight 2, on while its channel side is low
+Nfall1load2 stretch2 fallline1 stretch2 vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ half of weight 4, on while its channel side is low
+Nfall1load3 stretch3 fallline1 stretch3 vss nmos_slvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ half of weight 8, on while its channel side is low
+Nfall1load4 stretch4 fallline1 stretch4 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ half of weight 16, on while its channel side is low
+Nfall1load5 stretch5 fallline1 stretch5 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ half of weight 32, on while its channel side is low
+Nfall1load6 stretch6 fallline1 stretch6 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ half of weight 64, on while its channel side is low
+Nfallout1p fallout1 fallline1 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ trip point just above vdd/2
+Nfallout1n fallout1 fallline1 vss vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ trip point just above vdd/2
 
 * output driver
-Noutputap outb stretched vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ fanout of about three
-Noutputan outb stretched vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ fanout of about three
-Noutputbp ck_out outb vdd vdd pmos_lvt nfin=14 l=20n asej=1.96e-14 adej=1.96e-14 psej=1.456e-06 pdej=1.456e-06 $ drives the clock buffer input
-Noutputbn ck_out outb vss vss nmos_lvt nfin=10 l=20n asej=1.4e-14 adej=1.4e-14 psej=1.04e-06 pdej=1.04e-06 $ drives the clock buffer input
+Noutputp ck_out fallout1 vdd vdd pmos_lvt nfin=14 l=20n asej=1.96e-14 adej=1.96e-14 psej=1.456e-06 pdej=1.456e-06 $ drives the clock buffer input
+Noutputn ck_out fallout1 vss vss nmos_lvt nfin=10 l=20n asej=1.4e-14 adej=1.4e-14 psej=1.04e-06 pdej=1.04e-06 $ drives the clock buffer input
 
 * wire loads
 Cw_ncode0 ncode0 vss {0.15f*cap_scale}
@@ -154,28 +141,16 @@ Cw_shrink6 shrink6 vss {0.15f*cap_scale}
 Cw_stretch6 stretch6 vss {0.15f*cap_scale}
 Cw_inputb inputb vss {0.15f*cap_scale}
 Cw_drive drive vss {0.15f*cap_scale}
-Cw_refa1 refa1 vss {0.15f*cap_scale}
-Cw_refb1 refb1 vss {0.15f*cap_scale}
-Cw_refc1 refc1 vss {0.15f*cap_scale}
-Cw_ref1 ref1 vss {0.15f*cap_scale}
-Cw_line1 line1 vss {0.15f*cap_scale}
-Cw_restore1 restore1 vss {0.15f*cap_scale}
-Cw_sharpb1 sharpb1 vss {0.15f*cap_scale}
-Cw_sharp1 sharp1 vss {0.15f*cap_scale}
-Cw_stack1 stack1 vss {0.15f*cap_scale}
-Cw_shrunk shrunk vss {0.15f*cap_scale}
-Cw_midb midb vss {0.15f*cap_scale}
-Cw_middrive middrive vss {0.15f*cap_scale}
-Cw_refa2 refa2 vss {0.15f*cap_scale}
-Cw_refb2 refb2 vss {0.15f*cap_scale}
-Cw_refc2 refc2 vss {0.15f*cap_scale}
-Cw_ref2 ref2 vss {0.15f*cap_scale}
-Cw_line2 line2 vss {0.15f*cap_scale}
-Cw_restore2 restore2 vss {0.15f*cap_scale}
-Cw_sharpb2 sharpb2 vss {0.15f*cap_scale}
-Cw_sharp2 sharp2 vss {0.15f*cap_scale}
-Cw_stack2 stack2 vss {0.15f*cap_scale}
-Cw_stretched stretched vss {0.15f*cap_scale}
-Cw_outb outb vss {0.15f*cap_scale}
 Cw_ck_out ck_out vss {0.15f*cap_scale}
+Cw_riseline0 riseline0 vss {0.15f*cap_scale}
+Cw_riseout0 riseout0 vss {0.15f*cap_scale}
+Cw_riseinv0 riseinv0 vss {0.15f*cap_scale}
+Cw_fallline0 fallline0 vss {0.15f*cap_scale}
+Cw_fallout0 fallout0 vss {0.15f*cap_scale}
+Cw_fallinv0 fallinv0 vss {0.15f*cap_scale}
+Cw_riseline1 riseline1 vss {0.15f*cap_scale}
+Cw_riseout1 riseout1 vss {0.15f*cap_scale}
+Cw_riseinv1 riseinv1 vss {0.15f*cap_scale}
+Cw_fallline1 fallline1 vss {0.15f*cap_scale}
+Cw_fallout1 fallout1 vss {0.15f*cap_scale}
 .ends dcc

@@ -1,4 +1,4 @@
-"""Eye diagram of a lane run, folded on two unit intervals at the bench receiver."""
+"""Eye diagram of a lane run, folded on two unit intervals at the bench receiver, and its start-up."""
 
 import argparse
 from pathlib import Path
@@ -12,18 +12,22 @@ import numpy as np
 from gialt import lane, measure
 
 
+def window():
+    t_begin = lane.window_start(lane.channel_delay(lane.ROOT / lane.CHANNEL))
+    return t_begin, t_begin + lane.COMPARED_BITS * lane.UI
+
+
 def figure(folder, title, output):
-    wave = measure.read_wrdata(Path(folder) / "lane.txt", ["time", "rx_p", "rx_n"])
+    wave = measure.read_wrdata(Path(folder) / "lane.txt", ["rx_p", "rx_n"])
     t = wave["time"]
     differential = (wave["rx_p"] - wave["rx_n"]) * 1e3
-    t_begin = lane.window_start(lane.channel_delay(lane.ROOT / lane.CHANNEL))
-    window = (t >= t_begin) & (t < t_begin + lane.COMPARED_BITS * lane.UI)
-    phase = ((t[window] - t_begin) % (2 * lane.UI)) / lane.UI
+    t_begin, t_end = window()
+    inside = (t >= t_begin) & (t < t_end)
+    phase = ((t[inside] - t_begin) % (2 * lane.UI)) / lane.UI
 
     fig, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    order = np.argsort(t[window])
-    breaks = np.flatnonzero(np.diff(phase[order]) < 0) + 1
-    for trace_phase, trace in zip(np.split(phase[order], breaks), np.split(differential[window][order], breaks)):
+    breaks = np.flatnonzero(np.diff(phase) < 0) + 1
+    for trace_phase, trace in zip(np.split(phase, breaks), np.split(differential[inside], breaks)):
         axes.plot(trace_phase, trace, color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("far-end differential (mV)")
@@ -33,13 +37,36 @@ def figure(folder, title, output):
     fig.savefig(output, dpi=80, metadata={"Software": None})
 
 
+def startup(folder, title, output):
+    """Near-end and far-end common mode and tail_dac's ibias against time, with the compared window."""
+    wave = measure.read_wrdata(Path(folder) / "lane.txt", ["pad_p", "pad_n", "rx_p", "rx_n", lane.BIAS])
+    t = wave["time"] * 1e9
+    t_begin, t_end = window()
+
+    fig, (common, bias) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    common.plot(t, (wave["pad_p"] + wave["pad_n"]) / 2 * 1e3, linewidth=0.5, label="pads")
+    common.plot(t, (wave["rx_p"] + wave["rx_n"]) / 2 * 1e3, linewidth=0.5, label="bench receiver")
+    common.set_ylabel("common mode (mV)")
+    common.legend(fontsize=8)
+    bias.plot(t, wave[lane.BIAS] * 1e3, linewidth=0.5, color="tab:green")
+    bias.set_ylabel("ibias (mV)")
+    bias.set_xlabel("time (ns)")
+    for axes in (common, bias):
+        axes.axvspan(t_begin * 1e9, t_end * 1e9, color="tab:grey", alpha=0.15)
+        axes.grid(alpha=0.3)
+    common.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(output, dpi=80, metadata={"Software": None})
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder holding lane.txt")
     parser.add_argument("title")
     parser.add_argument("output")
+    parser.add_argument("--startup", action="store_true", help="common mode and ibias against time")
     arguments = parser.parse_args()
-    figure(arguments.folder, arguments.title, arguments.output)
+    (startup if arguments.startup else figure)(arguments.folder, arguments.title, arguments.output)
 
 
 if __name__ == "__main__":

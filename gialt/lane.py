@@ -1,15 +1,17 @@
 """Lane bench: the whole transistor lane sends PRBS-7 through pads and the 1 m channel."""
 
+import argparse
 import os
 import re
-import subprocess
+import resource
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from gialt import measure
+from gialt import channel_state, measure, rtl_planes, spice
 from gialt.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,14 +28,43 @@ EDGE = 20e-12
 # first rising edge of clk2g after rst_n crosses vdd/2, from the serialiser bench at tt;
 # the planes change half a word period away from it, so corner spread of tens of ps is harmless
 CLK2G_FIRST_RISE = 0.38e-9
-STARTUP = 3.0e-9
-SETTLE = 1.0e-9
 PLANE_MARGIN_MIN = 100e-12
 PLANE_FIRST_CHANGE = RESET_RELEASE + CLK2G_FIRST_RISE + WORD_PERIOD / 2
+
+# The supply ramp launches a common-mode wave into the line, and the bench receiver, open to the
+# common mode, sends it back to the pads after twice the flight, where the loads absorb it. Until
+# then the pads sit near half their level and the driver has little headroom, so the near end settles
+# only after that round trip or tail_dac's start-up, whichever is later. ibias comes within 0.5% in
+# 1.75 ns after rst_n at ss, and BIAS_STARTUP allows twice that.
+BIAS_STARTUP = 4.0e-9
+SETTLE = 2.0e-9
+
+# the driver's two 50 ohm loads in parallel carry the whole tail current, because the far end
+# takes no common-mode current
+LOAD_COMMON_MODE = 25.0
+
+STEP_LIMIT = 2e-12
+OUTPUT_STEP = 1e-12
 
 NETLISTS = ["netlists/clock.sp", "netlists/serialiser.sp", "netlists/frontend.sp", "netlists/lane.sp"]
 STANDINS = ["standin/clock.sp", "standin/serialiser.sp", "standin/frontend.sp", "netlists/lane.sp"]
 CHANNEL = "channel/channel_1m.sp"
+CHANNEL_CELL = "channel_1m"
+
+VECTORS = ["rx_p", "rx_n", "pad_p", "pad_n", "vdd#branch", "xlane.clk2g", "xlane.xser.even", "xlane.xser.odd",
+           "xlane.clk_p", "xlane.clk_n"]
+# tail_dac's output, which the stand-ins lack
+BIAS = "xlane.xfe.ibias"
+
+# main counts every unit of the main tap, as the logic's MAIN register does; netlists/frontend.sp
+# fixes 42 of them, and the lane ties the rest as a 5-bit code
+MAIN_UNITS = 64
+MAIN_FIXED = 42
+
+# The codes are set by hand, so the duty detector and the swing comparator are never strobed and
+# their outputs are left on nets of their own.
+DETECTOR_PORTS = ["0", "0", "det_out"]
+SWING_PORTS = ["0", "0", "swing_cmp"]
 
 # first tap latches: the 4:2 output and the clock edge that closes its latch
 CROSSINGS = {"even": ("xlane.clk_n", "fall"), "odd": ("xlane.clk_p", "fall")}
@@ -47,12 +78,20 @@ def load_codes(path=ROOT / "netlists/codes.toml"):
         raise ValueError(f"illegal taps pre={pre} post={post}: pre + post must be 0 to 22")
     if not 0 <= codes["dcc_code"] < 128 or not 0 <= codes["tail_code"] < 64:
         raise ValueError("dcc_code is 7 bits and tail_code 6 bits")
-    codes["main"] = 22 - pre - post
+    codes["main"] = MAIN_UNITS - pre - post
     return codes
 
 
 def tie(value, width):
     return ["vdd" if value >> bit & 1 else "0" for bit in range(width)]
+
+
+def seconds(text):
+    """A time such as 2p, 0.5n or 1e-12, in seconds."""
+    found = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)\s*([pn]?)s?\s*", str(text))
+    if not found:
+        raise ValueError(f"{text!r} is not a time")
+    return float(found[1]) * {"p": 1e-12, "n": 1e-9, "": 1.0}[found[2]]
 
 
 def channel_delay(path):
@@ -64,8 +103,9 @@ def channel_delay(path):
 
 
 def window_start(flight):
-    """Start of the compared window at the bench receiver, after start-up and flight."""
-    return RESET_RELEASE + STARTUP + flight + SETTLE
+    """Start of the compared window at the bench receiver, once the settled near end has crossed the channel."""
+    near_end = max(RESET_RELEASE + BIAS_STARTUP, SUPPLY_RAMP + 2 * flight)
+    return near_end + SETTLE + flight
 
 
 def plane_sources(stream, cycles):
@@ -84,20 +124,34 @@ def plane_sources(stream, cycles):
     return lines
 
 
-def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channel=CHANNEL):
+def gearbox_stream(folder, cycles, pattern):
+    """Serial stream of the gearbox RTL's recorded planes, which must be the periodic pattern."""
+    stream = rtl_planes.record(folder, cycles).reshape(-1)
+    _, errors = measure.align_bits(stream, pattern)
+    if errors:
+        raise measure.MeasureError(f"the gearbox RTL's stream differs from PRBS-7 in {errors} of {stream.size} bits")
+    return stream
+
+
+def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channel=CHANNEL,
+         step_limit=STEP_LIMIT, klu=True, vectors=VECTORS, initial=()):
     high_time = CLOCK_PERIOD / 2 - EDGE
     low, high = "{vdd/2-0.2}", "{vdd/2+0.2}"
     planes = plane_sources(stream, cycles)
+    if codes["main"] != MAIN_UNITS - codes["pre"] - codes["post"] or codes["pre"] + codes["post"] > 22:
+        raise ValueError(f"taps pre={codes['pre']} post={codes['post']} main={codes['main']} are not a legal split")
     ports = (["ck8_p", "ck8_n", "rst_n"] + [f"p{j}" for j in range(8)]
              + tie(codes["dcc_code"], 7) + tie(codes["tail_code"], 6)
-             + tie(codes["pre"], 5) + tie(codes["post"], 5) + tie(codes["main"], 5)
-             + ["iref", "pad_p", "pad_n", "vdd", "vdd_gbx", "0"])
+             + tie(codes["pre"], 5) + tie(codes["post"], 5) + tie(codes["main"] - MAIN_FIXED, 5)
+             + ["iref", *DETECTOR_PORTS, *SWING_PORTS, "pad_p", "pad_n", "vdd", "vdd_gbx", "0"])
     lines = [
         "* gialt lane",
         f".include {header}",
         f".include {netlist}",
         *(f".include {ROOT / path}" for path in netlists),
         f".include {ROOT / channel}",
+        # KLU matched Sparse on the whole tt lane to a microvolt, in 17% less CPU time
+        *([".options klu"] if klu else []),
         "",
         "* supplies ramp up from zero; vdd is counted, vdd_gbx feeds the gearbox flops alone",
         f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
@@ -118,50 +172,57 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
         "xlane " + " ".join(ports) + " lane",
         "",
         "* 1 m flex and bench receiver",
-        "xchannel pad_p pad_n rx_p rx_n channel_1m",
+        f"xchannel pad_p pad_n rx_p rx_n {CHANNEL_CELL}",
         "rrx rx_p rx_n 100",
         "crx_p rx_p 0 150f",
         "crx_n rx_n 0 150f",
+        *initial,
         "",
         "* the lane powers up from zero, because the latches' operating point has no unique solution",
-        f".tran 1p {stop:.4e} 0 2p uic",
+        f".tran {OUTPUT_STEP:.4e} {stop:.4e} 0 {step_limit:.4e} uic",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "linearize rx_p rx_n vdd#branch xlane.clk2g xlane.xser.even xlane.xser.odd xlane.clk_p xlane.clk_n",
-        "wrdata lane.txt rx_p rx_n vdd#branch xlane.clk2g xlane.xser.even xlane.xser.odd xlane.clk_p xlane.clk_n",
+        f"linearize {' '.join(vectors)}",
+        f"wrdata lane.txt {' '.join(vectors)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, text):
-    path = folder / "lane.sp"
-    path.write_text(text)
-    log = folder / "lane.log"
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    report = log.read_text(errors="replace") if log.exists() else ""
-    bad = [line for line in report.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", line, re.I)]
-    if done.returncode != 0 or bad or not (folder / "lane.txt").exists():
-        raise measure.MeasureError(f"ngspice failed (exit {done.returncode}): {bad[:3]}; see {log}")
+def tail_current_ma(t, pad_p, pad_n, vdd, res_scale, t_begin, t_end):
+    """Mean tail current (mA) over the window from the near-end common mode."""
+    if not res_scale > 0:
+        raise measure.MeasureError(f"res_scale must be positive, not {res_scale!r}")
+    common = measure.window_mean(t, (np.asarray(pad_p) + np.asarray(pad_n)) / 2, t_begin, t_end)
+    current = (vdd - common) / (LOAD_COMMON_MODE * res_scale)
+    if not current > 0:
+        raise measure.MeasureError(f"pad common mode {common:.4g} V is not below vdd {vdd:.4g} V")
+    return current * 1e3
 
 
-def analyse(folder, vdd, t_begin, pattern):
-    names = ["time", "rx_p", "rx_n", "vdd#branch", "xlane.clk2g", "xlane.xser.even", "xlane.xser.odd",
-             "xlane.clk_p", "xlane.clk_n"]
-    wave = measure.read_wrdata(folder / "lane.txt", names)
+def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS):
+    wave = measure.read_wrdata(folder / "lane.txt", vectors)
     t = wave["time"]
     differential = wave["rx_p"] - wave["rx_n"]
+    t_end = t_begin + COMPARED_BITS * UI
+    t_half = t_begin + PRBS7_PERIOD * UI
 
     found = measure.compare_bits(t, differential, UI, t_begin, COMPARED_BITS, pattern)
     slots = (np.arange(COMPARED_BITS) + found["offset"]) % len(pattern)
     opening = measure.eye(t, differential, UI, t_begin, COMPARED_BITS, pattern[slots])
-    t_end = t_begin + COMPARED_BITS * UI
+    settle = measure.period_difference(t, differential, UI, t_begin, PRBS7_PERIOD, opening["phase"])
     energy = measure.energy_pj_per_bit(t, wave["vdd#branch"], vdd, t_begin, t_end, BIT_RATE)
+
+    # The pad common mode is read over the window itself, not a flight earlier, because the
+    # power-up wave that the receiver reflects is back on the pads until twice the flight.
+    tail = tail_current_ma(t, wave["pad_p"], wave["pad_n"], vdd, res_scale, t_begin, t_end)
+    far_common = (wave["rx_p"] + wave["rx_n"]) / 2
+    drift = (measure.window_mean(t, far_common, t_half, t_end)
+             - measure.window_mean(t, far_common, t_begin, t_half))
 
     margins = [measure.crossing_margin(t, wave[f"xlane.xser.{stream}"], wave[clock], vdd / 2, edge)
                for stream, (clock, edge) in CROSSINGS.items()]
@@ -170,11 +231,14 @@ def analyse(folder, vdd, t_begin, pattern):
     changes = PLANE_FIRST_CHANGE + np.arange(0, t[-1] / WORD_PERIOD + 1) * WORD_PERIOD
     plane_margin = min(np.min(np.abs(changes - rise)) for rise in clk2g_rises)
 
-    return {
+    figures = {
         "bit_errors": found["errors"],
         "bits_compared": found["compared"],
         "eye_height_mvppd": opening["height"] * 1e3,
         "eye_width_ui": opening["width_ui"],
+        "settle_mv": settle * 1e3,
+        "tail_current_ma": tail,
+        "far_cm_drift_mv": abs(drift) * 1e3,
         "energy_pj_per_bit": energy,
         "power_mw": energy * 1e-12 * BIT_RATE * 1e3,
         "setup_margin_ps": min(margin["setup"] for margin in margins) * 1e12,
@@ -184,6 +248,13 @@ def analyse(folder, vdd, t_begin, pattern):
         "latency_offset": found["offset"],
     }
 
+    # ibias is judged while the compared bits leave the driver, a flight ahead of the window
+    if BIAS in wave:
+        bias_drift = (measure.window_mean(t, wave[BIAS], t_half - flight, t_end - flight)
+                      - measure.window_mean(t, wave[BIAS], t_begin - flight, t_half - flight))
+        figures["ibias_drift_mv"] = abs(bias_drift) * 1e3
+    return figures
+
 
 def standin_header(folder):
     """Typical-corner parameters for a run of the behavioural stand-ins, outside every sign-off bench."""
@@ -191,34 +262,65 @@ def standin_header(folder):
     path.write_text(".param vdd=0.7 res_scale=1 cap_scale=1\n"
                     f".param standin_t0={PLANE_FIRST_CHANGE - WORD_PERIOD:.6e} standin_word={WORD_PERIOD:.6e} standin_ui={UI:.6e}\n")
     (folder / "standin_cells.sp").write_text("* no transistor cells in a stand-in run\n")
-    return str(path), str(folder / "standin_cells.sp"), 0.7
+    return str(path), str(folder / "standin_cells.sp"), 0.7, 1.0
 
 
-def main(arguments):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane")).resolve()
+def run(folder, header, netlist, codes, vdd, res_scale, netlists=NETLISTS, channel=CHANNEL,
+        step_limit=STEP_LIMIT, klu=True, common_mode=None):
+    """Run the lane at the corner of header with these codes in folder, and return its figures.
+
+    With common_mode (V), the channel and bench receiver start charged to it, as on a lane that
+    has been running.
+    """
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    codes = load_codes()
-    channel = arguments[arguments.index("--channel") + 1] if "--channel" in arguments else CHANNEL
-
-    t_begin = window_start(channel_delay(ROOT / channel))
+    flight = channel_delay(ROOT / channel)
+    initial = []
+    if common_mode is not None:
+        channel, initial = channel_state.settled(folder / "channel", ROOT / channel, CHANNEL_CELL, common_mode)
+    t_begin = window_start(flight)
     stop = t_begin + (COMPARED_BITS + 2) * UI
     cycles = int(np.ceil(stop / WORD_PERIOD)) + 2
     pattern = prbs7(PRBS7_PERIOD)
-    stream = np.resize(pattern, 8 * cycles)
+    stream = gearbox_stream(folder / "rtl", cycles, pattern)
+    vectors = VECTORS if netlists == STANDINS else VECTORS + [BIAS]
 
-    if "--standin" in arguments:
+    text = deck(header, netlist, codes, stop, stream, cycles, netlists, channel, step_limit, klu, vectors, initial)
+    wall = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(folder, "lane", text, ["lane.txt"])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"ngspice: {cpu:.0f} CPU s in {time.monotonic() - wall:.0f} s, step limit {step_limit * 1e12:g} ps, "
+          f"{'KLU' if klu else 'Sparse'}", file=sys.stderr)
+
+    figures = analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors)
+    if figures["plane_margin_ps"] < PLANE_MARGIN_MIN * 1e12:
+        raise measure.MeasureError(f"gearbox planes change {figures['plane_margin_ps']:.0f} ps from a clk2g edge")
+    return figures
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python -m gialt.lane", description="whole lane at one corner")
+    parser.add_argument("--standin", action="store_true", help="behavioural stand-ins, outside sign-off")
+    parser.add_argument("--channel", default=CHANNEL)
+    parser.add_argument("--max-step", type=seconds, default=STEP_LIMIT, help="transient step limit, for example 1p")
+    parser.add_argument("--sparse", action="store_true", help="Sparse in place of KLU")
+    options = parser.parse_args(arguments)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/lane")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if options.standin:
         netlists = STANDINS
-        header, netlist, vdd = standin_header(folder)
+        header, netlist, vdd, res_scale = standin_header(folder)
     else:
         netlists = NETLISTS
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        res_scale = float(os.environ["SIGNOFF_RES_SCALE"])
 
-    run_ngspice(folder, deck(header, netlist, codes, stop, stream, cycles, netlists, channel))
-    figures = analyse(folder, vdd, t_begin, pattern)
-
-    if figures["plane_margin_ps"] < PLANE_MARGIN_MIN * 1e12:
-        raise measure.MeasureError(f"gearbox planes change {figures['plane_margin_ps']:.0f} ps from a clk2g edge")
+    figures = run(folder, header, netlist, load_codes(), vdd, res_scale, netlists, options.channel,
+                  options.max_step, not options.sparse)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -226,6 +328,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (measure.MeasureError, KeyError, ValueError, OSError) as failure:
+    except (measure.MeasureError, KeyError, ValueError, OSError, RuntimeError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -204,3 +204,30 @@ def crossing_margin(t, data, clock, threshold, closing):
     setup = edges[usable] - toggles[after[usable] - 1]
     hold = toggles[after[usable]] - edges[usable]
     return {"setup": float(setup.min()), "hold": float(hold.min())}
+
+
+def window_mean(t, v, t_begin, t_end):
+    """Time average of v from t_begin to t_end, trapezoidal on the waveform's own points."""
+    t, v = _trace(t, v)
+    if not t_end > t_begin:
+        raise MeasureError(f"window {t_begin:.6g} s to {t_end:.6g} s is empty")
+    _cover(t, t_begin, t_end)
+    inside = (t > t_begin) & (t < t_end)
+    instants = np.concatenate(([t_begin], t[inside], [t_end]))
+    values = np.interp(instants, t, v)
+    return float(np.sum(np.diff(instants) * (values[1:] + values[:-1]) / 2) / (t_end - t_begin))
+
+
+def period_difference(t, v, ui, t_begin, period, phase):
+    """Largest change of v at one sampling phase between each bit of a pattern period and the same bit a period later."""
+    t, v = _trace(t, v)
+    if not ui > 0:
+        raise MeasureError(f"unit interval must be positive, not {ui!r}")
+    if not isinstance(period, (int, np.integer)) or period < 1:
+        raise MeasureError(f"period must be a positive integer of bits, not {period!r}")
+    if not 0 <= phase < ui:
+        raise MeasureError(f"sampling phase {phase!r} is outside the unit interval")
+    _cover(t, t_begin, t_begin + 2 * period * ui)
+
+    samples = np.interp(t_begin + phase + np.arange(2 * period) * ui, t, v)
+    return float(np.max(np.abs(samples[period:] - samples[:period])))

@@ -1,4 +1,5 @@
-.subckt frontend pre_d0 pre_d0b pre_d1 pre_d1b main_d0 main_d0b main_d1 main_d1b post_d0 post_d0b post_d1 post_d1b clk_p clk_n pre0 pre1 pre2 pre3 pre4 post0 post1 post2 post3 post4 main0 main1 main2 main3 main4 tail0 tail1 tail2 tail3 tail4 tail5 iref pad_p pad_n vdd vss
+.subckt frontend pre_d0 pre_d0b pre_d1 pre_d1b main_d0 main_d0b main_d1 main_d1b post_d0 post_d0b post_d1 post_d1b clk_p clk_n pre0 pre1 pre2 pre3 pre4 post0 post1 post2 post3 post4 main0 main1 main2 main3 main4 tail0 tail1 tail2 tail3 tail4 tail5 iref
++ rst_n swing_chop swing_strobe swing_cmp pad_p pad_n vdd vss
 
 * final muxes
 * pre and post drive taps of at most 22 units, so four slices give about the pole of the main ten.
@@ -15,5 +16,8 @@ Xpost_tap post_p post_n out_n out_p post0 post1 post2 post3 post4 ibias vdd vss 
 Xload out_p out_n pad_p pad_n vdd vss drv_load
 
 * tail reference
-Xtail iref tail0 tail1 tail2 tail3 tail4 tail5 ibias vdd vss tail_dac
+Xtail iref tail0 tail1 tail2 tail3 tail4 tail5 rst_n ibias vdd vss tail_dac
+
+* swing replica on the shared bias
+Xreplica ibias iref swing_chop swing_strobe swing_cmp vdd vss replica
 .ends

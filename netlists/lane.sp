@@ -3,9 +3,10 @@
 .subckt lane ck8_p ck8_n rst_n p0 p1 p2 p3 p4 p5 p6 p7
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 tail0 tail1 tail2 tail3 tail4 tail5
 + pre0 pre1 pre2 pre3 pre4 post0 post1 post2 post3 post4 main0 main1 main2 main3 main4
-+ iref pad_p pad_n vdd vdd_gbx vss
++ iref det_chop det_strobe det_out swing_chop swing_strobe swing_cmp pad_p pad_n vdd vdd_gbx vss
 
 xclock ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 clk_p clk_n vdd vss clock
+xdetector clk_p clk_n det_chop det_strobe det_out vdd vss duty_det
 
 xser p0 p1 p2 p3 p4 p5 p6 p7 rst_n clk_p clk_n
 + pre_d0 pre_d0b pre_d1 pre_d1b main_d0 main_d0b main_d1 main_d1b post_d0 post_d0b post_d1 post_d1b
@@ -13,7 +14,7 @@ xser p0 p1 p2 p3 p4 p5 p6 p7 rst_n clk_p clk_n
 
 xfe pre_d0 pre_d0b pre_d1 pre_d1b main_d0 main_d0b main_d1 main_d1b post_d0 post_d0b post_d1 post_d1b
 + clk_p clk_n pre0 pre1 pre2 pre3 pre4 post0 post1 post2 post3 post4 main0 main1 main2 main3 main4
-+ tail0 tail1 tail2 tail3 tail4 tail5 iref pad_p pad_n vdd vss frontend
++ tail0 tail1 tail2 tail3 tail4 tail5 iref rst_n swing_chop swing_strobe swing_cmp pad_p pad_n vdd vss frontend
 
 * wire loads between blocks
 cw_clk_p clk_p vss {0.15f*cap_scale}
@@ -31,4 +32,6 @@ cw_post_d0b post_d0b vss {0.15f*cap_scale}
 cw_post_d1 post_d1 vss {0.15f*cap_scale}
 cw_post_d1b post_d1b vss {0.15f*cap_scale}
 cw_clk2g clk2g vss {0.15f*cap_scale}
+cw_det_out det_out vss {0.15f*cap_scale}
+cw_swing_cmp swing_cmp vss {0.15f*cap_scale}
 .ends lane

@@ -8,3 +8,10 @@ rclk_n clk_n_ideal clk_n 2k
 cin_p ck8_p vss 2f
 cin_n ck8_n vss 2f
 .ends clock
+
+* the duty detector's load on the clock, and an output that never changes
+.subckt duty_det clk_p clk_n chop strobe det_out vdd vss
+rin_p clk_p vss 1meg
+rin_n clk_n vss 1meg
+rout det_out vss 1meg
+.ends duty_det

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -12,7 +14,7 @@ def write_codes(tmp_path, pre, post, dcc=64, tail=32):
 
 def test_main_tap_takes_what_pre_and_post_use(tmp_path):
     codes = lane.load_codes(write_codes(tmp_path, pre=3, post=16))
-    assert codes["main"] == 3
+    assert codes["main"] == 45
 
 
 @pytest.mark.parametrize("pre, post", [(0, 23), (12, 11), (-1, 4)])
@@ -56,3 +58,98 @@ def test_channel_without_t_line_fails(tmp_path):
     netlist.write_text("* test\nR1 a b 50\n")
     with pytest.raises(lane.measure.MeasureError):
         lane.channel_delay(netlist)
+
+
+def test_tail_current_from_the_pad_common_mode():
+    t = np.arange(0, 4e-9, 1e-12)
+    swing = 0.1 * np.sign(np.sin(2 * np.pi * t / 125e-12))
+    pad_p, pad_n = 0.463 + swing, 0.463 - swing
+    assert lane.tail_current_ma(t, pad_p, pad_n, 0.7, 1.0, 1e-9, 3e-9) == pytest.approx(9.48, rel=1e-3)
+    assert lane.tail_current_ma(t, pad_p, pad_n, 0.7, 1.15, 1e-9, 3e-9) == pytest.approx(9.48 / 1.15, rel=1e-3)
+
+
+def test_tail_current_refuses_a_pad_above_vdd():
+    t = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.tail_current_ma(t, np.full(t.size, 0.75), np.full(t.size, 0.75), 0.7, 1.0, 1e-9, 3e-9)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.tail_current_ma(t, np.full(t.size, 0.4), np.full(t.size, 0.4), 0.7, 0.0, 1e-9, 3e-9)
+
+
+@pytest.mark.parametrize("text, value", [("2p", 2e-12), ("1p", 1e-12), ("0.5ps", 0.5e-12), ("1e-12", 1e-12), ("3n", 3e-9)])
+def test_step_limit_reads_spice_units(text, value):
+    assert lane.seconds(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "2q", "fast", "-1p"])
+def test_step_limit_refuses_garbage(text):
+    with pytest.raises(ValueError):
+        lane.seconds(text)
+
+
+def lane_deck(**options):
+    codes = {"dcc_code": 64, "tail_code": 21, "pre": 2, "post": 18, "main": 44}
+    stream = np.resize(lane.prbs7(127), 8 * 4)
+    return lane.deck("header.sp", "cells.sp", codes, 2e-9, stream, 4, **options)
+
+
+def test_deck_runs_one_thread_and_writes_every_vector():
+    text = lane_deck()
+    assert "set num_threads=1" in text
+    assert text.index("set num_threads=1") < text.index("\nrun")
+    assert ".options klu" in text
+    assert f"linearize {' '.join(lane.VECTORS)}" in text
+    assert f"wrdata lane.txt {' '.join(lane.VECTORS)}" in text
+
+
+def test_deck_takes_the_step_limit_and_solver():
+    text = lane_deck(step_limit=1e-12, klu=False, vectors=lane.VECTORS + [lane.BIAS])
+    assert ".tran 1.0000e-12 2.0000e-09 0 1.0000e-12 uic" in text
+    assert ".options klu" not in text
+    assert f"wrdata lane.txt {' '.join(lane.VECTORS)} {lane.BIAS}" in text
+
+
+def recorded(stream):
+    return lambda folder, cycles: np.array(stream[:8 * cycles], dtype=np.uint8).reshape(cycles, 8)
+
+
+def test_gearbox_stream_takes_prbs7_at_any_phase(tmp_path, monkeypatch):
+    pattern = lane.prbs7(127)
+    shifted = np.resize(np.roll(pattern, -40), 8 * 40)
+    monkeypatch.setattr(lane.rtl_planes, "record", recorded(shifted))
+    assert np.array_equal(lane.gearbox_stream(tmp_path, 40, pattern), shifted)
+
+
+def test_gearbox_stream_refuses_a_wrong_bit(tmp_path, monkeypatch):
+    pattern = lane.prbs7(127)
+    wrong = np.resize(pattern, 8 * 40)
+    wrong[200] ^= 1
+    monkeypatch.setattr(lane.rtl_planes, "record", recorded(wrong))
+    with pytest.raises(lane.measure.MeasureError):
+        lane.gearbox_stream(tmp_path, 40, pattern)
+
+
+def test_gearbox_rtl_sends_prbs7(tmp_path):
+    assert lane.gearbox_stream(tmp_path, 40, lane.prbs7(127)).size == 320
+
+
+def test_deck_fills_every_port_of_the_lane():
+    netlist = (lane.ROOT / "netlists/lane.sp").read_text()
+    header = re.search(r"(?ims)^\.subckt\s+lane\s+(.*?)\n(?!\+)", netlist)[1]
+    wanted = header.replace("\n+", " ").split()
+    instance = next(line for line in lane_deck().splitlines() if line.startswith("xlane "))
+    assert len(instance.split()) - 2 == len(wanted)
+
+
+def test_deck_ties_the_switched_main_units():
+    # 44 main units are the 42 fixed ones and code 2
+    instance = next(line for line in lane_deck().splitlines() if line.startswith("xlane ")).split()
+    main_code = instance[1 + 3 + 8 + 7 + 6 + 5 + 5:][:5]
+    assert main_code == ["0", "vdd", "0", "0", "0"]
+
+
+@pytest.mark.parametrize("main", [2, 45])
+def test_deck_refuses_a_main_tap_that_does_not_fit(main):
+    codes = {"dcc_code": 64, "tail_code": 21, "pre": 2, "post": 18, "main": main}
+    with pytest.raises(ValueError):
+        lane.deck("header.sp", "cells.sp", codes, 2e-9, np.zeros(32, dtype=np.uint8), 4)

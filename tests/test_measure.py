@@ -264,3 +264,86 @@ def test_crossing_margin_refuses_idle_data():
         measure.crossing_margin(CLOCK_TIME, toggling(CLOCK_TIME, [650e-12]), CLOCK, 0.35, "rise")
     with pytest.raises(MeasureError):
         measure.crossing_margin(CLOCK_TIME, toggling(CLOCK_TIME, [80e-12, 130e-12]), CLOCK, 0.35, "both")
+
+
+# settling between the two compared periods
+SETTLE_PHASE = UI / 2
+
+
+def gain_ramp(start, end):
+    """Gain that moves linearly from start at T_BEGIN to end two periods later."""
+    return start + (end - start) * (TIME - T_BEGIN) / (2 * 127 * UI)
+
+
+def test_period_difference_of_a_settled_lane_is_nil():
+    assert measure.period_difference(TIME, nrz(SENT), UI, T_BEGIN, 127, SETTLE_PHASE) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, end", [(0.5, 1.5), (1.5, 0.5)])
+def test_period_difference_of_a_ramping_amplitude(start, end):
+    # the gain moves by half its swing over one period, so every bit moves by 50 mV
+    wave = nrz(SENT) * gain_ramp(start, end)
+    assert measure.period_difference(TIME, wave, UI, T_BEGIN, 127, SETTLE_PHASE) == pytest.approx(0.05, rel=1e-6)
+
+
+def test_period_difference_follows_a_common_mode_step():
+    wave = nrz(SENT) + np.where(TIME > T_BEGIN + 127 * UI, 0.02, 0.0)
+    assert measure.period_difference(TIME, wave, UI, T_BEGIN, 127, SETTLE_PHASE) == pytest.approx(0.02, rel=1e-9)
+
+
+def bump(bit, size):
+    centre = T_BEGIN + bit * UI + SETTLE_PHASE
+    return size * np.clip(1 - np.abs(TIME - centre) / (UI / 4), 0, None)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, 0.012), (0.012, 0.03)])
+def test_period_difference_takes_the_largest_bit(first, second):
+    # a bump on bit 10 of the first period and on bit 60 of the second, in both orders
+    wave = nrz(SENT) + bump(10, first) + bump(127 + 60, second)
+    assert measure.period_difference(TIME, wave, UI, T_BEGIN, 127, SETTLE_PHASE) == pytest.approx(0.03, rel=0.01)
+
+
+def test_period_difference_samples_at_the_phase():
+    # a bump off the sampling phase is not seen
+    wave = nrz(SENT) + bump(10, 0.03)
+    assert measure.period_difference(TIME, wave, UI, T_BEGIN, 127, 0.0) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("t_begin, period, phase", [
+    (T_BEGIN, 0, SETTLE_PHASE),
+    (T_BEGIN, 127.0, SETTLE_PHASE),
+    (T_BEGIN, 127, UI),
+    (T_BEGIN, 127, -1e-12),
+    (T_BEGIN, 300, SETTLE_PHASE),
+    (-1e-9, 127, SETTLE_PHASE),
+])
+def test_period_difference_refuses_bad_arguments(t_begin, period, phase):
+    with pytest.raises(MeasureError):
+        measure.period_difference(TIME, nrz(SENT), UI, t_begin, period, phase)
+
+
+def test_period_difference_refuses_a_garbled_waveform():
+    wave = nrz(SENT)
+    wave[5000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.period_difference(TIME, wave, UI, T_BEGIN, 127, SETTLE_PHASE)
+    with pytest.raises(MeasureError):
+        measure.period_difference(TIME[::-1], wave, UI, T_BEGIN, 127, SETTLE_PHASE)
+    with pytest.raises(MeasureError):
+        measure.period_difference(TIME, nrz(SENT)[:-1], UI, T_BEGIN, 127, SETTLE_PHASE)
+
+
+# window mean
+def test_window_mean_of_a_step():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = np.where(t < 5e-9, 0.4, 0.6)
+    assert measure.window_mean(t, v, 3e-9, 7e-9) == pytest.approx(0.5, abs=1e-4)
+    assert measure.window_mean(t, v, 6e-9, 8e-9) == pytest.approx(0.6)
+    assert measure.window_mean(t, np.linspace(0, 1, t.size), 0, t[-1]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("t_begin, t_end", [(-1e-9, 4e-9), (6e-9, 11e-9), (4e-9, 4e-9), (5e-9, 2e-9)])
+def test_window_mean_refuses_a_bad_window(t_begin, t_end):
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, np.zeros(t.size), t_begin, t_end)

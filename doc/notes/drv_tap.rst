@@ -30,3 +30,103 @@ the off side of the slvt pair saw about 0.2 V gate to source and carried an esti
 on side's gate voltage, raises the tail node and shuts the off side. The main mux
 went from eight to ten slices to hold its pole. The frontend bench gives
 0.347 Vppd at ss.
+
+Tail units as one instance
+--------------------------
+
+The main tap's 42 always-on units were one 1008-fin device and each binary
+segment one device, so a threshold offset on one instance moved many units
+together. Every tail unit is now a 24-fin instance of its own: 42 in the main
+tap's fixed slice and 1, 2, 4, 8 and 16 in the segments of each tap, which is
+135 units in all, of which any legal tap setting turns on exactly 64. The units
+of a segment share its gate switch.
+
+Tail current that depended on the tap split
+-------------------------------------------
+
+The first lane at tt was read as carrying about 9.5 mA at tail_code 21 (far-end
+common mode 463 mV), against 7.96 mA in the cml_mux bench with every unit on
+main and 8.34 mA in an operating point of the front end with the 2/44/18 split.
+Three runs at tt, all with the first blocks unless stated, separate the causes:
+
+- The front end with PRBS-7 on all three muxes, the 2/44/18 split and tail_code
+  21 carried 8.22 mA from 1.1 to 11 ns against 8.34 mA at its operating point,
+  and ibias moved by 0.1 mV. Switching lowers the current a little and does not
+  raise it. Run: ``build/full_bias/l2/prbs_tt``.
+- A 12 ns cut of the lane with ibias preset showed 17.4 mA through the loads at
+  11 ns, and the far-end common mode still rising through 448 mV. Run:
+  ``build/full_bias/lane_study/run_tt_before``.
+- The front end with the channel and static data, powered up from zero, sent
+  10.2 mA into the line's common mode until the wave came back from the open far
+  end at 12 ns, then 1.3 mA at 20 ns and 0.38 mA at 80 ns. The current read from
+  the near-end common mode was 9.1 mA at 20 ns and 8.3 mA at 80 ns, against
+  7.93 mA at the operating point, where no current flows into the channel. Run:
+  ``build/full_bias/channel_cm`` (new blocks, tail_code 31).
+
+The rise seen in the lane is the channel's common mode still charging through
+the 25 ohm of the two loads, not tail current. Any tail current read from a common
+mode before the channel has settled must subtract the current into the channel.
+
+The charging current also crushes the driver. A 10 ns cut of the lane with the
+new blocks at tail_code 29, powered up from zero, held out_p and out_n near
+0.27 V from 5 to 10 ns, the main tail node at 0.12 V, and 7.24 mA of tail current
+once the 10.0 mA into the channel is subtracted, against 8.0 mA at that code in
+the replica's sweep. Run: ``build/full_bias/lane_study/run_tt_new``, with bench
+ammeters at the channel's inputs. A lane judged in its first tens of
+nanoseconds therefore sees a smaller, slower driver than the settled one.
+
+What was real is the split. Each tap had one input pair for all its units, so
+the pre tap with 2 units on 198 fins had its tail node at 0.475 V and main at
+0.293 V, against 0.221 V at taps off. A 24-fin unit carries 123 uA at 0.2 V of
+drain, 130 uA at 0.3 V and 135 uA at 0.4 V (run: ``build/full_bias/unit``), so
+the split gave 4.8% more current than taps off. Each slice now has its own tail
+node and 6 pair fins for each of its units, so an on unit sees the same tail node
+whatever the code or the split. The same PRBS-7 run with the new blocks at the
+codes that the logic trains on the model gives:
+
+====== ==== =============== ========================= =====================
+Corner Code Taps off (mA)   Split, operating point    Split, PRBS-7 (mA)
+                            (mA)
+====== ==== =============== ========================= =====================
+tt     29   8.01            8.13                      7.99
+ss     27   6.95            7.07                      6.91
+====== ==== =============== ========================= =====================
+
+aim_current_ma is 7.99 mA at tt and 6.95 mA at ss. Runs:
+``build/full_bias/l2/new_prbs_tt_29_2_18`` and ``new_prbs_ss_27_2_18``. The
+1.5% left at the operating point comes from the pair itself: with pre and post
+subtracting, the on side's drain sits higher and its tail node rises by about
+20 mV (0.212 V to 0.231 V at tt). Under data it is offset by the tail nodes'
+dips at each transition.
+
+Figures before and after
+------------------------
+
+The first blocks' figures come from the frontend bench of that time, which set
+the tail code for 0.4 V across the on-die load with taps off, and from the
+cml_mux bench. The new figures come from the frontend bench, which now sets the
+code by the replica as the swing loop does, and from the same cml_mux bench.
+Runs: ``signoff sim signoff/gialt.toml frontend --corner`` and ``cml_mux`` at
+each corner (first blocks in ``build/full_bias/before``, new in
+``build/full_bias/after``).
+
+======================================== ===== ===== ===== ===== ===== =====
+Figure                                   tt    ss    ff    tt    ss    ff
+                                         first first first new   new   new
+======================================== ===== ===== ===== ===== ===== =====
+tail_code                                21    18    29    28    27    39
+tail current, taps off (mA)              7.98  6.92  9.36  7.95  6.95  9.51
+launch swing, taps off (Vppd)            0.396 0.347 0.428 0.394 0.343 0.435
+de-emphasis, taps off (dB)               0.075 0.132 0.141 0.052 0.150 0.114
+de-emphasis, post 11 (dB)                3.56  3.48  3.61  3.40  3.21  3.49
+de-emphasis, post 22 (dB)                9.74  9.55  9.74  9.76  9.54  9.81
+headroom, out low to tail node (V)       0.180 0.205 0.157 0.190 0.216 0.166
+front-end power, taps off (mW)           10.2  7.9   13.3  11.8  9.3   15.4
+split 2/44/18 at its operating point (%)                   +1.4  +1.8  +1.4
+split 2/44/18, every bit toggling (%)                      -1.8  -2.2  -1.5
+cml_mux output time constant (ps)        7.62  9.66  6.58  7.68  9.74  6.63
+======================================== ===== ===== ===== ===== ===== =====
+
+The two split rows give the tail current with pre 2 and post 18 against the
+current with taps off at the same code. The front end's power now includes the
+replica (about 1.5 mW at tt).

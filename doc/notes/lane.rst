@@ -1,6 +1,56 @@
 Lane deck
 =========
 
+The lane bench (``gialt.lane``) runs the whole transistor lane of ``netlists/lane.sp`` at one corner with the codes of ``netlists/codes.toml``. Both supplies ramp up from zero in 100 ps, rst_n is released at 0.5 ns, the 8 GHz clock comes through 50 ohm, and the eight gearbox planes are the recorded output of the gearbox RTL fed by its PRBS-7 generator (``gialt.rtl_planes``). The bench refuses a recorded stream that is not PRBS-7. The pads drive the 1 m channel model into the bench receiver (100 ohm and 150 fF a side). ngspice runs on one thread with KLU, a 2 ps step limit and a 1 ps output grid. The same run serves other benches as ``gialt.lane.run``, which takes the codes as the logic's registers hold them, with main as 64 − pre − post. The front end fixes 42 main units and the lane ties the rest as the 5-bit main code. The duty detector and the swing comparator are not strobed, because the codes are given.
+
+Compared window
+---------------
+
+The bits are compared at the bench receiver over two PRBS-7 periods (254 bits), once the near end has settled and that settled level has crossed the channel. The supply ramp launches a common-mode wave of about 0.36 V into the line. The bench receiver is open to the common mode, so the wave comes back to the pads after twice the flight, and until then the pads sit at 0.24 to 0.32 V (ss to ff) and leave the driver with little headroom. The 50 ohm loads absorb the returning wave. tail_dac's ibias comes within 0.5% 1.75 ns after rst_n at ss, so on the 1 m channel the round trip sets the start.
+
+The near end is taken as settled at the later of rst_n plus 4 ns and the supply ramp plus twice the flight (12.14 ns with the 1 m channel's 6.02 ns). The window opens 2 ns later plus one flight, at 20.17 ns, and the run ends two bits after the window, at 579 bit times. A longer channel moves the window with its flight.
+
+The settled window was checked at every corner on copies of the tree with tail_dac's start-up legs, the unit-cell driver and the replica on ibias, at the hand-set codes (dcc_code 64, tail_code 21, pre 2, post 18), with KLU. ibias holds within 0.005 mV across every window.
+
+================== ======== ======== ========
+Figure             tt       ss       ff
+================== ======== ======== ========
+bit errors         0 / 254  0 / 254  0 / 254
+eye height (mVppd) 75.08    52.31    79.77
+eye width (UI)     0.86     0.78     0.88
+settle_mv          3.18     13.75    1.25
+far_cm_drift_mv    6.43     7.67     5.72
+tail_current_ma    8.71     7.92     9.34
+energy (pJ/bit)    0.830    0.667    1.020
+crossing margin    34.6 ps  46.4 ps  26.6 ps
+================== ======== ======== ========
+
+The ss figure for settle_mv is the even and odd paths, not settling (see Even and odd paths apart at ss). The tree itself, once netlists/lane.sp had taken the new ports, gave at tt 0 errors, 75.25 mVppd, 0.86 UI, settle_mv 3.51 mV, 8.70 mA, 0.834 pJ/bit and 34.5 ps of crossing margin in 1114 CPU s (``signoff sim signoff/gialt.toml lane --corner tt -j 1 --out build/lane/signoff_tt``). Runs: ``build/lane/tt_new_klu_w20``, ``build/lane/ss_new_klu_w20`` and ``build/lane/ff_new_klu_w20``, decks written by ``gialt.lane.deck`` with the corner's models, temperature, vdd, res_scale and cap_scale in the header.
+
+Figures
+-------
+
+Every figure is taken over the compared window, and the eye only on a settled lane.
+
+===================== ============================================================================
+Figure                Meaning
+===================== ============================================================================
+bit_errors            errors at the best phase, against every shift of the PRBS-7 period
+bits_compared         254
+eye_height_mvppd      inner opening at the best phase
+eye_width_ui          widest run of phases with a positive opening
+settle_mv             largest change of the far-end differential at the eye's phase between each
+                      bit of the first period and the same bit of the second
+tail_current_ma       (vdd − mean pad common mode) / (25 ohm × res_scale)
+far_cm_drift_mv       change of the far-end common mode from the first period's mean to the second's
+ibias_drift_mv        the same for tail_dac's ibias, a flight ahead of the window (transistor lane only)
+energy_pj_per_bit     mean power of vdd over the window divided by 16 Gb/s
+crossing_margin_ps    smaller of setup and hold of the 4:2 outputs into the first tap latches
+plane_margin_ps       distance from a plane change to the nearest clk2g rising edge (100 ps or more)
+===================== ============================================================================
+
+The PRBS-7 period is odd, so each bit takes the other half-rate path in the second period and settle_mv also bounds the mismatch between the even and odd paths. tail_current_ma holds because the far end takes no common-mode current, so the loads carry the whole tail current. It is read over the window itself, because the pads carry the reflected power-up wave until twice the flight, while ibias is read a flight earlier, when the compared bits leave the driver.
+
 Time step collapse at the channel's delay line
 ----------------------------------------------
 
@@ -19,4 +69,78 @@ The first transistor lane at tt stopped before its first time step: gmin steppin
 Lane too slow at a 0.5 ps step
 ------------------------------
 
-With the time step held to 0.5 ps the tt lane had not finished after 45 CPU minutes, and a 1.5 ns cut of it took 160 s, nearly all of it in device evaluation (about 1,300 BSIM-CMG instances). The same cut took 80 s with a 1 ps limit and 58 s with 2 ps, with no rejected time points in any of them. The lane now runs with a 2 ps limit and writes its waveforms on a 1 ps grid. The whole tt lane then took 15 CPU minutes and carried 254 bits with no error. The eye has not yet been compared between the 2 ps and a finer step on the whole lane.
+With the time step held to 0.5 ps the tt lane had not finished after 45 CPU minutes, and a 1.5 ns cut of it took 160 s, nearly all of it in device evaluation (about 1,300 BSIM-CMG instances). The same cut took 80 s with a 1 ps limit and 58 s with 2 ps, with no rejected time points in any of them. The lane now runs with a 2 ps limit and writes its waveforms on a 1 ps grid.
+
+Compared before it had settled
+------------------------------
+
+The first sign-off lane opened its window 10.52 ns after power-up at the bench receiver, 4.5 ns after rst_n at the driver. tail_dac's ibias (1 pF, charged from zero through its mirror alone) was still rising while the first compared period left the driver, the far-end common mode fell from 565 to 463 mV across the window, and the eye over both periods was 19.3 mVppd at tt.
+
+A run of the same circuit at tt, long enough for a window at 18.52 ns, shows the start-up. ibias rose at a constant slope for 6 ns and was settled from about 8 ns. The supply ramp put 360 mV of common mode on the pads and into the line, and the pads fell to 260 mV while the tail current grew. That wave reached the receiver at 6 ns and came back to the pads at 12.1 ns, where the pad common mode rose to 520 mV, and the far end was within a few millivolts of 463 mV from about 16 ns.
+
+A second run at tt, with tail_dac's start-up legs, the unit-cell driver and the replica on ibias, brought ibias to its level within 1 ns, yet a window at 14.52 ns still gave 53.3 mVppd and 17.4 mV between the periods. Until the common-mode wave came back, the pads sat at 270 mV and the bits launched then were smaller. The window now waits for that round trip (see Compared window). The bench's figures over each window of the two runs:
+
+================== ======== ======== ======== ======== ======== ========
+Run                first tail_dac      start-up legs
+------------------ ----------------- -----------------------------------
+Window at (ns)     10.52    18.52    10.52    14.52    18.52    20.17
+================== ======== ======== ======== ======== ======== ========
+bit errors         0 / 254  0 / 254  0 / 254  0 / 254  0 / 254  0 / 254
+eye height (mVppd) 19.31    85.78    53.31    53.31    75.15    75.08
+eye width (UI)     0.81     0.86     0.83     0.83     0.86     0.86
+settle_mv          39.7     4.29     18.2     17.4     3.40     3.18
+far_cm_drift_mv    27.7     5.07     7.33     6.80     6.76     6.43
+ibias_drift_mv     17.5     0.26     0.02     0.06     0.03     0.003
+tail_current_ma    9.64     9.20     10.10    8.95     8.77     8.71
+energy (pJ/bit)    0.778    0.759    0.890    0.840    0.832    0.830
+================== ======== ======== ======== ======== ======== ========
+
+At 20.17 ns the 3.2 mV that remains is mostly the even and odd paths. At the eye's phase the bits that go from the first path to the second change by 1.2 mV on average and the others by −0.7 mV, which is about 0.9 mV of mismatch and 0.26 mV by which every level rises between the periods. The far-end common mode still creeps up by about 0.4 mV/ns through the window, which is the line's own slow common-mode tail and does not reach the differential.
+
+Runs at tt, the earlier windows by ``gialt.lane.analyse`` on the same waveforms and the start-up plots by ``python -m gialt.eye_plot FOLDER TITLE OUT --startup``:
+
+- ``signoff sim signoff/gialt.toml lane --corner tt`` on the tree before tail_dac's start-up legs, Sparse, copied to ``build/lane/tt_2p_sparse``
+- the lane deck with KLU on copies of the later tree's cells and netlists, in ``build/lane/tt_new_klu`` (window at 18.52 ns) and ``build/lane/tt_new_klu_w20`` (20.17 ns). netlists/lane.sp had not yet taken the front end's new ports, so its copy ties rst_n to the chip reset and swing_chop and swing_strobe to vss.
+
+Step limit of 2 ps against 1 ps
+-------------------------------
+
+The whole lane at tt was run once at each step limit on the same circuit (the first tail_dac), with Sparse, one thread and the window at 18.52 ns. The eye moved by far less than the 5% that would make the sign-off lane take the finer step, so it keeps 2 ps.
+
+==================== ========= ========= ========
+Figure               2 ps      1 ps      change
+==================== ========= ========= ========
+bit errors           0 / 254   0 / 254
+eye height (mVppd)   85.78     85.82     +0.05%
+eye width (UI)       0.859     0.844     −1.8%
+settle_mv            4.29      4.42
+energy (pJ/bit)      0.7587    0.7584    −0.04%
+crossing margin (ps) 34.60     34.48
+CPU time             1164 s    1851 s
+==================== ========= ========= ========
+
+The width moved by one phase step of the eye search (1/64 UI). The far-end waveforms of the two runs differ by 2.0 mV at most and 0.95 mV rms over the window. Runs: ``signoff sim signoff/gialt.toml lane --corner tt`` and ``signoff sim signoff/gialt.toml lane_fine --corner tt`` (``python -m gialt.lane --max-step 1p``), copied to ``build/lane/tt_2p_sparse`` and ``build/lane/tt_1p_sparse``.
+
+Several threads a run
+---------------------
+
+The first lane deck set no num_threads, and a 2 ns cut of the lane took 83 CPU s in 47 s, because ngspice evaluated the OSDI devices on several threads. The deck now sets ``num_threads=1`` in its control block before the run, and the CPU time of every run below is within 3% of its wall time (other runs shared the machine).
+
+The 2 ps deck was then run again with ``.options klu``. Its far-end waveform differs from the Sparse run's by 0.7 uV at most over the window, and every figure agrees to four digits or more, so the lane now runs with KLU (``--sparse`` goes back to Sparse).
+
+=================================== ====== ======== ========= ==================
+Run at tt                           Solver CPU time Wall time eye height (mVppd)
+=================================== ====== ======== ========= ==================
+first tail_dac, 2 ps, 552 bit times Sparse 1164 s   1189 s    85.7787
+first tail_dac, 2 ps, 552 bit times KLU    968 s    973 s     85.7786
+first tail_dac, 1 ps, 552 bit times Sparse 1851 s   1883 s    85.8222
+start-up legs, 2 ps, 552 bit times  KLU    1202 s   1207 s    75.15
+start-up legs, 2 ps, 579 bit times  KLU    1118 s   1119 s    75.08
+=================================== ====== ======== ========= ==================
+
+Runs: the KLU run is the deck of ``build/lane/tt_2p_sparse`` with ``.options klu`` added, on copies of its header, cells and netlists, in ``build/lane/tt_2p_klu``.
+
+Even and odd paths apart at ss
+------------------------------
+
+At ss the settled lane gave 52.3 mVppd and 0.78 UI with settle_mv at 13.7 mV, against 3.2 mV at tt. The difference does not shrink across the window (the largest in each block of 16 bits lies between 9.2 and 13.8 mV), ibias holds within 0.002 mV, and the levels rise by only 0.7 mV between the periods. The far-end zero crossings of the two half-rate paths sit 5.1 ps apart at ss against 1.0 ps at tt, so the eye has two groups of edges and the bits of one path are sampled nearer their edge. This is the duty error of clk8g at the hand-set dcc_code of 64, which the lane does not train, so the lane_settle row (4 mV) is unmet at ss until the codes come from the logic. Run: ``build/lane/ss_new_klu_w20``.

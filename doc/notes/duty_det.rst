@@ -1,0 +1,132 @@
+duty_det
+========
+
+The detector compares the mean levels of clk_p and clk_n. A 1 ps longer high
+phase of clk_p raises its mean by vdd/125 and lowers that of clk_n by the same
+amount, so the difference moves by about 11 mV/ps at 0.7 V. Each phase is
+averaged by two RC sections in series. The first (4 kohm, 0.1 pF) takes the
+8 GHz ripple down to about 27 mV, and the second (11 kohm, 0.5 pF) leaves about
+0.1 mV, which is far below the ripple budget at any strobe phase. The two
+sections give a step response with 63% of its change after 8.0 ns at tt. The
+only load on clk8g is the 4 kohm resistor and its wire, with no gate on it.
+
+Four transmission gates after the averages pass them to the comparator straight
+while chop is low and swapped while it is high. The switches sit after the
+filter, so a chop change needs no new settling. The comparator is a StrongARM
+latch with an slvt input pair, which keeps its gain at the 0.33 V common mode of
+the slow corner. Its decision nodes drive two equal inverters and a NOR
+set-reset latch, which holds det_out from one strobe to the next. det_out is
+high when the straight average of clk_p is above that of clk_n, so it rises
+when clk_p's high phase is too long.
+
+====================  =========  =================================================
+Port                  Direction  Function
+====================  =========  =================================================
+clk_p, clk_n          in         the clock buffer's outputs, as the final muxes see them
+chop                  in         low: straight, high: averages swapped
+strobe                in         the comparator decides on its rising edge
+det_out               out        decision, valid latency_ns after the strobe's rise
+vdd, vss              supply
+====================  =========  =================================================
+
+Measurement
+-----------
+
+``gialt/detector.py`` measures the figures that the logic's model reads. Three
+short decks keep the cost under a CPU minute a corner.
+
+- The gain comes from the loaded clock path of benches/clock_path.sp with the
+  detector in place, at the code whose corrector error is nearest zero, with the
+  input duty 2% below and then 2% above the bench's own. Because no dc current
+  leaves the averages, each settles on the mean of its phase, and the gain is
+  the change of the difference of the two means over the change of the duty
+  error at clk_p. The deck powers up from zero with the averages preset at
+  vdd/2.
+- The ripple is the difference at the comparator's inputs at each strobe's rise,
+  less the averages' slow drift from their preset. The drift is fitted clear of
+  the kickback that follows each strobe edge.
+- The time constant is the time to 63% of a 40 mV step of the phases' mean
+  levels. The same deck then strobes the detector straight and swapped, and
+  fails unless det_out follows the sign of the step and then its opposite.
+- The offset is minus the comparator's trip point, read from a slow ramp up and
+  down of a differential input at the comparator alone, in 0.25 mV steps.
+- The latency is the longest delay from the strobe's rise to det_out over
+  alternating inputs of 1 mV.
+
+The figures at a 45% input duty and code 64, from ``python -m gialt.detector
+0.45`` run as a command bench on the schematic, are:
+
+=====================  ======  ======  ======
+Figure                 tt      ss      ff
+=====================  ======  ======  ======
+gain_mv_per_ps         11.13   10.59   11.69
+offset_mv              0.0     0.0     0.0
+tau_ns                 8.00    10.11   6.13
+latency_ns             0.104   0.142   0.077
+ripple_mv              0.16    0.02    0.13
+=====================  ======  ======  ======
+
+The nominal comparator is exactly symmetric, so its offset is zero within the
+ramp's step. Its offset under mismatch is left to the mismatch bench. At ss the
+time constant is close to the 10.6 ns that the logic's reset wait of 64 clk2g
+cycles allows for three time constants.
+
+Comparator with a memory
+------------------------
+
+In the first cut the StrongARM's decision nodes drove a NAND set-reset latch
+directly. In the comparator deck at tt the output stayed high through the
+alternating 1 mV inputs, and along the ramps it changed at +3.9 mV going up and
+-3.9 mV going down. The gate capacitance that each decision node saw in the NAND
+depended on the state of the latch, so the last decision loaded the two sides
+unequally. Two equal inverters now isolate the decision nodes from a NOR latch,
+and the same deck gives a trip point within one 0.25 mV step of zero both ways.
+
+Operating point with preset averages
+------------------------------------
+
+The first path deck preset the averages to vdd/2 with .ic. The operating point of
+the whole clock path then failed at tt with a time step too small, although the
+same deck without the .ic converged. Bench switches that held the detector's
+inputs at vdd/2 for the operating point worked until the corrector's cell was
+revised, after which the operating point at ff ended in a singular matrix at one
+of the corrector's load nodes. The path deck now powers up from zero with uic,
+as the corrector's own sweep does, and the .ic on the averages holds as their
+initial condition. The clock path settles within 0.25 ns at ff.
+
+Locked loop bench
+-----------------
+
+The dcc bench (``gialt/dcc_bench.py``) runs at clk_duty 0.45 and 0.55 at each
+corner. It sweeps the corrector over every code at that input duty, measures the
+detector at the code whose error is nearest zero, trains the logic on the model
+of both, and simulates the code that the logic wrote with the detector strobed
+on the loaded clock path. duty_error_ps is the magnitude of clk_p's high time
+less half the period at the final muxes. The bench then sweeps every code at
+35% input in the 0.45 run and at 65% input in the 0.55 run, and prints the
+narrowest phase at the corrector output, so the two runs of a corner cover both
+extremes with one extra sweep each. A swallowed pulse in either sweep gives a
+narrowest phase of zero, which fails dcc_narrowest_phase, and the loop is still
+trained. A flagged duty loop still prints its figures, and duty_flags counts its
+flags.
+
+The loop's part of the bench, up to the simulation of the code found, gave the
+following on the schematic. The model's error is the corrector sweep's at that
+code. The tt run at 0.45 is the whole bench under ``signoff sim``, which also
+gave a narrowest phase of 26.6 ps at 35% input. It took 10 CPU minutes, of
+which the two corrector sweeps took 9.
+
+======  ==========  ========  ===========  ==============  =====
+Corner  Input duty  dcc_code  Model (ps)   Simulated (ps)  Flags
+======  ==========  ========  ===========  ==============  =====
+tt      0.45        94        +0.16        +0.21           none
+tt      0.55        41        +0.14        +0.16           none
+ss      0.45        92        +0.05        +0.07           none
+ff      0.55        40        +0.16        +0.21           none
+======  ==========  ========  ===========  ==============  =====
+
+With the bits of dcc_code wired to the corrector in reverse order (the patch
+tests/faults/fault_dcc_code_reversed.patch), the corrector's curve at tt with a
+45% input is no longer monotonic. The logic's search dithered between codes 126
+and 127 in both chop states and wrote 127, with no flag raised. The bench gave a
+duty error of 8.11 ps there (8.02 ps in the model), which fails duty_error.

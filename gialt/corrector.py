@@ -1,0 +1,408 @@
+"""Duty-cycle corrector: duty error at the final muxes for every code, from the loaded clock path."""
+
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from gialt import measure, spice
+from gialt.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 125e-12
+EDGE = 20e-12
+CODE_EDGE = 10e-12
+SWING = 0.2
+BITS = 7
+RAMP = 100e-12
+START = 1.0e-9
+
+# each code is held 2.5 periods and judged over the last whole period, which ends as the next code
+# arrives; a code change reaches clk_p only some 50 ps later
+SETTLE_PERIODS = 1.5
+MEASURE_PERIODS = 1
+CODE_PERIODS = 2.5
+WORKERS = 2
+
+# a 2 ps step limit moved single code steps by up to 0.05 ps at ff
+STEP = "1.5p"
+DUTIES = (0.35, 0.45, 0.55, 0.65)
+LIMIT_WIDTHS = tuple(width * 1e-12 for width in (40, 34, 30, 28, 26, 24, 22, 20, 18, 16, 14, 12))
+LIMIT_PERIODS = 6
+LIMIT_RESET = 2
+LIMIT_EDGE = 10e-12
+LIMIT_WARMUP = 6
+
+LOADS = """\
+* final muxes on a supply of their own, d0 high and d1 low so that they switch on every edge
+vload vdd_load 0 pwl(0 0 RAMP {vdd})
+xpre_mux vdd_load 0 0 vdd_load clk_p clk_n pre_p pre_n vdd_load 0 cml_mux slices=4
+xmain_mux vdd_load 0 0 vdd_load clk_p clk_n main_p main_n vdd_load 0 cml_mux slices=10
+xpost_mux vdd_load 0 0 vdd_load clk_p clk_n post_p post_n vdd_load 0 cml_mux slices=4
+
+* tap latches with static data
+xpre_d0 vdd_load clk_n pre_d0b pre_d0 vdd_load 0 tap_latch
+xpre_d1 0 clk_p pre_d1b pre_d1 vdd_load 0 tap_latch
+xmain_d0 vdd_load clk_n main_d0b main_d0 vdd_load 0 tap_latch
+xmain_d1 0 clk_p main_d1b main_d1 vdd_load 0 tap_latch
+xpost_d0 vdd_load clk_n post_d0b post_d0 vdd_load 0 tap_latch
+xpost_d1 0 clk_p post_d1b post_d1 vdd_load 0 tap_latch
+
+* reset synchroniser and first divider, out of reset
+xrst_sync vdd_load clk_p div_rst_n vdd_load 0 rst_sync
+xdiv_4g clk_p clk_n div_rst_n clk4g_i clk4g_ib clk4g_q vdd_load 0 div2
+
+cw_clk_p clk_p 0 {0.15f*cap_scale}
+cw_clk_n clk_n 0 {0.15f*cap_scale}
+"""
+
+DETECTOR = """\
+* duty detector, idle
+xdetector clk_p clk_n 0 0 det_out vdd_load 0 duty_det
+"""
+
+
+def code_period():
+    return CODE_PERIODS * PERIOD
+
+
+def code_sources(codes):
+    """PWL sources through 100 ohm that hold each code for one code period, from START on."""
+    lines = []
+    for bit in range(BITS):
+        levels = [code >> bit & 1 for code in codes]
+        points = [(0.0, levels[0])]
+        for k in range(1, len(codes)):
+            if levels[k] != levels[k - 1]:
+                change = START + k * code_period()
+                points += [(change - CODE_EDGE / 2, levels[k - 1]), (change + CODE_EDGE / 2, levels[k])]
+        pwl = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+        lines.append(f"vcode{bit} code{bit}_src 0 pwl({pwl})")
+        lines.append(f"rcode{bit} code{bit}_src c{bit} 100")
+    return lines
+
+
+def has_detector(netlist_text):
+    return re.search(r"(?im)^\s*\.subckt\s+duty_det\b", netlist_text) is not None
+
+
+def detector_presets(netlist_text):
+    """.ic lines that start the detector's averaging capacitors at vdd/2 in place of a settling of many ns."""
+    found = re.search(r"(?ims)^\s*\.subckt\s+duty_det\s+(.*?)$(.*?)^\s*\.ends", netlist_text)
+    if not found:
+        raise MeasureError("the netlist holds no duty_det subcircuit")
+    ports = set(found[1].lower().split())
+    nodes = []
+    for line in found[2].splitlines():
+        words = line.split()
+        if words and words[0][0] in "cC" and not words[0].lower().startswith("cw_"):
+            nodes += [node for node in words[1:3] if node.lower() not in ports | {"0", "gnd"}]
+    return [f".ic v(xdetector.{node})={{vdd/2}}" for node in dict.fromkeys(nodes)]
+
+
+def deck(header, netlist, duty, codes, presets):
+    high = duty * PERIOD - EDGE
+    if not 0 < high < PERIOD - 2 * EDGE:
+        raise MeasureError(f"input duty {duty!r} leaves no flat top with {EDGE * 1e12:.0f} ps edges")
+    stop = START + len(codes) * code_period() + 10e-12
+    low_level, high_level = f"{{vdd/2-{SWING}}}", f"{{vdd/2+{SWING}}}"
+    lines = [
+        "* clock path with its lane loads, corrector codes stepped",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'netlists/clock.sp'}",
+        "",
+        "* supplies ramp up from zero, because the latches' operating point has no unique solution",
+        f"vsupply vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+        "",
+        "* bench clock, 0.8 Vppd about vdd/2 through 50 ohm a side",
+        f"vsourcep sourcep 0 pulse({low_level} {high_level} 0 {EDGE:.4e} {EDGE:.4e} {high:.6e} {PERIOD:.6e})",
+        f"vsourcen sourcen 0 pulse({high_level} {low_level} 0 {EDGE:.4e} {EDGE:.4e} {high:.6e} {PERIOD:.6e})",
+        "rsourcep sourcep ck8_p 50",
+        "rsourcen sourcen ck8_n 50",
+        "",
+        *code_sources(codes),
+        "",
+        "xclock ck8_p ck8_n c0 c1 c2 c3 c4 c5 c6 clk_p clk_n vdd 0 clock",
+        "",
+        LOADS.replace("RAMP", f"{RAMP:.4e}"),
+        DETECTOR + "\n".join(presets) + "\n" if presets is not None else "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vdd) v(clk_p) v(xclock.ck_dcc)",
+        f"tran 0.25p {stop:.6e} 0 {STEP} uic",
+        "wrdata clock.txt v(vdd) v(clk_p) v(xclock.ck_dcc)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def high_time(t, v, threshold, begin, end):
+    """Time (s) that v spends above threshold from begin to end, edges interpolated."""
+    measure._cover(t, begin, end)
+    edges = measure.crossings(t, v, threshold, "both")
+    edges = edges[(edges > begin) & (edges < end)]
+    marks = np.concatenate(([begin], edges, [end]))
+    middles = (marks[:-1] + marks[1:]) / 2
+    high = np.interp(middles, t, v) > threshold
+    return float(np.sum(np.diff(marks)[high]))
+
+
+def high_error(t, v, threshold, begin, periods, period=PERIOD):
+    """Mean high time less half the period over whole periods from begin; the phase of begin does not matter."""
+    if not (isinstance(periods, (int, np.integer)) and periods >= 1):
+        raise MeasureError(f"periods must be a positive integer, not {periods!r}")
+    return high_time(t, v, threshold, begin, begin + periods * period) / periods - period / 2
+
+
+def analyse(wave, codes, start=START, allow_swallow=False):
+    """Duty error of clk_p for every code and the narrowest phase of ck_dcc, from one run's waveforms."""
+    t = wave["time"]
+    vdd = wave["v(vdd)"]
+    settled = vdd[t >= start]
+    if settled.size < 2 or np.ptp(settled) > 1e-3 or not settled[0] > 0:
+        raise MeasureError("supply is not a steady positive level after the start")
+    threshold = settled[0] / 2
+    end = start + len(codes) * code_period()
+    if end > t[-1] + 1e-15:
+        raise MeasureError(f"run ends at {t[-1]:.6g} s, before the last code ends at {end:.6g} s")
+
+    errors = [high_error(t, wave["v(clk_p)"], threshold, start + k * code_period() + SETTLE_PERIODS * PERIOD,
+                         MEASURE_PERIODS) for k in range(len(codes))]
+
+    # every code must hold one rise and one fall a period at both nodes; a swallowed pulse leaves a long phase
+    swallowed = set()
+    narrowest = np.inf
+    for name in ("v(xclock.ck_dcc)", "v(clk_p)"):
+        edges = measure.crossings(t, wave[name], threshold, "both") if np.ptp(wave[name][t >= start]) > threshold \
+            else np.array([])
+        edges = edges[(edges >= start) & (edges <= end)]
+        marks = np.concatenate(([start], edges, [end]))
+        for k, code in enumerate(codes):
+            begin = start + k * code_period()
+            inside = marks[(marks >= begin) & (marks <= begin + code_period())]
+            spans = np.diff(np.concatenate(([begin], inside, [begin + code_period()])))
+            if spans.max() > 0.9 * PERIOD:
+                swallowed.add(int(code))
+        if name == "v(xclock.ck_dcc)" and edges.size > 1:
+            narrowest = float(np.diff(edges).min())
+    if swallowed and not allow_swallow:
+        raise MeasureError(f"pulses are swallowed at codes {sorted(swallowed)}")
+    return {"error_ps": [error * 1e12 for error in errors],
+            "narrowest_phase_ps": 0.0 if swallowed else narrowest * 1e12,
+            "swallowed_codes": sorted(swallowed)}
+
+
+def chunks(codes, workers):
+    codes = list(codes)
+    if not codes or any(not (isinstance(code, (int, np.integer)) and 0 <= code < 2 ** BITS) for code in codes):
+        raise MeasureError(f"codes must be a non-empty list of integers 0 to {2 ** BITS - 1}")
+    size = -(-len(codes) // workers)
+    return [codes[index:index + size] for index in range(0, len(codes), size)]
+
+
+def curve(header, netlist, folder, duty, codes=range(128), workers=WORKERS, allow_swallow=False):
+    """Duty error (ps) of clk_p at the final muxes for each code, and the narrowest ck_dcc phase (ps).
+
+    A swallowed pulse raises, unless allow_swallow is set: then the narrowest phase is 0 and the codes
+    concerned are listed, for the extreme input duties at which only the narrowest phase is wanted.
+    """
+    folder = Path(folder)
+    try:
+        netlist_text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read the netlist: {error}") from error
+    detector = has_detector(netlist_text)
+    if not detector and (ROOT / "cells/duty_det.sp").exists():
+        raise MeasureError("cells/duty_det.sp exists but the netlist holds no duty_det; list it in the bench's cells")
+    presets = detector_presets(netlist_text) if detector else None
+    parts = chunks(codes, min(workers, 2))
+
+    def run_part(index):
+        part_folder = folder / f"part{index}"
+        spice.run(part_folder, "clock", deck(header, netlist, duty, parts[index], presets), ["clock.txt"])
+        wave = measure.read_wrdata(part_folder / "clock.txt", ["v(vdd)", "v(clk_p)", "v(xclock.ck_dcc)"])
+        return analyse(wave, parts[index], allow_swallow=allow_swallow)
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        results = list(pool.map(run_part, range(len(parts))))
+    errors = [error for result in results for error in result["error_ps"]]
+    return {
+        "input_duty": duty,
+        "codes": [int(code) for part in parts for code in part],
+        "error_ps": errors,
+        "narrowest_phase_ps": min(result["narrowest_phase_ps"] for result in results),
+        "swallowed_codes": [code for result in results for code in result["swallowed_codes"]],
+        "detector_loaded": detector,
+    }
+
+
+def summary(result):
+    """Range from code 64, worst step and falling steps of a full curve."""
+    if result["codes"] != list(range(2 ** BITS)):
+        raise MeasureError("a summary needs every code from 0 to 127 in order")
+    error = np.array(result["error_ps"])
+    steps = np.diff(error)
+    return {
+        "range_low_ps": float(error[64] - error[0]),
+        "range_high_ps": float(error[127] - error[64]),
+        "step_max_ps": float(steps.max()),
+        "falling_steps": int(np.count_nonzero(steps < 0)),
+        "error_c64_ps": float(error[64]),
+        "narrowest_phase_ps": result["narrowest_phase_ps"],
+        "swallowed_codes": len(result["swallowed_codes"]),
+    }
+
+
+def width_pattern(widths, periods=LIMIT_PERIODS):
+    """Blocks of periods with a narrow high phase, then the same with a narrow low phase: (block, high time)."""
+    widths = sorted(widths, reverse=True)
+    if not widths or any(not 0 < width < PERIOD / 2 for width in widths):
+        raise MeasureError(f"phase widths must lie between 0 and {PERIOD / 2 * 1e12:.1f} ps")
+    blocks = [("high", width, width) for width in widths] + [("low", width, PERIOD - width) for width in widths]
+    return blocks, periods
+
+
+def width_sources(blocks, periods):
+    """Corrector output stand-in through 50 ohm, and a toggled reset for the probe synchroniser."""
+    points, reset = [], [(0.0, 0)]
+    for period in range(LIMIT_WARMUP, 0, -1):
+        rise = START - period * PERIOD + PERIOD / 4
+        points += [(rise - LIMIT_EDGE / 2, 0), (rise + LIMIT_EDGE / 2, 1),
+                   (rise + PERIOD / 2 - LIMIT_EDGE / 2, 1), (rise + PERIOD / 2 + LIMIT_EDGE / 2, 0)]
+    for index, (_, _, high) in enumerate(blocks):
+        block = START + index * periods * PERIOD
+        for period in range(periods):
+            rise = block + period * PERIOD + PERIOD / 4
+            points += [(rise - LIMIT_EDGE / 2, 0), (rise + LIMIT_EDGE / 2, 1),
+                       (rise + high - LIMIT_EDGE / 2, 1), (rise + high + LIMIT_EDGE / 2, 0)]
+        reset += [(block - CODE_EDGE / 2, 1), (block + CODE_EDGE / 2, 0),
+                  (block + LIMIT_RESET * PERIOD - CODE_EDGE / 2, 0), (block + LIMIT_RESET * PERIOD + CODE_EDGE / 2, 1)]
+    clock = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in [(0.0, 0)] + points)
+    reset = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in reset)
+    return [f"vdcc dcc_src 0 pwl({clock})", "rdcc dcc_src ck_dcc 50",
+            f"vprobe probe_src 0 pwl({reset})", "rprobe probe_src probe_rst_n 100"]
+
+
+def width_deck(header, netlist, blocks, periods, presets):
+    stop = START + len(blocks) * periods * PERIOD + 10e-12
+    loads = LOADS.replace("RAMP", f"{RAMP:.4e}")
+    # the main even latch takes the divider output, so that it must write on every clk_n phase
+    loads = loads.replace("xmain_d0 vdd_load clk_n", "xmain_d0 clk4g_i clk_n")
+    lines = [
+        "* clock buffers and their lane loads, fed with ever narrower phases",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vsupply vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})",
+        *width_sources(blocks, periods),
+        "xbuffer ck_dcc clk_p clk_n vdd 0 ck_buf",
+        "",
+        loads,
+        "* probe synchroniser, reset at the start of every block",
+        "xrst_probe probe_rst_n clk_p probe_out vdd_load 0 rst_sync",
+        DETECTOR + "\n".join(presets) + "\n" if presets is not None else "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vdd) v(ck_dcc) v(clk4g_i) v(main_d0b) v(probe_out)",
+        f"tran 0.25p {stop:.6e} 0 {STEP} uic",
+        "wrdata width.txt v(vdd) v(ck_dcc) v(clk4g_i) v(main_d0b) v(probe_out)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_count(t, v, threshold, begin, end):
+    above = v > threshold
+    inside = (t >= begin) & (t <= end)
+    return int(np.count_nonzero(above[inside][1:] != above[inside][:-1]))
+
+
+def width_analyse(wave, blocks, periods, start=START):
+    """Whether the divider, the probe latch and the probe synchroniser worked through each block."""
+    t = wave["time"]
+    vdd = wave["v(vdd)"][t >= start]
+    if vdd.size < 2 or np.ptp(vdd) > 1e-3 or not vdd[0] > 0:
+        raise MeasureError("supply is not a steady positive level after the start")
+    threshold = vdd[0] / 2
+    measure._cover(t, start, start + len(blocks) * periods * PERIOD)
+    results = []
+    for index, (kind, width, _) in enumerate(blocks):
+        block = start + index * periods * PERIOD
+        counted = (block + PERIOD, block + periods * PERIOD)
+        divider = edge_count(t, wave["v(clk4g_i)"], threshold, *counted)
+        latch = edge_count(t, wave["v(main_d0b)"], threshold, *counted)
+        released = np.interp(block + (LIMIT_RESET - 0.25) * PERIOD, t, wave["v(probe_out)"]) < threshold
+        synchronised = np.interp(block + periods * PERIOD - PERIOD / 8, t, wave["v(probe_out)"]) > threshold
+        passed = min(divider, latch) >= periods - 2 and released and synchronised
+        results.append({"phase": kind, "width_ps": width * 1e12, "divider_edges": divider, "latch_edges": latch,
+                        "reset_held": bool(released), "reset_released": bool(synchronised), "passed": bool(passed)})
+
+    limits = {}
+    for kind in ("high", "low"):
+        rows = [row for row in results if row["phase"] == kind]
+        if not rows[0]["passed"]:
+            raise MeasureError(f"even a {rows[0]['width_ps']:.1f} ps {kind} phase fails to clock the loads")
+        passing = rows[0]["width_ps"]
+        for row in rows[1:]:
+            if not row["passed"]:
+                break
+            passing = row["width_ps"]
+        limits[kind] = passing
+    return {"limit_high_ps": limits["high"], "limit_low_ps": limits["low"],
+            "limit_ps": max(limits.values()), "blocks": results}
+
+
+def phase_limit(header, netlist, folder, widths=LIMIT_WIDTHS):
+    """Narrowest high and low phase at the corrector output that still clocks the divider, latch and synchroniser."""
+    try:
+        netlist_text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read the netlist: {error}") from error
+    presets = detector_presets(netlist_text) if has_detector(netlist_text) else None
+    blocks, periods = width_pattern(widths)
+    folder = Path(folder)
+    spice.run(folder, "width", width_deck(header, netlist, blocks, periods, presets), ["width.txt"])
+    wave = measure.read_wrdata(folder / "width.txt", ["v(vdd)", "v(ck_dcc)", "v(clk4g_i)", "v(main_d0b)",
+                                                      "v(probe_out)"])
+    return width_analyse(wave, blocks, periods)
+
+
+def main(arguments):
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    if "SIGNOFF_CLK_DUTY" in os.environ:
+        duties = [float(os.environ["SIGNOFF_CLK_DUTY"])]
+    else:
+        duties = [float(value) for value in arguments] or DUTIES
+
+    limit = phase_limit(header, netlist, folder / "limit")
+    (folder / "limit.json").write_text(json.dumps(limit, indent=1) + "\n")
+    print(f"phase_limit_high_ps = {limit['limit_high_ps']:.6g}")
+    print(f"phase_limit_low_ps = {limit['limit_low_ps']:.6g}")
+
+    for duty in duties:
+        name = f"d{round(duty * 100):02d}"
+        result = curve(header, netlist, folder / name, duty, allow_swallow=not 0.4 <= duty <= 0.6)
+        (folder / f"{name}.json").write_text(json.dumps(result, indent=1) + "\n")
+        for key, value in summary(result).items():
+            print(f"{key}_{name} = {value:.6g}")
+        print(f"phase_margin_ps_{name} = {result['narrowest_phase_ps'] - limit['limit_ps']:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasureError, KeyError, ValueError, OSError) as failure:
+        print(f"dcc_curve failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,329 @@
+"""Swing part of the model parameters: the replica's level and the driver's current over tail_code."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gialt import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+FRONTEND = ROOT / "netlists/frontend.sp"
+TAIL_CODES = 64
+MAIN_TAPS_OFF = 22
+
+STROBE_PERIOD = 500e-12
+EDGE = 20e-12
+LATENCY_OVERDRIVES_MV = [8.0, -8.0, 4.0, -4.0, 2.0, -2.0]
+OFFSET_SPAN_MV = 5.0
+OFFSET_STEP_MV = 0.1
+STEP_CODES = (24, 40)
+STEP_TIME = 0.2e-9
+STEP_HOLD = 3.8e-9
+ROW = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def front_end_lines(codes):
+    """Front end with taps off, data static with main_p high, clocks still, far end of 100 ohm."""
+    main = ["vdd" if MAIN_TAPS_OFF >> bit & 1 else "0" for bit in range(5)]
+    data = ["vdd", "0"] * 6
+    ports = (data + ["vdd", "0"] + ["0"] * 10 + main + codes
+             + ["iref", "vdd", "0", "0", "swing_cmp", "pad_p", "pad_n", "vdd", "0"])
+    return [
+        "vdd vdd 0 {vdd}",
+        "vbias vdd_bias 0 {vdd}",
+        "iref vdd_bias iref 40u",
+        "vscale scale 0 {res_scale}",
+        "xfe " + " ".join(ports) + " frontend",
+        "rfar pad_p pad_n 100",
+        "cload swing_cmp 0 1f",
+    ]
+
+
+def sweep_deck(header, netlist):
+    codes = [f"t{bit}" for bit in range(6)]
+    lines = [
+        "* replica and driver over tail_code",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {FRONTEND}",
+        *front_end_lines(codes),
+        *(f"vt{bit} t{bit} 0 0" for bit in range(6)),
+        "* at ff some codes meet a singular matrix on the first Newton pass, so each op starts with gmin stepping",
+        ".option noopiter",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let supply = v(vdd)",
+        "set supply = \"$&supply\"",
+        "set code = 0",
+        "while $code < 64",
+        "  let rest = $code",
+        *(line for bit in range(6) for line in (
+            "  let level = (rest - 2*floor(rest/2))*$supply",
+            f"  alter vt{bit} dc=$&level",
+            "  let rest = floor(rest/2)")),
+        "  op",
+        "  let current = (2*v(vdd) - v(xfe.out_p) - v(xfe.out_n))/(50*v(scale))",
+        "  let swing = v(vdd) - v(xfe.xreplica.drain)",
+        "  let target = v(vdd) - v(xfe.xreplica.ref)",
+        "  echo row $code $&current $&swing $&target",
+        "  let next = $code + 1",
+        "  set code = \"$&next\"",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_sweep(report):
+    rows = ROW.findall(report)
+    if len(rows) != TAIL_CODES:
+        raise measure.MeasureError(f"tail_code sweep gave {len(rows)} rows, not {TAIL_CODES}")
+    table = np.array([[float(value) for value in row] for row in rows])
+    if not np.array_equal(table[:, 0], np.arange(TAIL_CODES)) or not np.all(np.isfinite(table)):
+        raise measure.MeasureError("tail_code sweep rows are out of order or not finite")
+    return {"current_ma": table[:, 1] * 1e3, "swing_mv": table[:, 2] * 1e3, "target_mv": table[:, 3] * 1e3}
+
+
+def aim_current(swing_mv, current_ma, target_mv):
+    """Driver current at which the replica's level crosses the target, by linear interpolation."""
+    swing_mv, current_ma = np.asarray(swing_mv, float), np.asarray(current_ma, float)
+    if np.any(np.diff(swing_mv) <= 0):
+        raise measure.MeasureError("replica level does not rise with every tail_code step")
+    if not swing_mv[0] <= target_mv <= swing_mv[-1]:
+        raise measure.MeasureError(f"target {target_mv:.1f} mV lies outside the replica's "
+                                   f"{swing_mv[0]:.1f} to {swing_mv[-1]:.1f} mV")
+    return float(np.interp(target_mv, swing_mv, current_ma))
+
+
+def comparator_inputs(target_v):
+    """drain levels at each strobe: the latency overdrives, then a rising staircase for the offset."""
+    staircase = np.arange(-OFFSET_SPAN_MV, OFFSET_SPAN_MV + OFFSET_STEP_MV / 2, OFFSET_STEP_MV)
+    overdrive = np.concatenate([LATENCY_OVERDRIVES_MV, staircase])
+    # chop 0 sees swing - target = ref - drain, so a drain below ref is a positive overdrive
+    return overdrive, target_v - overdrive * 1e-3
+
+
+def comparator_deck(header, netlist, target_v, chop):
+    overdrive, drain = comparator_inputs(target_v)
+    points = ["0", f"{drain[0]:.6f}"]
+    for index in range(1, len(drain)):
+        # the drain level changes mid strobe low phase, well clear of the decision
+        change = (index - 0.25) * STROBE_PERIOD
+        points += [f"{change:.4e}", f"{drain[index - 1]:.6f}", f"{change + EDGE:.4e}", f"{drain[index]:.6f}"]
+    stop = (len(drain) + 0.5) * STROBE_PERIOD
+    lines = [
+        "* swing comparator, latency and offset",
+        f".include {header}",
+        f".include {netlist}",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 40u",
+        "xdac iref 0 0 0 0 0 0 vdd ibias vdd 0 tail_dac",
+        "xreference ref iref vdd 0 swing_reference",
+        f"vdrain drain_source 0 pwl({' '.join(points)})",
+        "rdrain drain_source drain {150*res_scale}",
+        f"vstrobe strobe_source 0 pulse(0 {{vdd}} {STROBE_PERIOD / 2:.4e} {EDGE} {EDGE} {STROBE_PERIOD / 2 - EDGE:.4e} {STROBE_PERIOD:.4e})",
+        "rstrobe strobe_source strobe 100",
+        f"vchop chop 0 {{{chop}*vdd}}",
+        "xcompare ref drain chop strobe out vdd 0 swing_comparator",
+        "cout out 0 1f",
+        f".tran 1p {stop:.4e} 0 5p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata comparator.txt strobe out",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", overdrive
+
+
+def decisions(time, strobe, out, supply, count):
+    """Level of out before each next strobe and its latency after each strobe edge that changed it."""
+    edges = measure.crossings(time, strobe, supply / 2, "rise")
+    if len(edges) < count:
+        raise measure.MeasureError(f"comparator run shows {len(edges)} strobes, not {count}")
+    edges = edges[:count]
+    ends = np.append(edges[1:], time[-1])
+    levels = np.array([np.interp(end - 5e-12, time, out) > supply / 2 for end in ends], dtype=int)
+    changes = measure.crossings(time, out, supply / 2, "both")
+    latency = []
+    for index, edge in enumerate(edges):
+        moved = changes[(changes > edge) & (changes < ends[index])]
+        if len(moved):
+            latency.append(moved[0] - edge)
+    return levels, np.array(latency)
+
+
+def trip_mv(overdrive, levels, expect):
+    """Overdrive at which a rising staircase flips the decision away from expect[0] to expect[1]."""
+    overdrive, levels = np.asarray(overdrive), np.asarray(levels)
+    flips = [index for index in range(1, len(levels))
+             if levels[index - 1] == expect[0] and levels[index] == expect[1]]
+    if len(flips) != 1 or levels[0] != expect[0] or levels[-1] != expect[1]:
+        raise measure.MeasureError(f"staircase decisions {''.join(map(str, levels))} do not flip once "
+                                   f"from {expect[0]} to {expect[1]}")
+    index = flips[0]
+    return 0.5 * (overdrive[index - 1] + overdrive[index])
+
+
+def comparator(header, netlist, folder, target_v, supply):
+    """Input-referred offset in the interface's sign and the slowest decision, from both chop states."""
+    trips, latencies = {}, []
+    for chop in (0, 1):
+        text, overdrive = comparator_deck(header, netlist, target_v, chop)
+        spice.run(folder, f"comparator_chop{chop}", text, ["comparator.txt"])
+        wave = measure.read_wrdata(Path(folder) / "comparator.txt", ["time", "strobe", "out"])
+        (Path(folder) / "comparator.txt").rename(Path(folder) / f"comparator_chop{chop}.txt")
+        levels, latency = decisions(wave["time"], wave["strobe"], wave["out"], supply, len(overdrive))
+
+        # overdrive is swing - target; chop 1 swaps the inputs, so its decision follows the negative
+        wanted = (overdrive > 0).astype(int) if chop == 0 else (overdrive < 0).astype(int)
+        count = len(LATENCY_OVERDRIVES_MV)
+        if not np.array_equal(levels[:count], wanted[:count]):
+            raise measure.MeasureError(f"chop {chop}: decisions {levels[:count]} at overdrives "
+                                       f"{overdrive[:count]} mV, expected {wanted[:count]}")
+        if len(latency) < count - 1:
+            raise measure.MeasureError(f"chop {chop}: the output moved after {len(latency)} strobes only")
+        latencies.append(latency.max())
+        trips[chop] = trip_mv(overdrive[count:], levels[count:], (0, 1) if chop == 0 else (1, 0))
+
+    return {**offset_and_shift(trips[0], trips[1]), "latency_ns": float(max(latencies) * 1e9)}
+
+
+def offset_and_shift(trip_chop0_mv, trip_chop1_mv):
+    """Split the two trip points (swing - target, mV) into the chopped offset and a shift of the target.
+
+    Chop 0 trips where swing - target + offset = 0 and chop 1 where target - swing + offset = 0. A part
+    common to both, such as kickback into the reference's own impedance, moves the target instead.
+    """
+    return {"offset_mv": float(0.5 * (trip_chop1_mv - trip_chop0_mv)),
+            "shift_mv": float(0.5 * (trip_chop0_mv + trip_chop1_mv))}
+
+
+def step_deck(header, netlist, start, stop_code):
+    codes = [f"t{bit}" for bit in range(6)]
+    sources = []
+    for bit in range(6):
+        before, after = start >> bit & 1, stop_code >> bit & 1
+        back = STEP_TIME + STEP_HOLD
+        sources.append(f"vt{bit} t{bit}_source 0 pwl(0 {{{before}*vdd}} {STEP_TIME:.4e} {{{before}*vdd}} "
+                       f"{STEP_TIME + EDGE:.4e} {{{after}*vdd}} {back:.4e} {{{after}*vdd}} "
+                       f"{back + EDGE:.4e} {{{before}*vdd}})")
+        sources.append(f"rt{bit} t{bit}_source t{bit} 100")
+    stop = STEP_TIME + 2 * STEP_HOLD
+    lines = [
+        "* tail_code step to the replica level",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {FRONTEND}",
+        *front_end_lines(codes),
+        *sources,
+        f".tran 2p {stop:.4e} 0 10p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let swing = v(vdd) - v(xfe.xreplica.drain)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata step.txt swing xfe.ibias",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def settling_tau(time, level, start, end):
+    """Time constant of a step: the larger of the 63% time and a third of the 95% time after start."""
+    inside = (time >= start) & (time <= end)
+    t, v = time[inside] - start, level[inside]
+    initial, final = v[0], v[-1]
+    if abs(final - initial) < 1e-4:
+        raise measure.MeasureError(f"step moved the level by {abs(final - initial) * 1e3:.3f} mV only")
+    progress = (v - initial) / (final - initial)
+    if np.any(progress[-len(progress) // 10:] < 0.99):
+        raise measure.MeasureError("level has not settled by the end of the step")
+    times = {}
+    for fraction in (1 - np.exp(-1), 0.95):
+        below = np.nonzero(progress < fraction)[0]
+        times[fraction] = t[below[-1] + 1] if len(below) else 0.0
+    return max(times[1 - np.exp(-1)], times[0.95] / 3)
+
+
+def worst_tau(time, level):
+    """The slower of the step up at STEP_TIME and the step back STEP_HOLD later."""
+    up = settling_tau(time, level, STEP_TIME, STEP_TIME + STEP_HOLD)
+    down = settling_tau(time, level, STEP_TIME + STEP_HOLD, STEP_TIME + 2 * STEP_HOLD)
+    return max(up, down)
+
+
+def step_tau(header, netlist, folder):
+    spice.run(folder, "step", step_deck(header, netlist, *STEP_CODES), ["step.txt"])
+    wave = measure.read_wrdata(Path(folder) / "step.txt", ["time", "swing", "xfe.ibias"])
+    return worst_tau(wave["time"], wave["swing"]) * 1e9
+
+
+def characterise(header, netlist, folder):
+    """The swing part of the model parameters at the header's corner."""
+    folder = Path(folder).resolve()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    report = spice.run(folder, "sweep", sweep_deck(header, netlist))
+    sweep = parse_sweep(report)
+    targets = sweep["target_mv"]
+    if np.ptp(targets) > 0.01:
+        raise measure.MeasureError(f"target moved by {np.ptp(targets):.3f} mV across the sweep")
+    target_mv = float(np.mean(targets))
+
+    supply = supply_of(header)
+    compared = comparator(header, netlist, folder / "comparator", supply - target_mv * 1e-3, supply)
+    target_mv += compared["shift_mv"]
+    return {
+        "swing_mv": [float(value) for value in sweep["swing_mv"]],
+        "target_mv": target_mv,
+        "comparator": {"offset_mv": compared["offset_mv"], "latency_ns": compared["latency_ns"]},
+        "tau_ns": step_tau(header, netlist, folder / "step"),
+        "current_ma": [float(value) for value in sweep["current_ma"]],
+        "aim_current_ma": aim_current(sweep["swing_mv"], sweep["current_ma"], target_mv),
+    }
+
+
+def supply_of(header):
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text())
+    if len(found) != 1:
+        raise measure.MeasureError(f"{header} does not set vdd exactly once")
+    return float(found[0])
+
+
+def main(arguments):
+    if len(arguments) != 4:
+        raise SystemExit("usage: python -m gialt.replica HEADER NETLIST FOLDER OUT.json")
+    header, netlist, folder, out = arguments
+    swing = characterise(header, netlist, folder)
+    Path(out).write_text(json.dumps(swing, indent=1) + "\n")
+
+    current = np.array(swing["current_ma"])
+    figures = {
+        "target_mv": swing["target_mv"],
+        "aim_current_ma": swing["aim_current_ma"],
+        "code_at_target": float(np.interp(swing["target_mv"], swing["swing_mv"], np.arange(TAIL_CODES))),
+        "largest_step_pct": float(np.max(np.diff(current) / current[:-1]) * 100),
+        "tau_ns": swing["tau_ns"],
+        "offset_mv": abs(swing["comparator"]["offset_mv"]),
+        "latency_ns": swing["comparator"]["latency_ns"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (measure.MeasureError, OSError, ValueError) as failure:
+        print(f"replica characterisation failed: {failure}", file=sys.stderr)
+        sys.exit(1)

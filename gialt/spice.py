@@ -1,0 +1,32 @@
+import re
+import subprocess
+from pathlib import Path
+
+from gialt.measure import MeasureError
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix"
+                     r"|measure.*failed|failed to converge", re.I)
+
+
+def run(folder, name, text, outputs=()):
+    """Write deck NAME.sp into folder, run ngspice on one thread, and fail on any error in its log.
+
+    ASAP7 runs can abort with exit code 0, so the log is read as well as the exit code, and every
+    file named in outputs must exist afterwards.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "num_threads=1" not in text:
+        raise MeasureError(f"deck {name} does not set num_threads=1")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    report = log.read_text(errors="replace") if log.exists() else ""
+    bad = [line for line in report.splitlines() if FAILURE.search(line)]
+    missing = [output for output in outputs if not (folder / output).exists()]
+    if done.returncode != 0 or bad or missing:
+        raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:3]}"
+                           f"{' missing ' + ', '.join(missing) if missing else ''}; see {log}")
+    return report

@@ -1,0 +1,3 @@
+* tt
+.temp 25
+.param res_scale=1.0
