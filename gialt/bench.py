@@ -54,13 +54,10 @@ def trained_codes(params, folder, preset):
     return {key: int(result[key]) for key in ("dcc_code", "tail_code", "pre", "post", "main")}
 
 
-def model_figures(corner, header, netlist, folder, codes, codes_18db):
-    figures = link.corner_figures(header, netlist, folder / "model", codes,
-                                  codes_18db if corner in LONG_CORNERS else None)
-    return figures
-
-
 def agreement(model, transistors):
+    """|model − transistors| / transistors, in percent."""
+    if not transistors > 0:
+        raise MeasureError(f"a transistor figure of {transistors!r} can't hold a model against it")
     return abs(model - transistors) / transistors * 100
 
 
@@ -80,12 +77,14 @@ def main(arguments):
 
     params = block_params(corner, header, netlist, folder)
     codes = trained_codes(params, folder, "1m")
-    codes_18db = trained_codes(params, folder, "18db") if corner in LONG_CORNERS else None
+    # the 18 dB estimate is a stretch row of the model bench at tt alone
+    long = options.bench == "model" and corner in LONG_CORNERS
+    codes_18db = trained_codes(params, folder, "18db") if long else None
     (folder / "codes.json").write_text(json.dumps({"1m": codes, "18db": codes_18db}, indent=1) + "\n")
 
     figures = {name: codes[name] for name in ("dcc_code", "tail_code", "pre", "post")}
     figures["aim_current_ma"] = params["swing"]["aim_current_ma"]
-    model = model_figures(corner, header, netlist, folder, codes, codes_18db)
+    model = link.corner_figures(header, netlist, folder / "model", codes, codes_18db)
     figures |= {f"model_{name}": value for name, value in model.items()}
     figures["eye_height_1e12_mvppd"] = model["eye_height_1e12_mvppd"]
     if codes_18db is not None:

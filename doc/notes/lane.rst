@@ -144,3 +144,25 @@ Even and odd paths apart at ss
 ------------------------------
 
 At ss the settled lane gave 52.3 mVppd and 0.78 UI with settle_mv at 13.7 mV, against 3.2 mV at tt. The difference does not shrink across the window (the largest in each block of 16 bits lies between 9.2 and 13.8 mV), ibias holds within 0.002 mV, and the levels rise by only 0.7 mV between the periods. The far-end zero crossings of the two half-rate paths sit 5.1 ps apart at ss against 1.0 ps at tt, so the eye has two groups of edges and the bits of one path are sampled nearer their edge. This is the duty error of clk8g at the hand-set dcc_code of 64, which the lane does not train, so the lane_settle row (4 mV) is unmet at ss until the codes come from the logic. Run: ``build/lane/ss_new_klu_w20``.
+
+Channel common mode charging through the window
+-----------------------------------------------
+
+Powered up from zero with ``uic``, the 1 m channel and the bench receiver start with every node at 0 V, and the line then draws common-mode current from the pads for over 80 ns at tt (10.2 mA until 12 ns, 1.3 mA at 20 ns and 0.38 mA at 80 ns, in a run of the front end and the channel alone). Through the compared window the pads sat low, the driver's tail node near 0.12 V, and its tail current about 10% under its settled value, and the tail current read from the near-end common mode included the line's charging current. The lane now starts the channel and the receiver at the common mode that the driver will settle to, vdd less 25 ohm × res_scale times the tail current that the replica run gives for the trained code. ``gialt.channel_state`` takes every internal node of the channel from an operating point of the channel alone with both pads at that level, and starts its T lines with the same voltage and no current. A run of the channel alone driven through 50 ohm a side then holds its far end at 0.5000 V from the first nanosecond, where the uncharged channel was still at 0.4844 V after 59 ns. The start-up pulse of the supply ramp still crosses the line once and returns to the pads at twice the flight, so the window keeps its start.
+
+With the codes trained by the logic on the model, the lane bench gave (``signoff sim signoff/gialt.toml lane --corner C``, schematic, runs in ``build/integ/lane_C``):
+
+================== ======== ======== ========
+Figure             tt       ss       ff
+================== ======== ======== ========
+dcc_code           65       64       64
+tail_code          29       27       40
+settle_mv          0.52     0.40     0.46
+far_cm_drift_mv    0.014    0.059    0.005
+tail_current_ma    8.04     6.99     9.60
+aim_current_ma     7.99     6.95     9.51
+eye_height_mvppd   81.7     65.3     92.7
+eye_width_ui       0.875    0.859    0.891
+================== ======== ======== ========
+
+At ss the two periods now differ by 0.40 mV at dcc_code 64, against 13.7 mV in the run of the section above at the same code. Between the two runs both the channel's start and the clock path changed (the corrector and the clock buffer were redesigned, and the clock path's duty error at code 64 at ss went from −3.5 ps to −0.05 ps, doc/notes/ck_buf.rst), so the 13.7 mV is not assigned to either cause alone.

@@ -14,46 +14,34 @@ word[31:0] @500 MHz
   nMOS CML driver, segmented tails, 50 ohm loads, pad 150 fF
   1 m flex (14 dB at 8 GHz)  ->  bench receiver, 100 ohm, 150 fF
 
-ck8_p/ck8_n (50 ohm) -> ck_rx -> dcc (7-bit) -> ck_buf -> clk8g_p/n
-rst_n -> rst_sync (clk8g) -> div2 -> clk4g_i/q -> div2 -> clk2g
+ck8_p/ck8_n (50 ohm) -> ck_rx -> dcc (7-bit) -> ck_buf -> clk8g_p/n -> duty_det
+rst_n -> rst_sync (clk8g) -> div2 -> clk4g_i/q -> div2 -> clk2g -> logic (rtl/)
+tail_dac -> ibias -> driver taps and replica
 ```
+
+The lane trains itself. After rst_n the logic (`rtl/`, SystemVerilog on clk2g) runs a chopped binary search of the corrector code on the duty detector, then of the tail code on the swing replica, and then sends PRBS-7 or the user's words. Its registers and bring-up sequence are in `doc/logic.rst`, and the link model that it is trained on in CI is in `doc/model.rst`.
 
 ## Results
 
-The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. The codes are set by hand in `netlists/codes.toml`: corrector code 64, tail code 21, and the 1 m preset of 2 pre and 18 post units (main 44), which `channel/preset.py` chose on the channel model for the widest eye at ss. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared.
+Each lane run first measures the corner's own blocks (the corrector's curve over every code, the duty detector, the replica's curve and its path's time constant), builds the model from them, lets the logic find the codes on that model in Icarus under cocotb, and then runs the whole transistor lane with the codes found. The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared: 254, two PRBS-7 periods, in a window that opens once the bias, the pads and the far-end common mode have settled.
 
-Lane figures come from `signoff run signoff/gialt.toml`, bench `lane`, on the schematic, with 254 bits compared after start-up and flight at each corner.
+Lane figures come from bench `lane` on the schematic (RESULTS_RUN).
 
-| Figure | tt | ss | ff | Limit | Source |
-|---|---|---|---|---|---|
-| bit errors over bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 errors, 254 bits or more | schematic, lane |
-| eye height at the bench receiver (mVppd) | 19.3 | 9.5 | 39.8 | 40 or more, **unmet** | schematic, lane |
-| eye width (UI) | 0.81 | 0.75 | 0.83 | 0.5 or more | schematic, lane |
-| energy (pJ/bit) | 0.78 | 0.62 | 0.96 | 1.9 or less at tt (stretch 1.2) | schematic, lane |
-| 4:2 to tap-latch crossing margin (ps) | 34.6 | 46.4 | 26.6 | 10 or more (own row) | schematic, lane |
-| CML mux output time constant (ps) | 7.6 | 9.7 | 6.6 | 10 or less (own row) | schematic, cml_mux |
+RESULTS_TABLE
 
-Energy counts the supply of the data path, clock path, front end and tail reference, and leaves out the gearbox flops' own supply and the bench.
+Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern.
 
-Block benches run by hand with `signoff sim` give these figures (schematic):
+The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. It gives 0 failures, 16 cases passed, the unreachable input duty flagged, and 0 unknown output bits after reset. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
 
-| Figure | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| launch swing, taps off (Vppd) | 0.396 | 0.347 | 0.428 | frontend |
-| de-emphasis, post 22 units (dB) | 9.74 | 9.55 | 9.74 | frontend |
-| corrector range from code 64, low / high (ps) | 16.4 / 16.0 | 26.4 / 17.8 | 16.3 / 16.0 | clock_path |
-| corrector step near code 64, worst (ps) | 0.256 | 0.303 | 0.260 | clock_path |
-| clock edge 20-80%, slowest (ps) | 9.8 | 12.8 | 7.8 | clock_path |
-
-The channel model loses 14.00 dB at 8 GHz over 1 m and 18.00 dB over the longer length (model, `channel/generate.py`). On the channel model the 1 m preset gives an estimated 76.1 mVppd and 0.91 UI at tt and 66.5 mVppd at ss, with an ideal transmitter edge and no jitter or noise (model, `channel/preset.py`).
+DCC_TEXT
 
 ![channel loss](doc/img/channel_loss.png) ![eye at tt](doc/img/eye_tt.png)
 
-The lane's eye height is the main open item. It is well under both the limit and the channel model's estimate for the same taps, and the eye shows long-run levels that differ by about 20 mV. Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Use
 
-The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is installed on the design machines and is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45, Icarus Verilog 13, Yosys 0.69 with read_slang, Verilator 5, the ASAP7 PDK under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is installed on the design machines and is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Run the lane at the typical corner and print its figures:
 
@@ -62,7 +50,9 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make lane
 ```
 
-Run every test, regenerate the channel, run the whole sign-off and print the open items (this is what CI runs):
+Other targets run one bench at the typical corner (`make model`, `make dcc`, `make logic`), or longer checks outside CI whose results are recorded in `doc/notes/` (`make lane-step`, `make crossed`).
+
+Run every test, regenerate the channel and the presets, synthesise the logic, run the whole sign-off and print the open items (this is what CI runs):
 
 ```
 make check
@@ -76,8 +66,11 @@ make check
 | `netlists/` | levels above the leaf blocks, and the hand-set codes of the lane |
 | `benches/` | plain ngspice block benches |
 | `channel/` | channel generator and its generated SPICE views |
-| `gialt/` | the lane bench, measurements and PRBS generators |
+| `rtl/` | the logic in SystemVerilog, its generated preset package and the Yosys script |
+| `verif/` | the cocotb cases of the logic bench and the training harness |
+| `model/` | the plant model of the two loops and the statistical link model |
+| `gialt/` | the lane, model, dcc and logic benches, block measurements and PRBS generators |
 | `standin/` | behavioural stand-ins, used only to debug the lane outside sign-off |
 | `signoff/` | sign-off configuration, locked limits and the open items |
 | `doc/` | design review, design notes and plots |
-| `tests/` | pytest tests, with inputs in `tests/cases/` |
+| `tests/` | pytest tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
