@@ -71,3 +71,27 @@ replica at ff_passives_high did not run to the end. Its sweep's operating point 
 replica at ss_passives_low stopped because the target (270.4 mV) lay outside the replica's range of 180.3 to 257.5 mV, so the swing loop could not train there.
 
 Runs: ``python -m gialt.crossed -j 1`` for every bench, then ``python -m gialt.crossed cml_mux clock_path --condition ff_passives_high --condition ss_passives_low -j 1`` and ``python -m gialt.crossed serialiser -j 1`` after the script learned to leave out parameters that a deck cannot take and after a duplicate clock_path entry was removed from the configuration. Logs are in ``build/crossed``.
+
+Rerun on the present cells
+--------------------------
+
+The same conditions were run again once the clock buffer, the corrector, tail_dac, the driver and the replica had taken their present form (``python -m gialt.crossed --folder build/crossed_final``, schematic).
+
+============================ ========= ======== ================ ===============
+Figure                       ss_cold   ff_hot   ff_passives_high ss_passives_low
+============================ ========= ======== ================ ===============
+cml_mux: tail_code found     27        48       4                **63**
+cml_mux: cml_tau_ps          7.86      7.72     **19.0**         8.69
+cml_mux: swing (V)           0.357     0.355    0.499            **0.260**
+replica: target (mV)         294.6     279.5    321.4            **failed**
+replica: aim current (mA)    6.84      8.77     7.46
+replica: code at target      25.5      35.5     11.6
+replica: tau_ns              0.275     0.235    0.235
+clock_path: duty error (ps)  −0.07     −0.20    0.13             0.00
+clock_path: clk_n rise (ps)  9.17      8.89     7.19             11.25
+serialiser: setup (ps)       72.7      83.8     90.3             67.4
+serialiser: hold (ps)        37.8      29.4     24.1             41.2
+serialiser: bit errors       0         0        0                0
+============================ ========= ======== ================ ===============
+
+The replica now runs at ff_passives_high, with its trained code at 11.6, near the bottom of tail_dac's range. cml_mux at ff_passives_high (19.0 ps) and at ss_passives_low (code 63, 0.26 V of swing), and the replica at ss_passives_low (target 278.2 mV outside its range of 180.3 to 257.5 mV) still fail, and stand as open items in signoff/pending. duty_det was not run at the crossed corners.

@@ -25,17 +25,39 @@ The lane trains itself. After rst_n the logic (`rtl/`, SystemVerilog on clk2g) r
 
 Each lane run first measures the corner's own blocks (the corrector's curve over every code, the duty detector, the replica's curve and its path's time constant), builds the model from them, lets the logic find the codes on that model in Icarus under cocotb, and then runs the whole transistor lane with the codes found. The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared: 254, two PRBS-7 periods, in a window that opens once the bias, the pads and the far-end common mode have settled.
 
-Lane figures come from bench `lane` on the schematic (RESULTS_RUN).
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic, in the CI run of this tree.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| codes found by the logic (dcc, tail, pre/post) | 65, 29, 2/18 | 64, 27, 2/18 | 64, 40, 2/18 | |
+| bit errors over bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 errors, 254 bits or more |
+| eye height at the bench receiver (mVppd) | 81.7 | 65.3 | 92.7 | 40 or more |
+| eye width (UI) | 0.875 | 0.859 | 0.891 | 0.5 or more |
+| energy (pJ/bit) | 0.81 | 0.64 | 1.06 | 1.9 or less at tt (stretch 1.2) |
+| statistical model's PRBS-7 eye against the lane, height (%) | 3.7 | 2.1 | 5.4 | 20 or less (model) |
+| statistical model's PRBS-7 eye against the lane, width (%) | 0.0 | 1.8 | 3.5 | 20 or less (model) |
+| largest difference between the two compared periods (mV) | 0.52 | 0.40 | 0.46 | 2 or less (own row) |
+| tail current against the swing loop's aim (%) | 0.53 | 0.69 | 0.99 | 3 or less (own row) |
+| 4:2 to tap-latch crossing margin (ps) | 34.5 | 46.3 | 24.3 | 10 or more (own row) |
 
 Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern.
 
 The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. It gives 0 failures, 16 cases passed, the unreachable input duty flagged, and 0 unknown output bits after reset. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
 
-DCC_TEXT
+The model bench (model) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 51.5 mVppd at tt on the 1 m channel (limit 30) and 21.5 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
 
-![channel loss](doc/img/channel_loss.png) ![eye at tt](doc/img/eye_tt.png)
+The dcc bench (schematic) measures the corrector's curve over every code and the duty detector at its corner with the detector loading clk8g, trains the logic's duty loop on them, and then simulates the code found with the transistor detector in place.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| duty error after training, 45% / 55% input (ps) | 0.22 / 0.17 | 0.11 / 0.15 | 0.18 / 0.14 | 2 or less |
+| codes found, 45% / 55% input | 92 / 39 | 90 / 39 | 90 / 38 | |
+| detector time constant (ns) | 8.0 | 10.1 | 6.1 | 5 or more (architecture) |
+| narrowest corrector output phase over every code, 35% / 65% input (ps) | 26.6 / 28.5 | 0 / 27.5 | 27.7 / 28.1 | 30 or more (own row), **unmet** |
+
+At ss with a 35% input the corrector and the clock buffer lose pulses at codes 0 to 26. The row holds every corner to the 30 ps that the dividers, tap latches and reset synchroniser need at ss. They need 22 ps at tt and 18 ps at ff, which the phases there clear. The design notes of dcc and ck_buf give the two attempts made so far. The corrector's range from code 64 is at least 15.07 ps each way, monotonic, with a worst step of 0.345 ps at every corner with 45% and 55% input (bench dcc_curve, run by hand).
+
+![channel loss](doc/img/channel_loss.png) ![eye at tt](doc/img/eye_tt.png) ![eye at ss](doc/img/eye_ss.png)
 
 Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
