@@ -25,7 +25,7 @@ The lane trains itself. After rst_n the logic (`rtl/`, SystemVerilog on clk2g) r
 
 Each lane run first measures the corner's own blocks (the corrector's curve over every code, the duty detector, the replica's curve and its path's time constant), builds the model from them, lets the logic find the codes on that model in Icarus under cocotb, and then runs the whole transistor lane with the codes found. The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared: 254, two PRBS-7 periods, in a window that opens once the bias, the pads and the far-end common mode have settled.
 
-Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic, in the CI run of this tree.
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic, in the CI run of this tree, which ended SIGNOFF OPEN with the three planted faults caught.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -33,12 +33,13 @@ Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the s
 | bit errors over bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 errors, 254 bits or more |
 | eye height at the bench receiver (mVppd) | 81.7 | 65.3 | 92.7 | 40 or more |
 | eye width (UI) | 0.875 | 0.859 | 0.891 | 0.5 or more |
-| energy (pJ/bit) | 0.81 | 0.64 | 1.06 | 1.9 or less at tt (stretch 1.2) |
+| energy (pJ/bit), a row at tt only | 0.81 | 0.64 | 1.06 | 1.9 or less at tt (stretch 1.2) |
 | statistical model's PRBS-7 eye against the lane, height (%) | 3.7 | 2.1 | 5.4 | 20 or less (model) |
 | statistical model's PRBS-7 eye against the lane, width (%) | 0.0 | 1.8 | 3.5 | 20 or less (model) |
 | largest difference between the two compared periods (mV) | 0.52 | 0.40 | 0.46 | 2 or less (own row) |
 | tail current against the swing loop's aim (%) | 0.53 | 0.69 | 0.99 | 3 or less (own row) |
 | 4:2 to tap-latch crossing margin (ps) | 34.5 | 46.3 | 24.3 | 10 or more (own row) |
+| CML mux output time constant (ps), bench cml_mux | 7.68 | 9.74 | 6.63 | 10 or less (own row) |
 
 Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern.
 
