@@ -61,8 +61,8 @@ BIAS = "xlane.xfe.ibias"
 MAIN_UNITS = 64
 MAIN_FIXED = 42
 
-# The codes are set by hand, so the duty detector and the swing comparator are never strobed and
-# their outputs are left on nets of their own.
+# The codes are given to the deck, by hand or from the logic trained on the model, so the duty
+# detector and the swing comparator are never strobed and their outputs are left on nets of their own.
 DETECTOR_PORTS = ["0", "0", "det_out"]
 SWING_PORTS = ["0", "0", "swing_cmp"]
 
