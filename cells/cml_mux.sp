@@ -15,8 +15,8 @@ Nd1_n q_p d1_n tail1 vss nmos_slvt nfin={10*slices} l=20n asej={14e-15*slices} a
 Nck1 tail1 ck_n vss vss nmos_slvt nfin={32*slices} l=20n asej={44.8e-15*slices} adej={44.8e-15*slices} psej={3.328e-6*slices} pdej={3.328e-6*slices} $ as d0 tail
 
 * wire loads
-Cw_q_p q_p vss {0.15f*cap_scale}
-Cw_q_n q_n vss {0.15f*cap_scale}
-Cw_tail0 tail0 vss {0.15f*cap_scale}
-Cw_tail1 tail1 vss {0.15f*cap_scale}
+Cw_q_p q_p vss {0.15f*cap_scale*wire_scale}
+Cw_q_n q_n vss {0.15f*cap_scale*wire_scale}
+Cw_tail0 tail0 vss {0.15f*cap_scale*wire_scale}
+Cw_tail1 tail1 vss {0.15f*cap_scale*wire_scale}
 .ends

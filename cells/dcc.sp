@@ -84,12 +84,29 @@ Nfall0load5 stretch5 fallline0 stretch5 vss nmos_slvt nfin=16 l=20n asej=2.24e-1
 Nfall0load6 stretch6 fallline0 stretch6 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ half of weight 64, on while its channel side is low
 Nfallout0p fallout0 fallline0 vdd vdd pmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ trip point just above vdd/2
 Nfallout0n fallout0 fallline0 vss vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ trip point just above vdd/2
-Nfallinv0p fallinv0 fallout0 vdd vdd pmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ squares the restored edge and inverts it for the next line
-Nfallinv0n fallinv0 fallout0 vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ squares the restored edge and inverts it for the next line
+
+* minimum phase stage
+* a c-element in place of the inverter ahead of the second rise line. it follows the clock only
+* after its output has held for the loop through the delay chain (about 45 ps at ss, 34 ps at
+* tt), so a narrower phase leaves at the loop width and the second rise line no longer loses it.
+Nheldpa heldp hold vdd vdd pmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ series pair, with the pull-down it keeps the duty at code 64
+Nheldpb held fallout0 heldp vdd pmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ series pair, with the pull-down it keeps the duty at code 64
+Nheldnb held fallout0 heldn vss nmos_lvt nfin=18 l=20n asej=2.52e-14 adej=2.52e-14 psej=1.872e-06 pdej=1.872e-06 $ series pair, with the pull-up it keeps the duty at code 64
+Nheldna heldn hold vss vss nmos_lvt nfin=18 l=20n asej=2.52e-14 adej=2.52e-14 psej=1.872e-06 pdej=1.872e-06 $ series pair, with the pull-up it keeps the duty at code 64
+Nkeepp held delay1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ weak keeper while the clock and the loop disagree
+Nkeepn held delay1 vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ weak keeper while the clock and the loop disagree
+Ndelay1p delay1 held vdd vdd pmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ light load on held
+Ndelay1n delay1 held vss vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ light load on held
+Ndelay2p delay2 delay1 vdd vdd pmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ sets the loop width with the hold driver
+Ndelay2n delay2 delay1 vss vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ sets the loop width with the hold driver
+Ndelay3p delay3 delay2 vdd vdd pmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ sets the loop width with the hold driver
+Ndelay3n delay3 delay2 vss vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ sets the loop width with the hold driver
+Nholdp hold delay3 vdd vdd pmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ slow into the 42-fin pair, most of the loop delay; 1 fin moved the width by 9 ps at ss
+Nholdn hold delay3 vss vss nmos_slvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ a shorter low-phase loop, so the 55% curve keeps its range above code 64
 
 * rise 1 line
-Nrise1p riseline1 fallinv0 vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ resets the loaded line early in the next phase
-Nrise1n riseline1 fallinv0 vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ weak, sets the delay of a fin of load
+Nrise1p riseline1 held vdd vdd pmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ resets the loaded line early in the next phase
+Nrise1n riseline1 held vss vss nmos_lvt nfin=3 l=20n asej=4.2e-15 adej=4.2e-15 psej=3.12e-07 pdej=3.12e-07 $ weak, sets the delay of a fin of load
 Nrise1load1 shrink1 riseline1 shrink1 vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ half of weight 2, on while its channel side is low
 Nrise1load2 shrink2 riseline1 shrink2 vss nmos_slvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ half of weight 4, on while its channel side is low
 Nrise1load3 shrink3 riseline1 shrink3 vss nmos_slvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-07 pdej=4.16e-07 $ half of weight 8, on while its channel side is low
@@ -147,7 +164,13 @@ Cw_riseout0 riseout0 vss {0.15f*cap_scale}
 Cw_riseinv0 riseinv0 vss {0.15f*cap_scale}
 Cw_fallline0 fallline0 vss {0.15f*cap_scale}
 Cw_fallout0 fallout0 vss {0.15f*cap_scale}
-Cw_fallinv0 fallinv0 vss {0.15f*cap_scale}
+Cw_held held vss {0.15f*cap_scale}
+Cw_heldp heldp vss {0.15f*cap_scale}
+Cw_heldn heldn vss {0.15f*cap_scale}
+Cw_delay1 delay1 vss {0.15f*cap_scale}
+Cw_delay2 delay2 vss {0.15f*cap_scale}
+Cw_delay3 delay3 vss {0.15f*cap_scale}
+Cw_hold hold vss {0.15f*cap_scale}
 Cw_riseline1 riseline1 vss {0.15f*cap_scale}
 Cw_riseout1 riseout1 vss {0.15f*cap_scale}
 Cw_riseinv1 riseinv1 vss {0.15f*cap_scale}

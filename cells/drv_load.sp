@@ -14,8 +14,8 @@ Cpad_p pad_p vss {150f*cap_scale}
 Cpad_n pad_n vss {150f*cap_scale}
 
 * wire loads
-Cw_out_p out_p vss {0.15f*cap_scale}
-Cw_out_n out_n vss {0.15f*cap_scale}
-Cw_pad_p pad_p vss {0.15f*cap_scale}
-Cw_pad_n pad_n vss {0.15f*cap_scale}
+Cw_out_p out_p vss {0.15f*cap_scale*wire_scale}
+Cw_out_n out_n vss {0.15f*cap_scale*wire_scale}
+Cw_pad_p pad_p vss {0.15f*cap_scale*wire_scale}
+Cw_pad_n pad_n vss {0.15f*cap_scale*wire_scale}
 .ends

@@ -105,19 +105,19 @@ Nunit_s4_14 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-
 Nunit_s4_15 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 
 * wire loads
-Cw_out_p out_p vss {0.15f*cap_scale}
-Cw_out_n out_n vss {0.15f*cap_scale}
-Cw_tail_fixed tail_fixed vss {0.15f*cap_scale}
-Cw_tail0 tail0 vss {0.15f*cap_scale}
-Cw_tail1 tail1 vss {0.15f*cap_scale}
-Cw_tail2 tail2 vss {0.15f*cap_scale}
-Cw_tail3 tail3 vss {0.15f*cap_scale}
-Cw_tail4 tail4 vss {0.15f*cap_scale}
-Cw_gate0 gate0 vss {0.15f*cap_scale}
-Cw_gate1 gate1 vss {0.15f*cap_scale}
-Cw_gate2 gate2 vss {0.15f*cap_scale}
-Cw_gate3 gate3 vss {0.15f*cap_scale}
-Cw_gate4 gate4 vss {0.15f*cap_scale}
+Cw_out_p out_p vss {0.15f*cap_scale*wire_scale}
+Cw_out_n out_n vss {0.15f*cap_scale*wire_scale}
+Cw_tail_fixed tail_fixed vss {0.15f*cap_scale*wire_scale}
+Cw_tail0 tail0 vss {0.15f*cap_scale*wire_scale}
+Cw_tail1 tail1 vss {0.15f*cap_scale*wire_scale}
+Cw_tail2 tail2 vss {0.15f*cap_scale*wire_scale}
+Cw_tail3 tail3 vss {0.15f*cap_scale*wire_scale}
+Cw_tail4 tail4 vss {0.15f*cap_scale*wire_scale}
+Cw_gate0 gate0 vss {0.15f*cap_scale*wire_scale}
+Cw_gate1 gate1 vss {0.15f*cap_scale*wire_scale}
+Cw_gate2 gate2 vss {0.15f*cap_scale*wire_scale}
+Cw_gate3 gate3 vss {0.15f*cap_scale*wire_scale}
+Cw_gate4 gate4 vss {0.15f*cap_scale*wire_scale}
 .ends
 
 .subckt drv_tap_switch gate code ibias vdd vss
@@ -129,5 +129,5 @@ Ninv_p code_n code vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=
 Ninv_n code_n code vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ minimum, static code
 
 * wire loads
-Cw_code_n code_n vss {0.15f*cap_scale}
+Cw_code_n code_n vss {0.15f*cap_scale*wire_scale}
 .ends

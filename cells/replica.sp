@@ -3,24 +3,89 @@
 * gate at the high level of the main mux output
 Rgate vdd gate {112*res_scale} $ one load of the ten-slice main mux
 
-* slice of 16 units, one side of the driver pair
-Nin drain gate tail vss nmos_slvt nfin=96 l=20n asej=1.344e-13 adej=1.344e-13 psej=9.984e-6 pdej=9.984e-6 $ 6 fins a unit as in the driver, so the tail node sits where the driver's does
-Nunit_0 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ the driver's tail unit
-Nunit_1 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_2 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_3 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_4 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_5 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_6 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_7 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_8 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_9 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_10 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_11 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_12 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_13 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_14 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
-Nunit_15 tail ibias vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-6 pdej=2.496e-6 $ as the first unit
+* slice of 64 units, a quarter of one side of the driver pair
+* Each tail unit is a quarter of a driver tail unit at its current density, and the pair is split in
+* the same way. Every unit is its own instance, so that threshold mismatch averages over the array.
+Nin_0 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ 6 pair fins for each 24 tail fins as in the driver, so the tail node sits where the driver's does
+Nin_1 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_2 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_3 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_4 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_5 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_6 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_7 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_8 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_9 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_10 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_11 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_12 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_13 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_14 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_15 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nunit_0 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ a quarter of the driver's 24-fin unit
+Nunit_1 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_2 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_3 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_4 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_5 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_6 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_7 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_8 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_9 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_10 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_11 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_12 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_13 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_14 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_15 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_16 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_17 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_18 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_19 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_20 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_21 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_22 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_23 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_24 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_25 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_26 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_27 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_28 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_29 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_30 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_31 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_32 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_33 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_34 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_35 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_36 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_37 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_38 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_39 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_40 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_41 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_42 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_43 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_44 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_45 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_46 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_47 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_48 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_49 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_50 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_51 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_52 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_53 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_54 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_55 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_56 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_57 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_58 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_59 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_60 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_61 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_62 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
+Nunit_63 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
 
 * load
 * Four times the 37.5 ohm that the driver's on side sees with the far end (50 ohm beside 150 ohm), so the
@@ -46,7 +111,27 @@ Cw_drain drain vss {0.15f*cap_scale}
 * trained current falls by less at ss than with a plain divider, which keeps the ss launch swing near 0.35 Vppd.
 Rtop vdd ref {4.29k*res_scale} $ with Rbottom, 0.343 of vdd below vdd
 Rbottom ref vss {8.22k*res_scale} $ 2.82 kohm seen from ref with Rtop
-Nsink ref iref vss vss nmos_lvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-6 pdej=1.664e-6 $ about 20 uA from the tail_dac reference's 1.25 uA a fin
+
+* sink of 16 one-fin mirrors of the tail_dac reference, each its own instance
+* The sinks run in weak inversion at 1.25 uA each, where a millivolt of threshold moves the target by
+* more than a millivolt, so the array averages their mismatch.
+Nsink_0 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ one reference fin, 1.25 uA
+Nsink_1 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_2 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_3 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_4 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_5 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_6 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_7 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_8 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_9 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_10 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_11 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_12 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_13 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_14 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+Nsink_15 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
+
 Cref ref vss {1p*cap_scale} $ holds ref against the comparator's kickback
 Cw_ref ref vss {0.15f*cap_scale}
 .ends
@@ -62,17 +147,69 @@ Xswapped_p drain inp chop chop_n vdd vss replica_tgate
 Xswapped_n ref inn chop chop_n vdd vss replica_tgate
 
 * strongarm latch, outputs high while strobe is low
-Ntail common strobe vss vss nmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-7 pdej=8.32e-7 $ sets the integration current
-Nin_p side_p inp common vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-7 pdej=8.32e-7 $ slvt, inputs sit near 0.4 V
-Nin_n side_n inn common vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-7 pdej=8.32e-7 $ matches its partner
-Nlatch_p out_n out_p side_p vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-7 pdej=4.16e-7 $ regenerates
-Nlatch_n out_p out_n side_n vss nmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-7 pdej=4.16e-7 $ matches its partner
-Nup_p out_n out_p vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-7 pdej=4.16e-7 $ regenerates
-Nup_n out_p out_n vdd vdd pmos_lvt nfin=4 l=20n asej=5.6e-15 adej=5.6e-15 psej=4.16e-7 pdej=4.16e-7 $ matches its partner
-Nreset_p out_p strobe vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ precharge
-Nreset_n out_n strobe vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ precharge
-Nreset_side_p side_p strobe vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ clears the last decision's memory
-Nreset_side_n side_n strobe vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-7 pdej=2.08e-7 $ clears the last decision's memory
+* The input pair and the regenerating pairs are arrays of one-fin instances, because the offset follows
+* each pair's threshold difference and averages over the array.
+Ntail common strobe vss vss nmos_lvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ sets the integration current
+Nin_p0 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ slvt, inputs sit near 0.4 V
+Nin_p1 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p2 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p3 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p4 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p5 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p6 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p7 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p8 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p9 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p10 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p11 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p12 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p13 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p14 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_p15 side_p inp common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n0 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n1 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n2 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n3 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n4 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n5 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n6 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n7 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n8 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n9 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n10 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n11 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n12 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n13 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n14 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nin_n15 side_n inn common vss nmos_slvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first input unit
+Nlatch_p0 out_n out_p side_p vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ regenerates
+Nlatch_p1 out_n out_p side_p vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_p2 out_n out_p side_p vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_p3 out_n out_p side_p vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_p4 out_n out_p side_p vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_p5 out_n out_p side_p vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_p6 out_n out_p side_p vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_p7 out_n out_p side_p vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_n0 out_p out_n side_n vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_n1 out_p out_n side_n vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_n2 out_p out_n side_n vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_n3 out_p out_n side_n vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_n4 out_p out_n side_n vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_n5 out_p out_n side_n vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_n6 out_p out_n side_n vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nlatch_n7 out_p out_n side_n vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first latch unit
+Nup_p0 out_n out_p vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ regenerates
+Nup_p1 out_n out_p vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first pull-up unit
+Nup_p2 out_n out_p vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first pull-up unit
+Nup_p3 out_n out_p vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first pull-up unit
+Nup_n0 out_p out_n vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first pull-up unit
+Nup_n1 out_p out_n vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first pull-up unit
+Nup_n2 out_p out_n vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first pull-up unit
+Nup_n3 out_p out_n vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first pull-up unit
+Nreset_p out_p strobe vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge
+Nreset_n out_n strobe vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge
+Nreset_side_p side_p strobe vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the last decision's memory
+Nreset_side_n side_n strobe vdd vdd pmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the last decision's memory
 
 * set-reset latch holds the decision until the next strobe
 * Inverters load out_p and out_n alike whatever the latch holds, because a latch gate on them would favour its own state.

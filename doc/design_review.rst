@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With post taken from main, de-emphasis is 20·log10(64/(64−2k)). A post range up to 24 units makes the step from 23 to 24 units 1.02 dB, over the 1 dB limit. With post added on top of 64 main units the top setting reaches only 6.85 dB.
      - fatal
      - Pre plus post is at most 22 units and is taken from main, for 10.1 dB at the top and a worst step of 0.83 dB. The driver's main tap is a fixed 42 units plus a 5-bit code, so main = 64 − pre − post by construction, and the lane refuses pre + post > 22.
-     - The logic bench's case ``illegal_tap_write_refused`` (row logic_failures) and the planted fault ``fault_main_tap_not_reduced``; ``gialt.lane`` refuses an illegal tap set (``tests/test_lane.py``). The driver bench with its post sweep is not built yet (pending).
+     - The logic bench's case ``illegal_tap_write_refused`` (row logic_failures) and the planted fault ``fault_main_tap_not_reduced``; ``gialt.lane`` refuses an illegal tap set (``tests/test_lane.py``). The driver bench sweeps post from 0 to 22 units with pre off at every corner (rows deemphasis_max and deemphasis_step, doc/notes/driver.rst).
    * - R2
      - A sequencer that resets the dividers stops clk2g, the clock it runs on, so reset is never released and its time-out never counts. A bench that drives clk2g itself cannot see it.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The replica holds I·R of the on-die load, but the launch swing is I·(R on-die ∥ R far end), and the far end does not follow the resistor spread. A 0.36 Vppd target launches 0.335 Vppd at ss, and 0.318 Vppd if the reference follows vdd. An unchopped comparator adds about 6% sigma.
      - serious
      - Target 0.40 Vppd at tt (8.0 mA), about 0.35 Vppd at ss, and a chopped swing comparator.
-     - ``cells/replica.sp`` has a chopped comparator, and the lane bench trains the tail code on it (row tail_current_aim). The swing_mismatch bench is not built yet (pending).
+     - ``cells/replica.sp`` has a chopped comparator, and the lane bench trains the tail code on it (row tail_current_aim). The driver bench trains the tail code on the corner's replica and holds the launch swing into 100 ohm at every corner (row launch_swing). The swing_mismatch bench closes the loop on 20 seeds at ss (rows launch_swing_mismatch and swing_mismatch_flags, doc/notes/replica.rst).
    * - R4
      - Even and odd 4:2 outputs that switch together leave each first tap latch a 50 ps window that the divider's delay crosses between corners. The bit order then differs between ss and the other corners.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The trimmed-offset limit of 1.0 ps also holds the chopped loop's own quantisation, about 0.9 ps with a 0.5 ps step.
      - serious
      - 7-bit code with a step near 0.25 ps and averaging of dither codes in each chop state. Residual budget 0.5 ps.
-     - The logic's dither averaging is in ``rtl/chop_search.sv`` and its cases in the logic bench. The dcc_mismatch bench is not built yet (pending).
+     - The logic's dither averaging is in ``rtl/chop_search.sv`` and its cases in the logic bench. The dcc_mismatch bench closes the logic's chopped loop on the model with each of 20 seeds' detector offsets at tt (row detector_offset_trimmed, doc/notes/duty_det.rst).
 
 Second review
 -------------
@@ -76,7 +76,7 @@ A second reading of the plan and the specification raised two more cases.
      - A corrector range of ±12 ps leaves too little room for the detector's offset with a 45% input clock: 6.25 ps of correction plus three sigma of offset (about 1.9 ps sigma) plus path distortion reaches the end code.
      - serious
      - The corrector's range is designed for ±15 ps at every corner. The mismatch bench will run at 45% and 55% and flag an end code in either chop state.
-     - The ``dcc_curve`` bench's range figures at every corner with 45% and 55% input (doc/notes/dcc.rst); the logic bench's case ``detector_offset_end_code_flagged``. The dcc_mismatch bench is not built yet (pending).
+     - The ``dcc_curve`` bench's range figures at every corner with 45% and 55% input (doc/notes/dcc.rst); the logic bench's case ``detector_offset_end_code_flagged``. The dcc_mismatch bench runs at 45% and 55% input and counts the seeds whose loop rests on an end code in either chop state (row dcc_mismatch_end_codes).
 
 Review of the first lane
 ------------------------
@@ -138,15 +138,15 @@ Review of the changed plan
    * - M3
      - The driver's tail was one 42-unit instance plus binary segments, so the mismatch of one instance moved the whole current where no calibration sees it.
      - serious
-     - Every tail unit of the driver is an instance of its own, the replica has 16 unit instances, and tail_dac is re-centred (trained codes 27 to 40 over the corners).
-     - ``cells/drv_tap.sp`` and ``cells/replica.sp``. The swing_mismatch bench is not built yet (pending).
+     - Every tail unit of the driver is an instance of its own, the replica has 16 unit instances, and tail_dac is re-centred (trained codes 27 to 40 over the corners). The swing_mismatch bench then found the replica's reference sink and comparator pair setting the code, so they, the slice's tail and its pair are unit arrays too.
+     - The swing_mismatch bench, with mismatch on the replica, its reference and comparator and every driver tail unit (rows launch_swing_mismatch and swing_mismatch_flags at ss, doc/notes/replica.rst).
    * - M4
      - An input duty beyond the corrector's reach ended each search on code 127 in one legal search, so the time-out never fired, and at ss the first corrector swallowed pulses that clock the logic.
      - fatal
      - A search resting on an end code ends only by its time-out, flagged with dcc_range. The corrector and clock buffer must pass every pulse at every code for 35% to 65% input.
-     - Row logic_unreachable_duty; row dcc_narrowest_phase on the dcc bench.
+     - Row logic_unreachable_duty; row dcc_narrowest_phase on the dcc bench. A minimum-phase stage in the corrector now keeps every code passing from 35% to 65% input at every corner, but the row's 30 ps is unmet at tt and ff after three attempts (pending, doc/notes/dcc.rst).
    * - M5
      - A mismatch bench that runs the loop's waits in transistors would cost hours of CPU.
      - serious
      - Each seed gets one short detector-only or replica-only run, and the loop is closed on the model.
-     - The mismatch benches are not built yet (pending).
+     - The dcc_mismatch and swing_mismatch benches each run one short detector-only or replica-only run a seed and close the loop on the model, with seeds as parallel workers. CI's time is in signoff/pending (bench_cpu).

@@ -19,6 +19,15 @@ code-to-duty curve is a staircase whose steps alternate between the gains of the
 first and the second pair of lines, and a carry adds no step of its own. The
 fixed delays of the rise and fall lines cancel, and the chain does not invert.
 
+The inverter between the first fall line and the second rise line is a minimum
+phase stage. It is a C-element whose second input is its own output (held) taken
+through four inverters, so held follows the clock only once it has kept its level
+for the loop delay. A phase wider than the loop passes with the stage's fixed
+delay, and a narrower one leaves the stage at the loop width, about 45 ps high at
+ss and 34 ps at tt. The stage sits ahead of the second rise line because that line
+swallowed the narrow high phases at ss (see the section on the minimum phase
+stage below).
+
 ======  =========  ===============================================
 Port    Direction  Function
 ======  =========  ===============================================
@@ -62,19 +71,19 @@ Results
 -------
 
 Every figure below is from the dcc_curve bench on the schematic with the slvt
-clock buffer, one run a corner (``signoff sim signoff/gialt.toml dcc_curve
---corner tt``, then ``ss`` and ``ff``). Range is taken from code 64 each way, and a
+clock buffer and the minimum phase stage, one run a corner (``signoff sim
+signoff/gialt.toml dcc_curve --corner tt``, then ``ss`` and ``ff``). Range is taken from code 64 each way, and a
 step is the rise in duty error from one code to the next. No curve at any corner
 or input duty has a falling step.
 
 =====================================  ======  ======  ======  ======  ======  ======
 Figure                                 tt 45%  tt 55%  ss 45%  ss 55%  ff 45%  ff 55%
 =====================================  ======  ======  ======  ======  ======  ======
-range below code 64 (ps)               15.34   15.37   16.98   15.79   15.72   15.71
-range above code 64 (ps)               15.07   15.39   15.70   15.65   15.49   15.38
-worst step (ps)                        0.268   0.267   0.329   0.292   0.345   0.341
-duty error at code 64 (ps)             -6.52   6.17    -6.46   6.25    -6.21   6.50
-narrowest ck_dcc phase (ps)            40.7    41.1    39.5    40.8    40.4    40.9
+range below code 64 (ps)               15.44   15.28   15.36   15.76   15.58   15.66
+range above code 64 (ps)               15.07   15.09   15.50   15.54   15.51   15.65
+worst step (ps)                        0.273   0.267   0.276   0.297   0.279   0.300
+duty error at code 64 (ps)             -6.54   6.02    -6.66   5.89    -6.51   6.16
+narrowest ck_dcc phase (ps)            40.5    41.6    40.9    41.2    40.2    41.0
 =====================================  ======  ======  ======  ======  ======  ======
 
 With the lvt clock buffer the worst step at ss with a 45% input was 0.408 ps (code
@@ -91,46 +100,50 @@ limit are:
 ==================================  ======  ======  ======
 Figure                              tt      ss      ff
 ==================================  ======  ======  ======
-narrowest ck_dcc phase, 35% (ps)    26.6    0       27.7
-narrowest ck_dcc phase, 65% (ps)    28.5    27.5    28.1
-codes that lose a pulse, 35%        0       27      0
+narrowest ck_dcc phase, 35% (ps)    28.3    35.2    27.5
+narrowest ck_dcc phase, 65% (ps)    29.0    33.9    28.6
+codes that lose a pulse, 35%        0       0       0
 codes that lose a pulse, 65%        0       0       0
-loads' limit, high/low (ps)      22/22   28/30   18/18
-margin at 35% (ps)                  4.6     -30.0   9.7
-margin at 65% (ps)                  6.5     -2.5    10.1
+loads' limit, high/low (ps)         22/22   28/30   18/18
+margin at 35% (ps)                  6.3     5.2     9.5
+margin at 65% (ps)                  7.0     3.9     10.6
 ==================================  ======  ======  ======
 
-At tt and ff every code passes every pulse from 35% to 65% input, with 4.6 ps of
-margin at tt with a 35% input. At ss the requirement is not met (see the open
-section on narrow phases below).
+Every code passes every pulse from 35% to 65% input at every corner, and the
+narrowest phase clears the loads' limit by at least 3.9 ps (ss, 65% input). The
+30 ps of the dcc_narrowest_phase row is met at ss but not at tt and ff, where the
+narrowest phases are 27.5 to 29.0 ps (see the section on the minimum phase stage
+below).
 
-The receiver, corrector and buffers draw 1.06 mW at tt at code 64 with a 50%
-input, against 4 mW in the budget (clock_path, ``signoff sim signoff/gialt.toml
-clock_path --corner tt``). The same run gives a duty error of -0.27 ps at clk_p,
-0.21 ps of skew between clk_p and clk_n, and 20-80% edges of 5.3 to 8.8 ps.
+The receiver, corrector and buffers draw 1.10 mW at tt at code 64 with a 50%
+input, against 4 mW in the budget and 1.06 mW before the minimum phase stage
+(clock_path, ``signoff sim signoff/gialt.toml clock_path --corner tt``). The same
+run gives a duty error of -0.38 ps at clk_p, 0.21 ps of skew between clk_p and
+clk_n, and 20-80% edges of 5.3 to 8.8 ps.
 
 Cold ss and hot ff
 ------------------
 
 One run each at 0.665 V with a 45% input (``signoff sim signoff/gialt.toml
 dcc_curve --corner ss --at temp=-30 --at vdd=0.665 --at clk_duty=0.45``, and the
-same with ``--corner ff --at temp=85``) gave:
+same with ``--corner ff --at temp=85``) gave, with the minimum phase stage:
 
 =====================================  ==========  =========
 Figure                                 ss, -30 C   ff, 85 C
 =====================================  ==========  =========
-range below code 64 (ps)               16.73       16.08
-range above code 64 (ps)               15.71       15.65
-worst step (ps)                        0.306       0.293
-duty error at code 64 (ps)             -7.17       -6.86
-narrowest ck_dcc phase (ps)            39.6        40.1
-loads' phase limit, high / low (ps)    28 / 30     24 / 24
+range below code 64 (ps)               15.96       15.86
+range above code 64 (ps)               15.57       15.72
+worst step (ps)                        0.301       0.279
+duty error at code 64 (ps)             -6.86       -6.35
+narrowest ck_dcc phase (ps)            39.7        40.4
+loads' phase limit, high / low (ps)    24 / 26     22 / 22
 =====================================  ==========  =========
 
 Both are monotonic and inside the limits. Because the kit is slower hot than cold
 at 0.665 V, cold ss lies between tt and ss: its gain and its low-code steps are
-smaller than at ss, and the loads accept 28 ps where ss needs 34 ps. Hot ff at
-0.665 V behaves much like tt.
+smaller than at ss, and the loads accept 24 ps where ss needs 28 to 30 ps. Hot ff
+at 0.665 V behaves much like tt. Before the stage the same runs gave ranges of
+16.73/15.71 and 16.08/15.65 ps and worst steps of 0.306 and 0.293 ps.
 
 One line a kind compressed the low codes at ss
 ----------------------------------------------
@@ -188,8 +201,8 @@ With a 4-fin first code inverter on bit 6 driving 128 fins, the change from code
 gialt/corrector.py read code 64 before it had settled. The first code inverters are now 1 to 8 fins (bits 0 to 3
 one fin, then 2, 4 and 8), and a change settles within 1.25 periods at ss.
 
-Narrow phases at 35% input (open)
----------------------------------
+Narrow phases at 35% input
+--------------------------
 
 At ss with a 35% input, codes 0 to 28 lose pulses: the corrector itself stops
 below code 24, and ck_buf drops the high phases of 17 to 26 ps that it gives at
@@ -243,6 +256,86 @@ pursued, because the loads' floor leaves nothing to gain at code 0.
 The requirement can be met at ss only with loads that take phases of about 22 ps
 at clk_p (the divider, the tap latches and the synchroniser), or with an input
 duty window of about 40% to 60%.
+
+The minimum phase stage (next section) has since closed this at ss, though not
+the 30 ps row at tt and ff.
+
+Minimum phase stage
+-------------------
+
+At ss with a 35% input the high phase reached the second rise line with 32 to
+41 ps over codes 0 to 64, and the second pair of lines collapsed it, to nothing
+below code 24, while the first pair, fed with 42 ps, lost 10 ps at code 0 (short
+sweeps of codes 0, 24, 30, 40 and 64 at ss with clk_duty = 0.35). The loss of a
+pair grows steeply as its input narrows. With the minimum phase stage in place, a
+pair fed with 41 ps left 23 ps at ck_dcc at code 0, and one fed with 45 ps left
+33.5 ps. The loop width is therefore about 45 ps at ss, against the 48.5 ps that
+the same node carries at code 0 with a 45% input.
+
+The C-element's series pairs are 24 fins p and 18 fins n. Pairs of 20/20 and
+18/22 fins took 3.9 and 7.5 ps off the high phase at ck_dcc at code 0 with a 45%
+input at ss, because the second rise line's delay follows the rising edge at its
+input, whereas 24/18 fins gave the curve of the old inverter within 0.3 ps. Most
+of the loop delay is the 2-fin hold driver into the 42 fins of the pairs, and a
+1-fin pull-up there moved the high loop width from 41 to 51 ps at ss. With a
+2-fin hold pull-down the range above code 64 at ss with a 55% input was 14.96 ps,
+because the low loop also touched the 55% curve (dcc_curve at ss), and the 3-fin
+pull-down now shortens the low loop by about 3.5 ps.
+
+The dcc_curve bench (``signoff sim signoff/gialt.toml dcc_curve --corner ss``,
+then ``tt`` and ``ff``) gives, against the figures before the stage:
+
+==================================  ============  ============  ============
+Figure                              tt            ss            ff
+==================================  ============  ============  ============
+narrowest ck_dcc phase, 35% (ps)    28.3 (26.6)   35.2 (0)      27.5 (27.7)
+narrowest ck_dcc phase, 65% (ps)    29.0 (28.5)   33.9 (27.5)   28.6 (28.1)
+codes that lose a pulse, 35%        0 (0)         0 (27)        0 (0)
+loads' limit, high / low (ps)       22 / 22       28 / 30       18 / 18
+margin at 35% (ps)                  6.3           5.2           9.5
+margin at 65% (ps)                  7.0           3.9           10.6
+==================================  ============  ============  ============
+
+While the clock has turned and the loop has not, held is kept by its keeper
+alone, and the series node of the pair shares its charge with it. At ss with a
+35% input held sags to about 0.5 V for some 10 ps at code 0 before the loop pulls
+it down (a diagnostic run with held saved), and the second rise line still passes
+the phase. Putting the clock's devices at the supply side of each pair would avoid
+the sag, but it changes the stage's delay and sizing and was not tried.
+
+At ss the row is met with both input duties. The 45% and 55% curves keep their
+range, steps and monotonicity at every corner (see Results), but the knee takes
+1.6 ps off the range below code 64 at ss with a 45% input, which leaves 0.36 ps
+over the 15 ps limit. With a 65% input the curve at ss has seven falling steps
+above code 64, where the stage holds the narrow low phase near the loop width.
+The worst step at ff fell from 0.345 to 0.279 ps with a 45% input and from 0.341
+to 0.300 ps with 55%.
+
+At tt and ff the row is still not met. The loop width is a gate delay, and gate
+delays spread by about 2 to 1 between ss and ff. Six inverters of 3/2 fins, each
+loaded by the next and 0.6 fF, took the following in a diagnostic deck:
+
+========  ========  ========  ========
+Flavor    tt (ps)   ss (ps)   ff (ps)
+========  ========  ========  ========
+slvt      38.2      53.8      27.5
+lvt       45.9      66.2      32.2
+rvt       58.9      87.5      39.9
+sram      77.4      119.3     50.3
+========  ========  ========  ========
+
+The loop is about 34 ps at tt and, by the table, 23 ps at ff, against the 35 ps
+that held already carries at tt with a 35% input at code 0, so the stage lifts
+the narrowest phase by 1.7 ps at tt and does not act at ff. For 30 ps at ck_dcc
+at tt, held would have to reach about 38 ps at tt, and so about 53 ps at ss,
+above the 48.5 ps of the 45% curve at code 0. A linear
+corrector with a range of 15 ps leaves at most 43.75 - 15 = 28.75 ps with a 35%
+input, so 30 ps at tt and ff needs a knee that holds within about 1.2 to 1 over
+the corners. Only a width reference taken from the clock period can do that, for
+example the averaged clock compared with a divided supply, driving an extra load.
+It was not tried, because such a clamp settles over many periods and the curve
+sweep holds each code for 2.5 periods. The loads need 22 ps at tt and 18 ps at
+ff, so the phases there keep the margins in the table.
 
 Loads that did not switch off
 -----------------------------

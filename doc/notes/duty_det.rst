@@ -130,3 +130,113 @@ tests/faults/fault_dcc_code_reversed.patch), the corrector's curve at tt with a
 45% input is no longer monotonic. The logic's search dithered between codes 126
 and 127 in both chop states and wrote 127, with no flag raised. The bench gave a
 duty error of 8.11 ps there (8.02 ps in the model), which fails duty_error.
+
+Mismatch bench
+--------------
+
+The dcc_mismatch bench (``gialt/dcc_mismatch.py``) gives the detector's offset
+under mismatch before and after the logic's chopped trim. It runs at the
+corner that signoff gives it, and its rows are judged at tt. Each of the seeds
+1 to 20 draws one threshold offset for every device of duty_det and of
+duty_det_cmp, which only duty_det instantiates, from
+``numpy.random.default_rng(seed)`` with a sigma of 15 mV. The values are added
+as the BSIM-CMG instance parameter delvtrand to the device lines of a copy of
+the cells' netlist. Each seed's folder (``seeds/seedNN``) holds that copy, the
+values in ``delvtrand.json`` and the offsets found in ``offsets.json``.
+
+Each seed gets one short ngspice run of the detector alone. Its inputs are dc
+levels about vdd/2 through 100 ohm, the clock buffer's output resistance as in
+``gialt/detector.py``, and det_out carries the same 1 fF. The operating point
+then puts the averages exactly on their settled level, so no time constant is
+simulated. The lane's loads on clk_p and clk_n shape the clock's edges, which
+the nominal gain and curve hold, and are left out here. Every trial is a
+transient of 0.5 ns with one strobe, and the control block bisects the
+averages' difference over ±256 mV in 11 steps, to 0.25 mV, first straight and
+then swapped. The offset of each state is read in the sense of the logic's
+model.
+
+===================  ==========================================================
+Figure               Definition
+===================  ==========================================================
+straight_mv          minus the trip point of avg_p − avg_n with chop low
+swapped_mv           the trip point of avg_p − avg_n with chop high
+offset_mv            mean of the two, which the chopped loop cancels
+chopped_mv           half their difference, which the chop inverts
+===================  ==========================================================
+
+The chopped part is inverted by the chop as the averages' ripple is, so the
+model carries it added to ripple_mv, and offset_mv replaces the detector's
+nominal offset. With the eight chop switches left nominal, seed 6 gave equal
+offsets in both states (4.62 mV), so the chopped part comes from the switches.
+
+The seed run serves both input duties. The detector sees the corrector's
+output, whose duty lies within a few ps of 50% once the loop has trimmed it,
+whatever the input duty. The nominal characterisation at 45% and 55% input
+gave a gain of 11.139 and 11.126 mV/ps and a ripple of 0.151 and 0.146 mV,
+so the detector's input does not depend on the input duty.
+
+The rest of the model comes from the nominal blocks at the same corner, as in
+the dcc bench. ``corrector.curve`` sweeps every code at 45% and at 55% input,
+each in two halves, and ``detector.characterise`` measures the detector at the
+code nearest zero error. The swing part is the dcc bench's stand-in. For each
+seed and input duty the logic is trained on the model with that seed's
+offsets, and the found code's duty error is read from the nominal curve. A
+training with no offset at each input duty is printed as a reference. The
+curve halves, the two characterisations and the 20 seeds share a pool of
+three single-thread workers (``--workers``, at most 6).
+
+=========================  ======  ======  ======  ======================================
+Figure                     tt      ss      ff      Meaning
+=========================  ======  ======  ======  ======================================
+offset_before_trim_ps      6.29    6.68    5.94    worst seed, abs(offset_mv) / gain, both input duties
+offset_after_trim_ps       0.273   0.253   0.327   worst seed, abs(error_ps) at the trained code
+end_code_flags             0       0       0       seed runs on an end code or flagged
+offset_mean_mv             3.65    3.68    3.60    mean offset_mv over the seeds
+offset_sigma_mv            25.0    25.3    24.8    its standard deviation
+offset_worst_mv            70.0    70.5    69.5    seed 4
+chopped_offset_worst_mv    1.87    1.75    1.88    largest abs(chopped_mv)
+after_trim_no_offset_ps    0.133   0.006   0.055   the loop with no offset, worse input duty
+=========================  ======  ======  ======  ======================================
+
+The figures come from ``signoff sim signoff/gialt.toml dcc_mismatch --corner
+tt`` (and ``--corner ss`` and ``ff``) on the schematic. Only tt is judged. At
+tt the trained codes lie within one code of the nominal loop's (92 at 45% and
+39 at 55% input) for every seed. The worst error after trim (seeds 2, 6 and 14
+at 55% input, code 40) lies one 0.25 ps code step from the nominal loop's. The
+residual is the loop's quantisation together with the chopped part, which is
+at most 0.17 ps.
+
+The tt run took 7.6 minutes on three workers and 19.5 CPU minutes, against the
+10 minutes of the plan's CPU table. Other runs took 18.8 to 21.3 CPU minutes
+on the same machine. Each of the four corrector halves ran for 3.9 to 4.3
+minutes, each seed for 10 to 14 s, each characterisation for about a minute
+and each training for about 1.5 s, so the two corrector sweeps take most of
+the time.
+
+Ramp deck
+~~~~~~~~~
+
+The first seed deck drove the detector's inputs with a ramp up and down
+through the averages, with chop toggled between strobes, and read the trip
+points along it. Each decision cost about 0.23 CPU seconds at a 2 ps step
+limit, and a 10 ps limit moved the trip points by 2 to 3 mV and stopped one
+run with a time step too small. A ramp of ±100 mV in 4 mV steps took 45 s a
+seed. Seed 4, whose offset is 70 mV, failed on the ramp down, which ended at
+−64 mV at the averages because they lag the input by about 30 mV at that
+slope. The bisection deck reaches ±256 mV at 0.25 mV in about 10 s.
+
+Singular operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first sign-off run of the bisection deck, one trial of seed 5 logged
+``Warning: singular matrix`` at the comparator's output buffer, and the bench
+stopped. With the strobe low both states of the NOR set-reset latch are
+solutions, and the operating point converges toward its balanced point
+(held and heldb both near vdd/2, as in the step deck's operating point), where
+ngspice then resolves it by gmin stepping. The latch falls to one side within
+100 ps, before the strobe. Presetting held low or high with .ic gave the same
+offsets for seed 6 to 0.25 mV, so the trials do not depend on the latch's
+previous state, and the presets made the warnings more frequent. The seed run
+now accepts a singular matrix that gmin or source stepping resolves in the
+lines that follow, and fails on any other error as ``spice.run`` does. In the
+sign-off run four of the 20 seeds logged such a warning.

@@ -1,0 +1,144 @@
+driver
+======
+
+The driver bench (``gialt/driver.py``) runs the front end of
+``netlists/frontend.sp`` as the lane holds it: the three CML muxes, the three
+driver taps, the loads with their pads, tail_dac and the replica. The far end is
+the ideal bench load, 100 ohm across the pads and 150 fF on each pad, with no
+res_scale. The half-rate clock comes through the bench's CMOS buffers from
+50 ohm, and every mux data input is a PWL source with 12 ps edges through
+50 ohm. A data input changes in the middle of the slot before its bit and holds
+for two slots, pre leads main by one slot and post trails it, as the tap latches
+give them.
+
+The tail code is found in the bench itself. ``gialt.replica.characterise``
+measures the replica at the corner, and the logic trains on that model with the
+1 m preset (``gialt.train``). The duty half of the model parameters is a neutral
+stand-in (a straight corrector curve and a clean detector), because only
+tail_code and the taps are read from the training.
+
+Every post setting from 0 to 22 runs with pre off and main = 64 − post, so the
+main tap's segments hold 22 − post units beyond its fixed 42. Each setting is
+one transient of 20 bits from its own operating point: two zeros, eight ones,
+eight zeros and two ones. The settings are split over two decks of alter loops,
+which run side by side on one thread each.
+
+Measurement
+-----------
+
+De-emphasis is 20·log10 of the peak of the first bit after a transition over the
+settled level of a run of eight or more equal bits. The bench finds the bits
+from the differential zero crossings, which must lie on the UI grid. For each
+crossing that ends a run of eight or more, the first bit is the unit interval
+after the crossing, and its peak is the largest (or, falling, the smallest)
+sample there. The settled level is the mean over two bits, one clock period, so
+the half-rate ripple of the mux tails averages out. That window ends one and a
+half bits before the crossing, because the half-rate input of the next bit
+changes half a bit ahead of its slot and kicks the pads by up to 15 mV through
+the mux (about 15 mV at every corner). Rising and falling first bits are kept apart.
+
+=========================== ==================================================
+Figure                      Taken as
+=========================== ==================================================
+launch_swing_vppd           settled high less settled low level at post 0
+deemph_max_db               post 22, the smaller of rising and falling
+deemph_step_db              largest change between adjacent settings, either
+                            polarity
+deemph_zero_db              magnitude at post 0, the larger polarity
+launch_swing_op_vppd        operating points of both data states, clocks held
+run_droop_mv                largest change of a run's level between its
+                            settled window and the two bits before it
+deemph_error_max_db         largest difference from 20·log10(64/(64 − 2·post))
+=========================== ==================================================
+
+``gialt.driver.launch_swing(header, netlist, folder, tail_code)`` runs the post 0
+transient of this bench alone (about 11 CPU seconds) and returns its launch
+swing. It serves benches that pass a copy of the cells with mismatch added.
+
+Results
+-------
+
+Runs: ``signoff sim signoff/gialt.toml driver --corner tt`` (and ss, ff), copied
+to ``build/driver/runs/driver_<corner>``. The rows hold at every corner.
+
+=============================== ====== ====== ====== ================
+Figure                          tt     ss     ff     Limit
+=============================== ====== ====== ====== ================
+tail_code found by the logic    29     27     40
+aim_current_ma                  7.99   6.95   9.51
+launch_swing_vppd               0.397  0.348  0.438  0.32 or more
+deemph_max_db                   9.83   9.62   9.87   9.0 or more
+deemph_step_db                  0.831  0.827  0.831  1.0 or less
+deemph_zero_db                  0.054  0.138  0.117  0.5 or less
+deemph_post11_db                3.42   3.26   3.50
+deemph_error_max_db             0.275  0.482  0.241
+launch_swing_op_vppd            0.396  0.341  0.438
+launch_swing_op_error_pct       0.17   1.92   0.04
+run_droop_mv                    0.53   0.29   0.85
+=============================== ====== ====== ====== ================
+
+The settled swing follows 64 − 2·post units of the post 0 swing to within
+0.6% at tt and ff and 1.1% at ss. The de-emphasis falls short of the ideal by
+up to 0.28, 0.48 and 0.24 dB at tt, ss and ff, nearly evenly over the upper
+half of the settings, because the first bit has not reached the full 64-unit
+level within its unit interval (at post 22 its peak is 0.192 V at tt against
+0.198 V settled at post 0). The worst step therefore stays near the ideal
+0.83 dB. Rising and falling figures agree to 0.013 dB or better.
+
+Each corner takes about 6 CPU minutes, of which about one is the replica's own
+measurement and about five are the 23 transients (about 12 CPU seconds each).
+That is over the 3 CPU minutes a corner that the bench was aimed at.
+
+Return loss
+-----------
+
+The driver_rl bench (``python -m gialt.driver driver_rl``) biases the front end
+at the tail code that the logic trains on the corner's replica, with the 1 m
+preset's taps from the same training (pre 2, post 18 at every corner), data held
+high and the clock held with clk_p high. An ac current between the pads with no
+far-end load gives the differential output impedance Z, and the bench prints
+the smallest −20·log10|(Z − 100)/(Z + 100)| from 10 MHz to 8 GHz in 10 MHz
+steps. Runs: ``signoff sim signoff/gialt.toml driver_rl --corner tt`` (and ss,
+ff), copied to ``build/driver/runs/driver_rl_<corner>``.
+
+=============================== ====== ====== ====== ================
+Figure                          tt     ss     ff     Limit
+=============================== ====== ====== ====== ================
+return_loss_db                  10.84  10.35  11.08  8.0 or more
+frequency of the worst point    8 GHz  8 GHz  8 GHz
+resistance at 10 MHz (ohm)      97.2   104.5  83.5
+=============================== ====== ====== ====== ================
+
+The return loss falls with frequency over the whole band, so the worst point is
+the band edge, where the pads and the driver's drains shunt the 50 ohm loads.
+
+Bench findings
+--------------
+
+Operating point of the front end
+    The first deck took 8.8 s and about 3,850 Newton iterations for each
+    operating point, against 20 s for the transient after it. With
+    ``.option noopiter`` gmin stepping starts at once and the operating point
+    takes about 160 iterations and 1 s at tt. The launch swing deck already had it.
+
+Time step
+    On a first version of the deck (data through CMOS buffers, 22 bits) at tt,
+    post 22 gave 9.786 dB with a 1 ps step limit, 9.781 dB at 2 ps and 9.756 dB
+    at 4 ps, in 35, 22 and 17 CPU seconds a setting. The bench uses 2 ps.
+
+Isolated bits
+    A first pattern held an isolated bit inside each run of ten. At taps off the
+    isolated bit peaked 0.7% under the settled level, because the bit is still
+    rising when the next transition starts, so a mean over both kinds of first bit
+    mixed that loss into the figure. The pattern now holds
+    only steps between runs of eight, and the first bit's peak is read in its own
+    unit interval.
+
+Launch swing at its operating point
+    The operating points of the two data states with the clock held give a launch
+    swing 1.9% under the transient's settled swing at ss (0.341 against
+    0.348 Vppd), and 0.17% and 0.04% under at tt and ff. A running clock dips the
+    mux outputs at every crossing, which shuts the driver pair's off side further
+    than a held clock does, and at 85 C that side conducts several percent of the
+    tail current. ``launch_swing`` therefore runs the transient, and the bench
+    prints the operating-point figure beside it.
