@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
@@ -323,20 +322,7 @@ def log_failures(log):
 
 def run_deck(folder, name, text):
     """As spice.run, but with the log judged by log_failures."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if "num_threads=1" not in text:
-        raise MeasureError(f"deck {name} does not set num_threads=1")
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log_path = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", "-o", str(log_path), str(path)], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    failures = log_failures(log)
-    if done.returncode != 0 or failures or not log:
-        raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {failures[:3]}; see {log_path}")
-    return log
+    return spice.run(folder, name, text, judge=log_failures)
 
 
 def run_seed(header, netlist_text, devices, seed, folder):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gialt import measure, replica, spice, train
+from gialt import bench, measure, replica, spice
 from gialt.measure import MeasureError
 from model import plant
 
@@ -56,7 +56,6 @@ NEUTRAL_DUTY = {
     "narrowest_phase_ps": 40.0,
     "detector": {"gain_mv_per_ps": 10.0, "offset_mv": 0.0, "tau_ns": 5.0, "latency_ns": 0.1, "ripple_mv": 0.0},
 }
-FLAGS_THAT_STOP = ("dcc_timeout", "dcc_range", "swing_timeout", "swing_range", "illegal_write")
 
 STATE = re.compile(r"^state\s+(\S+)\s+(\S+)\s*$", re.M)
 
@@ -480,11 +479,8 @@ def trained(corner, header, netlist, folder):
     swing = replica.characterise(header, netlist, folder / "replica")
     params = plant.check({"corner": corner, "duty": NEUTRAL_DUTY, "swing": swing})
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    result = train.train(params, folder / "train", preset="1m")
-    raised = [name for name in FLAGS_THAT_STOP if result["flags"].get(name)]
-    if not result["done"] or raised:
-        raise MeasureError(f"training ended with done {result['done']} and flags {raised}")
-    return swing, {key: int(result[key]) for key in ("tail_code", "pre", "post", "main")}
+    codes = bench.trained_codes(params, folder, "1m")
+    return swing, {key: codes[key] for key in ("tail_code", "pre", "post", "main")}
 
 
 def run_settings(header, netlist, folder, tail_code, supply, posts=range(TAP_LIMIT + 1), max_step=MAX_STEP,

@@ -8,11 +8,12 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) ab
                      r"|measure.*failed|failed to converge", re.I)
 
 
-def run(folder, name, text, outputs=()):
+def run(folder, name, text, outputs=(), judge=None):
     """Write deck NAME.sp into folder, run ngspice on one thread, and fail on any error in its log.
 
     ASAP7 runs can abort with exit code 0, so the log is read as well as the exit code, and every
-    file named in outputs must exist afterwards.
+    file named in outputs must exist afterwards. judge, if given, takes the log and returns its
+    failure lines in place of every line that FAILURE matches.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -24,9 +25,9 @@ def run(folder, name, text, outputs=()):
     done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     report = log.read_text(errors="replace") if log.exists() else ""
-    bad = [line for line in report.splitlines() if FAILURE.search(line)]
+    bad = judge(report) if judge else [line for line in report.splitlines() if FAILURE.search(line)]
     missing = [output for output in outputs if not (folder / output).exists()]
-    if done.returncode != 0 or bad or missing:
+    if done.returncode != 0 or bad or missing or not report:
         raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:3]}"
                            f"{' missing ' + ', '.join(missing) if missing else ''}; see {log}")
     return report

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -36,16 +35,6 @@ SAMPLED_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
 # trip anywhere within the first span is found to a quarter millivolt in 49 strobes a chop state
 STAIRCASES = ((120.0, 12.0), (9.0, 1.5), (1.25, 0.25))
 LATENCY_OVERDRIVES_MV = (8.0, -8.0, 4.0, -4.0)
-
-# The duty half of the model parameters is never judged here: training reads tail_code alone.
-# A straight corrector curve of 0.25 ps a code through zero at code 64 and a clean detector
-# let the duty loop finish at once.
-NEUTRAL_DUTY = {
-    "input_duty": 0.5,
-    "error_ps": [0.25 * (code - 64) for code in range(128)],
-    "narrowest_phase_ps": 40.0,
-    "detector": {"gain_mv_per_ps": 10.0, "offset_mv": 0.0, "tau_ns": 5.0, "latency_ns": 0.1, "ripple_mv": 0.0},
-}
 
 ROW = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
@@ -482,7 +471,7 @@ def finish_seed(measured, corner, header, nominal):
     """The seed's loop closed on the model, then the driver at the code found."""
     folder = Path(measured["folder"])
     swing, inside = seed_swing(measured, nominal)
-    params = plant.check({"corner": corner, "duty": NEUTRAL_DUTY, "swing": swing})
+    params = plant.check({"corner": corner, "duty": driver.NEUTRAL_DUTY, "swing": swing})
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     result = train.train(params, folder / "train", preset="off")
     tail_code = result["tail_code"]
@@ -586,16 +575,6 @@ def summary(records, nominal):
     }, flagged
 
 
-def corner_environment():
-    try:
-        return {"corner": os.environ["SIGNOFF_CORNER"],
-                "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                "folder": Path(os.environ["SIGNOFF_DIR"]).resolve()}
-    except KeyError as missing:
-        raise MeasureError(f"the bench runs under signoff, and {missing} is not set") from None
-
-
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m gialt.swing_mismatch")
     parser.add_argument("--workers", type=int, default=WORKERS)
@@ -607,7 +586,7 @@ def main(arguments):
         raise MeasureError(f"--seeds must be 2 to {len(SEEDS)}, not {options.seeds}")
     seeds = SEEDS[:options.seeds]
 
-    where = corner_environment()
+    where = driver.corner_environment()
     folder, header, netlist = where["folder"], where["header"], where["netlist"]
     folder.mkdir(parents=True, exist_ok=True)
     supply = replica.supply_of(header)
