@@ -16,10 +16,10 @@ DUTIES = ("0.45", "0.55")
 
 # row, where-suffix, label, unit, digits
 FIGURES = [
-    ("eye_height", "", "eye height", "mVppd", 1),
-    ("eye_width", "", "eye width", "UI", 3),
-    ("duty_error", " clk_duty=0.45", "duty error, 45% input", "ps", 2),
-    ("duty_error", " clk_duty=0.55", "duty error, 55% input", "ps", 2),
+    ("eye_height", "", "eye height", "mVppd", 2),
+    ("eye_width", "", "eye width", "UI", 4),
+    ("duty_error", " clk_duty=0.45", "duty error, 45% input", "ps", 3),
+    ("duty_error", " clk_duty=0.55", "duty error, 55% input", "ps", 3),
 ]
 
 
@@ -103,6 +103,9 @@ def rst(table, single_run, double_run):
         "Every wire load in cml_mux, drv_tap and drv_load multiplies wire_scale, which",
         "netlists/wire_scale.sp sets to 2 in place of a layout. The figures below are from",
         "the schematic, with the codes that the logic found on the model at each corner.",
+        "Each of those wire loads is 0.15 fF times cap_scale, so doubling adds 0.15 fF a net,",
+        "small beside the pads' 150 fF and the devices' own capacitance. The eye width",
+        "moves in steps of the eye search's phase step, 1/64 UI.",
         "",
         f"- wire_scale 1: {single_run}",
         f"- wire_scale 2: {double_run}",

@@ -18,17 +18,17 @@ def row(lines, corner, label):
 
 def test_changes_carry_their_sign():
     lines = table("wire_values_single.csv", "wire_values_double.csv")
-    assert row(lines, "tt", "eye height")[2:] == ("81.7", "79.7", "-2.0")
-    assert row(lines, "ss", "eye width")[2:] == ("0.859", "0.875", "+0.016")
-    assert row(lines, "ff", "duty error, 45%")[2:] == ("0.18", "0.36", "+0.18")
-    assert row(lines, "ff", "duty error, 55%")[4] == "+0.00"
+    assert row(lines, "tt", "eye height")[2:] == ("81.70", "79.70", "-2.00")
+    assert row(lines, "ss", "eye width")[2:] == ("0.8590", "0.8750", "+0.0160")
+    assert row(lines, "ff", "duty error, 45%")[2:] == ("0.180", "0.360", "+0.180")
+    assert row(lines, "ff", "duty error, 55%")[4] == "+0.000"
     assert len(lines) == 12
 
 
 def test_swapped_runs_swap_the_sign():
     lines = table("wire_values_double.csv", "wire_values_single.csv")
-    assert row(lines, "tt", "eye height")[4] == "+2.0"
-    assert row(lines, "ff", "duty error, 45%")[4] == "-0.18"
+    assert row(lines, "tt", "eye height")[4] == "+2.00"
+    assert row(lines, "ff", "duty error, 45%")[4] == "-0.180"
 
 
 def test_missing_row_raises():

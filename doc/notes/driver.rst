@@ -77,6 +77,12 @@ launch_swing_op_error_pct       0.17   1.92   0.04
 run_droop_mv                    0.53   0.29   0.85
 =============================== ====== ====== ====== ================
 
+These runs were made before the replica's matching devices became unit arrays
+(doc/notes/replica.rst). CI's sign-off run on the later tree gives the same
+figures at tt and ss to the digits shown. At ff the logic then trains tail_code
+39, and the launch swing is 0.435 Vppd, deemph_zero_db 0.119 dB and the return
+loss 11.10 dB, every row still met.
+
 The settled swing follows 64 − 2·post units of the post 0 swing to within
 0.6% at tt and ff and 1.1% at ss. The de-emphasis falls short of the ideal by
 up to 0.28, 0.48 and 0.24 dB at tt, ss and ff, nearly evenly over the upper

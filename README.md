@@ -25,38 +25,63 @@ The lane trains itself. After rst_n the logic (`rtl/`, SystemVerilog on clk2g) r
 
 Each lane run first measures the corner's own blocks (the corrector's curve over every code, the duty detector, the replica's curve and its path's time constant), builds the model from them, lets the logic find the codes on that model in Icarus under cocotb, and then runs the whole transistor lane with the codes found. The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared: 254, two PRBS-7 periods, in a window that opens once the bias, the pads and the far-end common mode have settled.
 
-Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic, in the CI run of this tree, which ended SIGNOFF OPEN with the three planted faults caught.
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of this tree, which ended SIGNOFF OPEN with the three planted faults caught.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| codes found by the logic (dcc, tail, pre/post) | 65, 29, 2/18 | 64, 27, 2/18 | 64, 40, 2/18 | |
+| codes found by the logic (dcc, tail, pre/post) | 66, 29, 2/18 | 66, 27, 2/18 | 65, 39, 2/18 | |
 | bit errors over bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 errors, 254 bits or more |
-| eye height at the bench receiver (mVppd) | 81.7 | 65.3 | 92.7 | 40 or more |
+| eye height at the bench receiver (mVppd) | 81.8 | 65.4 | 92.0 | 40 or more |
 | eye width (UI) | 0.875 | 0.859 | 0.891 | 0.5 or more |
 | energy (pJ/bit), a row at tt only | 0.81 | 0.64 | 1.06 | 1.9 or less at tt (stretch 1.2) |
-| statistical model's PRBS-7 eye against the lane, height (%) | 3.7 | 2.1 | 5.4 | 20 or less (model) |
+| statistical model's PRBS-7 eye against the lane, height (%) | 3.9 | 2.3 | 5.3 | 20 or less (model) |
 | statistical model's PRBS-7 eye against the lane, width (%) | 0.0 | 1.8 | 3.5 | 20 or less (model) |
-| largest difference between the two compared periods (mV) | 0.52 | 0.40 | 0.46 | 2 or less (own row) |
-| tail current against the swing loop's aim (%) | 0.53 | 0.69 | 0.99 | 3 or less (own row) |
-| 4:2 to tap-latch crossing margin (ps) | 34.5 | 46.3 | 24.3 | 10 or more (own row) |
-| CML mux output time constant (ps), bench cml_mux | 7.68 | 9.74 | 6.63 | 10 or less (own row) |
+| largest difference between the two compared periods (mV) | 0.45 | 0.25 | 0.50 | 2 or less (own row) |
+| tail current against the swing loop's aim (%) | 0.66 | 0.81 | 0.43 | 3 or less (own row) |
+| 4:2 to tap-latch crossing margin (ps) | 33.6 | 46.3 | 24.6 | 10 or more (own row) |
+| CML mux output time constant (ps), bench cml_mux | 7.70 | 9.77 | 6.64 | 10 or less (own row) |
 
 Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern.
 
 The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. It gives 0 failures, 16 cases passed, the unreachable input duty flagged, and 0 unknown output bits after reset. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
 
-The model bench (model) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 51.5 mVppd at tt on the 1 m channel (limit 30) and 21.5 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
+The model bench (model) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 51.4 mVppd at tt on the 1 m channel (limit 30) and 21.5 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
 
-The dcc bench (schematic) measures the corrector's curve over every code and the duty detector at its corner with the detector loading clk8g, trains the logic's duty loop on them, and then simulates the code found with the transistor detector in place.
+The dcc bench (schematic, same CI run) measures the corrector's curve over every code and the duty detector at its corner with the detector loading clk8g, trains the logic's duty loop on them, and then simulates the code found with the transistor detector in place.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| duty error after training, 45% / 55% input (ps) | 0.22 / 0.17 | 0.11 / 0.15 | 0.18 / 0.14 | 2 or less |
-| codes found, 45% / 55% input | 92 / 39 | 90 / 39 | 90 / 38 | |
+| duty error after training, 45% / 55% input (ps) | 0.13 / 0.03 | 0.01 / 0.07 | 0.11 / 0.08 | 2 or less |
+| codes found, 45% / 55% input | 92 / 39 | 91 / 40 | 91 / 39 | |
 | detector time constant (ns) | 8.0 | 10.1 | 6.1 | 5 or more (architecture) |
-| narrowest corrector output phase over every code, 35% / 65% input (ps) | 26.6 / 28.5 | 0 / 27.5 | 27.7 / 28.1 | 30 or more (own row), **unmet** |
+| narrowest corrector output phase over every code, 35% / 65% input (ps) | 28.3 / 29.0 | 35.2 / 33.9 | 27.5 / 28.6 | 30 or more (own row), **unmet** |
 
-At ss with a 35% input the corrector and the clock buffer lose pulses at codes 0 to 26. The row holds every corner to the 30 ps that the dividers, tap latches and reset synchroniser need at ss. They need 22 ps at tt and 18 ps at ff, which the phases there clear. The design notes of dcc and ck_buf give the two attempts made so far. The corrector's range from code 64 is at least 15.07 ps each way, monotonic, with a worst step of 0.345 ps at every corner with 45% and 55% input (bench dcc_curve, run by hand).
+No code loses a pulse at any corner from 35% to 65% input: a minimum-phase stage inside the corrector holds a phase narrower than about 45 ps at ss (34 ps at tt) at that width, where the second rise line used to swallow it. The row holds every corner to the 30 ps that the dividers, tap latches and reset synchroniser need at ss, and it is unmet at tt and ff by 1.0 to 2.5 ps after three recorded attempts, because the stage's width is a gate delay that spreads about 2:1 from ss to ff. The loads need 22 ps at tt and 18 ps at ff, which the phases there clear. The design notes of dcc and ck_buf give the three attempts. The corrector's range from code 64 is at least 15.07 ps each way, monotonic, with a worst step of 0.300 ps at every corner with 45% and 55% input (bench dcc_curve, run by hand, doc/notes/dcc.rst).
+
+The driver bench (schematic, same CI run) measures the corner's replica, lets the logic find the tail code on it, and then runs the three CML muxes, the driver and its pads into 100 ohm with 150 fF a side at every post setting from 0 to 22 units with pre off. The driver_rl bench takes the driver at the same code and the 1 m preset's taps through an ac run with its pads.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| tail code found by the logic | 29 | 27 | 39 | |
+| launch swing with taps off (Vppd) | 0.397 | 0.348 | 0.435 | 0.32 or more |
+| de-emphasis at post 22 (dB) | 9.83 | 9.62 | 9.87 | 9.0 or more |
+| largest step between adjacent settings (dB) | 0.831 | 0.827 | 0.831 | 1.0 or less |
+| de-emphasis with taps off (dB) | 0.054 | 0.138 | 0.119 | 0.5 or less |
+| return loss, worst from 10 MHz to 8 GHz (dB), worst at 8 GHz | 10.84 | 10.35 | 11.10 | 8.0 or more |
+
+The mismatch benches (schematic, same CI run) draw a 15 mV sigma threshold offset for every device concerned from 20 fixed seeds, measure each seed in one short run, and close the logic's chopped loop on the model with that seed's figures.
+
+| Figure | Value | Limit |
+|---|---|---|
+| detector offset before trim, worst seed, 45% and 55% input (ps), tt | 6.29 | stretch row, no limit |
+| duty error after the chopped loop, worst seed (ps), tt | 0.273 | 1.0 or less |
+| seeds whose duty loop rests on an end code, tt | 0 | 0 (own row) |
+| launch swing after the chopped swing loop, worst seed (Vppd), ss | 0.339 | 0.32 or more |
+| seeds whose swing loop is flagged, ss | 0 | 0 (own row) |
+
+The swing_mismatch bench first missed its row at 0.297 Vppd with six of 20 seeds flagged, because the replica's reference sink and comparator pair were single devices. They are now unit arrays, as the driver's tail units are (doc/notes/replica.rst).
+
+Every wire load in the final muxes and the driver is doubled in place of a layout (`netlists/wire_scale.sp`), and every figure above is at that setting. `make wire-scale` runs the lane and the dcc bench at every corner with the wire loads single and doubled, and writes how the eye and the duty error move (doc/wire_scale.rst).
 
 ![channel loss](doc/img/channel_loss.png) ![eye at tt](doc/img/eye_tt.png) ![eye at ss](doc/img/eye_ss.png)
 
@@ -73,7 +98,7 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make lane
 ```
 
-Other targets run one bench at the typical corner (`make model`, `make dcc`, `make logic`), or longer checks outside CI whose results are recorded in `doc/notes/` (`make lane-step`, `make crossed`).
+Other targets run one bench at the typical corner (`make model`, `make dcc`, `make logic`, `make driver`, `make driver-rl`, `make dcc-mismatch`), the swing mismatch bench at ss (`make swing-mismatch`), or longer checks outside CI whose results are recorded in `doc/` (`make lane-step`, `make crossed`, `make wire-scale`).
 
 Run every test, regenerate the channel and the presets, synthesise the logic, run the whole sign-off and print the open items (this is what CI runs):
 
