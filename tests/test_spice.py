@@ -1,0 +1,63 @@
+import os
+import stat
+
+import pytest
+
+from gialt import spice
+from gialt.measure import MeasureError
+
+DECK = "* deck\n.control\nset num_threads=1\n.endc\n.end\n"
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that writes the log text of FAKE_LOG (or none) and exits with FAKE_EXIT."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text('#!/bin/sh\n[ -n "$FAKE_LOG" ] && printf "%s\\n" "$FAKE_LOG" > "$3"\nexit "${FAKE_EXIT:-0}"\n')
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_EXIT", "0")
+    return monkeypatch
+
+
+def test_clean_log_is_returned(fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_LOG", "Circuit: deck\nNo. of Data Rows : 10")
+    assert "No. of Data Rows" in spice.run(tmp_path / "run", "deck", DECK)
+
+
+def test_error_line_fails(fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_LOG", "Error: unknown model nmos_slvt")
+    with pytest.raises(MeasureError, match="unknown model"):
+        spice.run(tmp_path / "run", "deck", DECK)
+
+
+def test_missing_log_fails(fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_LOG", "")
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        spice.run(tmp_path / "run", "deck", DECK)
+
+
+def test_exit_code_fails(fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_LOG", "Circuit: deck")
+    fake_ngspice.setenv("FAKE_EXIT", "1")
+    with pytest.raises(MeasureError, match="exit 1"):
+        spice.run(tmp_path / "run", "deck", DECK)
+
+
+def test_judge_replaces_the_pattern(fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_LOG", "Warning: singular matrix\ngmin stepping completed")
+    with pytest.raises(MeasureError, match="singular matrix"):
+        spice.run(tmp_path / "run", "deck", DECK)
+    assert "stepping" in spice.run(tmp_path / "run", "deck", DECK, judge=lambda log: [])
+    with pytest.raises(MeasureError, match="judged"):
+        spice.run(tmp_path / "run", "deck", DECK, judge=lambda log: ["judged bad"])
+
+
+def test_missing_output_and_thread_setting_fail(fake_ngspice, tmp_path):
+    fake_ngspice.setenv("FAKE_LOG", "Circuit: deck")
+    with pytest.raises(MeasureError, match="missing wave.txt"):
+        spice.run(tmp_path / "run", "deck", DECK, ["wave.txt"])
+    with pytest.raises(MeasureError, match="num_threads"):
+        spice.run(tmp_path / "run", "deck", "* deck\n.end\n")
