@@ -110,6 +110,12 @@ def comparator_inputs(target_v):
 
 def comparator_deck(header, netlist, target_v, chop):
     overdrive, drain = comparator_inputs(target_v)
+    text = staircase_deck(header, netlist, drain, chop, "* swing comparator, latency and offset", "comparator")
+    return text, overdrive
+
+
+def staircase_deck(header, netlist, drain, chop, title, output, stepped_op=False):
+    """The comparator alone with its reference, deciding at each strobe on one level of drain (V)."""
     points = ["0", f"{drain[0]:.6f}"]
     for index in range(1, len(drain)):
         # the drain level changes mid strobe low phase, well clear of the decision
@@ -117,7 +123,7 @@ def comparator_deck(header, netlist, target_v, chop):
         points += [f"{change:.4e}", f"{drain[index - 1]:.6f}", f"{change + EDGE:.4e}", f"{drain[index]:.6f}"]
     stop = (len(drain) + 0.5) * STROBE_PERIOD
     lines = [
-        "* swing comparator, latency and offset",
+        title,
         f".include {header}",
         f".include {netlist}",
         "vdd vdd 0 {vdd}",
@@ -131,17 +137,22 @@ def comparator_deck(header, netlist, target_v, chop):
         f"vchop chop 0 {{{chop}*vdd}}",
         "xcompare ref drain chop strobe out vdd 0 swing_comparator",
         "cout out 0 1f",
+    ]
+    if stepped_op:
+        lines += ["* the output latch is bistable at the operating point, where some draws left a singular matrix",
+                  ".option noopiter"]
+    lines += [
         f".tran 1p {stop:.4e} 0 5p",
         ".control",
         "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata comparator.txt strobe out",
+        f"wrdata {output}.txt strobe out",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", overdrive
+    return "\n".join(lines) + "\n"
 
 
 def decisions(time, strobe, out, supply, count):

@@ -331,40 +331,7 @@ def scaled_curve(nominal, sampled, codes=SAMPLED_CODES):
 def comparator_deck(header, netlist, target_v, chop, overdrive_mv, name):
     """The comparator alone with its reference, deciding at each strobe on the drain levels of overdrive_mv."""
     drain = target_v - np.asarray(overdrive_mv) * 1e-3
-    period, edge = replica.STROBE_PERIOD, replica.EDGE
-    points = ["0", f"{drain[0]:.6f}"]
-    for index in range(1, len(drain)):
-        change = (index - 0.25) * period
-        points += [f"{change:.4e}", f"{drain[index - 1]:.6f}", f"{change + edge:.4e}", f"{drain[index]:.6f}"]
-    stop = (len(drain) + 0.5) * period
-    lines = [
-        "* swing comparator staircase",
-        f".include {header}",
-        f".include {netlist}",
-        "vdd vdd 0 {vdd}",
-        "iref vdd iref 40u",
-        "xdac iref 0 0 0 0 0 0 vdd ibias vdd 0 tail_dac",
-        "xreference ref iref vdd 0 swing_reference",
-        f"vdrain drain_source 0 pwl({' '.join(points)})",
-        "rdrain drain_source drain {150*res_scale}",
-        f"vstrobe strobe_source 0 pulse(0 {{vdd}} {period / 2:.4e} {edge} {edge} {period / 2 - edge:.4e} {period:.4e})",
-        "rstrobe strobe_source strobe 100",
-        f"vchop chop 0 {{{chop}*vdd}}",
-        "xcompare ref drain chop strobe out vdd 0 swing_comparator",
-        "cout out 0 1f",
-        "* the output latch is bistable at the operating point, where some draws left a singular matrix",
-        ".option noopiter",
-        f".tran 1p {stop:.4e} 0 5p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt strobe out",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return replica.staircase_deck(header, netlist, drain, chop, "* swing comparator staircase", name, stepped_op=True)
 
 
 def staircase(centre_mv, span_mv, step_mv):
