@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/gialt.toml
 
-.PHONY: check channel rtl test lane model dcc logic lane-step crossed wire-scale driver driver-rl dcc-mismatch swing-mismatch signoff pending lock
+.PHONY: check channel rtl test lane model dcc logic flow lane-step crossed wire-scale driver driver-rl dcc-mismatch swing-mismatch ibis ami datasheet signoff pending lock
 
 check: channel rtl test
 	status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
@@ -12,6 +12,7 @@ lock:
 channel:
 	$(PYTHON) channel/generate.py
 	$(PYTHON) channel/preset.py
+	git ls-files --error-unmatch channel/channel_1m.s4p >/dev/null
 	git diff --exit-code -- channel/ rtl/presets_pkg.sv || { echo "channel netlists or presets differ from their generator" >&2; exit 1; }
 
 rtl:
@@ -31,6 +32,9 @@ dcc:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+flow:
+	signoff sim $(CONFIG) flow
 
 driver:
 	signoff sim $(CONFIG) driver --corner tt
@@ -55,6 +59,26 @@ crossed:
 # outside CI: the lane at each corner and the dcc bench at wire_scale 1 and 2, and doc/wire_scale.rst
 wire-scale:
 	$(PYTHON) -m gialt.wire_scale
+
+# outside CI: bench ibis at tt, ss and ff, and ibis/gialt.ibs
+ibis:
+	$(PYTHON) -m gialt.ibis
+
+# the AMI transmitter beside its IBIS file, for a board team's simulator
+ami:
+	g++ -O2 -shared -fPIC -std=c++17 -o ibis/gialt_tx.so ibis/gialt_tx.cpp
+
+SPEC ?= build/signoff/gialt/spec
+
+# after a whole signoff run: the datasheet's rows and plots from its run folder, with the run named in RUN
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run that made $(SPEC): make datasheet RUN=\"...\"" >&2; exit 1; }
+	$(PYTHON) -m gialt.datasheet --values $(SPEC)/values.csv --run "$(RUN)"
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m gialt.eye_plot $(SPEC)/lane/$$corner/lane "lane at $$corner, trained codes, CI run" doc/img/eye_$$corner.png || exit 1; \
+	done
+	$(PYTHON) -m gialt.datasheet_plots contour $(SPEC)/lane/tt/model/pulses_1m "statistical eye at tt, 1 m channel, 0.5 ps rms jitter, 1 mV rms noise" doc/img/contour_tt.png
+	$(PYTHON) -m gialt.datasheet_plots training $(SPEC)/lane/tt/train_1m/result.json "training at tt on the model, CI run" doc/img/training_tt.png
 
 signoff:
 	signoff run $(CONFIG)

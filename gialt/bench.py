@@ -9,7 +9,7 @@ from pathlib import Path
 
 from gialt import corrector, detector, lane, replica, train
 from gialt.measure import MeasureError
-from model import link, plant
+from model import ami, link, plant
 
 LANE_DUTY = 0.5
 LONG_CORNERS = ("tt",)
@@ -61,6 +61,15 @@ def agreement(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def ami_agreement(eye, measured):
+    """AMI eye figures of model.ami.corner_eye, held against the transistor lane's eye."""
+    return {"ami_eye_height_mvppd": eye["eye_height_mvppd"],
+            "ami_eye_width_ui": eye["eye_width_ui"],
+            "ami_init_getwave_difference_mv": eye["init_getwave_difference_mv"],
+            "ami_height_error_pct": agreement(eye["eye_height_mvppd"], measured["eye_height_mvppd"]),
+            "ami_width_error_pct": agreement(eye["eye_width_ui"], measured["eye_width_ui"])}
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -91,6 +100,8 @@ def main(arguments):
         figures["eye_height_1e12_18db_mvppd"] = model["eye_height_1e12_18db_mvppd"]
 
     if options.bench == "lane":
+        # the AMI eye needs no transistors, so a broken IBIS view fails the bench before the lane runs
+        eye = ami.corner_eye(corner, codes["pre"], codes["post"], folder / "ami")
         current = params["swing"]["current_ma"][codes["tail_code"]] * 1e-3
         common_mode = where["vdd"] - lane.LOAD_COMMON_MODE * where["res_scale"] * current
         measured = lane.run(folder / "lane", header, netlist, codes, where["vdd"], where["res_scale"],
@@ -99,6 +110,7 @@ def main(arguments):
         figures["tail_current_error_pct"] = agreement(measured["tail_current_ma"], params["swing"]["aim_current_ma"])
         figures["stat_height_error_pct"] = agreement(model["eye_height_mvppd"], measured["eye_height_mvppd"])
         figures["stat_width_error_pct"] = agreement(model["eye_width_ui"], measured["eye_width_ui"])
+        figures |= ami_agreement(eye, measured)
     report(figures)
 
 

@@ -51,7 +51,7 @@ STANDINS = ["standin/clock.sp", "standin/serialiser.sp", "standin/frontend.sp", 
 CHANNEL = "channel/channel_1m.sp"
 CHANNEL_CELL = "channel_1m"
 
-VECTORS = ["rx_p", "rx_n", "pad_p", "pad_n", "vdd#branch", "xlane.clk2g", "xlane.xser.even", "xlane.xser.odd",
+VECTORS = ["rx_p", "rx_n", "pad_p", "pad_n", "vdd#branch", "clk2g", "xlane.xser.even", "xlane.xser.odd",
            "xlane.clk_p", "xlane.clk_n"]
 # tail_dac's output, which the stand-ins lack
 BIAS = "xlane.xfe.ibias"
@@ -143,7 +143,7 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
     ports = (["ck8_p", "ck8_n", "rst_n"] + [f"p{j}" for j in range(8)]
              + tie(codes["dcc_code"], 7) + tie(codes["tail_code"], 6)
              + tie(codes["pre"], 5) + tie(codes["post"], 5) + tie(codes["main"] - MAIN_FIXED, 5)
-             + ["iref", *DETECTOR_PORTS, *SWING_PORTS, "pad_p", "pad_n", "vdd", "vdd_gbx", "0"])
+             + ["iref", *DETECTOR_PORTS, *SWING_PORTS, "pad_p", "pad_n", "clk2g", "vdd", "vdd_gbx", "0"])
     lines = [
         "* gialt lane",
         f".include {header}",
@@ -227,7 +227,7 @@ def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS):
     margins = [measure.crossing_margin(t, wave[f"xlane.xser.{stream}"], wave[clock], vdd / 2, edge)
                for stream, (clock, edge) in CROSSINGS.items()]
 
-    clk2g_rises = measure.crossings(t, wave["xlane.clk2g"], vdd / 2, "rise")
+    clk2g_rises = measure.crossings(t, wave["clk2g"], vdd / 2, "rise")
     changes = PLANE_FIRST_CHANGE + np.arange(0, t[-1] / WORD_PERIOD + 1) * WORD_PERIOD
     plane_margin = min(np.min(np.abs(changes - rise)) for rise in clk2g_rises)
 

@@ -3,7 +3,7 @@
 .subckt lane ck8_p ck8_n rst_n p0 p1 p2 p3 p4 p5 p6 p7
 + dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 tail0 tail1 tail2 tail3 tail4 tail5
 + pre0 pre1 pre2 pre3 pre4 post0 post1 post2 post3 post4 main0 main1 main2 main3 main4
-+ iref det_chop det_strobe det_out swing_chop swing_strobe swing_cmp pad_p pad_n vdd vdd_gbx vss
++ iref det_chop det_strobe det_out swing_chop swing_strobe swing_cmp pad_p pad_n clk2g vdd vdd_gbx vss
 
 xclock ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 clk_p clk_n vdd vss clock
 xdetector clk_p clk_n det_chop det_strobe det_out vdd vss duty_det

@@ -1,0 +1,561 @@
+Gialt datasheet
+===============
+
+Gialt is a 16 Gb/s NRZ transmitter lane for the uplink of the pixel-detector
+readout chip. It takes a 32-bit word at 500 MHz, serialises it through a CMOS
+double-data-rate tree and three CML 2:1 muxes, and drives 1 m of low-mass flex
+cable through a three-tap nMOS CML driver. The half-rate 8 GHz clock is
+distributed in CMOS and switches the tails of the CML muxes directly, and a
+duty-cycle corrector removes the duty distortion of that clock. The lane trains
+itself after reset. Its logic sets the corrector code on a chopped duty detector
+and the driver's tail current on a chopped swing replica, and then sends PRBS-7,
+PRBS-31 or the user's words.
+
+Gialt is built in the ASAP7 PDK at 0.7 V. It is a pre-layout design on the
+kit's predictive models. No analog block is drawn, and in place of a layout
+every wire load of the final muxes and the driver is doubled. The only layout is
+the logic's routed flow. Every figure in this datasheet says whether it comes
+from the model, the schematic or that layout.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - supply vdd (and vdd_gbx)
+     - 0.7 V ± 5%
+   * - temperature
+     - −30 to 85 °C
+   * - line rate
+     - 16 Gb/s NRZ, UI 62.5 ps
+   * - input word
+     - 32 bits at 500 MHz, word bit 0 sent first
+   * - clock input
+     - 8 GHz differential on ck8_p and ck8_n from a 50 ohm source, 45% to 55% duty
+   * - bias input
+     - 40 µA into iref from the chip's bias block
+   * - channel
+     - 1 m of flex, 14 dB at 8 GHz differentially, with 150 fF of pad and ESD a side at the driver
+   * - far end
+     - bench receiver, 100 ohm differential and 150 fF a side
+
+The corners are those of the specification's locked rows. Resistors and
+capacitors are ideal and carry the specification's spread through res_scale and
+cap_scale, wire loads included. ASAP7 slows with heat at 0.665 V, so the slow
+corner is hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (°C)
+     - res_scale
+     - cap_scale
+   * - tt
+     - tt
+     - 0.70
+     - 25
+     - 1.00
+     - 1.00
+   * - ss
+     - ss
+     - 0.665
+     - 85
+     - 1.15
+     - 1.10
+   * - ff
+     - ff
+     - 0.735
+     - −30
+     - 0.85
+     - 0.90
+
+Block diagram
+-------------
+
+::
+
+   word[31:0] @500 MHz
+     gearbox output flops (kit DFFHQNx1, clk2g)       8 x 2 Gb/s
+     8:4 CMOS DDR muxes (clk2g)                       4 x 4 Gb/s
+     4:2 CMOS DDR muxes (clk4g_i even, clk4g_q odd)   2 x 8 Gb/s
+     tap-alignment latches (clk8g)                    pre, main, post, 1 UI apart
+     3 CML 2:1 muxes, clock on tail (clk8g)           16 Gb/s
+     nMOS CML driver, segmented tails, 50 ohm loads, pad 150 fF
+     1 m flex (14 dB at 8 GHz)  ->  bench receiver, 100 ohm, 150 fF
+
+   ck8_p/ck8_n (50 ohm) -> ck_rx -> dcc (7-bit) -> ck_buf -> clk8g_p/n -> duty_det
+   rst_n -> rst_sync (clk8g) -> div2 -> clk4g_i/q -> div2 -> clk2g -> logic (rtl/)
+   tail_dac -> ibias -> driver taps and replica
+
+The even 4:2 mux runs on the first divider's slave output and the odd one on its
+master latch, so each first tap latch sees a window of about 110 ps. The pre and
+post pairs of the driver connect crosswise to the loads, so their weights
+subtract from main. The main tap has 42 fixed units and a 5-bit code of further
+units. Pre and post take their units from main, so main is always
+64 − pre − post and its code is 22 − pre − post. The dividers are
+reset from rst_n through rst_sync on clk8g and never by the logic, which runs on
+the clock that they make.
+
+Ports
+-----
+
+The lane (``netlists/lane.sp``, subcircuit ``lane``) and the logic
+(``rtl/gialt_logic.sv``, module ``gialt_logic``) together make the IP. These are
+its ports to the chip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Direction
+     - Width
+     - Domain
+     - Meaning
+   * - ck8_p, ck8_n
+     - in
+     - 1 each
+     - 8 GHz clock
+     - half-rate clock, differential, from a 50 ohm source
+   * - rst_n
+     - in
+     - 1
+     - asynchronous
+     - chip reset, active low, released through rst_sync on clk8g to the dividers and through two flops on clk2g to the logic
+   * - word
+     - in
+     - 32
+     - word_clk
+     - user word, sampled on the falling edge of word_clk
+   * - word_clk
+     - out
+     - 1
+     - clk2g
+     - 500 MHz word clock, high for two clk2g cycles and low for two
+   * - reg_we, reg_addr, reg_wdata
+     - in
+     - 1, 4, 8
+     - clk2g
+     - register write, taken at the rising edge of clk2g
+   * - reg_rdata
+     - out
+     - 8
+     - clk2g
+     - register selected by reg_addr, combinational
+   * - done
+     - out
+     - 1
+     - clk2g
+     - bring-up finished and the data step running
+   * - iref
+     - in
+     - 1
+     - analog
+     - 40 µA reference current into tail_dac
+   * - pad_p, pad_n
+     - out
+     - 1 each
+     - 16 Gb/s
+     - driver output, 50 ohm to vdd a side, 150 fF of pad and ESD a side
+   * - vdd
+     - supply
+     - 1
+     - 0.7 V
+     - every analog block
+   * - vdd_gbx
+     - supply
+     - 1
+     - 0.7 V
+     - the gearbox output flops alone, left out of the energy figure
+   * - vss
+     - supply
+     - 1
+     - 0 V
+     - ground
+
+The logic and the lane meet at these nets. The lane's code inputs are
+static pins (dcc0 to dcc6 and so on), tied to the logic's buses bit by bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic port
+     - Direction at the logic
+     - Width
+     - Lane pins
+     - Meaning
+   * - clk2g
+     - in
+     - 1
+     - clk2g
+     - 2 GHz clock of the logic from the second divider, made from the corrected clock
+   * - planes
+     - out
+     - 8
+     - p0 to p7
+     - bit planes to the gearbox flops, plane j of cycle k is serial bit 8k + j
+   * - dcc_code
+     - out
+     - 7
+     - dcc0 to dcc6
+     - corrector code, 64 at reset
+   * - det_chop, det_strobe
+     - out
+     - 1 each
+     - det_chop, det_strobe
+     - duty detector's chop state and strobe
+   * - det_out
+     - in
+     - 1
+     - det_out
+     - duty detector's decision
+   * - tail_code
+     - out
+     - 6
+     - tail0 to tail5
+     - tail reference code, 32 at reset
+   * - swing_chop, swing_strobe
+     - out
+     - 1 each
+     - swing_chop, swing_strobe
+     - swing comparator's chop state and strobe
+   * - swing_cmp
+     - in
+     - 1
+     - swing_cmp
+     - swing comparator's decision
+   * - pre, post
+     - out
+     - 5 each
+     - pre0 to pre4, post0 to post4
+     - pre and post tap units
+   * - main
+     - out
+     - 7
+     - main0 to main4
+     - main tap units, of which the lane takes main − 42 on its five pins beside its 42 fixed units
+
+Registers
+---------
+
+Registers are 8 bits wide and are written at the rising edge of clk2g.
+Unlisted addresses read 0 and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Access
+     - Legality rule
+   * - 0x0
+     - CTRL
+     - [0] data_sel (0 PRBS, 1 user word), [1] prbs31 (0 PRBS-7, 1 PRBS-31), [3:2] preset (0 taps off, 1 1 m, 2 18 dB), [4] retrain
+     - 0x04
+     - rw, retrain reads 0
+     - preset 3 is refused. A legal write loads the preset's taps, and with bit 4 set restarts the bring-up from the duty step.
+   * - 0x1
+     - PRE
+     - [4:0] pre units
+     - 2
+     - rw
+     - refused if pre + post would exceed 22
+   * - 0x2
+     - POST
+     - [4:0] post units
+     - 18
+     - rw
+     - refused if pre + post would exceed 22
+   * - 0x3
+     - MAIN
+     - [6:0] main units
+     - 44
+     - r
+     - always 64 − pre − post, written with pre and post
+   * - 0x4
+     - DCC_CODE
+     - [6:0] corrector code
+     - 64
+     - r
+     - set by the duty loop
+   * - 0x5
+     - TAIL_CODE
+     - [5:0] tail reference code
+     - 32
+     - r
+     - set by the swing loop
+   * - 0x6
+     - STATUS
+     - [0] done, [1] duty_done, [2] swing_done, [5:3] sequencer step
+     - 0
+     - r
+     -
+   * - 0x7
+     - FLAGS
+     - [0] illegal_write, [1] dcc_timeout, [2] dcc_range, [3] swing_timeout, [4] swing_range
+     - 0
+     - r, write 1 to clear
+     - a flag raised in the cycle of the write that clears it stays set
+   * - 0x8
+     - DCC_WAIT
+     - clk2g cycles from a dcc_code change to the next strobe
+     - 64
+     - rw
+     - 0 acts as 1
+   * - 0x9
+     - SWING_WAIT
+     - clk2g cycles from a tail_code change to the next strobe
+     - 32
+     - rw
+     - 0 acts as 1
+   * - 0xA
+     - DITHER
+     - dither comparisons in each chop state
+     - 8
+     - rw
+     - 0 acts as 1
+
+A refused write changes no register and sets FLAGS.illegal_write. The presets
+are chosen on the channel model for the widest eye at ss and are generated into
+``rtl/presets_pkg.sv`` by ``channel/preset.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CTRL.preset
+     - Channel
+     - pre
+     - post
+     - main
+   * - 0
+     - taps off
+     - 0
+     - 0
+     - 64
+   * - 1 (reset)
+     - 1 m, 14 dB at 8 GHz
+     - 2
+     - 18
+     - 44
+   * - 2
+     - 18 dB at 8 GHz
+     - 1
+     - 21
+     - 42
+
+Bring-up
+--------
+
+The lane brings itself up after rst_n. No register write is needed for the 1 m
+cable.
+
+1. Hold rst_n low with ck8_p and ck8_n running, then release it. The dividers
+   leave reset through rst_sync on clk8g, and the logic leaves reset on the
+   second clk2g edge after that. The reset step sets dcc_code 64, tail_code 32,
+   the 1 m preset's taps, and PRBS-7 on the data path.
+2. Duty loop. dcc_cal runs a binary search of dcc_code on det_out with the
+   detector straight, dithers around the result, repeats with the detector
+   swapped and writes the mean of the dithered codes. Each comparison waits
+   DCC_WAIT cycles (three detector time constants at reset) after a change.
+3. Swing loop. swing_cal runs the same chopped search of tail_code on swing_cmp,
+   waiting SWING_WAIT cycles after each change for tail_dac's ibias node and the
+   replica.
+4. Taps. The taps of the preset loaded at reset stay in place. Another cable
+   takes a CTRL write of its preset, or PRE and POST writes within the rule
+   pre + post ≤ 22.
+5. Data. done rises and the gearbox sends the source that CTRL selects. Set
+   CTRL.data_sel to send the user's words, which are sampled on the falling
+   edge of word_clk.
+
+With the reset registers the duty step takes 2139 clk2g cycles (1.07 µs)
+against a time-out of 4544 (2.27 µs), and the swing step 1100 cycles (0.55 µs)
+against 2340 (1.17 µs). On the model at tt the whole bring-up ends about 1.6 µs
+after rst_n (see the training trace below).
+
+A step that runs to its time-out raises its time-out flag, and its range flag
+as well if the search came to rest on an end code (dcc_range for an input duty
+beyond the corrector's reach, swing_range for a swing that tail_dac cannot
+reach). The sequence then goes on with the code where the search stopped, so
+done can be high with duty_done or swing_done low. Software must read FLAGS as
+well as done, and FLAGS must read 0 before the link is used.
+
+Specification
+-------------
+
+The rows below are every row of the specification's locked limits and of the
+project's own, with their figure at each corner. They are generated from the
+values.csv of a whole ``signoff run`` by ``python -m gialt.datasheet`` (``make
+datasheet``). The lane's figures come from 254 compared bits, two PRBS-7
+periods, a corner. A transient run proves no low error rate, and the 1e-12 eye
+is an estimate of the statistical model with the jitter and noise it names.
+
+.. include:: datasheet_rows.rst
+
+Unmet and pending rows
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every row that is not met or not measured stands in the project's pending list
+with its reason.
+
+- dcc_narrowest_phase is unmet at tt and ff. The narrowest corrector output
+  phase over every code is 28.3 ps at tt and 27.5 ps at ff with a 35% input,
+  and 29.0 and 28.6 ps with a 65% input, against 30 ps. No code loses a pulse
+  at any corner, and ss gives 35.2 and 33.9 ps. Three attempts are recorded in
+  the design notes of dcc and ck_buf (a new corrector, an slvt clock buffer,
+  then a minimum-phase stage in the corrector). The stage's width is a gate
+  delay that spreads about 2:1 from ss to ff. The loads need 22 ps at tt and
+  18 ps at ff, which the phases there clear.
+- ami_height_agreement and ami_width_agreement are not measured, because the
+  lane bench does not yet compare an IBIS-AMI eye with the transistors.
+- flow_setup_slack, flow_hold_slack, flow_derate and flow_violations are not
+  measured, because the logic's stock OpenROAD flow was not part of the run
+  named above.
+
+The pending list also holds items that are not rows. The fourth planted fault
+waits for the logic's routed flow, the model bench does not measure the
+serialiser's blocks (they reach the model only through the lane), CI took 87
+minutes on 8 cores against its 30-minute aim, the replica and tail_dac draw
+about 1.44 mW at tt against the plan's 0.8 mW, and three crossed corners of
+res_scale and cap_scale miss a block's own figure (the cml_mux time constant at
+ff with both high, the cml_mux swing and the replica's range at ss with both
+low). The duty detector was not run at the crossed corners.
+
+Codes found
+~~~~~~~~~~~
+
+The logic found these codes on the model of each corner in the CI run of commit
+d27bbbf, and the transistor lane of that run ran with them (schematic, wire
+loads doubled).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+   * - dcc_code
+     - 66
+     - 66
+     - 65
+   * - tail_code
+     - 29
+     - 27
+     - 39
+   * - pre / post / main
+     - 2 / 18 / 44
+     - 2 / 18 / 44
+     - 2 / 18 / 44
+
+Wire loads
+----------
+
+.. include:: wire_scale.rst
+   :start-line: 3
+
+Eye at the bench receiver
+-------------------------
+
+.. figure:: img/eye_tt.png
+
+   Far-end differential waveform folded on two UI at tt (schematic, wire loads
+   doubled, codes of the logic), over the two compared PRBS-7 periods. Bench
+   lane in the CI run of commit d27bbbf, plotted by ``python -m gialt.eye_plot``.
+
+.. figure:: img/eye_ss.png
+
+   The same at ss, from the same run.
+
+.. figure:: img/eye_ff.png
+
+   The same at ff, from the same run.
+
+.. figure:: img/contour_tt.png
+
+   Contours of the statistical eye at tt (model) at bit error ratios of 1e-6,
+   1e-9 and 1e-12, with 0.5 ps rms jitter and 1 mV rms noise, through the 1 m
+   channel. The pulse record is the one that bench lane left at tt in the same
+   CI run (its ``model/pulses_1m`` folder), plotted by ``python -m
+   gialt.datasheet_plots contour``. The 1e-12 contour opens 51.4 mVppd and
+   0.617 UI, which is the model bench's eye_height_1e12 figure in that run.
+
+Training
+--------
+
+.. figure:: img/training_tt.png
+
+   dcc_code and tail_code at each comparison of the logic's bring-up at tt, on
+   the model built from the corner's own block runs (RTL in Icarus under
+   cocotb, model plant). The markers give the chop state and the dashed line
+   the code written. Bench lane in the CI run of commit d27bbbf (its
+   ``train_1m/result.json``, whose trace ``verif/harness.py`` records), plotted
+   by ``python -m gialt.datasheet_plots training``.
+
+In each chop state the duty loop dithers between codes 65 and 66 and the swing
+loop between 28 and 29. The means of the dithered codes, 66 and 29, are written.
+
+Channel
+-------
+
+The channel is the project's own coupled differential RLGC model of the flex
+with skin-effect and dielectric loss, scaled so that 1 m loses 14 dB at 8 GHz
+differentially. Its odd-mode impedance is 50 ohm and its even-mode impedance
+55.3 ohm. The same line at 1.286 m loses 18 dB for the stretch row. No
+compliance with a standard is claimed.
+
+.. figure:: img/channel_loss.png
+
+   Sdd21 of the channel model at 1 m and at the 18 dB length (model), plotted by
+   ``channel/generate.py``.
+
+``channel/channel_1m.s4p`` is the 1 m line as a single-ended 4-port Touchstone
+file in 50 ohm, real and imaginary parts, from 0 to 40 GHz in 20 MHz steps. Its
+ports are 1 near end p, 2 near end n, 3 far end p and 4 far end n, so
+Sdd21 = (S31 − S32 − S41 + S42) / 2. It is generated by
+``channel/generate.py`` (``make channel``) beside the SPICE views
+``channel_1m.sp`` and ``channel_18db.sp``, and it holds the line itself, not the
+SPICE view's vector fit.
+
+IBIS-AMI model
+--------------
+
+The IBIS-AMI view so far consists of the AMI parameter file
+``ibis/gialt_tx.ami``, with tx_pre, tx_main and tx_post in tail units as its
+parameters, and the C++ transmitter ``ibis/gialt_tx.cpp``. The IBIS file and
+its build target are not written yet. Its agreement with the
+transistors will come from the lane bench, which holds the IBIS-AMI eye through
+the same channel against the transistor lane at each corner (rows
+ami_height_agreement and ami_width_agreement).
+
+Plots
+-----
+
+``make datasheet`` regenerates the row tables and every plot of a run from the
+run folder of a whole ``signoff run``. The channel plot and the Touchstone file
+come from ``make channel``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Generator
+     - Input
+   * - img/eye_tt.png, img/eye_ss.png, img/eye_ff.png
+     - ``python -m gialt.eye_plot``
+     - bench lane's ``lane/lane.txt`` at each corner
+   * - img/contour_tt.png
+     - ``python -m gialt.datasheet_plots contour``
+     - bench lane's ``model/pulses_1m`` at tt
+   * - img/training_tt.png
+     - ``python -m gialt.datasheet_plots training``
+     - bench lane's ``train_1m/result.json`` at tt
+   * - img/channel_loss.png
+     - ``channel/generate.py``
+     - the channel model
