@@ -76,15 +76,37 @@ The derate is measured on the data path, from the start point's arrival to the e
 Results
 -------
 
-RESULTS
+The figures below are from the layout, run by ``signoff sim signoff/gialt.toml flow`` on this tree (run folder ``build/signoff/gialt.sim.flow/spec/flow/tt``). A run by hand of the same settings gave the same figures. The run took 19 min 50 s of wall time and 35 CPU minutes at 3 cores.
+
+=============================== ============ ============ ============
+Figure                          slow         fast         Row
+=============================== ============ ============ ============
+setup slack (ps)                17.73        150.97       0 or more
+hold slack (ps)                 25.68        16.38        0 or more
+late derate on the setup path   1.0500       1.0500
+early derate on the hold path   0.9500       0.9500
+=============================== ============ ============ ============
+
+=================== =======================================================
+Bench figure        Value
+=================== =======================================================
+setup_slack_ps      17.73 (reg_addr[2] through the read mux to reg_rdata[6])
+hold_slack_ps       16.38 (loop_flags[1] to flags[2] in regs, fast corner)
+derate_pct          5.000
+route_violations    0 (677, 63, 39, 1, 1 and 0 over the router's iterations)
+=================== =======================================================
+
+The routed logic has 3,305 cells: 311 flops, 306 tap cells, 312 tie cells, 408 repair buffers and 32 clock buffers among them. Of the 2,999 cells that are not tap cells, 2,022 are rvt, 443 lvt and 534 slvt. The flow's own final report gives the same worst slacks (17.7265 and 16.3786 ps). The delays that OpenSTA reports carry single precision, so the four ratios come to 1.0500 and 0.9500 within 1e-6 (the smallest derate is 4.99995%), and the bench prints the derate to 0.001%.
+
+A copy of the tree with ``tests/faults/fault_layout.patch`` applied, which leaves the derate out of the SDC, was run by ``signoff sim signoff/gialt.toml flow`` in 16 min 20 s. It routed with no violation and met both slacks (19.31 and 17.35 ps), and derate_pct came to 0, so the row flow_derate failed.
 
 Failures met
 ------------
 
 Path ends read after a later search. The first final timing run kept the path ends of four searches and read their points afterwards, and OpenROAD crashed in PathExpanded::expand. A path end is freed at the next search, so its slack, pins and delay are now read at once and only pin objects are kept.
 
-Ripple adders at the slow corner. The first run with rvt cells and the kit's full adders ended with the setup slack at -431 ps at the slow corner after routing, on code to sum[15] of dcc_cal's chop_search. Leaving the adders to abc and allowing lvt and slvt cells gave +17.8 ps after the tree (see Floorplan).
+Ripple adders at the slow corner. The first run with rvt cells and the kit's full adders ended with the setup slack at -431 ps at the slow corner after routing, on code to sum[15] of dcc_cal's chop_search. Leaving the adders to abc and allowing lvt and slvt cells gave +10.3 ps after the repair that follows the tree and +17.7 ps once routed (see Floorplan).
 
 Port budget. With 40% of the period left outside the ports, the register writes (reg_wdata through regs' tap arithmetic) and the read mux to reg_rdata missed by about 100 ps at the slow corner. The budget is now 20%, which the neighbouring gearbox flops and analog blocks allow.
 
-Run time. The flow takes about 19 minutes of wall time at 3 cores against an aim of 15, and about 34 CPU minutes against the 15 of the plan's estimate for the logic and flow benches together. Detailed routing takes 8 to 9 minutes of it (five iterations of about 2 minutes each on 3,300 cells), and every step spends about 20 s loading six Liberty sets (three threshold voltages at two corners).
+Run time. The flow takes 16 to 20 minutes of wall time at 3 cores, and about 27 to 35 CPU minutes against the 15 that the CPU table of Gialt architecture (Budgets) gives the logic and flow benches together. Detailed routing takes 8 to 9 minutes of it (five iterations of about 2 minutes each on 3,300 cells), and every step spends about 20 s loading six Liberty sets (three threshold voltages at two corners).

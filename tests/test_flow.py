@@ -1,0 +1,81 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from gialt import flow
+from gialt.flow import FlowError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def timing(name):
+    return flow.parse_timing((CASES / f"flow_timing_{name}.rpt").read_text())
+
+
+def route(name):
+    return flow.route_violations(json.loads((CASES / f"flow_route_{name}.json").read_text()))
+
+
+def test_worst_slacks_over_both_corners():
+    slacks, paths = timing("good")
+    assert flow.worst_slack(slacks, "setup") == pytest.approx(12.5)
+    assert flow.worst_slack(slacks, "hold") == pytest.approx(4.5)
+    assert flow.derate_percent(paths) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_worst_picked_with_the_corners_swapped():
+    slacks, paths = timing("swapped")
+    assert flow.worst_slack(slacks, "setup") == pytest.approx(12.5)
+    assert flow.worst_slack(slacks, "hold") == pytest.approx(4.5)
+
+    # 4.5% late on the slow setup path and 4.0% early on the fast hold path
+    assert flow.derate_percent(paths) == pytest.approx(4.0, abs=1e-6)
+
+
+def test_derate_measured_not_echoed():
+    assert flow.derate_percent(timing("no_derate")[1]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_early_derate_above_one_counts_negative():
+    assert flow.derate_percent(timing("early_reversed")[1]) == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_route_violations_counted():
+    assert route("clean") == 0
+    assert route("violations") == 7
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled", "unparsed line"),
+    ("truncated", "no end line"),
+    ("missing_slack", "lacks setup fast"),
+    ("other_path", "not the path timed"),
+    ("ns", "not in ps"),
+    ("nan", "not finite"),
+])
+def test_bad_timing_report_fails(name, message):
+    with pytest.raises(FlowError, match=message):
+        timing(name)
+
+
+def test_path_without_delay_fails():
+    with pytest.raises(FlowError, match="no delay to derate"):
+        flow.derate_percent(timing("empty_path")[1])
+
+
+@pytest.mark.parametrize("name", ["missing", "text"])
+def test_bad_route_metrics_fail(name):
+    with pytest.raises(FlowError, match="drc_errors"):
+        route(name)
+
+
+def test_missing_flow_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    with pytest.raises(SystemExit) as stop:
+        flow.main()
+    assert stop.value.code == 1
+    captured = capsys.readouterr()
+    assert "FLOW_HOME" in captured.err
+    assert " = " not in captured.out
