@@ -425,7 +425,7 @@ Codes found
 ~~~~~~~~~~~
 
 The logic found these codes on the model of each corner in the CI run of commit
-d27bbbf, and the transistor lane of that run ran with them (schematic, wire
+021c960, and the transistor lane of that run ran with them (schematic, wire
 loads doubled).
 
 .. list-table::
@@ -461,7 +461,7 @@ Eye at the bench receiver
 
    Far-end differential waveform folded on two UI at tt (schematic, wire loads
    doubled, codes of the logic), over the two compared PRBS-7 periods. Bench
-   lane in the CI run of commit d27bbbf, plotted by ``python -m gialt.eye_plot``.
+   lane in the CI run of commit 021c960, plotted by ``python -m gialt.eye_plot``.
 
 .. figure:: img/eye_ss.png
 
@@ -488,7 +488,7 @@ Training
    dcc_code and tail_code at each comparison of the logic's bring-up at tt, on
    the model built from the corner's own block runs (RTL in Icarus under
    cocotb, model plant). The markers give the chop state and the dashed line
-   the code written. Bench lane in the CI run of commit d27bbbf (its
+   the code written. Bench lane in the CI run of commit 021c960 (its
    ``train_1m/result.json``, whose trace ``verif/harness.py`` records), plotted
    by ``python -m gialt.datasheet_plots training``.
 

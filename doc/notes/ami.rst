@@ -131,13 +131,16 @@ and GetWave difference (``ami_init_getwave_difference_mv``).
 Figures
 -------
 
-The AMI eye below is the model's, computed by ``model.ami.corner_eye`` with the
-1 m preset (pre 2, post 18), which is also what the logic trained at every
-corner, on ``ibis/gialt.ibs`` as written by bench ibis (``signoff sim
-signoff/gialt.toml ibis --corner tt,ss,ff``, schematic, wire_scale 2). The
-transistor eye and the statistical model's eye are those of bench lane in the
-CI run of commit d27bbbf (schematic, wire_scale 2). Agreement is
-|AMI − transistors| / transistors.
+The figures below are those of bench lane in the CI run of commit 021c960
+(schematic, wire_scale 2). The AMI eye is the model's, computed by
+``model.ami.corner_eye`` in that bench with the taps that the logic trained
+(pre 2, post 18, the 1 m preset, at every corner) on ``ibis/gialt.ibs`` as
+written by bench ibis (``signoff sim signoff/gialt.toml ibis --corner
+tt,ss,ff``, schematic, wire_scale 2). The transistor eye and the statistical
+model's eye come from the same lane runs. Agreement is
+|AMI − transistors| / transistors. The same figures were first computed by hand
+on the lane figures of the CI run of commit d27bbbf, which are equal to the
+last digit.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +193,7 @@ CI run of commit d27bbbf (schematic, wire_scale 2). Agreement is
 Init and GetWave give the same eye to the last digit at every corner. The
 figures above are on the IBIS file whose C_comp is twice the pair's
 differential capacitance from 4 to 8 GHz (235, 239 and 235 fF at tt, ss and
-ff). The lane bench prints the same comparison at every corner in CI.
+ff).
 
 AMI eye above the transistors
 -----------------------------

@@ -76,7 +76,7 @@ The derate is measured on the data path, from the start point's arrival to the e
 Results
 -------
 
-The figures below are from the layout, run by ``signoff sim signoff/gialt.toml flow`` on this tree (run folder ``build/signoff/gialt.sim.flow/spec/flow/tt``). A run by hand of the same settings gave the same figures. The run took 19 min 50 s of wall time and 35 CPU minutes at 3 cores.
+The figures below are from the layout, run by ``signoff sim signoff/gialt.toml flow`` on this tree (run folder ``build/signoff/gialt.sim.flow/spec/flow/tt``). A run by hand of the same settings gave the same figures, and so did bench flow in the CI run of commit 021c960. The run took 19 min 50 s of wall time and 35 CPU minutes at 3 cores. In that CI run the flow shared the machine with the lanes and took 24 minutes, and fault_layout ran it a second time.
 
 =============================== ============ ============ ============
 Figure                          slow         fast         Row

@@ -25,7 +25,9 @@ The lane trains itself. After rst_n the logic (`rtl/`, SystemVerilog on clk2g) r
 
 Each lane run first measures the corner's own blocks (the corrector's curve over every code, the duty detector, the replica's curve and its path's time constant), builds the model from them, lets the logic find the codes on that model in Icarus under cocotb, and then runs the whole transistor lane with the codes found. The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared: 254, two PRBS-7 periods, in a window that opens once the bias, the pads and the far-end common mode have settled.
 
-Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of this tree, which ended SIGNOFF OPEN with the three planted faults caught.
+Every row of the specification, with its figure at each corner, the run that made it and whether it comes from the model, the schematic or a layout, is in the datasheet (`doc/datasheet.rst`), whose row tables `make datasheet` writes from a whole sign-off run. The tables below are a summary.
+
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit 021c960, which ended SIGNOFF OPEN with the four planted faults caught.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -36,12 +38,16 @@ Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the s
 | energy (pJ/bit), a row at tt only | 0.81 | 0.64 | 1.06 | 1.9 or less at tt (stretch 1.2) |
 | statistical model's PRBS-7 eye against the lane, height (%) | 3.9 | 2.3 | 5.3 | 20 or less (model) |
 | statistical model's PRBS-7 eye against the lane, width (%) | 0.0 | 1.8 | 3.5 | 20 or less (model) |
+| IBIS-AMI model's PRBS-7 eye against the lane, height (%) | 6.6 | 14.3 | 3.7 | 20 or less (model) |
+| IBIS-AMI model's PRBS-7 eye against the lane, width (%) | 1.8 | 3.6 | 0.0 | 20 or less (model) |
 | largest difference between the two compared periods (mV) | 0.45 | 0.25 | 0.50 | 2 or less (own row) |
 | tail current against the swing loop's aim (%) | 0.66 | 0.81 | 0.43 | 3 or less (own row) |
 | 4:2 to tap-latch crossing margin (ps) | 33.6 | 46.3 | 24.6 | 10 or more (own row) |
 | CML mux output time constant (ps), bench cml_mux | 7.70 | 9.77 | 6.64 | 10 or less (own row) |
 
-Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern.
+Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern. The IBIS-AMI rows take the corner's column of `ibis/gialt.ibs` and the C++ transmitter with the trained taps through the same channel, in pyibis-ami, and measure the eye in the same way. That eye reads 4 to 14% above the transistors, because one C_comp can't hold the driver's port admittance below about 3 GHz (doc/notes/ami.rst).
+
+The logic goes through the stock OpenROAD flow of the asap7 platform (bench `flow`, layout, same CI run): 3,305 cells on a 37.1 µm square die, 17.73 ps worst setup slack and 16.38 ps worst hold slack over the slow and fast corners with a measured 5.000% derate, and 0 route violations (doc/notes/flow.rst).
 
 The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. It gives 0 failures, 16 cases passed, the unreachable input duty flagged, and 0 unknown output bits after reset. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
 
@@ -83,7 +89,7 @@ The swing_mismatch bench first missed its row at 0.297 Vppd with six of 20 seeds
 
 Every wire load in the final muxes and the driver is doubled in place of a layout (`netlists/wire_scale.sp`), and every figure above is at that setting. `make wire-scale` runs the lane and the dcc bench at every corner with the wire loads single and doubled, and writes how the eye and the duty error move (doc/wire_scale.rst).
 
-![channel loss](doc/img/channel_loss.png) ![eye at tt](doc/img/eye_tt.png) ![eye at ss](doc/img/eye_ss.png)
+![channel loss](doc/img/channel_loss.png) ![eye at tt](doc/img/eye_tt.png) ![eye at ss](doc/img/eye_ss.png) ![eye at ff](doc/img/eye_ff.png)
 
 Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
