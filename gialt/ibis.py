@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +16,6 @@ from gialt.driver import (EDGE, code_sources, common_lines, corner_environment, 
 from gialt.measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/gialt.toml"
 OUTPUT = ROOT / "ibis/gialt.ibs"
 RESULT = "ibis.json"
 COLUMNS = {"typ": "tt", "min": "ss", "max": "ff"}
@@ -618,16 +616,13 @@ def summary(columns):
 def simulate(folder, cores):
     """signoff sim of bench ibis at every corner; the run folder of each corner."""
     folder = Path(folder).resolve()
-    line = ["signoff", "sim", CONFIG, "ibis", "--corner", ",".join(COLUMNS.values()), "-j", str(cores),
-            "--out", str(folder)]
-    done = subprocess.run(line, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder.parent / f"{folder.name}.log").write_text(" ".join(line) + "\n" + done.stdout + done.stderr)
+    log = folder.parent / f"{folder.name}.log"
+    code = spice.signoff_sim(["ibis"], COLUMNS.values(), folder, cores, log)
     folders = {corner: folder / "spec/ibis" / corner for corner in COLUMNS.values()}
     missing = [corner for corner, where in folders.items() if not (where / RESULT).exists()]
-    if done.returncode != 0 or missing:
-        raise MeasureError(f"signoff sim of bench ibis failed (exit {done.returncode}) or left no {RESULT} at "
-                           f"{', '.join(missing) or 'no corner'}; see {folder.parent / (folder.name + '.log')}")
+    if code != 0 or missing:
+        raise MeasureError(f"signoff sim of bench ibis failed (exit {code}) or left no {RESULT} at "
+                           f"{', '.join(missing) or 'no corner'}; see {log}")
     return folders
 
 
@@ -654,7 +649,7 @@ def main(arguments):
         folders, run = dict(zip(COLUMNS.values(), options.folders)), options.run
     else:
         folders = simulate(options.sim, options.cores)
-        run = f"signoff sim {CONFIG} ibis --corner {','.join(COLUMNS.values())} -j {options.cores}"
+        run = f"signoff sim {spice.CONFIG} ibis --corner {','.join(COLUMNS.values())} -j {options.cores}"
     columns = columns_from(folders)
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(ibis_text(columns, run))

@@ -4,6 +4,9 @@ from pathlib import Path
 
 from gialt.measure import MeasureError
 
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/gialt.toml"
+
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix"
                      r"|measure.*failed|failed to converge", re.I)
 
@@ -31,3 +34,16 @@ def run(folder, name, text, outputs=(), judge=None):
         raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:3]}"
                            f"{' missing ' + ', '.join(missing) if missing else ''}; see {log}")
     return report
+
+
+def signoff_sim(benches, corners, out, cores, log, defines=()):
+    """signoff sim of benches at corners into out, from the project's root; its exit code.
+
+    The command line and everything that it printed go to log. The caller judges what the run left.
+    """
+    line = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(cores),
+            *(item for name in defines for item in ("-D", name)), "--out", str(out)]
+    done = subprocess.run(line, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    Path(log).parent.mkdir(parents=True, exist_ok=True)
+    Path(log).write_text(" ".join(line) + "\n" + done.stdout + done.stderr)
+    return done.returncode

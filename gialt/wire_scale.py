@@ -1,16 +1,13 @@
 """Lane and dcc benches at wire_scale 1 and 2, outside sign-off, and the table of how their rows move."""
 
 import argparse
-import csv
-import math
-import subprocess
 import sys
 from pathlib import Path
 
+from gialt import datasheet, spice
 from gialt.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/gialt.toml"
 CORNERS = ("tt", "ss", "ff")
 DUTIES = ("0.45", "0.55")
 
@@ -36,13 +33,11 @@ def simulate(scale, folder, cores):
     folder = Path(folder).resolve()
     loads = loads_file(folder, scale)
     out = folder / f"scale_{scale:g}"
-    line = ["signoff", "sim", CONFIG, "lane", "dcc", "--corner", ",".join(CORNERS), "-j", str(cores),
-            "-D", f"wire_loads={loads.relative_to(ROOT)}", "--out", str(out)]
-    done = subprocess.run(line, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    (folder / f"scale_{scale:g}.log").write_text(" ".join(line) + "\n" + done.stdout + done.stderr)
+    code = spice.signoff_sim(["lane", "dcc"], CORNERS, out, cores, folder / f"scale_{scale:g}.log",
+                             [f"wire_loads={loads.relative_to(ROOT)}"])
     values = out / "spec/values.csv"
     if not values.exists():
-        raise MeasureError(f"signoff sim at wire_scale {scale:g} left no {values} (exit {done.returncode})")
+        raise MeasureError(f"signoff sim at wire_scale {scale:g} left no {values} (exit {code})")
     return values
 
 
@@ -51,20 +46,11 @@ def read_values(path):
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"no values file {path}")
-    with path.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or not {"row", "where", "value"} <= set(rows[0]):
-        raise MeasureError(f"{path} is not a signoff values.csv")
-    values = {}
-    for row in rows:
-        try:
-            value = float(row["value"])
-        except (TypeError, ValueError):
-            value = math.nan
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: row {row.get('row')} at {row.get('where')} has value {row.get('value')!r}")
-        values[(row["row"], row["where"])] = value
-    return values
+    try:
+        found = datasheet.read_values(path)
+    except datasheet.DatasheetError as error:
+        raise MeasureError(str(error)) from None
+    return {key: entry["value"] for key, entry in found.items()}
 
 
 def pick(values, row, where, source):

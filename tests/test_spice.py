@@ -9,15 +9,21 @@ from gialt.measure import MeasureError
 DECK = "* deck\n.control\nset num_threads=1\n.endc\n.end\n"
 
 
+def fake_command(tmp_path, monkeypatch, name, body):
+    """A shell script of this name first on PATH."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir(exist_ok=True)
+    script = bin_dir / name
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     """An ngspice on PATH that writes the log text of FAKE_LOG (or none) and exits with FAKE_EXIT."""
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text('#!/bin/sh\n[ -n "$FAKE_LOG" ] && printf "%s\\n" "$FAKE_LOG" > "$3"\nexit "${FAKE_EXIT:-0}"\n')
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    fake_command(tmp_path, monkeypatch, "ngspice",
+                 '[ -n "$FAKE_LOG" ] && printf "%s\\n" "$FAKE_LOG" > "$3"\nexit "${FAKE_EXIT:-0}"\n')
     monkeypatch.setenv("FAKE_EXIT", "0")
     return monkeypatch
 
@@ -61,3 +67,16 @@ def test_missing_output_and_thread_setting_fail(fake_ngspice, tmp_path):
         spice.run(tmp_path / "run", "deck", DECK, ["wave.txt"])
     with pytest.raises(MeasureError, match="num_threads"):
         spice.run(tmp_path / "run", "deck", "* deck\n.end\n")
+
+
+def test_signoff_sim_line_log_and_exit(tmp_path, monkeypatch):
+    fake_command(tmp_path, monkeypatch, "signoff", 'echo "ran in $(pwd)"\necho "complaint" >&2\nexit 3\n')
+    log = tmp_path / "logs/sim.log"
+
+    code = spice.signoff_sim(["lane", "dcc"], ("tt", "ff"), tmp_path / "out", 2, log, ["wire_loads=a.sp"])
+
+    lines = log.read_text().splitlines()
+    assert code == 3
+    assert lines[0] == (f"signoff sim signoff/gialt.toml lane dcc --corner tt,ff -j 2 -D wire_loads=a.sp "
+                        f"--out {tmp_path / 'out'}")
+    assert lines[1:] == [f"ran in {spice.ROOT}", "complaint"]
