@@ -22,7 +22,7 @@ CONDITIONS = {
 
 FIGURE = re.compile(r"^\s*\w+ = [-+0-9.eE]+\s*$")
 
-# the shortest bench that holds each block; duty_det's shortest is dcc, at 30 minutes a run
+# the shortest bench that holds each block; duty_det's shortest is dcc, about 10 CPU minutes a run
 BENCHES = ["cml_mux", "replica", "clock_path", "serialiser"]
 
 

@@ -28,7 +28,7 @@ clock_path   ck_rx, dcc, ck_buf, loaded by tap_latch, rst_sync and div2 (and dut
 serialiser   rst_sync, div2, gbx_flop, ddr_mux, tap_latch
 ============ =====================================================================
 
-duty_det's shortest bench is dcc, at 30 minutes a run, and it was not run at the crossed corners. The clock_path deck changed between the runs. ss_cold and ff_hot ran its corrector code sweep, and the two passive conditions ran its later form at code 64 alone, which prints no range or step.
+duty_det's shortest bench is dcc, at about 10 CPU minutes a run, and it was not run at the crossed corners. The clock_path deck changed between the runs. ss_cold and ff_hot ran its corrector code sweep, and the two passive conditions ran its later form at code 64 alone, which prints no range or step.
 
 Results
 -------
