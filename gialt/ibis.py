@@ -649,7 +649,7 @@ def main(arguments):
         folders, run = dict(zip(COLUMNS.values(), options.folders)), options.run
     else:
         folders = simulate(options.sim, options.cores)
-        run = f"signoff sim {spice.CONFIG} ibis --corner {','.join(COLUMNS.values())} -j {options.cores}"
+        run = " ".join(spice.signoff_sim_line(["ibis"], COLUMNS.values(), options.cores))
     columns = columns_from(folders)
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(ibis_text(columns, run))

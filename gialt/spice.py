@@ -36,13 +36,18 @@ def run(folder, name, text, outputs=(), judge=None):
     return report
 
 
+def signoff_sim_line(benches, corners, cores, defines=()):
+    """The signoff sim command line of benches at corners, without its output folder."""
+    return ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(cores),
+            *(item for name in defines for item in ("-D", name))]
+
+
 def signoff_sim(benches, corners, out, cores, log, defines=()):
     """signoff sim of benches at corners into out, from the project's root; its exit code.
 
     The command line and everything that it printed go to log. The caller judges what the run left.
     """
-    line = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(cores),
-            *(item for name in defines for item in ("-D", name)), "--out", str(out)]
+    line = signoff_sim_line(benches, corners, cores, defines) + ["--out", str(out)]
     done = subprocess.run(line, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     Path(log).parent.mkdir(parents=True, exist_ok=True)
     Path(log).write_text(" ".join(line) + "\n" + done.stdout + done.stderr)
