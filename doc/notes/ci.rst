@@ -13,3 +13,5 @@ Commits 9ebc5bc and 8f7f084 changed nothing that CI's rows run: the generated da
 Cause: each time-out had been set near the wall time that a bench took when it was written, before the lanes, the flow and the mismatch benches ran side by side. Beside them the lane's corrector sweep and its 36 ns transient run slower: the lane at tt took 43 minutes in CI against about 30 when run alone.
 
 Fix: every time-out is now about twice the longest wall time that its bench took in CI's run of 021c960: lane 90 minutes, flow 60, dcc, dcc_mismatch, swing_mismatch and model 40, driver 30. No deck, row or limit changed. The lane's wall time itself is the open item bench_cpu.
+
+CI's run of commit c4aad31, which holds this fix, passed on this machine in 5696 s (rows 3794 s, faults 1749 s), SIGNOFF OPEN with the same values.csv, line for line, as the run of 021c960. In it the lane at tt took 44 minutes and the driver at ff 14, each of which the old time-outs would have left with a minute to spare.
