@@ -94,7 +94,7 @@ Xcmp_load swing_cmp cmp_load vdd_bench 0 bench_inv
 
 Xfront pre_d0 pre_d0b pre_d1 pre_d1b main_d0 main_d0b main_d1 main_d1b post_d0 post_d0b post_d1 post_d1b clk_p clk_n
 + pre0 pre1 pre2 pre3 pre4 post0 post1 post2 post3 post4 main0 main1 main2 main3 main4 t0 t1 t2 t3 t4 t5 iref
-+ rst_n swing_chop swing_strobe swing_cmp pad_p pad_n vdd 0 frontend
++ rst_n swing_chop swing_strobe swing_cmp pad_p pad_n vdd vdd vdd 0 frontend
 
 * far end at the pads
 Rfar pad_p pad_n 100

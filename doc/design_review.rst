@@ -149,4 +149,45 @@ Review of the changed plan
      - A mismatch bench that runs the loop's waits in transistors would cost hours of CPU.
      - serious
      - Each seed gets one short detector-only or replica-only run, and the loop is closed on the model.
-     - Benches dcc_mismatch (``gialt/dcc_mismatch.py``) and swing_mismatch (``gialt/swing_mismatch.py``) each run one short detector-only or replica-only run a seed and close the loop on the model, with seeds as parallel workers. No test or bench holds CI's CPU time. It is recorded in the open items (bench_cpu) from the last CI run.
+     - Benches dcc_mismatch (``gialt/dcc_mismatch.py``) and swing_mismatch (``gialt/swing_mismatch.py``) each run one short detector-only or replica-only run a seed and close the loop on the model, with the seeds one after another. No test or bench holds CI's CPU time. It is recorded in the design note CI runs and bench time from the last CI run.
+
+Review of the built lane
+------------------------
+
+Only the finding on CI's time is covered so far. B1 to B8 (the final muxes' swing, tail_dac's span, the idle-pair kick, the wire loads of the final muxes' inputs, the register block's refusals and the IBIS-AMI model in the board teams' tools) stand in the open items until their work is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B9
+     - CI took 95 minutes of its 120 on a clean clone, with load averages of 18 to 22 on 8 cores: the lanes started 18 to 26 minutes in, and the mismatch benches ran three simulations each on one core's share.
+     - serious
+     - The locked rows list the longest benches first. Every bench run runs one simulation at a time. The lane and model benches train on a short corrector curve that gives the same codes, and the lane joins its charged channel to the pads once the near end has settled, so its window opens at 11.52 ns in place of 20.17 ns. Each fault reruns a short bench.
+     - CI's own run, recorded in the design note CI runs and bench time with each bench's wall and CPU time and start. No test holds CI's time.
+
+The changed plan, reviewed again
+--------------------------------
+
+Only P2 is covered so far. P1, P3, P4 and P5 stand in the open items with the crossed-condition and tap-legality work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - The CPU table did not close: the built CI's benches added to 284 CPU minutes, 35.5 minutes on 8 cores if packed perfectly, before the crossed rows and PyBERT.
+     - serious
+     - A budget column that closes, seeds one after another, one run a core, each lane within 25 minutes of wall time and the faults within 15.
+     - CI's own run, recorded in the design note CI runs and bench time against the CPU table of Gialt architecture (Budgets).
+

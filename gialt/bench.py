@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gialt import corrector, detector, lane, replica, train
@@ -29,15 +28,13 @@ def corner_environment():
 
 
 def block_params(corner, header, netlist, folder, duty=LANE_DUTY):
-    """Model parameters of the corner, from the corrector, detector and replica runs side by side."""
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        curve = pool.submit(corrector.curve, header, netlist, folder / "corrector", duty, workers=1)
-        sensed = pool.submit(detector.characterise, header, netlist, folder / "detector", duty)
-        swing = pool.submit(replica.characterise, header, netlist, folder / "replica")
-        curve, sensed, swing = curve.result(), sensed.result(), swing.result()
+    """Model parameters of the corner, from the corrector, detector and replica runs one after another."""
+    sensed = detector.characterise(header, netlist, folder / "detector", duty)
+    curve = corrector.short_curve(header, netlist, folder / "corrector", duty, corrector.rest_points(sensed))
+    swing = replica.characterise(header, netlist, folder / "replica")
 
     params = {"corner": corner,
-              "duty": {"input_duty": duty, "error_ps": curve["error_ps"],
+              "duty": {"input_duty": duty, "error_ps": curve["error_ps"], "measured_codes": curve["measured_codes"],
                        "narrowest_phase_ps": curve["narrowest_phase_ps"], "detector": sensed},
               "swing": swing}
     plant.check(params)
@@ -51,6 +48,10 @@ def trained_codes(params, folder, preset):
     raised = [name for name in FLAGS_THAT_STOP if result["flags"].get(name)]
     if not result["done"] or raised:
         raise MeasureError(f"training with preset {preset} ended with done {result['done']} and flags {raised}")
+    # the short curve interpolates codes away from the loop's turns; a decision on one near a turn voids it
+    unsafe = corrector.unsafe_codes(result["trace"], result["dcc_code"], params["duty"], params["duty"]["detector"])
+    if unsafe:
+        raise MeasureError(f"training with preset {preset} relied on codes {unsafe} that the short curve did not measure")
     return {key: int(result[key]) for key in ("dcc_code", "tail_code", "pre", "post", "main")}
 
 

@@ -4,7 +4,6 @@ import json
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,9 +25,31 @@ START = 1.0e-9
 SETTLE_PERIODS = 1.5
 MEASURE_PERIODS = 1
 CODE_PERIODS = 2.5
-WORKERS = 2
 
-# a 2 ps step limit moved single code steps by up to 0.05 ps at ff
+# an aligned pass starts each code at the phase of the first divider (two periods) that the code
+# has in a sweep of every code, because without it a fine pass read codes up to 0.013 ps off, in
+# a pattern of four codes
+DIVIDER_PERIODS = 2
+
+# short training curve: every 8th code and 127, then every code within REST_MARGIN of each turn of
+# the loop's decision, which holds the dither and the search's last two trials even where the
+# coarse curve misplaces the turn by a code
+COARSE_STEP = 8
+REST_MARGIN = 2
+
+# an interpolated code that the loop compares must lie this far from the turn, about twice the
+# largest difference seen between a short curve and a sweep of every code (0.13 ps)
+GUARD_PS = 0.25
+
+# phase sweep: one period a code, but the first and last END_CODES codes a code period each as in a
+# sweep of every code, because the narrowest phases lie there (at ss with a 35% input a transient
+# after the first code step, which codes of one period missed by 0.055 ps)
+PHASE_PERIODS = 1
+END_CODES = 4
+LONG_PHASE = 0.9
+
+# a 2 ps step limit moved single code steps by up to 0.05 ps at ff, and KLU took a fifth less CPU
+# than Sparse on the phase sweep at tt and 5% less on the coarse pass, with figures within 3e-5 ps
 STEP = "1.5p"
 DUTIES = (0.35, 0.45, 0.55, 0.65)
 LIMIT_WIDTHS = tuple(width * 1e-12 for width in (40, 34, 30, 28, 26, 24, 22, 20, 18, 16, 14, 12))
@@ -70,15 +91,37 @@ def code_period():
     return CODE_PERIODS * PERIOD
 
 
-def code_sources(codes):
-    """PWL sources through 100 ohm that hold each code for one code period, from START on."""
+def checked_codes(codes):
+    codes = list(codes)
+    if not codes or any(not (isinstance(code, (int, np.integer)) and 0 <= code < 2 ** BITS) for code in codes):
+        raise MeasureError(f"codes must be a non-empty list of integers 0 to {2 ** BITS - 1}")
+    return [int(code) for code in codes]
+
+
+def uniform_starts(count, hold=None):
+    hold = code_period() if hold is None else hold
+    return [k * hold for k in range(count)]
+
+
+def code_starts(codes):
+    """Start of each code (s after START), a code period after the last or later, at a sweep's divider phase."""
+    phases = [code * CODE_PERIODS % DIVIDER_PERIODS for code in codes]
+    starts = [phases[0]]
+    for previous, phase in zip(phases, phases[1:]):
+        starts.append(starts[-1] + CODE_PERIODS + (phase - previous - CODE_PERIODS) % DIVIDER_PERIODS)
+    return [start * PERIOD for start in starts]
+
+
+def code_sources(codes, starts=None):
+    """PWL sources through 100 ohm that change to each code at START plus its start, one code period apart by default."""
+    starts = uniform_starts(len(codes)) if starts is None else starts
     lines = []
     for bit in range(BITS):
         levels = [code >> bit & 1 for code in codes]
         points = [(0.0, levels[0])]
         for k in range(1, len(codes)):
             if levels[k] != levels[k - 1]:
-                change = START + k * code_period()
+                change = START + starts[k]
                 points += [(change - CODE_EDGE / 2, levels[k - 1]), (change + CODE_EDGE / 2, levels[k])]
         pwl = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
         lines.append(f"vcode{bit} code{bit}_src 0 pwl({pwl})")
@@ -104,11 +147,13 @@ def detector_presets(netlist_text):
     return [f".ic v(xdetector.{node})={{vdd/2}}" for node in dict.fromkeys(nodes)]
 
 
-def deck(header, netlist, duty, codes, presets):
+def deck(header, netlist, duty, codes, presets, starts=None, end=None):
+    starts = uniform_starts(len(codes)) if starts is None else starts
+    end = START + starts[-1] + code_period() if end is None else end
     high = duty * PERIOD - EDGE
     if not 0 < high < PERIOD - 2 * EDGE:
         raise MeasureError(f"input duty {duty!r} leaves no flat top with {EDGE * 1e12:.0f} ps edges")
-    stop = START + len(codes) * code_period() + 10e-12
+    stop = end + 10e-12
     low_level, high_level = f"{{vdd/2-{SWING}}}", f"{{vdd/2+{SWING}}}"
     lines = [
         "* clock path with its lane loads, corrector codes stepped",
@@ -125,12 +170,13 @@ def deck(header, netlist, duty, codes, presets):
         "rsourcep sourcep ck8_p 50",
         "rsourcen sourcen ck8_n 50",
         "",
-        *code_sources(codes),
+        *code_sources(codes, starts),
         "",
         "xclock ck8_p ck8_n c0 c1 c2 c3 c4 c5 c6 clk_p clk_n vdd 0 clock",
         "",
         LOADS.replace("RAMP", f"{RAMP:.4e}"),
         DETECTOR + "\n".join(presets) + "\n" if presets is not None else "",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -162,20 +208,22 @@ def high_error(t, v, threshold, begin, periods, period=PERIOD):
     return high_time(t, v, threshold, begin, begin + periods * period) / periods - period / 2
 
 
-def analyse(wave, codes, start=START, allow_swallow=False):
+def analyse(wave, codes, start=START, allow_swallow=False, starts=None):
     """Duty error of clk_p for every code and the narrowest phase of ck_dcc, from one run's waveforms."""
+    starts = uniform_starts(len(codes)) if starts is None else starts
     t = wave["time"]
     vdd = wave["v(vdd)"]
     settled = vdd[t >= start]
     if settled.size < 2 or np.ptp(settled) > 1e-3 or not settled[0] > 0:
         raise MeasureError("supply is not a steady positive level after the start")
     threshold = settled[0] / 2
-    end = start + len(codes) * code_period()
+    end = start + starts[-1] + code_period()
     if end > t[-1] + 1e-15:
         raise MeasureError(f"run ends at {t[-1]:.6g} s, before the last code ends at {end:.6g} s")
 
-    errors = [high_error(t, wave["v(clk_p)"], threshold, start + k * code_period() + SETTLE_PERIODS * PERIOD,
+    errors = [high_error(t, wave["v(clk_p)"], threshold, start + starts[k] + SETTLE_PERIODS * PERIOD,
                          MEASURE_PERIODS) for k in range(len(codes))]
+    holds = [(start + begin, start + finish) for begin, finish in zip(starts, starts[1:] + [end - start])]
 
     # every code must hold one rise and one fall a period at both nodes; a swallowed pulse leaves a long phase
     swallowed = set()
@@ -185,10 +233,9 @@ def analyse(wave, codes, start=START, allow_swallow=False):
             else np.array([])
         edges = edges[(edges >= start) & (edges <= end)]
         marks = np.concatenate(([start], edges, [end]))
-        for k, code in enumerate(codes):
-            begin = start + k * code_period()
-            inside = marks[(marks >= begin) & (marks <= begin + code_period())]
-            spans = np.diff(np.concatenate(([begin], inside, [begin + code_period()])))
+        for code, (begin, finish) in zip(codes, holds):
+            inside = marks[(marks >= begin) & (marks <= finish)]
+            spans = np.diff(np.concatenate(([begin], inside, [finish])))
             if spans.max() > 0.9 * PERIOD:
                 swallowed.add(int(code))
         if name == "v(xclock.ck_dcc)" and edges.size > 1:
@@ -200,48 +247,205 @@ def analyse(wave, codes, start=START, allow_swallow=False):
             "swallowed_codes": sorted(swallowed)}
 
 
-def chunks(codes, workers):
-    codes = list(codes)
-    if not codes or any(not (isinstance(code, (int, np.integer)) and 0 <= code < 2 ** BITS) for code in codes):
-        raise MeasureError(f"codes must be a non-empty list of integers 0 to {2 ** BITS - 1}")
-    size = -(-len(codes) // workers)
-    return [codes[index:index + size] for index in range(0, len(codes), size)]
-
-
-def curve(header, netlist, folder, duty, codes=range(128), workers=WORKERS, allow_swallow=False):
-    """Duty error (ps) of clk_p at the final muxes for each code, and the narrowest ck_dcc phase (ps).
-
-    A swallowed pulse raises, unless allow_swallow is set: then the narrowest phase is 0 and the codes
-    concerned are listed, for the extreme input duties at which only the narrowest phase is wanted.
-    """
-    folder = Path(folder)
+def clock_presets(netlist):
+    """.ic lines of the idle detector in the netlist, or None where the netlist holds no detector."""
     try:
         netlist_text = Path(netlist).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read the netlist: {error}") from error
-    detector = has_detector(netlist_text)
-    if not detector and (ROOT / "cells/duty_det.sp").exists():
+    if has_detector(netlist_text):
+        return detector_presets(netlist_text)
+    if (ROOT / "cells/duty_det.sp").exists():
         raise MeasureError("cells/duty_det.sp exists but the netlist holds no duty_det; list it in the bench's cells")
-    presets = detector_presets(netlist_text) if detector else None
-    parts = chunks(codes, min(workers, 2))
+    return None
 
-    def run_part(index):
-        part_folder = folder / f"part{index}"
-        spice.run(part_folder, "clock", deck(header, netlist, duty, parts[index], presets), ["clock.txt"])
-        wave = measure.read_wrdata(part_folder / "clock.txt", ["v(vdd)", "v(clk_p)", "v(xclock.ck_dcc)"])
-        return analyse(wave, parts[index], allow_swallow=allow_swallow)
 
-    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        results = list(pool.map(run_part, range(len(parts))))
-    errors = [error for result in results for error in result["error_ps"]]
+def run_clock(folder, header, netlist, duty, codes, presets, starts=None, end=None):
+    folder = Path(folder)
+    spice.run(folder, "clock", deck(header, netlist, duty, codes, presets, starts, end), ["clock.txt"])
+    return measure.read_wrdata(folder / "clock.txt", ["v(vdd)", "v(clk_p)", "v(xclock.ck_dcc)"])
+
+
+def curve(header, netlist, folder, duty, codes=range(128), allow_swallow=False, aligned=True):
+    """Duty error (ps) of clk_p at the final muxes for each code, and the narrowest ck_dcc phase (ps), in one run.
+
+    A swallowed pulse raises, unless allow_swallow is set: then the narrowest phase is 0 and the codes
+    concerned are listed, for the extreme input duties at which only the narrowest phase is wanted.
+    Codes follow one another a code period apart, later where aligned asks for a sweep's divider phase.
+    """
+    presets = clock_presets(netlist)
+    codes = checked_codes(codes)
+    starts = code_starts(codes) if aligned else uniform_starts(len(codes))
+    wave = run_clock(folder, header, netlist, duty, codes, presets, starts)
+    return {"input_duty": duty, "codes": codes, **analyse(wave, codes, allow_swallow=allow_swallow, starts=starts),
+            "detector_loaded": presets is not None}
+
+
+def coarse_codes(step=COARSE_STEP):
+    top = 2 ** BITS - 1
+    return sorted(set(range(0, top + 1, step)) | {top})
+
+
+def filled(measured):
+    """Error (ps) of every code from a dict of measured code to error, linear between the measured codes."""
+    codes = sorted(measured)
+    if not codes or codes[0] != 0 or codes[-1] != 2 ** BITS - 1:
+        raise MeasureError(f"the measured codes must include 0 and {2 ** BITS - 1}")
+    values = np.array([measured[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a measured error is not a finite number")
+    return [float(value) for value in np.interp(np.arange(2 ** BITS), codes, values)]
+
+
+def rest_points(figures):
+    """Duty errors (ps) at which the chopped loop's decision turns, straight and swapped, and their mean.
+
+    Straight, a code reads high where gain x error + ripple + offset > 0, and swapped, where
+    gain x error + ripple > offset. The trained code lies near the mean of the two.
+    """
+    try:
+        gain, offset, ripple = (float(figures[key]) for key in ("gain_mv_per_ps", "offset_mv", "ripple_mv"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"detector figures lack a number: {error}") from None
+    if not (np.isfinite(offset) and np.isfinite(ripple) and gain > 0 and np.isfinite(gain)):
+        raise MeasureError(f"detector figures {gain!r}, {offset!r}, {ripple!r} give no rest point")
+    straight, swapped = -(offset + ripple) / gain, (offset - ripple) / gain
+    return [straight, swapped, (straight + swapped) / 2]
+
+
+def rest_window(errors, levels, margin=REST_MARGIN):
+    """Codes within margin of each level's first and last crossing of the curve, or of the end code it runs to."""
+    errors = np.asarray(errors, dtype=float)
+    top = 2 ** BITS - 1
+    if errors.shape != (top + 1,) or not np.all(np.isfinite(errors)):
+        raise MeasureError(f"a rest window needs a finite error for each of the {top + 1} codes")
+    levels = list(levels)
+    if not levels or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"rest levels {levels!r} are not finite numbers")
+    window = set()
+    for level in levels:
+        high = errors > level
+        turns = np.flatnonzero(high[1:] != high[:-1])
+        if turns.size:
+            low, high_code = int(turns.min()), int(turns.max()) + 1
+        else:
+            low = high_code = 0 if high[0] else top
+        window.update(range(max(0, low - margin), min(top, high_code + margin) + 1))
+    return sorted(window)
+
+
+def short_curve(header, netlist, folder, duty, levels=(0.0,), margin=REST_MARGIN, allow_swallow=False, earlier=None):
+    """Every code's duty error (ps) from a coarse pass and a fine pass about the loop's rest, the rest interpolated.
+
+    The coarse pass takes coarse_codes(), and the fine pass every code of rest_window() at levels (ps)
+    in order, each at the divider phase of a sweep of every code, and its values replace the coarse
+    ones. Given earlier, a short curve at the same input duty, only the codes of the window that no
+    fine pass has taken are run. measured_codes lists what was simulated.
+    """
+    folder = Path(folder)
+    if earlier is None:
+        passes = [curve(header, netlist, folder / "coarse", duty, coarse_codes(), allow_swallow, aligned=False)]
+    elif earlier.get("input_duty") != duty or not earlier.get("passes"):
+        raise MeasureError(f"the earlier curve is not a short curve at input duty {duty}")
+    else:
+        passes = list(earlier["passes"])
+
+    measured = {code: error for part in passes for code, error in zip(part["codes"], part["error_ps"])}
+    fine = {code for part in passes[1:] for code in part["codes"]}
+    missing = [code for code in rest_window(filled(measured), levels, margin) if code not in fine]
+    if missing:
+        passes.append(curve(header, netlist, folder / f"fine{len(passes) - 1}", duty, missing, allow_swallow))
+        measured.update(zip(passes[-1]["codes"], passes[-1]["error_ps"]))
+        fine.update(missing)
     return {
         "input_duty": duty,
-        "codes": [int(code) for part in parts for code in part],
-        "error_ps": errors,
-        "narrowest_phase_ps": min(result["narrowest_phase_ps"] for result in results),
-        "swallowed_codes": [code for result in results for code in result["swallowed_codes"]],
-        "detector_loaded": detector,
+        "codes": list(range(2 ** BITS)),
+        "error_ps": filled(measured),
+        "measured_codes": sorted(measured),
+        "fine_codes": sorted(fine),
+        "narrowest_phase_ps": min(part["narrowest_phase_ps"] for part in passes),
+        "swallowed_codes": sorted({code for part in passes for code in part["swallowed_codes"]}),
+        "detector_loaded": passes[0]["detector_loaded"],
+        "passes": passes,
     }
+
+
+def unsafe_codes(trace, code, curve, figures, guard=GUARD_PS):
+    """Codes of a training that the short curve should have measured.
+
+    These are the trained code where the curve did not measure it, and each interpolated code that
+    the duty loop compared whose error lies within guard (ps) of its chop state's turn.
+    """
+    measured = set(curve["measured_codes"])
+    errors = curve["error_ps"]
+    straight, swapped, _ = rest_points(figures)
+    levels = {0: straight, 1: swapped}
+    compared = 0
+    unsafe = set() if code in measured else {code}
+    for entry in trace:
+        if not isinstance(entry, dict) or "loop" not in entry:
+            raise MeasureError(f"garbled trace entry {entry!r}")
+        if entry["loop"] != "duty":
+            continue
+        if not isinstance(entry.get("code"), int) or not 0 <= entry["code"] < 2 ** BITS \
+                or entry.get("chop") not in levels:
+            raise MeasureError(f"trace entry {entry!r} holds no code and chop state of the duty loop")
+        compared += 1
+        if entry["code"] not in measured and abs(errors[entry["code"]] - levels[entry["chop"]]) < guard:
+            unsafe.add(entry["code"])
+    if not compared:
+        raise MeasureError("the trace holds no comparison of the duty loop")
+    return sorted(unsafe)
+
+
+def phase_starts(count):
+    """Start of each code of a phase sweep (s after START), and the end of the last."""
+    holds = [CODE_PERIODS if k < END_CODES or k >= count - END_CODES else PHASE_PERIODS for k in range(count)]
+    ends = np.cumsum(holds) * PERIOD
+    return [0.0] + [float(end) for end in ends[:-1]], float(ends[-1])
+
+
+def phases(wave, codes, starts, end, start=START):
+    """Narrowest ck_dcc phase (ps), and the codes held while a phase of ck_dcc or clk_p outlasted LONG_PHASE.
+
+    Code k is held from start + starts[k] to the next code's start, and the last to start + end.
+    """
+    t = wave["time"]
+    vdd = wave["v(vdd)"][t >= start]
+    if vdd.size < 2 or np.ptp(vdd) > 1e-3 or not vdd[0] > 0:
+        raise MeasureError("supply is not a steady positive level after the start")
+    threshold = vdd[0] / 2
+    if len(starts) != len(codes) or np.any(np.diff(list(starts) + [end]) <= 0):
+        raise MeasureError("each code needs a start before the next code's and the end")
+    begins = start + np.array(starts)
+    end = start + end
+    if end > t[-1] + 1e-15:
+        raise MeasureError(f"run ends at {t[-1]:.6g} s, before the last code ends at {end:.6g} s")
+
+    swallowed = set()
+    narrowest = 0.0
+    for name in ("v(xclock.ck_dcc)", "v(clk_p)"):
+        v = wave[name]
+        edges = measure.crossings(t, v, threshold, "both") if np.ptp(v[t >= start]) > threshold else np.array([])
+        edges = edges[(edges >= start) & (edges <= end)]
+        marks = np.concatenate(([start], edges, [end]))
+        finishes = np.append(begins[1:], end)
+        for begin, finish in zip(marks[:-1], marks[1:]):
+            if finish - begin > LONG_PHASE * PERIOD:
+                held = (begins < finish) & (finishes > begin)
+                swallowed.update(code for code, inside in zip(codes, held) if inside)
+        if name == "v(xclock.ck_dcc)" and edges.size > 1:
+            narrowest = float(np.diff(edges).min())
+    return {"narrowest_phase_ps": 0.0 if swallowed else narrowest * 1e12, "swallowed_codes": sorted(swallowed)}
+
+
+def phase_sweep(header, netlist, folder, duty, codes=range(128)):
+    """Narrowest ck_dcc phase (ps) over every code and the codes that swallow a pulse, PHASE_PERIODS a code."""
+    presets = clock_presets(netlist)
+    codes = checked_codes(codes)
+    starts, end = phase_starts(len(codes))
+    wave = run_clock(folder, header, netlist, duty, codes, presets, starts, START + end)
+    return {"input_duty": duty, "codes": codes, **phases(wave, codes, starts, end), "detector_loaded": presets is not None}
 
 
 def summary(result):

@@ -55,6 +55,29 @@ def params_for(corner, duty, sweep, figures):
     }
 
 
+def short_params(header, netlist, folder, corner, duty):
+    """Short corrector curve and detector figures at the input duty, the curve's fine pass reaching the detector's rest."""
+    # the detector is measured at the code nearest zero error, which the first fine pass, about zero, holds
+    sweep = corrector.short_curve(header, netlist, folder / "curve", duty, allow_swallow=True)
+    nearest = min(sweep["measured_codes"], key=lambda code: abs(sweep["error_ps"][code]))
+    figures = detector.characterise(header, netlist, folder / "detector", duty, nearest)
+    sweep = corrector.short_curve(header, netlist, folder / "curve", duty, corrector.rest_points(figures),
+                                  allow_swallow=True, earlier=sweep)
+    (folder / "curve.json").write_text(json.dumps(sweep, indent=1) + "\n")
+    return sweep, figures, params_for(corner, duty, sweep, figures)
+
+
+def checked_training(result, sweep, figures):
+    """dcc_code of a training, which fails where it rests on a code that the short curve only interpolated."""
+    code = result["dcc_code"]
+    if not isinstance(code, int) or not 0 <= code < 128:
+        raise MeasureError(f"the logic wrote dcc_code {code!r}")
+    unsafe = corrector.unsafe_codes(result["trace"], code, sweep, figures)
+    if unsafe:
+        raise MeasureError(f"the duty loop wrote or decided near codes {unsafe}, which the short curve interpolated")
+    return code
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -62,16 +85,11 @@ def main():
     duty = input_duty(os.environ)
 
     # a swallowed pulse gives a narrowest phase of zero, which fails its row, and the loop is still trained
-    sweep = corrector.curve(header, netlist, folder / "curve", duty, list(range(128)), allow_swallow=True)
-    nearest = min(range(128), key=lambda code: abs(sweep["error_ps"][code]))
-    figures = detector.characterise(header, netlist, folder / "detector", duty, nearest)
-    params = params_for(corner, duty, sweep, figures)
+    sweep, figures, params = short_params(header, netlist, folder, corner, duty)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     result = train.train(params, folder / "train")
-    code = result["dcc_code"]
-    if not isinstance(code, int) or not 0 <= code < 128:
-        raise MeasureError(f"the logic wrote dcc_code {code!r}")
+    code = checked_training(result, sweep, figures)
     error = detector.duty_error(header, netlist, folder / "found", duty, code) * 1e12
     flagged = [name for name in DUTY_FLAGS if result["flags"][name]]
     report = {
@@ -81,6 +99,7 @@ def main():
         "dcc_code": code,
         "duty_flags": len(flagged),
         **{key: figures[key] for key in DETECTOR_KEYS},
+        "measured_codes_input": len(sweep["measured_codes"]),
         "narrowest_phase_input_ps": sweep["narrowest_phase_ps"],
         "swallowed_codes_input": len(sweep["swallowed_codes"]),
     }
@@ -91,7 +110,8 @@ def main():
         print(f"the duty loop ended flagged: {', '.join(flagged)}", file=sys.stderr)
 
     extreme = EXTREMES["low" if duty < 0.5 else "high"]
-    narrowest = corrector.curve(header, netlist, folder / "extreme", extreme, list(range(128)), allow_swallow=True)
+    narrowest = corrector.phase_sweep(header, netlist, folder / "extreme", extreme)
+    (folder / "extreme.json").write_text(json.dumps(narrowest, indent=1) + "\n")
     show({"narrowest_phase_ps": narrowest["narrowest_phase_ps"], "swallowed_codes": len(narrowest["swallowed_codes"]),
           "extreme_duty": extreme})
 

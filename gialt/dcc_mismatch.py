@@ -5,7 +5,6 @@ import json
 import os
 import re
 import sys
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,6 @@ SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.015
 DETECTOR = "duty_det"
 DUTIES = (0.45, 0.55)
-WORKERS = 3
 BITS = corrector.BITS
 
 # netlist rewrite
@@ -374,17 +372,6 @@ def end_code_states(trace, bits=BITS, top=DCC_CODES - 1):
 
 # nominal blocks
 
-def merged_curve(parts):
-    parts = sorted(parts, key=lambda part: part["codes"][0])
-    return {
-        "input_duty": parts[0]["input_duty"],
-        "codes": [code for part in parts for code in part["codes"]],
-        "error_ps": [error for part in parts for error in part["error_ps"]],
-        "narrowest_phase_ps": min(part["narrowest_phase_ps"] for part in parts),
-        "swallowed_codes": [code for part in parts for code in part["swallowed_codes"]],
-    }
-
-
 def seed_params(nominal, offsets):
     params = json.loads(json.dumps(nominal))
     detector_figures = params["duty"]["detector"]
@@ -393,86 +380,49 @@ def seed_params(nominal, offsets):
     return check(params)
 
 
-def trained(params, folder):
+def seed_levels(nominal, offsets):
+    """Rest points (ps) of the nominal loop and of the loop with each seed's offsets."""
+    levels = corrector.rest_points(nominal["duty"]["detector"])
+    for seed in sorted(offsets):
+        levels += corrector.rest_points(seed_params(nominal, offsets[seed])["duty"]["detector"])
+    return levels
+
+
+def trained(params, folder, sweep):
     """dcc_code, its duty error on the nominal curve (ps), and the end-code and flag findings of one training."""
     result = train.train(params, folder)
-    code = result["dcc_code"]
-    if not isinstance(code, int) or not 0 <= code < DCC_CODES:
-        raise MeasureError(f"the logic wrote dcc_code {code!r}")
+    code = dcc_bench.checked_training(result, sweep, params["duty"]["detector"])
     flags = [name for name in dcc_bench.DUTY_FLAGS if result["flags"][name]]
     ends = end_code_states(result["trace"]) if not flags else []
     return {"dcc_code": code, "error_ps": params["duty"]["error_ps"][code], "flags": flags, "end_code_states": ends}
 
 
-class Pool:
-    """A fixed number of worker threads, each running one simulation at a time."""
-
-    def __init__(self, workers):
-        self.executor = ThreadPoolExecutor(max_workers=workers)
-        self.jobs = {}
-
-    def submit(self, name, function, *arguments):
-        self.jobs[self.executor.submit(function, *arguments)] = name
-
-    def finished(self):
-        done, _ = wait(self.jobs, return_when=FIRST_COMPLETED)
-        for future in done:
-            name = self.jobs.pop(future)
-            try:
-                yield name, future.result()
-            except Exception:
-                for other in self.jobs:
-                    other.cancel()
-                raise
-
-    def close(self):
-        self.executor.shutdown(wait=True, cancel_futures=True)
-
-
-def simulate(header, netlist, folder, corner, workers):
-    """Corrector curves and detector figures at both input duties, and every seed's offsets, side by side."""
+def simulate(header, netlist, folder, corner):
+    """Every seed's offsets, then at each input duty a short corrector curve that reaches every seed's rest."""
     netlist_text = Path(netlist).read_text()
     devices = detector_devices(netlist_text)
-    halves = corrector.chunks(range(DCC_CODES), 2)
-    pool = Pool(workers)
-    curves, figures, offsets = {duty: [] for duty in DUTIES}, {}, {}
-    try:
-        for duty in DUTIES:
-            for index, codes in enumerate(halves):
-                pool.submit(("curve", duty), corrector.curve, header, netlist, folder / f"curve_{duty}" / f"half{index}",
-                            duty, codes, 1)
-        for seed in SEEDS:
-            pool.submit(("seed", seed), run_seed, header, netlist_text, devices, seed, folder / "seeds" / f"seed{seed:02d}")
-        while pool.jobs:
-            for (kind, key), result in pool.finished():
-                if kind == "curve":
-                    curves[key].append(result)
-                    if len(curves[key]) == len(halves):
-                        curves[key] = merged_curve(curves[key])
-                        nearest = min(range(DCC_CODES), key=lambda code: abs(curves[key]["error_ps"][code]))
-                        pool.submit(("detector", key), detector.characterise, header, netlist,
-                                    folder / f"detector_{key}", key, nearest)
-                elif kind == "detector":
-                    figures[key] = result
-                else:
-                    offsets[key] = result
-    finally:
-        pool.close()
-
-    nominal = {duty: dcc_bench.params_for(corner, duty, curves[duty], figures[duty]) for duty in DUTIES}
-    (folder / "nominal.json").write_text(json.dumps(nominal, indent=1) + "\n")
+    offsets = {seed: run_seed(header, netlist_text, devices, seed, folder / "seeds" / f"seed{seed:02d}")
+               for seed in SEEDS}
     (folder / "offsets.json").write_text(json.dumps({str(seed): offsets[seed] for seed in SEEDS}, indent=1) + "\n")
-    return nominal, offsets
+
+    nominal, curves = {}, {}
+    for duty in DUTIES:
+        sweep, figures, params = dcc_bench.short_params(header, netlist, folder / f"duty{duty}", corner, duty)
+        sweep = corrector.short_curve(header, netlist, folder / f"duty{duty}" / "curve", duty,
+                                      seed_levels(params, offsets), earlier=sweep)
+        curves[duty] = sweep
+        nominal[duty] = dcc_bench.params_for(corner, duty, sweep, figures)
+    (folder / "nominal.json").write_text(json.dumps(nominal, indent=1) + "\n")
+    (folder / "curves.json").write_text(json.dumps(curves, indent=1) + "\n")
+    return nominal, offsets, curves
 
 
-def close_loops(nominal, offsets, folder, workers):
+def close_loops(nominal, offsets, curves, folder):
     """Each seed's trained code at each input duty, and the loop with no offset at all for reference."""
     runs = {(duty, 0): nominal[duty] for duty in DUTIES}
     runs.update({(duty, seed): seed_params(nominal[duty], offsets[seed]) for duty in DUTIES for seed in SEEDS})
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(trained, params, folder / "train" / f"duty{key[0]}_seed{key[1]:02d}")
-                   for key, params in runs.items()}
-        results = {key: future.result() for key, future in futures.items()}
+    results = {key: trained(params, folder / "train" / f"duty{key[0]}_seed{key[1]:02d}", curves[key[0]])
+               for key, params in runs.items()}
     (folder / "trained.json").write_text(json.dumps(
         {f"{duty} {seed}": result for (duty, seed), result in results.items()}, indent=1) + "\n")
     return results
@@ -505,14 +455,13 @@ def figures_of(nominal, offsets, results):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m gialt.dcc_mismatch")
-    parser.add_argument("--workers", type=int, default=WORKERS, choices=range(1, 7))
-    options = parser.parse_args(arguments)
+    parser.parse_args(arguments)
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ["SIGNOFF_CORNER"]
 
-    nominal, offsets = simulate(header, netlist, folder, corner, options.workers)
-    results = close_loops(nominal, offsets, folder, options.workers)
+    nominal, offsets, curves = simulate(header, netlist, folder, corner)
+    results = close_loops(nominal, offsets, curves, folder)
     figures = figures_of(nominal, offsets, results)
     times = os.times()
     figures["cpu_minutes"] = (times.user + times.system + times.children_user + times.children_system) / 60

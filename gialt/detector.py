@@ -321,6 +321,7 @@ def path_deck(header, netlist, duties, code):
         "cdet_out det_out 0 1f",
         *(f".ic v(xdetector.{node})={{vdd/2}}" for node in AVERAGES),
         "",
+        ".options klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

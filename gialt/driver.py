@@ -5,7 +5,6 @@ import json
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +33,6 @@ TAIL_CODES = 64
 # tails settle, and the rising edge that ends them is not judged because its run has no known start.
 MIN_RUN = 8
 BITS = [0] * 2 + [1] * MIN_RUN + [0] * MIN_RUN + [1] * 2
-WORKERS = 2
 
 # The settled level is the mean over two bits, a whole clock period, so the half-rate ripple of the
 # mux tails averages out. It ends one and a half bits before the crossing, because the half-rate
@@ -116,7 +114,7 @@ def frontend_instance(tail_code, frontend=FRONTEND):
     """The front end with its data, clock and tap-code nets on bench nets of the same name."""
     nets = {f"tail{bit}": "vdd" if level else "0" for bit, level in enumerate(code_bits(tail_code, 6))}
     nets |= {"iref": "iref", "rst_n": "vdd", "swing_chop": "0", "swing_strobe": "0", "swing_cmp": "swing_cmp",
-             "pad_p": "pad_p", "pad_n": "pad_n", "vdd": "vdd", "vss": "0"}
+             "pad_p": "pad_p", "pad_n": "pad_n", "vdd": "vdd", "vdd_mux": "vdd", "vdd_cal": "vdd", "vss": "0"}
     ports = frontend_ports(frontend)
     for port in ports:
         if re.fullmatch(r"(pre|main|post)(_d[01]b?|[0-4])|clk_[pn]", port):
@@ -485,21 +483,12 @@ def trained(corner, header, netlist, folder):
 
 def run_settings(header, netlist, folder, tail_code, supply, posts=range(TAP_LIMIT + 1), max_step=MAX_STEP,
                  frontend=FRONTEND):
-    """Post settings in two decks side by side; the waveform file of each."""
+    """Post settings one after another in one deck; the waveform file of each."""
     posts = list(posts)
-    groups = [posts[index::WORKERS] for index in range(WORKERS)]
-
-    def one(index):
-        where = folder / f"sweep{index}"
-        text = sweep_deck(header, netlist, tail_code, groups[index], supply, max_step=max_step, frontend=frontend)
-        spice.run(where, "sweep", text, [f"post{post:02d}.txt" for post in groups[index]])
-        return {post: where / f"post{post:02d}.txt" for post in groups[index]}
-
-    files = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for found in pool.map(one, [index for index in range(WORKERS) if groups[index]]):
-            files |= found
-    return files
+    where = folder / "sweep"
+    text = sweep_deck(header, netlist, tail_code, posts, supply, max_step=max_step, frontend=frontend)
+    spice.run(where, "sweep", text, [f"post{post:02d}.txt" for post in posts])
+    return {post: where / f"post{post:02d}.txt" for post in posts}
 
 
 def check_bits(t, v, bits=BITS, ui=UI):

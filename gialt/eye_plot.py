@@ -12,16 +12,11 @@ import numpy as np
 from gialt import lane, measure
 
 
-def window():
-    t_begin = lane.window_start(lane.channel_delay(lane.ROOT / lane.CHANNEL))
-    return t_begin, t_begin + lane.COMPARED_BITS * lane.UI
-
-
 def figure(folder, title, output):
     wave = measure.read_wrdata(Path(folder) / "lane.txt", ["rx_p", "rx_n"])
     t = wave["time"]
     differential = (wave["rx_p"] - wave["rx_n"]) * 1e3
-    t_begin, t_end = window()
+    t_begin, t_end = lane.read_window(folder)
     inside = (t >= t_begin) & (t < t_end)
     phase = ((t[inside] - t_begin) % (2 * lane.UI)) / lane.UI
 
@@ -41,7 +36,7 @@ def startup(folder, title, output):
     """Near-end and far-end common mode and tail_dac's ibias against time, with the compared window."""
     wave = measure.read_wrdata(Path(folder) / "lane.txt", ["pad_p", "pad_n", "rx_p", "rx_n", lane.BIAS])
     t = wave["time"] * 1e9
-    t_begin, t_end = window()
+    t_begin, t_end = lane.read_window(folder)
 
     fig, (common, bias) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     common.plot(t, (wave["pad_p"] + wave["pad_n"]) / 2 * 1e3, linewidth=0.5, label="pads")

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,9 @@ CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 TIME_SCALE = 1e-12
 ROUTE_METRIC = "detailedroute__route__drc_errors"
+FLOW_GOALS = ("synth", "do-floorplan", "do-place", "do-cts", "do-route", "do-finish")
+STEP_LOG = re.compile(r"\d_\w+\.log")
+STEP_TIME = re.compile(r"Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) ")
 
 
 class FlowError(RuntimeError):
@@ -96,6 +100,46 @@ def route_violations(metrics):
     return value
 
 
+def clock_seconds(text, what):
+    """Seconds of a [h:]m:s reading such as 1:53.73 or 1:02:03.5."""
+    parts = text.split(":")
+    if len(parts) not in (2, 3):
+        raise FlowError(f"{what} is not a [h:]m:s time: {text!r}")
+    seconds = 0.0
+    for part in parts:
+        seconds = 60 * seconds + number(part, what)
+    return seconds
+
+
+def step_time(text, step):
+    """Wall and CPU seconds of one flow step, from the time line at the end of its log."""
+    lines = [line for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if len(lines) != 1:
+        raise FlowError(f"the log of {step} has {len(lines)} time lines, not 1")
+    match = STEP_TIME.match(lines[0])
+    if not match:
+        raise FlowError(f"the time line of {step} does not parse: {lines[0]!r}")
+    wall = clock_seconds(match[1], f"wall time of {step}")
+    cpu = number(match[2], f"user time of {step}") + number(match[3], f"system time of {step}")
+    return wall, cpu
+
+
+def step_times(logs):
+    """(step, wall, CPU) for every step log of the flow, in the order of the steps."""
+    found = [(path.stem, *step_time(path.read_text(errors="replace"), path.stem))
+             for path in sorted(logs.iterdir()) if STEP_LOG.fullmatch(path.name)]
+    if not found:
+        raise FlowError(f"no step log in {logs}")
+    return found
+
+
+def write_step_times(steps, path):
+    lines = ["step wall_s cpu_s"]
+    lines += [f"{step} {wall:.1f} {cpu:.1f}" for step, wall, cpu in steps]
+    lines.append(f"total {sum(wall for _, wall, _ in steps):.1f} {sum(cpu for _, _, cpu in steps):.1f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def make(flow_home, work, log, *arguments, environment=None):
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", *arguments]
@@ -119,13 +163,18 @@ def run(folder):
     work = folder / "orfs"
     if work.exists():
         shutil.rmtree(work)
-    make(flow_home, work, folder / "flow.log")
-
     results = work / "results/asap7/gialt_logic/base"
     logs = work / "logs/asap7/gialt_logic/base"
+
+    # a fresh work folder needs no check of dependencies, so each stage runs in one make rather than one a
+    # step; do-finish ends with the final report (6_final.odb, 6_final.spef) and makes no GDS, which no
+    # figure reads
+    make(flow_home, work, folder / "flow.log", *FLOW_GOALS)
+
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).exists():
             raise FlowError(f"the flow wrote no {name}")
+    write_step_times(step_times(logs), folder / "steps.txt")
 
     report = folder / "timing.rpt"
     if report.exists():

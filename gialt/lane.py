@@ -1,6 +1,7 @@
 """Lane bench: the whole transistor lane sends PRBS-7 through pads and the 1 m channel."""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -39,6 +40,16 @@ PLANE_FIRST_CHANGE = RESET_RELEASE + CLK2G_FIRST_RISE + WORD_PERIOD / 2
 BIAS_STARTUP = 4.0e-9
 SETTLE = 2.0e-9
 
+# A channel charged to the settled common mode is joined to the pads only once the near end has
+# settled, so no power-up wave enters it, and the near end then settles again within CONNECTED_SETTLE.
+# Joined at rst_n plus 2 ns, the lane still drifted: its two periods differed by 0.9 mV at tt and
+# 1.0 mV at ss 1 ns later, against 0.4 mV when joined at rst_n plus BIAS_STARTUP.
+CONNECT = RESET_RELEASE + BIAS_STARTUP
+CONNECT_EDGE = 10e-12
+CONNECTED_SETTLE = 1.0e-9
+CONNECT_ON = 100.0
+CONNECT_OFF = 1e-12
+
 # the driver's two 50 ohm loads in parallel carry the whole tail current, because the far end
 # takes no common-mode current
 LOAD_COMMON_MODE = 25.0
@@ -51,7 +62,11 @@ STANDINS = ["standin/clock.sp", "standin/serialiser.sp", "standin/frontend.sp", 
 CHANNEL = "channel/channel_1m.sp"
 CHANNEL_CELL = "channel_1m"
 
-VECTORS = ["rx_p", "rx_n", "pad_p", "pad_n", "vdd#branch", "clk2g", "xlane.xser.even", "xlane.xser.odd",
+# supply groups of the lane subcircuit, each fed by a source of its own; the energy is their sum
+SUPPLIES = {"drv": "vdd_drv", "mux": "vdd_mux", "clk": "vdd_clk", "ser": "vdd_ser", "cal": "vdd_cal"}
+BRANCHES = [f"v{net}#branch" for net in SUPPLIES.values()]
+
+VECTORS = ["rx_p", "rx_n", "pad_p", "pad_n", *BRANCHES, "clk2g", "xlane.xser.even", "xlane.xser.odd",
            "xlane.clk_p", "xlane.clk_n"]
 # tail_dac's output, which the stand-ins lack
 BIAS = "xlane.xfe.ibias"
@@ -102,10 +117,33 @@ def channel_delay(path):
     return float(value) * {"p": 1e-12, "n": 1e-9, "": 1.0}[unit.lower()]
 
 
-def window_start(flight):
-    """Start of the compared window at the bench receiver, once the settled near end has crossed the channel."""
-    near_end = max(RESET_RELEASE + BIAS_STARTUP, SUPPLY_RAMP + 2 * flight)
-    return near_end + SETTLE + flight
+def window_start(flight, charged=True):
+    """Start of the compared window at the bench receiver, once the settled near end has crossed the channel.
+
+    A channel that starts uncharged takes the power-up wave and holds it until it has come back from
+    the far end. A charged one is connected once tail_dac has started, and sees no such wave.
+    """
+    if charged:
+        return CONNECT + CONNECTED_SETTLE + flight
+    return max(RESET_RELEASE + BIAS_STARTUP, SUPPLY_RAMP + 2 * flight) + SETTLE + flight
+
+
+def write_window(folder, t_begin, stop):
+    (Path(folder) / "window.json").write_text(json.dumps(
+        {"t_begin": t_begin, "t_end": t_begin + COMPARED_BITS * UI, "stop": stop}, indent=1) + "\n")
+
+
+def read_window(folder):
+    """Compared window (s) that a lane run wrote beside its waveforms."""
+    path = Path(folder) / "window.json"
+    try:
+        window = json.loads(path.read_text())
+        t_begin, t_end = float(window["t_begin"]), float(window["t_end"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise measure.MeasureError(f"no readable compared window in {path}: {error}") from None
+    if not (np.isfinite(t_begin) and np.isfinite(t_end) and 0 < t_begin < t_end):
+        raise measure.MeasureError(f"{path} gives a window of {t_begin!r} to {t_end!r} s")
+    return t_begin, t_end
 
 
 def plane_sources(stream, cycles):
@@ -133,17 +171,28 @@ def gearbox_stream(folder, cycles, pattern):
     return stream
 
 
+def connection(connect):
+    """The pads to the channel: wires, or a conductance that closes at connect (s)."""
+    if connect is None:
+        return [], "pad_p pad_n"
+    closing = f"({CONNECT_OFF:g}+{CONNECT_ON:g}*0.5*(1+tanh((time-{connect:.6e})/{CONNECT_EDGE:.4e})))"
+    return ["* the charged channel is connected once the near end has started",
+            f"bconnect_p pad_p line_p i = v(pad_p,line_p)*{closing}",
+            f"bconnect_n pad_n line_n i = v(pad_n,line_n)*{closing}"], "line_p line_n"
+
+
 def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channel=CHANNEL,
-         step_limit=STEP_LIMIT, klu=True, vectors=VECTORS, initial=()):
+         step_limit=STEP_LIMIT, klu=True, vectors=VECTORS, initial=(), connect=None):
     high_time = CLOCK_PERIOD / 2 - EDGE
     low, high = "{vdd/2-0.2}", "{vdd/2+0.2}"
     planes = plane_sources(stream, cycles)
+    switch, near = connection(connect)
     if codes["main"] != MAIN_UNITS - codes["pre"] - codes["post"] or codes["pre"] + codes["post"] > 22:
         raise ValueError(f"taps pre={codes['pre']} post={codes['post']} main={codes['main']} are not a legal split")
     ports = (["ck8_p", "ck8_n", "rst_n"] + [f"p{j}" for j in range(8)]
              + tie(codes["dcc_code"], 7) + tie(codes["tail_code"], 6)
              + tie(codes["pre"], 5) + tie(codes["post"], 5) + tie(codes["main"] - MAIN_FIXED, 5)
-             + ["iref", *DETECTOR_PORTS, *SWING_PORTS, "pad_p", "pad_n", "clk2g", "vdd", "vdd_gbx", "0"])
+             + ["iref", *DETECTOR_PORTS, *SWING_PORTS, "pad_p", "pad_n", "clk2g", *SUPPLIES.values(), "vdd_gbx", "0"])
     lines = [
         "* gialt lane",
         f".include {header}",
@@ -153,10 +202,13 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
         # KLU matched Sparse on the whole tt lane to a microvolt, in 17% less CPU time
         *([".options klu"] if klu else []),
         "",
-        "* supplies ramp up from zero; vdd is counted, vdd_gbx feeds the gearbox flops alone",
-        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
+        "* supplies ramp up from zero; the groups are counted, vdd_gbx feeds the gearbox flops alone",
+        *(f"v{net} {net} 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})" for net in SUPPLIES.values()),
         f"vgbx vdd_gbx 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
-        "iref vdd iref 40u",
+        "* static codes come from the logic, whose supply is not counted",
+        f"vlogic vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
+        "* the chip's bias block is counted with the calibration group",
+        "iref vdd_cal iref 40u",
         "",
         "* 8 GHz clock through 50 ohm",
         f"vckp ckp_src 0 pulse({low} {high} 0 {EDGE} {EDGE} {high_time} {CLOCK_PERIOD})",
@@ -172,7 +224,8 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
         "xlane " + " ".join(ports) + " lane",
         "",
         "* 1 m flex and bench receiver",
-        f"xchannel pad_p pad_n rx_p rx_n {CHANNEL_CELL}",
+        *switch,
+        f"xchannel {near} rx_p rx_n {CHANNEL_CELL}",
         "rrx rx_p rx_n 100",
         "crx_p rx_p 0 150f",
         "crx_n rx_n 0 150f",
@@ -204,7 +257,7 @@ def tail_current_ma(t, pad_p, pad_n, vdd, res_scale, t_begin, t_end):
     return current * 1e3
 
 
-def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS):
+def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS, netlists=NETLISTS):
     wave = measure.read_wrdata(folder / "lane.txt", vectors)
     t = wave["time"]
     differential = wave["rx_p"] - wave["rx_n"]
@@ -215,7 +268,12 @@ def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS):
     slots = (np.arange(COMPARED_BITS) + found["offset"]) % len(pattern)
     opening = measure.eye(t, differential, UI, t_begin, COMPARED_BITS, pattern[slots])
     settle = measure.period_difference(t, differential, UI, t_begin, PRBS7_PERIOD, opening["phase"])
-    energy = measure.energy_pj_per_bit(t, wave["vdd#branch"], vdd, t_begin, t_end, BIT_RATE)
+    group_energy = {group: measure.energy_pj_per_bit(t, wave[f"v{net}#branch"], vdd, t_begin, t_end, BIT_RATE,
+                                                     idle=netlists == STANDINS)
+                    for group, net in SUPPLIES.items()}
+    energy = sum(group_energy.values())
+    if not energy > 0:
+        raise measure.MeasureError("the lane's supplies deliver no power over the window")
 
     # The pad common mode is read over the window itself, not a flight earlier, because the
     # power-up wave that the receiver reflects is back on the pads until twice the flight.
@@ -241,6 +299,7 @@ def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS):
         "far_cm_drift_mv": abs(drift) * 1e3,
         "energy_pj_per_bit": energy,
         "power_mw": energy * 1e-12 * BIT_RATE * 1e3,
+        **{f"power_{group}_mw": value * 1e-12 * BIT_RATE * 1e3 for group, value in group_energy.items()},
         "setup_margin_ps": min(margin["setup"] for margin in margins) * 1e12,
         "hold_margin_ps": min(margin["hold"] for margin in margins) * 1e12,
         "crossing_margin_ps": min(min(margin["setup"], margin["hold"]) for margin in margins) * 1e12,
@@ -275,17 +334,21 @@ def run(folder, header, netlist, codes, vdd, res_scale, netlists=NETLISTS, chann
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     flight = channel_delay(ROOT / channel)
-    initial = []
+    initial, connect = [], None
     if common_mode is not None:
         channel, initial = channel_state.settled(folder / "channel", ROOT / channel, CHANNEL_CELL, common_mode)
-    t_begin = window_start(flight)
-    stop = t_begin + (COMPARED_BITS + 2) * UI
+        initial.append(f".ic v(line_p)={common_mode:.9g} v(line_n)={common_mode:.9g}")
+        connect = CONNECT
+    t_begin = window_start(flight, charged=common_mode is not None)
+    stop = t_begin + COMPARED_BITS * UI + OUTPUT_STEP
     cycles = int(np.ceil(stop / WORD_PERIOD)) + 2
     pattern = prbs7(PRBS7_PERIOD)
     stream = gearbox_stream(folder / "rtl", cycles, pattern)
     vectors = VECTORS if netlists == STANDINS else VECTORS + [BIAS]
 
-    text = deck(header, netlist, codes, stop, stream, cycles, netlists, channel, step_limit, klu, vectors, initial)
+    text = deck(header, netlist, codes, stop, stream, cycles, netlists, channel, step_limit, klu, vectors, initial,
+                connect)
+    write_window(folder, t_begin, stop)
     wall = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run(folder, "lane", text, ["lane.txt"])
@@ -294,7 +357,7 @@ def run(folder, header, netlist, codes, vdd, res_scale, netlists=NETLISTS, chann
     print(f"ngspice: {cpu:.0f} CPU s in {time.monotonic() - wall:.0f} s, step limit {step_limit * 1e12:g} ps, "
           f"{'KLU' if klu else 'Sparse'}", file=sys.stderr)
 
-    figures = analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors)
+    figures = analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors, netlists)
     if figures["plane_margin_ps"] < PLANE_MARGIN_MIN * 1e12:
         raise measure.MeasureError(f"gearbox planes change {figures['plane_margin_ps']:.0f} ps from a clk2g edge")
     return figures

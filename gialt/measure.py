@@ -165,8 +165,15 @@ def eye(t, v, ui, t_begin, bit_count, labels):
             "phase": (best % PHASES_PER_UI) * ui / PHASES_PER_UI}
 
 
-def energy_pj_per_bit(t, current, volts, t_begin, t_end, bit_rate):
-    """Mean power delivered by one supply over the window divided by the bit rate, in pJ/bit."""
+# a supply that feeds only behavioural stand-ins delivers nothing but rounding
+IDLE_W = 1e-9
+
+
+def energy_pj_per_bit(t, current, volts, t_begin, t_end, bit_rate, idle=False):
+    """Mean power delivered by one supply over the window divided by the bit rate, in pJ/bit.
+
+    With idle set, a supply that delivers no more than rounding gives zero in place of an error.
+    """
     t, current = _trace(t, current)
     try:
         volts = np.broadcast_to(np.asarray(volts, dtype=float), t.shape)
@@ -185,6 +192,8 @@ def energy_pj_per_bit(t, current, volts, t_begin, t_end, bit_rate):
     instants = np.concatenate(([t_begin], t[inside], [t_end]))
     power = np.interp(instants, t, -current * volts)
     mean = np.sum(np.diff(instants) * (power[1:] + power[:-1]) / 2) / (t_end - t_begin)
+    if idle and abs(mean) <= IDLE_W:
+        return 0.0
     if not mean > 0:
         raise MeasureError(f"supply delivers {mean:.6g} W; its current must be negative to deliver power")
     return mean / bit_rate * 1e12

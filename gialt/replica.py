@@ -19,9 +19,16 @@ EDGE = 20e-12
 LATENCY_OVERDRIVES_MV = [8.0, -8.0, 4.0, -4.0, 2.0, -2.0]
 OFFSET_SPAN_MV = 5.0
 OFFSET_STEP_MV = 0.1
+COARSE_STEP_MV = 1.0
+# The fine staircase starts this far under the coarse step, so that the 20 strobes (10 ns) before the
+# step see the levels of one long staircase and the reference has recovered from the first strobes.
+FINE_LEAD_MV = 2.0
 STEP_CODES = (24, 40)
 STEP_TIME = 0.2e-9
-STEP_HOLD = 3.8e-9
+# over seven of the slowest time constant (0.33 ns at ss); the first decks held 3.8 ns for the same figure
+STEP_HOLD = 2.5e-9
+# the level may move by no more than this share of the step over the last tenth of each hold
+SETTLED_DRIFT = 0.002
 ROW = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -30,7 +37,7 @@ def front_end_lines(codes):
     main = ["vdd" if MAIN_TAPS_OFF >> bit & 1 else "0" for bit in range(5)]
     data = ["vdd", "0"] * 6
     ports = (data + ["vdd", "0"] + ["0"] * 10 + main + codes
-             + ["iref", "vdd", "0", "0", "swing_cmp", "pad_p", "pad_n", "vdd", "0"])
+             + ["iref", "vdd", "0", "0", "swing_cmp", "pad_p", "pad_n", "vdd", "vdd", "vdd", "0"])
     return [
         "vdd vdd 0 {vdd}",
         "vbias vdd_bias 0 {vdd}",
@@ -42,36 +49,37 @@ def front_end_lines(codes):
     ]
 
 
-def sweep_deck(header, netlist):
-    codes = [f"t{bit}" for bit in range(6)]
+def sweep_deck(header, netlist, frontend=FRONTEND, step=1):
+    """The front end over tail_code 0 to 63 in steps of step, as one dc sweep of a code source."""
+    # every bit follows the swept code, so each point starts from the last one's solution
+    bits = [f"bt{bit} t{bit} 0 v = {{vdd}}*(floor((v(code) + 0.5)/{2 ** bit})"
+            f" - 2*floor((v(code) + 0.5)/{2 ** (bit + 1)}))" for bit in range(6)]
     lines = [
         "* replica and driver over tail_code",
         f".include {header}",
         f".include {netlist}",
-        f".include {FRONTEND}",
-        *front_end_lines(codes),
-        *(f"vt{bit} t{bit} 0 0" for bit in range(6)),
-        "* at ff some codes meet a singular matrix on the first Newton pass, so each op starts with gmin stepping",
+        f".include {frontend}",
+        *front_end_lines([f"t{bit}" for bit in range(6)]),
+        "vcode code 0 0",
+        *bits,
+        "* at ff some codes met a singular matrix on the first Newton pass, so the first point starts with",
+        "* gmin stepping, as does any later one where Newton's method from the last code fails",
         ".option noopiter",
         ".control",
         "set num_threads=1",
-        "op",
-        "let supply = v(vdd)",
-        "set supply = \"$&supply\"",
-        "set code = 0",
-        "while $code < 64",
-        "  let rest = $code",
-        *(line for bit in range(6) for line in (
-            "  let level = (rest - 2*floor(rest/2))*$supply",
-            f"  alter vt{bit} dc=$&level",
-            "  let rest = floor(rest/2)")),
-        "  op",
-        "  let current = (2*v(vdd) - v(xfe.out_p) - v(xfe.out_n))/(50*v(scale))",
-        "  let swing = v(vdd) - v(xfe.xreplica.drain)",
-        "  let target = v(vdd) - v(xfe.xreplica.ref)",
-        "  echo row $code $&current $&swing $&target",
-        "  let next = $code + 1",
-        "  set code = \"$&next\"",
+        f"dc vcode 0 {TAIL_CODES - 1} {step}",
+        "let applied = (" + " + ".join(f"{2 ** bit}*v(t{bit})" for bit in range(6)) + ")/v(vdd)",
+        "let current = (2*v(vdd) - v(xfe.out_p) - v(xfe.out_n))/(50*v(scale))",
+        "let swing = v(vdd) - v(xfe.xreplica.drain)",
+        "let target = v(vdd) - v(xfe.xreplica.ref)",
+        "let index = 0",
+        "while index < length(applied)",
+        "  let point_code = applied[index]",
+        "  let point_current = current[index]",
+        "  let point_swing = swing[index]",
+        "  let point_target = target[index]",
+        "  echo row $&point_code $&point_current $&point_swing $&point_target",
+        "  let index = index + 1",
         "end",
         ".endc",
         ".end",
@@ -79,13 +87,19 @@ def sweep_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def parse_sweep(report):
+def parse_sweep(report, codes=range(TAIL_CODES)):
+    """Rows of a sweep log in mA and mV; the code of each row is the one its bit sources applied."""
+    codes = np.asarray(codes, dtype=float)
     rows = ROW.findall(report)
-    if len(rows) != TAIL_CODES:
-        raise measure.MeasureError(f"tail_code sweep gave {len(rows)} rows, not {TAIL_CODES}")
-    table = np.array([[float(value) for value in row] for row in rows])
-    if not np.array_equal(table[:, 0], np.arange(TAIL_CODES)) or not np.all(np.isfinite(table)):
-        raise measure.MeasureError("tail_code sweep rows are out of order or not finite")
+    if len(rows) != len(codes):
+        raise measure.MeasureError(f"tail_code sweep gave {len(rows)} rows, not {len(codes)}")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows])
+    except ValueError:
+        raise measure.MeasureError("tail_code sweep row holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)) or not np.allclose(table[:, 0], codes, rtol=0, atol=1e-3):
+        raise measure.MeasureError(f"tail_code sweep applied codes {[row[0] for row in rows]}, "
+                                   f"not {codes.astype(int).tolist()}, or a value is not finite")
     return {"current_ma": table[:, 1] * 1e3, "swing_mv": table[:, 2] * 1e3, "target_mv": table[:, 3] * 1e3}
 
 
@@ -100,17 +114,32 @@ def aim_current(swing_mv, current_ma, target_mv):
     return float(np.interp(target_mv, swing_mv, current_ma))
 
 
-def comparator_inputs(target_v):
-    """drain levels at each strobe: the latency overdrives, then a rising staircase for the offset."""
-    staircase = np.arange(-OFFSET_SPAN_MV, OFFSET_SPAN_MV + OFFSET_STEP_MV / 2, OFFSET_STEP_MV)
-    overdrive = np.concatenate([LATENCY_OVERDRIVES_MV, staircase])
+def comparator_inputs(target_v, staircase_mv):
+    """Overdrives (swing - target, mV) and drain levels (V) of each strobe: latency overdrives, then the staircase."""
+    overdrive = np.concatenate([LATENCY_OVERDRIVES_MV, staircase_mv])
     # chop 0 sees swing - target = ref - drain, so a drain below ref is a positive overdrive
     return overdrive, target_v - overdrive * 1e-3
 
 
-def comparator_deck(header, netlist, target_v, chop):
-    overdrive, drain = comparator_inputs(target_v)
-    text = staircase_deck(header, netlist, drain, chop, "* swing comparator, latency and offset", "comparator")
+def coarse_staircase():
+    return np.arange(-OFFSET_SPAN_MV, OFFSET_SPAN_MV + COARSE_STEP_MV / 2, COARSE_STEP_MV)
+
+
+def fine_staircase(coarse_trip_mv):
+    """The 0.1 mV staircase from FINE_LEAD_MV under the coarse step that tripped to half a step over it.
+
+    Its points are those of one staircase over the whole span, so the strobes before the trip see the
+    same levels as they would on it.
+    """
+    start = max(-OFFSET_SPAN_MV, coarse_trip_mv - COARSE_STEP_MV / 2 - FINE_LEAD_MV)
+    start = -OFFSET_SPAN_MV + OFFSET_STEP_MV * round((start + OFFSET_SPAN_MV) / OFFSET_STEP_MV)
+    count = int(round((coarse_trip_mv + COARSE_STEP_MV - start) / OFFSET_STEP_MV))
+    return start + OFFSET_STEP_MV * np.arange(count + 1)
+
+
+def comparator_deck(header, netlist, target_v, chop, staircase_mv, output):
+    overdrive, drain = comparator_inputs(target_v, staircase_mv)
+    text = staircase_deck(header, netlist, drain, chop, "* swing comparator, latency and offset", output)
     return text, overdrive
 
 
@@ -184,26 +213,39 @@ def trip_mv(overdrive, levels, expect):
     return 0.5 * (overdrive[index - 1] + overdrive[index])
 
 
+def staircase_run(header, netlist, folder, target_v, supply, chop, staircase_mv, name):
+    """Decisions on the staircase and the latencies of one comparator run, its latency decisions checked."""
+    text, overdrive = comparator_deck(header, netlist, target_v, chop, staircase_mv, name)
+    spice.run(folder, name, text, [f"{name}.txt"])
+    wave = measure.read_wrdata(Path(folder) / f"{name}.txt", ["time", "strobe", "out"])
+    levels, latency = decisions(wave["time"], wave["strobe"], wave["out"], supply, len(overdrive))
+
+    # overdrive is swing - target; chop 1 swaps the inputs, so its decision follows the negative
+    wanted = (overdrive > 0).astype(int) if chop == 0 else (overdrive < 0).astype(int)
+    count = len(LATENCY_OVERDRIVES_MV)
+    if not np.array_equal(levels[:count], wanted[:count]):
+        raise measure.MeasureError(f"chop {chop}: decisions {levels[:count]} at overdrives "
+                                   f"{overdrive[:count]} mV, expected {wanted[:count]}")
+    if len(latency) < count - 1:
+        raise measure.MeasureError(f"chop {chop}: the output moved after {len(latency)} strobes only")
+    return levels[count:], latency
+
+
 def comparator(header, netlist, folder, target_v, supply):
-    """Input-referred offset in the interface's sign and the slowest decision, from both chop states."""
+    """Input-referred offset in the interface's sign and the slowest decision, from both chop states.
+
+    Each chop state runs a 1 mV staircase over the whole span, then a 0.1 mV one over the step that
+    tripped. The fine run gives the trip and the latency.
+    """
     trips, latencies = {}, []
     for chop in (0, 1):
-        text, overdrive = comparator_deck(header, netlist, target_v, chop)
-        spice.run(folder, f"comparator_chop{chop}", text, ["comparator.txt"])
-        wave = measure.read_wrdata(Path(folder) / "comparator.txt", ["time", "strobe", "out"])
-        (Path(folder) / "comparator.txt").rename(Path(folder) / f"comparator_chop{chop}.txt")
-        levels, latency = decisions(wave["time"], wave["strobe"], wave["out"], supply, len(overdrive))
-
-        # overdrive is swing - target; chop 1 swaps the inputs, so its decision follows the negative
-        wanted = (overdrive > 0).astype(int) if chop == 0 else (overdrive < 0).astype(int)
-        count = len(LATENCY_OVERDRIVES_MV)
-        if not np.array_equal(levels[:count], wanted[:count]):
-            raise measure.MeasureError(f"chop {chop}: decisions {levels[:count]} at overdrives "
-                                       f"{overdrive[:count]} mV, expected {wanted[:count]}")
-        if len(latency) < count - 1:
-            raise measure.MeasureError(f"chop {chop}: the output moved after {len(latency)} strobes only")
+        flip = (0, 1) if chop == 0 else (1, 0)
+        coarse = coarse_staircase()
+        levels, _ = staircase_run(header, netlist, folder, target_v, supply, chop, coarse, f"coarse_chop{chop}")
+        fine = fine_staircase(trip_mv(coarse, levels, flip))
+        levels, latency = staircase_run(header, netlist, folder, target_v, supply, chop, fine, f"fine_chop{chop}")
+        trips[chop] = trip_mv(fine, levels, flip)
         latencies.append(latency.max())
-        trips[chop] = trip_mv(overdrive[count:], levels[count:], (0, 1) if chop == 0 else (1, 0))
 
     return {**offset_and_shift(trips[0], trips[1]), "latency_ns": float(max(latencies) * 1e9)}
 
@@ -258,7 +300,8 @@ def settling_tau(time, level, start, end):
     if abs(final - initial) < 1e-4:
         raise measure.MeasureError(f"step moved the level by {abs(final - initial) * 1e3:.3f} mV only")
     progress = (v - initial) / (final - initial)
-    if np.any(progress[-len(progress) // 10:] < 0.99):
+    last = progress[-len(progress) // 10:]
+    if np.any(last < 0.99) or np.ptp(last) > SETTLED_DRIFT:
         raise measure.MeasureError("level has not settled by the end of the step")
     times = {}
     for fraction in (1 - np.exp(-1), 0.95):

@@ -4,7 +4,6 @@ import argparse
 import json
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +17,6 @@ FRONTEND = ROOT / "netlists/frontend.sp"
 
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.015
-WORKERS = 3
 
 # every device of these is drawn, down through every subcircuit that they instantiate
 REPLICA_CELLS = ("replica", "swing_reference", "swing_comparator")
@@ -29,15 +27,16 @@ SWING_FLAGS = ("swing_range", "swing_timeout")
 # Each seed sweeps the front end at these codes only. Mismatch sits downstream of ibias, which
 # tail_dac sets alone, so a seed's curve is the corner's nominal curve times a ratio that moves
 # slowly with the code; the ratio is interpolated between them.
-SAMPLED_CODES = (0, 9, 18, 27, 36, 45, 54, 63)
+SAMPLED_STEP = 9
+SAMPLED_CODES = tuple(range(0, replica.TAIL_CODES, SAMPLED_STEP))
 
 # comparator trip: (span, step) of each staircase in mV, each centred on the last one's trip, so a
-# trip anywhere within the first span is found to a quarter millivolt in 49 strobes a chop state
-STAIRCASES = ((120.0, 12.0), (9.0, 1.5), (1.25, 0.25))
+# trip anywhere within the first span is found to a quarter millivolt in 39 strobes a chop state.
+# The first span is over twelve times the offset sigma of the unit-array comparator (4.75 mV); it
+# was 120 mV for the single devices, and its points are a part of that staircase's, so the later
+# stages are the same.
+STAIRCASES = ((60.0, 12.0), (9.0, 1.5), (1.25, 0.25))
 LATENCY_OVERDRIVES_MV = (8.0, -8.0, 4.0, -4.0)
-
-ROW = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
-
 
 class NetlistError(ValueError):
     pass
@@ -277,44 +276,6 @@ def write_seed_netlists(cells_text, frontend_text, seed, folder):
 
 # replica curve
 
-def sweep_deck(header, netlist, frontend, codes, supply):
-    control = []
-    for code in codes:
-        control += [f"alter vt{bit} dc={(code >> bit & 1) * supply:g}" for bit in range(6)]
-        control += ["op",
-                    "let current = (2*v(vdd) - v(xfe.out_p) - v(xfe.out_n))/(50*v(scale))",
-                    "let swing = v(vdd) - v(xfe.xreplica.drain)",
-                    "let target = v(vdd) - v(xfe.xreplica.ref)",
-                    f"echo row {code} $&current $&swing $&target"]
-    lines = [
-        "* replica and driver at sampled tail codes",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {frontend}",
-        *replica.front_end_lines([f"t{bit}" for bit in range(6)]),
-        *(f"vt{bit} t{bit} 0 0" for bit in range(6)),
-        "* each op starts with gmin stepping, as in the replica's own sweep",
-        ".option noopiter",
-        ".control",
-        "set num_threads=1",
-        *control,
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def parse_rows(report, codes):
-    rows = ROW.findall(report)
-    try:
-        table = np.array([[float(value) for value in row] for row in rows])
-    except ValueError:
-        raise MeasureError("sweep row holds a value that is not a number") from None
-    if len(rows) != len(codes) or not np.array_equal(table[:, 0], codes) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"sweep gave codes {[row[0] for row in rows]}, not {list(codes)}, or a value not finite")
-    return {"current_ma": table[:, 1] * 1e3, "swing_mv": table[:, 2] * 1e3, "target_mv": table[:, 3] * 1e3}
-
-
 def scaled_curve(nominal, sampled, codes=SAMPLED_CODES):
     """The seed's curve over every code: the nominal curve times the ratio at the sampled codes, interpolated."""
     nominal, sampled = np.asarray(nominal, float), np.asarray(sampled, float)
@@ -374,10 +335,9 @@ def comparator_trip(header, netlist, folder, target_v, supply, chop):
 
 # one seed
 
-def sampled_curve(header, cells, frontend, folder, supply):
-    codes = np.array(SAMPLED_CODES)
-    report = spice.run(folder, "sweep", sweep_deck(header, cells, frontend, SAMPLED_CODES, supply))
-    sampled = parse_rows(report, codes)
+def sampled_curve(header, cells, frontend, folder):
+    report = spice.run(folder, "sweep", replica.sweep_deck(header, cells, frontend, SAMPLED_STEP))
+    sampled = replica.parse_sweep(report, SAMPLED_CODES)
     if np.ptp(sampled["target_mv"]) > 0.01:
         raise MeasureError(f"target moved by {np.ptp(sampled['target_mv']):.3f} mV across the sweep")
     return {"swing_mv": [float(value) for value in sampled["swing_mv"]],
@@ -389,7 +349,7 @@ def measure_seed(seed, header, cells_text, frontend_text, folder, supply):
     """Transistor runs of one seed: its replica at the sampled codes and its comparator in both chop states."""
     folder = Path(folder) / f"seed{seed:02d}"
     cells, frontend, values = write_seed_netlists(cells_text, frontend_text, seed, folder)
-    sampled = sampled_curve(header, cells, frontend, folder / "sweep", supply)
+    sampled = sampled_curve(header, cells, frontend, folder / "sweep")
 
     trips, latencies = {}, []
     for chop in (0, 1):
@@ -544,11 +504,8 @@ def summary(records, nominal):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python -m gialt.swing_mismatch")
-    parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, while designing")
     options = parser.parse_args(arguments)
-    if not 1 <= options.workers <= 6:
-        raise MeasureError(f"--workers must be 1 to 6, not {options.workers}")
     if not 2 <= options.seeds <= len(SEEDS):
         raise MeasureError(f"--seeds must be 2 to {len(SEEDS)}, not {options.seeds}")
     seeds = SEEDS[:options.seeds]
@@ -559,13 +516,12 @@ def main(arguments):
     supply = replica.supply_of(header)
     cells_text, frontend_text = netlist.read_text(), FRONTEND.read_text()
 
-    with ProcessPoolExecutor(max_workers=options.workers) as pool:
-        nominal = pool.submit(run_nominal, header, netlist, folder / "nominal")
-        measuring = [pool.submit(measure_seed, seed, header, cells_text, frontend_text, folder, supply)
-                     for seed in seeds]
-        nominal = nominal.result()
-        finishing = [pool.submit(finish_seed, job.result(), where["corner"], header, nominal) for job in measuring]
-        records = [job.result() for job in finishing]
+    # one simulation at a time, since signoff counts the bench as one core
+    nominal = run_nominal(header, netlist, folder / "nominal")
+    records = []
+    for seed in seeds:
+        measured = measure_seed(seed, header, cells_text, frontend_text, folder, supply)
+        records.append(finish_seed(measured, where["corner"], header, nominal))
 
     (folder / "seeds.json").write_text(json.dumps(records, indent=1) + "\n")
     figures, flagged = summary(records, nominal)

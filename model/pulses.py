@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from gialt import spice
 from gialt.measure import MeasureError, read_wrdata
@@ -16,7 +17,10 @@ EDGE = 12e-12
 CLOCK_DELAY = 100e-12
 SLOT_ZERO = CLOCK_DELAY + EDGE / 2
 RESET_RELEASE = 100e-12
-MAX_STEP = 1e-12
+# A 2 ps step with the cubic resampling in cut gives the eye of a 1 ps step resampled linearly to
+# 0.01 mV at tt and 0.02 mV at ss, in about half the time. Linear resampling of a 2 ps run read
+# 0.09 mV low at tt.
+MAX_STEP = 2e-12
 
 TAPS = ("pre", "main", "post")
 TAP_OFFSET = {"pre": -1, "main": 0, "post": 1}
@@ -79,7 +83,7 @@ def connections(ports, codes):
     """Bench net for every port of the front end; a port this bench does not know is an error."""
     fixed = {"clk_p": "clk_p", "clk_n": "clk_n", "iref": "iref", "rst_n": "rst_n",
              "swing_chop": "0", "swing_strobe": "0", "swing_cmp": "swing_cmp",
-             "pad_p": "pad_p", "pad_n": "pad_n", "vdd": "vdd", "vss": "0"}
+             "pad_p": "pad_p", "pad_n": "pad_n", "vdd": "vdd", "vdd_mux": "vdd", "vdd_cal": "vdd", "vss": "0"}
     for tap in TAPS:
         for half in ("d0", "d0b", "d1", "d1b"):
             fixed[f"{tap}_{half}"] = f"{tap}_{half}"
@@ -222,10 +226,22 @@ def read_impedance(path):
     return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
 
 
+def resample(t, v, grid):
+    """v at the instants of grid, by a shape-preserving cubic through the waveform's own points."""
+    t, v, grid = np.asarray(t, float), np.asarray(v, float), np.asarray(grid, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise PulseError("a waveform needs equal, finite time and value arrays of two points or more")
+    if np.any(np.diff(t) <= 0):
+        raise PulseError("waveform time does not increase")
+    if grid.size and (grid[0] < t[0] or grid[-1] > t[-1]):
+        raise PulseError(f"grid {grid[0]:.4g} to {grid[-1]:.4g} s reaches beyond the waveform")
+    return PchipInterpolator(t, v)(grid)
+
+
 def cut(t, v):
     """Each window's isolated-bit response less its held level, LEAD slots before its data slot onward."""
     grid = slot_time(0) + np.arange(int(round((t[-1] - slot_time(0)) / STEP))) * STEP
-    sampled = np.interp(grid, t, v)
+    sampled = resample(t, v, grid)
     period = 2 * SAMPLES_PER_UI
 
     pulses, levels, peaks = {}, [], []

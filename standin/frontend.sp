@@ -2,7 +2,7 @@
 
 .subckt frontend pre_d0 pre_d0b pre_d1 pre_d1b main_d0 main_d0b main_d1 main_d1b post_d0 post_d0b post_d1 post_d1b
 + clk_p clk_n pre0 pre1 pre2 pre3 pre4 post0 post1 post2 post3 post4 main0 main1 main2 main3 main4
-+ tail0 tail1 tail2 tail3 tail4 tail5 iref rst_n swing_chop swing_strobe swing_cmp pad_p pad_n vdd vss
++ tail0 tail1 tail2 tail3 tail4 tail5 iref rst_n swing_chop swing_strobe swing_cmp pad_p pad_n vdd vdd_mux vdd_cal vss
 bsel sel vss v = 0.5*(1+tanh(20*(v(clk_p)-v(clk_n))))
 bpre pre_sel vss v = (v(sel)*(v(pre_d0)-v(pre_d0b))+(1-v(sel))*(v(pre_d1)-v(pre_d1b)))/{vdd}
 bmain main_sel vss v = (v(sel)*(v(main_d0)-v(main_d0b))+(1-v(sel))*(v(main_d1)-v(main_d1b)))/{vdd}

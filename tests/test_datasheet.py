@@ -139,3 +139,57 @@ def test_bad_training_trace_fails(name, message):
 def test_missing_pulse_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
         datasheet_plots.pulse_record(tmp_path)
+
+
+def power_values(order=("tt", "ss", "ff"), **changed):
+    values = {}
+    for index, (name, _) in enumerate(datasheet.POWER_ROWS):
+        for scale, corner in zip((1.0, 0.8, 1.3), order):
+            values[(name, corner)] = {"value": (index + 1) * scale, "unit": "mW", "netlist": "schematic"}
+    for key, value in changed.items():
+        name, corner = key.rsplit("_at_", 1)
+        if value is None:
+            del values[(name, corner)]
+        else:
+            values[(name, corner)] = {"value": value, "unit": "mW", "netlist": "schematic"}
+    return values
+
+
+def test_power_table_sums_the_groups():
+    table = datasheet.power_lines(["tt", "ss", "ff"], power_values())
+    assert [row[0] for row in table[:5]] == [about for _, about in datasheet.POWER_ROWS]
+    assert table[0][1:] == ["1.00", "0.80", "1.30"]
+    assert table[4][1:] == ["5.00", "4.00", "6.50"]
+    assert table[5] == ["sum of the groups", "15.00", "12.00", "19.50"]
+    assert table[6] == ["energy (pJ/bit)", "0.938", "0.750", "1.219"]
+
+
+def test_power_table_keeps_each_corner_in_its_column():
+    table = datasheet.power_lines(["tt", "ss", "ff"], power_values(order=("ff", "tt", "ss")))
+    assert table[5] == ["sum of the groups", "12.00", "19.50", "15.00"]
+
+
+@pytest.mark.parametrize("changed, message", [({"power_serialiser_at_ss": None}, "no figure of power_serialiser at ss"),
+                                               ({"power_driver_at_tt": -0.5}, "takes power in")])
+def test_power_table_refuses_a_missing_or_negative_group(changed, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.power_lines(["tt", "ss", "ff"], power_values(**changed))
+
+
+def test_power_table_refuses_another_unit():
+    values = power_values()
+    values[("power_clock_path", "ff")]["unit"] = "W"
+    with pytest.raises(DatasheetError, match="not mW"):
+        datasheet.power_lines(["tt", "ss", "ff"], values)
+
+
+def test_power_rows_all_or_none():
+    assert datasheet.has_power([{"name": name} for name, _ in datasheet.POWER_ROWS] + [{"name": "energy"}])
+    assert not datasheet.has_power([{"name": "energy"}])
+    with pytest.raises(DatasheetError, match="not power_calibration"):
+        datasheet.has_power([{"name": name} for name, _ in datasheet.POWER_ROWS[:4]])
+
+
+def test_project_configuration_holds_the_power_rows():
+    _, _, rows = datasheet.load_config()
+    assert datasheet.has_power(rows)

@@ -291,3 +291,22 @@ def test_bits_not_sent_are_refused(change):
         t, v = driven(11, bits=[0] * 2 + [1] * 7 + [0] * 9 + [1] * 2)
     with pytest.raises(MeasureError):
         driver.check_bits(t, v)
+
+
+def test_every_setting_runs_in_one_deck(tmp_path, monkeypatch):
+    runs = []
+
+    def run(folder, name, text, outputs=()):
+        runs.append((Path(folder), name, text, list(outputs)))
+        for output in outputs:
+            (Path(folder) / output).parent.mkdir(parents=True, exist_ok=True)
+            (Path(folder) / output).write_text("")
+        return ""
+
+    monkeypatch.setattr(driver.spice, "run", run)
+    files = driver.run_settings(Path("header.sp"), Path("cells.sp"), tmp_path, 29, 0.7)
+    assert len(runs) == 1
+    folder, _, text, outputs = runs[0]
+    assert outputs == [f"post{post:02d}.txt" for post in range(23)]
+    assert text.count("\ntran ") == 23
+    assert files == {post: folder / f"post{post:02d}.txt" for post in range(23)}

@@ -79,3 +79,47 @@ def test_missing_flow_fails(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "FLOW_HOME" in captured.err
     assert " = " not in captured.out
+
+
+def step(name):
+    return flow.step_time((CASES / f"flow_step_{name}.log").read_text(), name)
+
+
+def test_step_time_read_from_its_log():
+    wall, cpu = step("route")
+    assert wall == pytest.approx(548.55)
+    assert cpu == pytest.approx(1283.01)
+
+
+def test_step_time_over_an_hour():
+    wall, cpu = step("hours")
+    assert wall == pytest.approx(3723.5)
+    assert cpu == pytest.approx(7013.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("crashed", "0 time lines"),
+    ("twice", "2 time lines"),
+    ("garbled", "not a number"),
+])
+def test_bad_step_log_fails(name, message):
+    with pytest.raises(FlowError, match=message):
+        step(name)
+
+
+def test_step_times_in_step_order(tmp_path):
+    (tmp_path / "5_2_route.log").write_text((CASES / "flow_step_route.log").read_text())
+    (tmp_path / "1_synth.log").write_text((CASES / "flow_step_hours.log").read_text())
+    (tmp_path / "5_3_fillcell.tmp.log").write_text("unfinished step\n")
+    (tmp_path / "gialt_timing.log").write_text("no time line\n")
+    steps = flow.step_times(tmp_path)
+    assert [name for name, _, _ in steps] == ["1_synth", "5_2_route"]
+
+    table = tmp_path / "steps.txt"
+    flow.write_step_times(steps, table)
+    assert table.read_text().splitlines()[-1] == "total 4272.1 8296.0"
+
+
+def test_no_step_log_fails(tmp_path):
+    with pytest.raises(FlowError, match="no step log"):
+        flow.step_times(tmp_path)

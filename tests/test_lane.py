@@ -153,3 +153,72 @@ def test_deck_refuses_a_main_tap_that_does_not_fit(main):
     codes = {"dcc_code": 64, "tail_code": 21, "pre": 2, "post": 18, "main": main}
     with pytest.raises(ValueError):
         lane.deck("header.sp", "cells.sp", codes, 2e-9, np.zeros(32, dtype=np.uint8), 4)
+
+
+def test_deck_feeds_each_supply_group_from_a_source_of_its_own():
+    instance = next(line for line in lane_deck().splitlines() if line.startswith("xlane ")).split()
+    assert instance[-8:-1] == [*lane.SUPPLIES.values(), "vdd_gbx", "0"]
+    text = lane_deck()
+    for net in lane.SUPPLIES.values():
+        assert re.search(rf"(?m)^v{net} {net} 0 pwl", text)
+    assert re.search(r"(?m)^iref vdd_cal iref 40u$", text)
+
+
+def test_group_powers_add_up_to_the_energy(tmp_path):
+    # two groups of 10 mA and 2 mA at 0.7 V over 4 ns: 8.4 mW, 0.525 pJ/bit at 16 Gb/s
+    t = np.arange(0, 4.001e-9, 1e-12)
+    currents = {"drv": -10e-3, "mux": -2e-3, "clk": 0.0, "ser": 0.0, "cal": 0.0}
+    energies = {group: lane.measure.energy_pj_per_bit(t, np.full_like(t, value), 0.7, 0.5e-9, 3.5e-9, lane.BIT_RATE,
+                                                      idle=True) for group, value in currents.items()}
+    assert energies["drv"] == pytest.approx(7e-3 / 16e9 * 1e12)
+    assert sum(energies.values()) == pytest.approx(8.4e-3 / 16e9 * 1e12)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.measure.energy_pj_per_bit(t, np.full_like(t, 2e-3), 0.7, 0.5e-9, 3.5e-9, lane.BIT_RATE, idle=True)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.measure.energy_pj_per_bit(t, np.zeros_like(t), 0.7, 0.5e-9, 3.5e-9, lane.BIT_RATE)
+
+
+def test_window_waits_for_the_round_trip_only_on_an_uncharged_channel():
+    flight = 6e-9
+    charged = lane.window_start(flight)
+    assert charged == pytest.approx(lane.CONNECT + lane.CONNECTED_SETTLE + flight)
+    uncharged = lane.window_start(flight, charged=False)
+    assert uncharged == pytest.approx(lane.SUPPLY_RAMP + 2 * flight + lane.SETTLE + flight)
+    assert uncharged > charged + flight
+
+
+def test_charged_channel_is_connected_at_its_time():
+    plain = lane_deck()
+    assert re.search(r"(?m)^xchannel pad_p pad_n rx_p rx_n channel_1m$", plain)
+    assert "bconnect" not in plain
+    connected = lane_deck(connect=4.5e-9)
+    assert re.search(r"(?m)^xchannel line_p line_n rx_p rx_n channel_1m$", connected)
+    for side in "pn":
+        line = next(line for line in connected.splitlines() if line.startswith(f"bconnect_{side} "))
+        assert line.startswith(f"bconnect_{side} pad_{side} line_{side} i = v(pad_{side},line_{side})*")
+        assert "time-4.500000e-09" in line
+
+
+def test_connection_is_open_before_and_closed_after():
+    switch, near = lane.connection(4.5e-9)
+    assert near == "line_p line_n"
+    expression = switch[1].split("*", 1)[1]
+    conductance = lambda at: eval(expression.replace("time", repr(at)), {"tanh": np.tanh})
+    assert conductance(4.0e-9) < 1e-9
+    assert conductance(4.5e-9) == pytest.approx(lane.CONNECT_ON / 2, rel=1e-6)
+    assert conductance(5.0e-9) == pytest.approx(lane.CONNECT_ON, rel=1e-6)
+
+
+def test_window_is_written_and_read_back(tmp_path):
+    lane.write_window(tmp_path, 10e-9, 26e-9)
+    t_begin, t_end = lane.read_window(tmp_path)
+    assert t_begin == pytest.approx(10e-9)
+    assert t_end - t_begin == pytest.approx(254 * 62.5e-12)
+
+
+@pytest.mark.parametrize("text", [None, "{}", '{"t_begin": 2e-8, "t_end": 1e-8}', "not json"])
+def test_missing_or_garbled_window_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "window.json").write_text(text)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.read_window(tmp_path)

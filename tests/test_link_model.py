@@ -372,3 +372,36 @@ def test_ones_held_inverts_every_input():
     ones = {line.split()[0]: line for line in pulses.data_sources(1) if line.startswith("V")}
     assert zeros["Vmain_d0"].split("pwl(")[1] == ones["Vmain_d0b"].split("pwl(")[1]
     assert ones["Vpost_d1"].split()[4] == "{vdd}" and zeros["Vpost_d1"].split()[4] == "0"
+
+
+# resampling of the pad waveform
+
+def test_resample_follows_a_smooth_edge_between_coarse_points():
+    # a 20 ps edge sampled at uneven points about 2 ps apart, as a 2 ps step limit leaves it
+    rng = np.random.default_rng(5)
+    t = np.cumsum(np.concatenate(([0.0], rng.uniform(1.2e-12, 2e-12, 200))))
+    edge = lambda time: 0.2 * np.tanh((time - 150e-12) / 20e-12)
+    grid = np.arange(20e-12, 280e-12, pulses.STEP)
+    found = pulses.resample(t, edge(t), grid)
+    linear = np.interp(grid, t, edge(t))
+    assert np.abs(found - edge(grid)).max() < 2e-5
+    assert np.abs(found - edge(grid)).max() < 0.25 * np.abs(linear - edge(grid)).max()
+
+
+def test_resample_keeps_a_straight_line_and_a_step_in_range():
+    t = np.array([0.0, 1e-12, 3e-12, 4e-12, 7e-12])
+    grid = np.linspace(0, 7e-12, 15)
+    assert pulses.resample(t, 2 * t + 1, grid) == pytest.approx(2 * grid + 1)
+    step = pulses.resample(t, np.array([0.0, 0.0, 1.0, 1.0, 1.0]), grid)
+    assert step.min() >= 0.0 and step.max() <= 1.0
+
+
+@pytest.mark.parametrize("t, v, grid", [
+    ([0.0, 1e-12, 1e-12, 2e-12], [0.0, 1.0, 1.0, 2.0], [0.5e-12]),
+    ([0.0, 1e-12, 2e-12], [0.0, np.nan, 2.0], [0.5e-12]),
+    ([0.0, 1e-12, 2e-12], [0.0, 1.0], [0.5e-12]),
+    ([0.0, 1e-12, 2e-12], [0.0, 1.0, 2.0], [0.5e-12, 3e-12]),
+])
+def test_resample_refuses_a_bad_waveform(t, v, grid):
+    with pytest.raises(pulses.PulseError):
+        pulses.resample(np.array(t), np.array(v), np.array(grid))

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -35,6 +36,52 @@ def test_sweep_rejects_empty_log():
         replica.parse_sweep("")
 
 
+def sampled_log(codes, applied=None):
+    applied = codes if applied is None else applied
+    return "".join(f"row {code} {5e-3 + 1e-4 * code:.6g} {0.2 + 0.004 * code:.6g} 0.3\n" for code in applied)
+
+
+def test_sweep_rows_at_sampled_codes():
+    codes = range(0, 64, 9)
+    sweep = replica.parse_sweep(sampled_log(codes), codes)
+    assert sweep["current_ma"] == pytest.approx([5.0 + 0.1 * code for code in codes])
+    assert sweep["swing_mv"][-1] == pytest.approx(452.0)
+
+
+@pytest.mark.parametrize("applied", [[0, 9, 18, 27, 36, 45, 54, 62], [9, 0, 18, 27, 36, 45, 54, 63],
+                                     [0, 9, 18, 27, 36, 45, 54]])
+def test_sweep_rejects_codes_not_applied(applied):
+    with pytest.raises(MeasureError):
+        replica.parse_sweep(sampled_log(range(0, 64, 9), applied), range(0, 64, 9))
+
+
+def test_sweep_rejects_garbled_value():
+    log = sampled_log(range(0, 64, 9)).replace("0.3\nrow 9", "0.3x\nrow 9")
+    with pytest.raises(MeasureError):
+        replica.parse_sweep(log, range(0, 64, 9))
+
+
+def bit_sources(deck):
+    """{bit: function of the swept code} from the deck's bit sources, vdd taken as 1."""
+    found = {}
+    for line in deck.splitlines():
+        match = re.fullmatch(r"bt(\d) t\1 0 v = \{vdd\}\*(.*)", line)
+        if match:
+            expression = match.group(2).replace("v(code)", "code").replace("floor", "math.floor")
+            found[int(match.group(1))] = eval(f"lambda code: {expression}", {"math": math})
+    return found
+
+
+@pytest.mark.parametrize("step", [1, 9])
+def test_sweep_deck_applies_every_code(step):
+    deck = replica.sweep_deck("header.sp", "cells.sp", step=step)
+    assert f"dc vcode 0 63 {step}" in deck.splitlines()
+    bits = bit_sources(deck)
+    assert sorted(bits) == list(range(6))
+    for code in range(64):
+        assert sum(bits[bit](float(code)) * 2 ** bit for bit in range(6)) == code
+
+
 # aim current
 
 def test_aim_current_interpolates():
@@ -61,9 +108,38 @@ def test_aim_current_target_outside_curve(target):
 # comparator
 
 def test_overdrive_lowers_drain():
-    overdrive, drain = replica.comparator_inputs(0.4)
+    overdrive, drain = replica.comparator_inputs(0.4, replica.coarse_staircase())
     assert drain[0] == pytest.approx(0.4 - overdrive[0] * 1e-3)
     assert overdrive[0] > 0 and drain[0] < 0.4
+    assert overdrive[-1] == pytest.approx(replica.OFFSET_SPAN_MV)
+
+
+def single_staircase():
+    return np.arange(-replica.OFFSET_SPAN_MV, replica.OFFSET_SPAN_MV + 0.05, replica.OFFSET_STEP_MV)
+
+
+@pytest.mark.parametrize("coarse_trip, first", [(-4.5, -5.0), (-1.5, -4.0), (0.5, -2.0), (4.5, 2.0)])
+def test_fine_staircase_lies_on_the_single_grid(coarse_trip, first):
+    fine = replica.fine_staircase(coarse_trip)
+    assert fine[0] == pytest.approx(first) and fine[-1] == pytest.approx(coarse_trip + 1.0)
+    assert np.diff(fine) == pytest.approx(np.full(fine.size - 1, 0.1))
+    # a coarse trip at the top reaches half a step beyond the span, on the same grid
+    grid = (fine + replica.OFFSET_SPAN_MV) / replica.OFFSET_STEP_MV
+    assert np.abs(grid - np.round(grid)) == pytest.approx(np.zeros(fine.size), abs=1e-9)
+
+
+@pytest.mark.parametrize("trip, chop", [(-1.03, 0), (-1.03, 1), (2.97, 0), (0.38, 1)])
+def test_two_staircases_find_the_single_staircase_trip(trip, chop):
+    flip = (0, 1) if chop == 0 else (1, 0)
+
+    def decide(steps):
+        above = np.asarray(steps) > trip
+        return (above if chop == 0 else ~above).astype(int)
+
+    coarse = replica.coarse_staircase()
+    fine = replica.fine_staircase(replica.trip_mv(coarse, decide(coarse), flip))
+    single = single_staircase()
+    assert replica.trip_mv(fine, decide(fine), flip) == pytest.approx(replica.trip_mv(single, decide(single), flip))
 
 
 def test_trip_rising_and_falling():
@@ -78,6 +154,27 @@ def test_trip_rising_and_falling():
 def test_trip_needs_one_clean_flip(levels):
     with pytest.raises(MeasureError):
         replica.trip_mv(np.arange(4.0), np.array(levels), (0, 1))
+
+
+@pytest.mark.parametrize("slow_chop", [0, 1])
+def test_comparator_takes_both_trips_and_the_slower_chop(monkeypatch, slow_chop):
+    # chop 0 trips at swing - target = -0.43 mV and chop 1 at +1.37 mV, read on the 0.1 mV grid as
+    # -0.45 and +1.35 mV: offset +0.9 mV, shift +0.45 mV
+    trips = {0: -0.43, 1: 1.37}
+    runs = []
+
+    def staircase_run(header, netlist, folder, target_v, supply, chop, staircase_mv, name):
+        runs.append(name)
+        above = np.asarray(staircase_mv) > trips[chop]
+        latency = np.array([60e-12, 90e-12 if chop == slow_chop else 70e-12])
+        return (above if chop == 0 else ~above).astype(int), latency
+
+    monkeypatch.setattr(replica, "staircase_run", staircase_run)
+    found = replica.comparator("header.sp", "cells.sp", "folder", 0.4, 0.7)
+    assert runs == ["coarse_chop0", "fine_chop0", "coarse_chop1", "fine_chop1"]
+    assert found["offset_mv"] == pytest.approx(0.9)
+    assert found["shift_mv"] == pytest.approx(0.45)
+    assert found["latency_ns"] == pytest.approx(0.09)
 
 
 def test_offset_and_shift():
@@ -149,10 +246,17 @@ def up_and_back(tau_up, tau_down):
     return time, 0.28 + 0.03 * np.where(time < back, rising, falling)
 
 
-@pytest.mark.parametrize("tau_up, tau_down", [(0.3e-9, 0.5e-9), (0.5e-9, 0.3e-9)])
+@pytest.mark.parametrize("tau_up, tau_down", [(0.2e-9, 0.33e-9), (0.33e-9, 0.2e-9)])
 def test_worst_tau_takes_slower_step(tau_up, tau_down):
     time, level = up_and_back(tau_up, tau_down)
-    assert replica.worst_tau(time, level) == pytest.approx(0.5e-9, rel=0.02)
+    assert replica.worst_tau(time, level) == pytest.approx(0.33e-9, rel=0.02)
+
+
+def test_worst_tau_refuses_a_step_too_slow_for_its_hold():
+    # a time constant of 0.5 ns still moves the level by 0.4% in the last tenth of the hold
+    time, level = up_and_back(0.2e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        replica.worst_tau(time, level)
 
 
 def test_settling_tau_unsettled():

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gialt import replica
 from gialt import swing_mismatch as bench
 from gialt.measure import MeasureError
 
@@ -169,7 +170,8 @@ def sweep_report(codes, swing=lambda code: 0.25 + 0.001 * code):
 
 def test_rows_in_units():
     codes = np.array(bench.SAMPLED_CODES)
-    rows = bench.parse_rows("Note: op\n" + sweep_report(codes), codes)
+    assert bench.SAMPLED_CODES == (0, 9, 18, 27, 36, 45, 54, 63)
+    rows = replica.parse_sweep("Note: op\n" + sweep_report(codes), codes)
     assert rows["swing_mv"][1] == pytest.approx(259.0)
     assert rows["current_ma"][-1] == pytest.approx(5.63)
     assert rows["target_mv"] == pytest.approx(296.0)
@@ -184,7 +186,7 @@ def test_rows_in_units():
 ])
 def test_rows_reject_garbled_report(report):
     with pytest.raises(MeasureError):
-        bench.parse_rows(report, np.array(bench.SAMPLED_CODES))
+        replica.parse_sweep(report, bench.SAMPLED_CODES)
 
 
 # comparator
@@ -284,7 +286,12 @@ def test_worst_seed_rejects_garbled_records(records):
 
 def test_staircases_chain():
     stages = bench.STAIRCASES
-    assert stages[0][0] >= 100
+    assert stages[0][0] >= 50
+    # the first staircase's points are those of the 120 mV staircase of the first runs
+    grid = (bench.staircase(0.0, *stages[0]) + 120.0) / stages[0][1]
+    assert np.abs(grid - np.round(grid)) == pytest.approx(np.zeros(grid.size))
+    strobes = sum(bench.staircase(0.0, *stage).size for stage in stages) + len(bench.LATENCY_OVERDRIVES_MV)
+    assert strobes == 39
     for (_, step), (span, _) in zip(stages, stages[1:]):
         assert span > step / 2 + 0.2
     assert stages[-1][1] <= 0.25
@@ -298,3 +305,19 @@ def test_replica_cell_placed_twice_raises():
         "Xcompare_2 ref drain chop strobe other vdd vss swing_comparator")
     with pytest.raises(bench.NetlistError):
         bench.mismatch_cells(cells, ["Xmain_tap"], 1)
+
+
+def test_seeds_run_one_after_another(tmp_path, monkeypatch):
+    (tmp_path / "cells.sp").write_text("")
+    calls = []
+    monkeypatch.setattr(bench.driver, "corner_environment", lambda: {
+        "corner": "ss", "header": tmp_path / "header.sp", "netlist": tmp_path / "cells.sp", "folder": tmp_path / "run"})
+    monkeypatch.setattr(bench.replica, "supply_of", lambda header: 0.665)
+    monkeypatch.setattr(bench, "run_nominal", lambda *args: calls.append("nominal") or {"launch_swing_vppd": 0.35})
+    monkeypatch.setattr(bench, "measure_seed", lambda seed, *args: calls.append(f"measure {seed}") or {"seed": seed})
+    monkeypatch.setattr(bench, "finish_seed", lambda measured, *args: calls.append(f"finish {measured['seed']}")
+                        or record(measured["seed"], 0.34 + 0.001 * measured["seed"]))
+    bench.main(["--seeds", "3"])
+    assert calls == ["nominal", "measure 1", "finish 1", "measure 2", "finish 2", "measure 3", "finish 3"]
+    with pytest.raises(SystemExit):
+        bench.main(["--workers", "3"])

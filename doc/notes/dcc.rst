@@ -48,10 +48,12 @@ duty detector), fed through 50 ohm with 20 ps edges at the given input duty. The
 codes are stepped by PWL sources through 100 ohm, each held for 2.5 periods and
 judged over the last whole period by the time that clk_p spends above vdd/2. The
 detector's averaging capacitors start at vdd/2, because their settling of several
-time constants would otherwise drift the clk_p load through the sweep. Two runs of
-64 codes each cover the curve, and a curve costs 4 to 5.5 CPU minutes at a 1.5 ps
-step limit. At a 2 ps limit single steps moved by up to 0.05 ps at ff against a
-0.5 ps run.
+time constants would otherwise drift the clk_p load through the sweep. A curve of
+every code is one run of 40 ns, which costs about 4.5 CPU minutes at tt on an idle
+machine at a 1.5 ps step limit. At a 2 ps limit single steps moved by up to
+0.05 ps at ff against a 0.5 ps run. The benches that train the logic use the short
+curve of the next section, and the narrowest phase at 35% and 65% input comes from
+a sweep of one period a code (see Phase sweep below).
 
 The same module finds the narrowest phase at ck_dcc that still clocks the loads.
 It drives ck_buf through 50 ohm with blocks of six periods whose high (then low)
@@ -67,6 +69,179 @@ steps, the error at code 64, the narrowest ck_dcc phase, the number of codes tha
 swallow a pulse, and the margin of the narrowest phase over the limit. The
 clock_path bench gives the power, edges and skew at code 64.
 
+Short training curve
+--------------------
+
+The benches that train the logic (lane, model, dcc and dcc_mismatch) take the
+corrector's curve from ``corrector.short_curve``, because the trained code
+depends only on the codes that the logic's search and dither compare. The curve
+is two runs of the deck above, one after the other:
+
+- a coarse pass over every 8th code and code 127, which holds every trial of the
+  binary search down to its fourth bit;
+- a fine pass over every code within 2 codes of each point where the
+  interpolated coarse curve crosses a level at which the loop's decision turns.
+
+The levels come from the detector's figures (``corrector.rest_points``). With
+chop low the logic reads a code as high where gain × error + ripple + offset > 0,
+and with chop high where gain × error + ripple > offset. The trained code lies
+near the mean of the two levels, which is the third. Each code of the fine pass
+starts at the phase of the first divider that it has in a sweep of every code
+(see the note below), its values replace the coarse ones, and the codes between
+measured codes are interpolated linearly. ``measured_codes`` in the bench's
+``curve.json`` lists the codes that were simulated.
+
+After training, the dcc and dcc_mismatch benches fail if the logic wrote a code
+that was not measured, or compared an interpolated code whose error lies within
+0.25 ps of the level of its chop state (``corrector.unsafe_codes``). That is about
+twice the largest difference between a short curve and the full curve in the runs
+below, 0.13 ps at code 8 at ss with a 45% input, where the coarse pass's step of
+8 codes settles less than a step of one. Of the search's last three trials only
+the one 3 or 4 codes from the turn can be interpolated.
+
+The lane and model benches measure the detector first, at code 64, and the short
+curve then reaches its rest points. The dcc bench runs the coarse pass and a fine
+pass about zero error, measures the detector at the measured code nearest zero,
+and adds any code that the detector's own rest points need. In the runs below
+that was code 37 at ss with a 55% input, where code 40 reads 0.010 ps and the
+rest point lies at -0.013 ps. dcc_mismatch runs its 20 seeds first and then adds,
+at each input duty, the codes about every seed's rest points.
+
+The short curve was compared with the full sweep at each bench's own input
+duty. The lane's reference is the lead's full lane run at 50% input
+(``build/base_lane/spec/lane/<corner>``), and the short curve ran on that run's
+own header and netlist with its detector figures (``build/duty/final_lane_<corner>``).
+The reference of the dcc and dcc_mismatch benches is a sweep of every code as
+the old benches ran it, two runs of 64 codes, on the header and netlist of the
+dcc runs (``build/duty/old_dcc_tt45``, ``old_full_tt55``, ``old_full_ss45``,
+``old_full_ss55``, ``old_full_ff45``, ``old_full_ff55``). The logic was trained
+on both curves with the same detector figures (``gialt.train``).
+
+At 50% input (lane and model benches, nominal detector):
+
+=======================================  =============  =============  =============
+Figure                                   tt             ss             ff
+=======================================  =============  =============  =============
+dcc_code, full / short curve             66 / 66        66 / 66        65 / 65
+duty error at that code (ps)             0.174 / 0.180  0.142 / 0.133  0.057 / 0.039
+largest difference, measured codes (ps)  0.026          0.050          0.026
+largest difference, any code (ps)        0.067          0.065          0.069
+codes measured                           22             22             22
+short curve, ngspice CPU (s)             90             105            119
+=======================================  =============  =============  =============
+
+The duty error at the trained code is the model's, read from each curve. The
+logic made the same decisions on both curves at every corner. At ff it compared
+one interpolated code (68), 0.86 ps from the turn. The narrowest phase that the
+lane's params.json carries at 50% input now covers the measured codes only, and
+moved from 46.53 to 46.33 ps at ss (a phase of the coarse pass); the model does
+not use it.
+
+At 45% and 55% input (dcc bench, ``build/duty/final2_dcc_<corner><duty>``):
+
+=======================================  ======  ======  ======  ======  ======  ======
+Figure                                   tt 45%  tt 55%  ss 45%  ss 55%  ff 45%  ff 55%
+=======================================  ======  ======  ======  ======  ======  ======
+dcc_code, full curve                     92      39      91      40      91      39
+dcc_code, short curve                    92      39      91      40      91      39
+duty_error_ps, simulated                 0.133   0.028   0.013   0.069   0.106   0.083
+model duty error, full curve (ps)        0.133   0.018   -0.006  0.001   0.055   0.055
+model duty error, short curve (ps)       0.135   0.024   -0.004  0.010   0.057   0.058
+largest difference, fine codes (ps)      0.002   0.008   0.004   0.022   0.002   0.005
+largest difference, any code (ps)        0.059   0.079   0.133   0.057   0.043   0.099
+codes measured                           23      22      23      23      22      22
+tau_ns                                   8.00    8.00    10.11   10.11   6.13    6.13
+=======================================  ======  ======  ======  ======  ======  ======
+
+The detector was measured at the same code as on the full curve at every point,
+and the logic made the same decisions on both curves. The codes, duty errors and
+time constants are those of CI's run of 021c960 (92/39, 91/40 and 91/39; 0.13/0.03,
+0.01/0.07 and 0.11/0.08 ps; 8.0, 10.1 and 6.1 ns). At tt with a 45% input the
+simulated duty error (0.13268 ps), the gain and the ripple are those of the old
+bench's run (``build/duty/old_dcc_tt45``) to 1e-5 ps and 1e-6 mV.
+
+For dcc_mismatch at tt (``build/duty/final_mismatch_tt``) the seeds' offsets are
+those of the old bench, and every one of the 20 seeds trained to the same code on
+the short and on the full curve at both input duties (``build/duty/ref_train``,
+summed up in ``build/duty/ref_train_mismatch.json``).
+The figures moved only through the curve's value at the trained code:
+
+===========================  ===========  ============
+Figure                       Full curve   Short curve
+===========================  ===========  ============
+offset_before_trim_ps        6.2917       6.2917
+offset_after_trim_ps         0.2733       0.2782
+end_code_flags               0            0
+after_trim_no_offset_ps      0.1333       0.1353
+codes measured, 45% / 55%    128 / 128    57 / 57
+===========================  ===========  ============
+
+The worst seed after trim is seed 2 at 55% input on code 40, where the fine pass
+reads 0.005 ps more than the sweep of every code.
+
+Phase sweep
+-----------
+
+The dcc bench takes the narrowest phase at 35% and 65% input from
+``corrector.phase_sweep``, one run over every code in order. Codes 4 to 123 are
+held one period each, and the first and last four codes 2.5 periods as in a sweep
+of every code, because the narrowest phases lie there. At tt and ff, and at ss
+with a 65% input, the narrowest phase is the settled one of the end code. At ss
+with a 35% input it is a high phase just after the code steps from 0 to 1
+(35.17 ps, against 35.28 ps settled at code 0). A phase of ck_dcc or clk_p longer
+than 0.9 periods counts as a swallowed pulse, and every code held while it
+lasted is listed. The run is 140 periods after the 1 ns start, against 320 for
+the two sweeps of 64 codes that the bench ran before.
+
+=====================================  ========  ========  ========  ========  ========  ========
+Narrowest ck_dcc phase (ps)            tt 35%    tt 65%    ss 35%    ss 65%    ff 35%    ff 65%
+=====================================  ========  ========  ========  ========  ========  ========
+old deck, two runs of 64 codes         28.3268   28.9567   35.1708   33.9318   27.5218   28.5982
+phase sweep                            28.3268   28.9557   35.1708   33.9317   27.5218   28.5975
+codes that swallow a pulse, both       0         0         0         0         0         0
+old deck, ngspice CPU (s)              396       404       427       419       529       556
+phase sweep, ngspice CPU (s)           196       199       188       158       216       231
+=====================================  ========  ========  ========  ========  ========  ========
+
+The old deck ran on the dcc runs' own header and netlist with the corrector module
+as committed (``build/duty/old_dcc_tt45`` at tt with a 35% input, and
+``old_extreme_<corner><duty>``), the phase sweep in the dcc bench
+(``build/duty/final2_dcc_<corner><duty>``). The largest move is -0.001 ps, at tt
+with a 65% input. The CPU times were taken at different times on the shared
+machine, whose speed moved by about a third through the day.
+
+A dcc run with the short curve and the phase sweep took 352 to 433 s of CPU time
+(user and system, nearly all of it ngspice) and 5.9 to 7.2 minutes of wall time
+on one core of the shared machine (``build/duty/final2_dcc_<corner><duty>``). The
+phase sweep takes about half of that, the short curve a quarter (59 to 76 s for
+the coarse pass, 28 to 39 s for the fine pass), the detector 54 to 72 s and the
+simulation of the found code 23 to 31 s. The old bench took 895 s there at tt
+with a 45% input, two simulations at a time (``build/duty/old_dcc_tt45``),
+against about 10 CPU minutes in CI's run of 021c960. The short curve of a lane
+corner took 90 to 119 s of ngspice CPU (``build/duty/final_lane_<corner>``).
+
+Fine pass off a sweep of every code
+-----------------------------------
+
+The first fine passes started their first code 1 ns into the run whatever the
+code, and read codes up to 0.013 ps off the old dcc bench's sweep at tt with a
+45% input, in a pattern that repeated every four codes (``build/duty/dcc_tt45``).
+In a sweep of every code the codes start 2.5 periods apart, so their phase against
+the first divider (two periods) repeats every four codes. With each code of the
+fine pass started at that phase the difference fell to 0.002 ps
+(``build/duty/dcc_tt45b``). Against the lane's single run of 128 codes the fine
+passes still differ by up to 0.03 ps in a pattern of four codes, whose cause was
+not found. No trained code moved with either.
+
+The first phase sweeps held every code one period and the last code one period
+more. At tt with a 65% input the run ended inside the last code's settled low
+phase, and the narrowest phase came out at 29.18 ps against the old deck's 28.96
+(``build/duty/dcc_tt55``). At ss with a 35% input they gave 35.23 ps at code 2,
+0.055 ps over the old deck's transient at code 1 (``build/duty/dcc_ss45``,
+``old_extreme_ss35``), because every code step then fell at the same phase of
+the clock. Holding the first and last four codes 2.5 periods gives the old deck's
+phases (``build/duty/final2_dcc_<corner><duty>``).
+
 Results
 -------
 
@@ -74,7 +249,9 @@ Every figure below is from the dcc_curve bench on the schematic with the slvt
 clock buffer and the minimum phase stage, one run a corner (``signoff sim
 signoff/gialt.toml dcc_curve --corner tt``, then ``ss`` and ``ff``). Range is taken from code 64 each way, and a
 step is the rise in duty error from one code to the next. No curve at any corner
-or input duty has a falling step.
+or input duty has a falling step. Those runs swept each curve as two runs of 64
+codes side by side, which the bench now takes as one run of 128, and the bench was
+not run again since.
 
 =====================================  ======  ======  ======  ======  ======  ======
 Figure                                 tt 45%  tt 55%  ss 45%  ss 55%  ff 45%  ff 55%

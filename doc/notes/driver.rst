@@ -20,8 +20,8 @@ tail_code and the taps are read from the training.
 Every post setting from 0 to 22 runs with pre off and main = 64 − post, so the
 main tap's segments hold 22 − post units beyond its fixed 42. Each setting is
 one transient of 20 bits from its own operating point: two zeros, eight ones,
-eight zeros and two ones. The settings are split over two decks of alter loops,
-which run side by side on one thread each.
+eight zeros and two ones. The settings run one after another in one deck of
+alter loops on one thread, since signoff counts the bench as one core.
 
 Measurement
 -----------
@@ -52,8 +52,9 @@ deemph_error_max_db         largest difference from 20·log10(64/(64 − 2·post
 =========================== ==================================================
 
 ``gialt.driver.launch_swing(header, netlist, folder, tail_code)`` runs the post 0
-transient of this bench alone (about 11 CPU seconds) and returns its launch
-swing. It serves benches that pass a copy of the cells with mismatch added.
+transient of this bench alone (11 to 21 CPU seconds, the more on a loaded
+machine) and returns its launch swing. It serves benches that pass a copy of
+the cells with mismatch added.
 
 Results
 -------
@@ -91,9 +92,7 @@ level within its unit interval (at post 22 its peak is 0.192 V at tt against
 0.198 V settled at post 0). The worst step therefore stays near the ideal
 0.83 dB. Rising and falling figures agree to 0.013 dB or better.
 
-Each corner takes about 6 CPU minutes, of which about one is the replica's own
-measurement and about five are the 23 transients (about 12 CPU seconds each).
-That is over the 3 CPU minutes a corner that the bench was aimed at.
+The bench's time is in the section below.
 
 Return loss
 -----------
@@ -117,6 +116,51 @@ resistance at 10 MHz (ohm)      97.2   104.5  83.5
 
 The return loss falls with frequency over the whole band, so the worst point is
 the band edge, where the pads and the driver's drains shunt the 50 ohm loads.
+
+Bench time
+----------
+
+Both benches first run the replica's characterisation and the training, and
+then their own decks one simulation at a time. The runs below give the
+figures of the earlier code to every digit that the benches print at tt, and
+CI's figures at ss and ff to the digits of the tables (at ff the code 39 and
+the figures of the paragraph under the first table). CPU and wall time of each
+``signoff sim`` run, with the machine's load average between 7 and 8.5 on its
+8 cores:
+
+============= ================== ================== ===========================
+Run           before (CPU, wall) after (CPU, wall)  folder (after)
+============= ================== ================== ===========================
+driver tt     571 s, 401 s       491 s, 515 s       ``build/swing/new_driver_tt``
+driver ss                        527 s, 581 s       ``build/swing/new_driver_ss``
+driver ff                        594 s, 604 s       ``build/swing/new_driver_ff``
+driver_rl tt  182 s, 185 s       69 s, 85 s         ``build/swing/new_driver_rl_tt``
+driver_rl ss                     72 s, 78 s         ``build/swing/new_driver_rl_ss``
+driver_rl ff                     108 s, 113 s       ``build/swing/new_driver_rl_ff``
+============= ================== ================== ===========================
+
+The runs before are ``build/swing/base_driver_tt`` and ``base_driver_rl_tt``,
+with the two decks of settings side by side. The characterisation went from
+about 170 to about 65 CPU seconds (doc/notes/replica.rst), and driver_rl is
+now mostly that. The 23 transients of the driver bench take about 430 s of its
+time at tt at this load, about 19 s a setting, so the pair of benches stays
+near 9 to 12 CPU minutes a corner here against the 5 minutes aimed at. Against
+the earlier code at the same load the pair takes 74% of the time at tt (560
+against 753 s), which from CI's 6.5 CPU minutes a corner would be about 5.
+
+ngspice's own count for the post 0 setting at tt gives 877 time points and
+3,124 Newton iterations, 299 of them in the operating point, and 92% of the run
+in evaluating the devices, so a faster matrix solver cannot help much: KLU
+gave the same figures to six digits, and its time could not be told from
+Sparse's at this load. A 4 ps step limit saved 23% of a setting on the first
+version of the deck but moved post 22 by 0.025 dB (see below), and was not
+taken.
+
+The pre and post taps each hold drv_tap's 42 always-on units and their pair
+devices with m=0, and ngspice evaluates those 88 devices at every iteration. A
+copy of the post 0 deck with them left out of the two side taps ran in 19.3 s
+against 21.8 s, with the same waveform to 1 nV (``build/swing/exp/dR`` and
+``m0``). That change belongs to drv_tap and is not made here.
 
 Bench findings
 --------------

@@ -98,17 +98,19 @@ Locked loop bench
 -----------------
 
 The dcc bench (``gialt/dcc_bench.py``) runs at clk_duty 0.45 and 0.55 at each
-corner. It sweeps the corrector over every code at that input duty, measures the
-detector at the code whose error is nearest zero, trains the logic on the model
-of both, and simulates the code that the logic wrote with the detector strobed
-on the loaded clock path. duty_error_ps is the magnitude of clk_p's high time
-less half the period at the final muxes. The bench then sweeps every code at
-35% input in the 0.45 run and at 65% input in the 0.55 run, and prints the
-narrowest phase at the corrector output, so the two runs of a corner cover both
-extremes with one extra sweep each. A swallowed pulse in either sweep gives a
+corner. It measures the corrector's short curve at that input duty (see the
+corrector's notes), measures the detector at the measured code whose error is
+nearest zero, trains the logic on the model of both, and simulates the code that
+the logic wrote with the detector strobed on the loaded clock path. It fails if
+the logic wrote a code that the curve interpolated or compared one near its
+decision's turn. duty_error_ps is the magnitude of clk_p's high time less half
+the period at the final muxes. The bench then runs the corrector's phase sweep
+over every code at 35% input in the 0.45 run and at 65% input in the 0.55 run,
+and prints the narrowest phase at the corrector output, so the two runs of a
+corner cover both extremes with one extra run each. A swallowed pulse gives a
 narrowest phase of zero, which fails dcc_narrowest_phase, and the loop is still
 trained. A flagged duty loop still prints its figures, and duty_flags counts its
-flags.
+flags. Every simulation runs on its own, one after another.
 
 The loop's part of the bench, up to the simulation of the code found, gave the
 following on the schematic. The model's error is the corrector sweep's at that
@@ -130,6 +132,14 @@ tests/faults/fault_dcc_code_reversed.patch), the corrector's curve at tt with a
 45% input is no longer monotonic. The logic's search dithered between codes 126
 and 127 in both chop states and wrote 127, with no flag raised. The bench gave a
 duty error of 8.11 ps there (8.02 ps in the model), which fails duty_error.
+
+With the short curve and the phase sweep, the runs at clk_duty 0.45 and 0.55 at
+tt, ss and ff (``build/duty/final2_dcc_<corner><duty>``) gave the codes, duty
+errors, detector figures and narrowest phases of CI's run of 021c960, and took
+5.9 to 7.2 CPU minutes each on one core of the shared machine, where the old
+bench took 14.9 (the comparison is in the corrector's notes). The fault patch
+was not run with the short curve. The model case of tests/test_short_curve.py
+with the code bits reversed trains to code 127 on the short and the full curve.
 
 Mismatch bench
 --------------
@@ -176,14 +186,14 @@ gave a gain of 11.139 and 11.126 mV/ps and a ripple of 0.151 and 0.146 mV,
 so the detector's input does not depend on the input duty.
 
 The rest of the model comes from the nominal blocks at the same corner, as in
-the dcc bench. ``corrector.curve`` sweeps every code at 45% and at 55% input,
-each in two halves, and ``detector.characterise`` measures the detector at the
-code nearest zero error. The swing part is the dcc bench's stand-in. For each
-seed and input duty the logic is trained on the model with that seed's
-offsets, and the found code's duty error is read from the nominal curve. A
-training with no offset at each input duty is printed as a reference. The
-curve halves, the two characterisations and the 20 seeds share a pool of
-three single-thread workers (``--workers``, at most 6).
+the dcc bench. The seeds run first. At 45% and at 55% input the bench then takes
+the dcc bench's short corrector curve and detector figures, and extends the
+curve over every code about the rest points of each seed's loop. The swing part
+is the dcc bench's stand-in. For each seed and input duty the logic is trained
+on the model with that seed's offsets, and the found code's duty error is read
+from the nominal curve. A training with no offset at each input duty is printed
+as a reference. Every seed run, curve pass, characterisation and training runs
+on its own, one after another. ``--workers`` is accepted and ignored.
 
 =========================  ======  ======  ======  ======================================
 Figure                     tt      ss      ff      Meaning
@@ -212,6 +222,17 @@ on the same machine. Each of the four corrector halves ran for 3.9 to 4.3
 minutes, each seed for 10 to 14 s, each characterisation for about a minute
 and each training for about 1.5 s, so the two corrector sweeps take most of
 the time.
+
+With the short curves and one simulation at a time, the tt run
+(``build/duty/final_mismatch_tt``) gave offset_after_trim_ps = 0.2782 and
+after_trim_no_offset_ps = 0.1353, the other figures as above, and every seed's
+trained code equal to its code on the old bench's full curves (see the
+corrector's notes). It took 14.6 minutes and 14.4 CPU minutes on one core, of
+which ngspice took 13.4: 3.6 for the seeds, 7.9 for the six curve passes (57
+codes at each input duty) and 1.9 for the two characterisations. That was on the
+shared machine under a load of 5 to 9, where one run of the old dcc bench took
+14.9 CPU minutes against about 10 in CI's run of 021c960. It is over the 12 CPU
+minutes of the plan's table on that machine.
 
 Ramp deck
 ~~~~~~~~~

@@ -1,31 +1,37 @@
 Lane deck
 =========
 
-The lane bench (``gialt.lane``) runs the whole transistor lane of ``netlists/lane.sp`` at one corner. Run by hand (``python -m gialt.lane``) it takes the codes of ``netlists/codes.toml``, and in the sign-off bench ``lane`` (``python -m gialt.bench lane``) it takes the codes that the logic found on the corner's model in the same run. Both supplies ramp up from zero in 100 ps, rst_n is released at 0.5 ns, the 8 GHz clock comes through 50 ohm, and the eight gearbox planes are the recorded output of the gearbox RTL fed by its PRBS-7 generator (``gialt.rtl_planes``). The bench refuses a recorded stream that is not PRBS-7. The pads drive the 1 m channel model into the bench receiver (100 ohm and 150 fF a side). ngspice runs on one thread with KLU, a 2 ps step limit and a 1 ps output grid. The same run serves other benches as ``gialt.lane.run``, which takes the codes as the logic's registers hold them, with main as 64 − pre − post. The front end fixes 42 main units and the lane ties the rest as the 5-bit main code. The duty detector and the swing comparator are not strobed, because the codes are given.
+The lane bench (``gialt.lane``) runs the whole transistor lane of ``netlists/lane.sp`` at one corner. Run by hand (``python -m gialt.lane``) it takes the codes of ``netlists/codes.toml``, and in the sign-off bench ``lane`` (``python -m gialt.bench lane``) it takes the codes that the logic found on the corner's model in the same run. The lane's five supply groups (driver and pads, final muxes, clock path, serialiser, calibration blocks), the gearbox flops' own supply and the net that the static codes are tied to each have a source of their own at vdd, and all ramp up from zero in 100 ps. rst_n is released at 0.5 ns, the 8 GHz clock comes through 50 ohm, and the eight gearbox planes are the recorded output of the gearbox RTL fed by its PRBS-7 generator (``gialt.rtl_planes``). The bench refuses a recorded stream that is not PRBS-7. The pads drive the 1 m channel model into the bench receiver (100 ohm and 150 fF a side). ngspice runs on one thread with KLU, a 2 ps step limit and a 1 ps output grid. The same run serves other benches as ``gialt.lane.run``, which takes the codes as the logic's registers hold them, with main as 64 − pre − post. The front end fixes 42 main units and the lane ties the rest as the 5-bit main code. The duty detector and the swing comparator are not strobed, because the codes are given.
 
 Compared window
 ---------------
 
-The bits are compared at the bench receiver over two PRBS-7 periods (254 bits), once the near end has settled and that settled level has crossed the channel. The supply ramp launches a common-mode wave of about 0.36 V into the line. The bench receiver is open to the common mode, so the wave comes back to the pads after twice the flight, and until then the pads sit at 0.24 to 0.32 V (ss to ff) and leave the driver with little headroom. The 50 ohm loads absorb the returning wave. tail_dac's ibias comes within 0.5% 1.75 ns after rst_n at ss, so on the 1 m channel the round trip sets the start.
+The bits are compared at the bench receiver over two PRBS-7 periods (254 bits), once the near end has settled and that settled level has crossed the channel. In the sign-off lane the channel and the bench receiver start charged to the pads' settled common mode (see Channel common mode charging through the window), and the channel is joined to the pads only at 4.5 ns, rst_n plus 4 ns, through a conductance on each side that closes from 1 pS to 100 S with a 10 ps tanh edge. tail_dac's ibias comes within 0.5% 1.75 ns after rst_n at ss, so the pads have settled by then and the line takes no power-up wave. The near end settles within 0.25 ns of the connection, and the window opens 1 ns after it plus one flight, at 11.52 ns with the 1 m channel's 6.02 ns. The run ends 1 ps after the last compared bit, at 27.40 ns (438 bit times) against 36.17 ns before.
 
-The near end is taken as settled at the later of rst_n plus 4 ns and the supply ramp plus twice the flight (12.14 ns with the 1 m channel's 6.02 ns). The window opens 2 ns later plus one flight, at 20.17 ns, and the run ends two bits after the window, at 579 bit times. A longer channel moves the window with its flight.
+Runs by hand without a common mode (``python -m gialt.lane``, benches lane_coarse and lane_fine) start with the channel uncharged and wired to the pads. The supply ramp then launches a common-mode wave of about 0.36 V into the line, the bench receiver, open to the common mode, sends it back to the pads after twice the flight, and until then the pads sit at 0.24 to 0.32 V (ss to ff). Those runs keep the old start: the later of rst_n plus 4 ns and the supply ramp plus twice the flight, then 2 ns and one flight, at 20.17 ns.
 
-The settled window was checked at every corner on copies of the tree with tail_dac's start-up legs, the unit-cell driver and the replica on ibias, at the hand-set codes (dcc_code 64, tail_code 21, pre 2, post 18), with KLU. ibias holds within 0.005 mV across every window.
+Why the channel is joined late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-================== ======== ======== ========
-Figure             tt       ss       ff
-================== ======== ======== ========
-bit errors         0 / 254  0 / 254  0 / 254
-eye height (mVppd) 75.08    52.31    79.77
-eye width (UI)     0.86     0.78     0.88
-settle_mv          3.18     13.75    1.25
-far_cm_drift_mv    6.43     7.67     5.72
-tail_current_ma    8.71     7.92     9.34
-energy (pJ/bit)    0.830    0.667    1.020
-crossing margin    34.6 ps  46.4 ps  26.6 ps
-================== ======== ======== ========
+With the channel charged but wired to the pads from the start, the far end settles from about 10 ns, yet a window there is not settled. The pads rise with the supply to 0.56 V before the tail current flows, so a common-mode pulse of about 0.1 V and 1.5 ns still enters the line. It comes back to the pads at 12.1 ns as a 30 mV rise of their common mode, which moves the driver's current for the bits launched then, and those bits reach the far end at 18.2 ns. A window that holds 18.2 ns in one period and not the other sees them: settle_mv is 1.95 mV at ss and 1.08 mV at tt for every start from 10.5 to 16 ns, against 0.26 and 0.47 mV at 20.17 ns. Joining the line once the pads have settled leaves nothing to come back.
 
-The ss figure for settle_mv is the even and odd paths, not settling (see Even and odd paths apart at ss). The tree itself, once netlists/lane.sp had taken the new ports, gave at tt 0 errors, 75.25 mVppd, 0.86 UI, settle_mv 3.51 mV, 8.70 mA, 0.834 pJ/bit and 34.5 ps of crossing margin in 1114 CPU s (``signoff sim signoff/gialt.toml lane --corner tt -j 1 --out build/lane/signoff_tt``). Runs: ``build/lane/tt_new_klu_w20``, ``build/lane/ss_new_klu_w20`` and ``build/lane/ff_new_klu_w20``, decks written by ``gialt.lane.deck`` with the corner's models, temperature, vdd, res_scale and cap_scale in the header.
+The table gives the lane's figures over windows that start at different times, taken by ``gialt.lane.analyse`` on the same waveforms, at the codes that the logic found (tt 66, 29, 2/18; ss 66, 27, 2/18). The first two columns are the run wired from the start, the others the run joined at 4.5 ns (schematic, wire loads doubled).
+
+======================== ========= ========= ========= ========= ========= =========
+Start of the window (ns) 20.17     12.02     10.77     11.02     11.52     14.52
+Channel                  wired     wired     joined    joined    joined    joined
+======================== ========= ========= ========= ========= ========= =========
+tt eye height (mVppd)    81.81     81.82     81.87     81.87     81.87     81.87
+tt settle_mv             0.44      1.08      0.43      0.43      0.43      0.43
+ss eye height (mVppd)    65.38     65.35     65.35     65.35     65.35     65.35
+ss settle_mv             0.25      1.95      0.55      0.40      0.40      0.37
+tt energy (pJ/bit)       0.8141    0.8133    0.8141    0.8141    0.8141    0.8142
+ss energy (pJ/bit)       0.6381    0.6366    0.6379    0.6379    0.6379    0.6381
+======================== ========= ========= ========= ========= ========= =========
+
+Joining the channel earlier, at 2.5 ns (rst_n plus 2 ns, when the mean of ibias over 0.5 ns is already within 0.1% of its settled level at every corner), left the lane drifting. One nanosecond after the connection plus one flight (a window at 9.52 ns) the two periods differed by 0.87 mV at tt and 0.98 mV at ss, and 2 ns after it by 0.59 and 0.50 mV, against 0.43 and 0.40 mV for the connection at 4.5 ns, with the eye the same to 0.01 mVppd. The near end is still settling there, so the connection stays at 4.5 ns. Runs: ``build/lead/switch25_tt`` and ``build/lead/switch25_ss``, joined at 2.5 ns with the window held at 10.52 ns.
+
+A window that opens at the connection plus one flight (10.52 ns) holds the connection's own step and gives settle_mv of 18.5 mV at ss. Every window from 11.02 ns gives 0 errors in 254 bits and an eye within 0.06 mVppd of the wired run's at 20.17 ns, and the eye width is 0.875 UI at both corners in all of them, one phase step (1/64 UI) above the wired run's at ss, because the phase grid starts with the window. The first column is the bench's own output; the others were analysed from the waveforms with the window moved and agree with the bench to the phase grid. Runs: ``signoff sim signoff/gialt.toml lane --corner tt,ss,ff -j 3 --out build/base_lane`` (wired, window at 20.17 ns) and ``gialt.lane.run`` with the channel joined at 4.5 ns and the window held at 14.52 ns, on the header and cells of that run, in ``build/lead/switch_tt`` and ``build/lead/switch_ss``. ngspice took 1301 s (tt, 36.2 ns) against 1142 s (tt, 30.4 ns) of CPU time with other runs on the machine.
 
 Figures
 -------
@@ -44,7 +50,11 @@ settle_mv             largest change of the far-end differential at the eye's ph
 tail_current_ma       (vdd − mean pad common mode) / (25 ohm × res_scale)
 far_cm_drift_mv       change of the far-end common mode from the first period's mean to the second's
 ibias_drift_mv        the same for tail_dac's ibias, a flight ahead of the window (transistor lane only)
-energy_pj_per_bit     mean power of vdd over the window divided by 16 Gb/s
+energy_pj_per_bit     sum of the five supply groups' mean power over the window divided by 16 Gb/s
+power_drv_mw          mean power of vdd_drv (driver taps, loads and pads); power_mux_mw, power_clk_mw,
+                      power_ser_mw and power_cal_mw likewise for the final muxes, the clock path
+                      (receiver, corrector, buffers), the serialiser and the calibration blocks
+                      (duty detector, tail_dac, replica and the 40 uA reference)
 crossing_margin_ps    smaller of setup and hold of the 4:2 outputs into the first tap latches
 plane_margin_ps       distance from a plane change to the nearest clk2g rising edge (100 ps or more)
 ===================== ============================================================================
@@ -148,7 +158,7 @@ At ss the settled lane gave 52.3 mVppd and 0.78 UI with settle_mv at 13.7 mV, ag
 Channel common mode charging through the window
 -----------------------------------------------
 
-Powered up from zero with ``uic``, the 1 m channel and the bench receiver start with every node at 0 V, and the line then draws common-mode current from the pads for over 80 ns at tt (10.2 mA until 12 ns, 1.3 mA at 20 ns and 0.38 mA at 80 ns, in a run of the front end and the channel alone). Through the compared window the pads sat low, the driver's tail node near 0.12 V, and its tail current about 10% under its settled value, and the tail current read from the near-end common mode included the line's charging current. The lane now starts the channel and the receiver at the common mode that the driver will settle to, vdd less 25 ohm × res_scale times the tail current that the replica run gives for the trained code. ``gialt.channel_state`` takes every internal node of the channel from an operating point of the channel alone with both pads at that level, and starts its T lines with the same voltage and no current. A run of the channel alone driven through 50 ohm a side then holds its far end at 0.5000 V from the first nanosecond, where the uncharged channel was still at 0.4844 V after 59 ns. The start-up pulse of the supply ramp still crosses the line once and returns to the pads at twice the flight, so the window keeps its start.
+Powered up from zero with ``uic``, the 1 m channel and the bench receiver start with every node at 0 V, and the line then draws common-mode current from the pads for over 80 ns at tt (10.2 mA until 12 ns, 1.3 mA at 20 ns and 0.38 mA at 80 ns, in a run of the front end and the channel alone). Through the compared window the pads sat low, the driver's tail node near 0.12 V, and its tail current about 10% under its settled value, and the tail current read from the near-end common mode included the line's charging current. The lane now starts the channel and the receiver at the common mode that the driver will settle to, vdd less 25 ohm × res_scale times the tail current that the replica run gives for the trained code. ``gialt.channel_state`` takes every internal node of the channel from an operating point of the channel alone with both pads at that level, and starts its T lines with the same voltage and no current. A run of the channel alone driven through 50 ohm a side then holds its far end at 0.5000 V from the first nanosecond, where the uncharged channel was still at 0.4844 V after 59 ns. The start-up pulse of the supply ramp still crossed the line once and returned to the pads at twice the flight, until the channel was joined late (see Why the channel is joined late).
 
 With the codes trained by the logic on the model, the lane bench gave (``signoff sim signoff/gialt.toml lane --corner C``, schematic, runs in ``build/integ/lane_C``):
 

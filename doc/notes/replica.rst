@@ -48,17 +48,26 @@ Characterisation
 ----------------
 
 ``gialt.replica.characterise`` makes the swing part of the model parameters at
-a corner. It sweeps tail_code from 0 to 63 with one operating point of the
-front end each (taps off, main mux output high, 100 ohm across the pads), runs
-the comparator alone with its own reference in both chop states, and steps the
-front end from tail_code 24 to 40 and back. The comparator run reads the
-decisions at alternating overdrives of 8 mV down to 2 mV for the latency, then a
-staircase of 0.1 mV steps from -5 to +5 mV for the trip points. The half
-difference of the two trip points is the chopped offset, and their mean moves
-the target. tau_ns is the larger of the 63% time and a third of the 95% time of
-either step. Figures from ``signoff sim signoff/gialt.toml replica --corner``
-at each corner on the present cells (folder
-``build/signoff/gialt.sim.replica/spec``):
+a corner. It sweeps tail_code from 0 to 63 in one dc sweep of the front end
+(taps off, main mux output high, 100 ohm across the pads), runs the comparator
+alone with its own reference in both chop states, and steps the front end from
+tail_code 24 to 40 and back, holding each code for 2.5 ns. In the sweep one
+swept source sets the six code bits through behavioural sources in the bench,
+so each code starts from the solution of the one before, and every row prints
+the code that its bit sources applied. Each comparator run first decides at
+alternating overdrives of 8 mV down to 2 mV for the latency. A first run per
+chop state then climbs a 1 mV staircase from -5 to +5 mV, and a second climbs
+0.1 mV steps from 2 mV under the 1 mV step that tripped to half a step over it.
+The second run gives the trip point and the latency. Its levels are those of
+one 0.1 mV staircase over the whole span, so the 20 strobes before the trip see
+the same levels as on that staircase. The half difference of the two trip
+points is the chopped offset, and their mean moves the target. tau_ns is the
+larger of the 63% time and a third of the 95% time of either step, and the run
+fails if the level still moves by more than 0.2% of the step over the last
+tenth of a hold. Figures at each corner on the present cells (``signoff sim
+signoff/gialt.toml replica --corner``, folders ``build/swing/new_replica_ff``
+and the replica runs inside ``build/swing/new_model_tt`` and
+``build/swing/new_driver_ss``):
 
 ================================ ====== ====== ======
 Figure                           tt     ss     ff
@@ -73,15 +82,67 @@ current at code 63 (mA)          9.58   8.00   10.98
 largest current step (%)         1.16   1.04   1.19
 tau_ns                           0.255  0.325  0.195
 comparator offset_mv             0.0    0.0    0.0
-comparator latency_ns            0.076  0.114  0.054
+comparator latency_ns            0.076  0.115  0.054
 ================================ ====== ====== ======
 
-Each corner took 1 to 4 minutes of wall time, with the machine shared. The
-offset is zero on nominal devices, and the mean of the two trip points moved
+The offset is zero on nominal devices, and the mean of the two trip points moved
 the target by -0.85 mV at ss. With these figures and a neutral duty part the
 logic's chopped loop on the model (``gialt.train.train``) wrote tail_code 29,
 27 and 39 at tt, ss and ff, with no flag, where the driver carries 0.36%,
 0.12% and 0.13% more than aim_current_ma with taps off.
+
+Bench time
+----------
+
+The characterisation runs once a corner in each of the model, lane, driver and
+driver_rl benches, one simulation at a time, so its length counts four times
+in CI. At tt it took 168 CPU seconds: 78 s for a sweep of 64 operating points,
+each found by gmin stepping from scratch, 38 and 40 s for two comparator runs
+of 107 strobes, and 11 s for the step run. The decks took these times with the
+machine's load average between 7 and 8.5 on its 8 cores, where identical decks
+differ by up to 40% in CPU time:
+
+=============================== ============= =============
+Deck (tt, CPU seconds)          before        after
+=============================== ============= =============
+tail_code sweep                 78            12
+comparator, chop 0              38            5 + 13
+comparator, chop 1              40            9 + 20
+code step                       11            8
+whole characterisation          168           62 to 68
+=============================== ============= =============
+
+At ff the sweep took 130 s before and 34 s after, because direct Newton from
+the last code failed at 12 of the 64 codes there and each of those points
+fell back to gmin stepping. A larger dc iteration limit (itl2=200) gave the
+same 13 gmin steppings and took longer.
+
+The trip points and the target are unchanged at tt, ss and ff and at ff with
+res_scale 1.15 and cap_scale 1.10 (320.76 mV, 7.4502 mA). A row of the dc sweep
+differs from the operating point of the same code by 0.6 uV and 7.5 nA at most
+at tt, under the 1 uV and 10 nA to which the rows are printed, and
+aim_current_ma is the same to six digits at tt and ss and moves by 1e-6 of
+itself at ff (9.494532 to 9.494540 mA). tau_ns is the same at every corner.
+The latency moved from 0.1144 to 0.1155 ns at ss and by 0.05 ps or less at the
+other corners. It is the decision time of the strobe just past the trip, at an
+overdrive of 0.05 mV or less, which the strobes before it move by a few ps. On
+the first version of the fine run, which held its start level for 10 strobes
+in place of the 2 mV lead, it read 0.1170 ns at ss, and a 7 ps step limit moved
+the trip of that strobe by a whole 0.1 mV step. The comparator deck therefore
+keeps its 5 ps limit, and a 10 ps limit stopped on "timestep too small" at
+iref. The decision of that strobe and the step run at ss before and after are
+plotted in ``build/swing/replica_ss_checks.png``: the output falls about 1 ps
+later in the fine run, and the level has settled to 1e-3 of the step by 2.0 ns
+into either hold.
+
+Runs before (the earlier code): ``build/swing/base_replica_tt`` and
+``base_replica_ss`` (``signoff sim``), ``build/swing/old_replica_ff`` and
+``old_replica_ff_highpass`` (by hand at the headers that signoff wrote for
+``new_replica_ff`` and ``new_replica_ff_highpass``). Runs after:
+``build/swing/new_replica_ff``, ``new_replica_ff_highpass`` (``signoff sim``),
+``new2_replica_tt`` and ``new2_replica_ss`` (by hand, with the CPU time of
+every deck in the ``.jsonl`` file beside each folder), and the replica runs
+inside the bench runs listed in the driver note.
 
 Chopper wired the wrong way round
 ---------------------------------
@@ -119,9 +180,11 @@ The tail_code sweep at ff (-30 C) logged "singular matrix" at code 30, and with
 the reference mirror added the sweep at tt logged it at code 27, naming the gate
 nodes of tail_dac's switched steps. gmin stepping converged both times, but the
 warning voids a run. tail_dac now switches its steps in their drains (see its
-note), and every operating point of the sweep starts with gmin stepping
-(``.option noopiter``). No such warning has come back at the three corners or at
-ff with high passives.
+note), and every operating point of the sweep started with gmin stepping
+(``.option noopiter``). The sweep is now one dc sweep, whose first point starts
+with gmin stepping and whose later points fall back to it where Newton's method
+from the last code fails. No such warning has come back at the three corners or
+at ff with high passives.
 
 Target shift beyond the latency overdrives
 ------------------------------------------
@@ -155,13 +218,17 @@ in each tap), and the values are kept in ``seedNN/delvtrand.json``.
 tail_dac, the muxes and the driver's pairs and gate switches keep nominal
 devices. Each seed then runs four steps:
 
-1. The front end at tail codes 0, 9, 18 and so on to 63, one operating point
-   each, for the replica level, the target and the driver's current.
+1. The front end at tail codes 0, 9, 18 and so on to 63, in one dc sweep as in
+   the characterisation, for the replica level, the target and the driver's
+   current.
 2. The comparator alone with its reference in both chop states. Three
-   staircases of 12, 1.5 and 0.25 mV steps, each centred on the last one's
-   trip, find the trip to 0.25 mV in 49 strobes a chop state (107 in the
-   characterisation), and overdrives of 8 and 4 mV each way around the trip
-   give the latency.
+   staircases of 12, 1.5 and 0.25 mV steps, the first over 60 mV each way and
+   each later one centred on the last one's trip, find the trip to 0.25 mV in
+   39 strobes a chop state, and overdrives of 8 and 4 mV each way around the
+   trip give the latency. The first staircase spanned 120 mV while the
+   comparator had single devices. Its points are a part of that staircase's,
+   so the later stages are the same, and a trip beyond 60 mV (over twelve
+   times the present offset sigma) fails the run.
 3. The logic's training on the model (``gialt.train``) with the seed's curve,
    target, offset and latency. The duty part is a neutral stand-in that only
    lets the duty step finish.
@@ -185,9 +252,12 @@ move of the code at the target (replica slice, reference, kickback), the loop
 error is the trained code against that code, and the driver error is the
 seed's own tail units at the trained code.
 
-Figures of ``signoff sim signoff/gialt.toml swing_mismatch --corner ss`` on
-the present cells (three workers, 9.6 minutes of wall time while other benches
-shared the machine; folder ``build/signoff/gialt.sim.swing_mismatch/spec``):
+Figures at ss on the present cells. The earlier run, ``signoff sim
+signoff/gialt.toml swing_mismatch --corner ss`` with three workers (folder
+``build/signoff/gialt.sim.swing_mismatch/spec``), and the present run with the
+seeds one after another (``build/swing/new_swing_mismatch_ss``, run by hand at
+the header and cells that signoff writes for this bench) give every figure of
+the table the same:
 
 =============================== =================================
 Figure                          ss
@@ -208,6 +278,16 @@ comparator latency              0.131 ns at most
 Both rows are met. Every seed's target lies on its curve, which spans 241.8 to
 330.8 mV at ss with nominal devices, and the nominal target is 296.0 mV. The
 worst seed 13 has a replica error of -2.7% and a driver error of -1.3%.
+
+The present run took 1,196 CPU seconds (20 minutes, load average 7 to 8.5 on
+8 cores) in 1,255 s of wall time: 656 s in the comparator runs, 402 s in the
+launch transients, 57 s in the seeds' sweeps and 42 s in the nominal runs.
+The earlier code and the present one, run side by side for the nominal runs
+and seeds 1 and 2 (``build/swing/old_sm2_ss`` and ``new_sm2b_ss``), took 287 and
+179 CPU seconds, with the same tail codes, trips and launch swings. The nominal
+sweep went from 103 to 10 s and a seed from about 76 to 66 s. The figures
+that follow the sampled curve moved by the rounding of the dc sweep's rows
+(the code at the target by 0.002, from 28.8906 to 28.8884 on seed 1).
 
 Launch swing missed at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~
