@@ -168,7 +168,7 @@ Only the finding on CI's time is covered so far. B1 to B8 (the final muxes' swin
    * - B9
      - CI took 95 minutes of its 120 on a clean clone, with load averages of 18 to 22 on 8 cores: the lanes started 18 to 26 minutes in, and the mismatch benches ran three simulations each on one core's share.
      - serious
-     - The locked rows list the longest benches first. Every bench run runs one simulation at a time. The lane and model benches train on a short corrector curve that gives the same codes, and the lane joins its charged channel to the pads once the near end has settled, so its window opens at 11.52 ns in place of 20.17 ns. Each fault reruns a short bench.
+     - The locked rows list the longest benches first. Every bench run runs one simulation at a time. The lane and model benches train on a short corrector curve that gives the same codes, and the lane joins its charged channel to the pads once the near end has settled, so its window opens at 11.02 ns in place of 20.17 ns. Each fault reruns a short bench.
      - CI's own run, recorded in the design note CI runs and bench time with each bench's wall and CPU time and start. No test holds CI's time.
 
 The changed plan, reviewed again

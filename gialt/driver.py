@@ -51,6 +51,7 @@ REFERENCE_OHM = 100.0
 NEUTRAL_DUTY = {
     "input_duty": 0.5,
     "error_ps": [0.25 * (code - 64) for code in range(128)],
+    "measured_codes": list(range(128)),
     "narrowest_phase_ps": 40.0,
     "detector": {"gain_mv_per_ps": 10.0, "offset_mv": 0.0, "tau_ns": 5.0, "latency_ns": 0.1, "ripple_mv": 0.0},
 }

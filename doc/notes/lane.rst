@@ -6,7 +6,7 @@ The lane bench (``gialt.lane``) runs the whole transistor lane of ``netlists/lan
 Compared window
 ---------------
 
-The bits are compared at the bench receiver over two PRBS-7 periods (254 bits), once the near end has settled and that settled level has crossed the channel. In the sign-off lane the channel and the bench receiver start charged to the pads' settled common mode (see Channel common mode charging through the window), and the channel is joined to the pads only at 4.5 ns, rst_n plus 4 ns, through a conductance on each side that closes from 1 pS to 100 S with a 10 ps tanh edge. tail_dac's ibias comes within 0.5% 1.75 ns after rst_n at ss, so the pads have settled by then and the line takes no power-up wave. The near end settles within 0.25 ns of the connection, and the window opens 1 ns after it plus one flight, at 11.52 ns with the 1 m channel's 6.02 ns. The run ends 1 ps after the last compared bit, at 27.40 ns (438 bit times) against 36.17 ns before.
+The bits are compared at the bench receiver over two PRBS-7 periods (254 bits), once the near end has settled and that settled level has crossed the channel. In the sign-off lane the channel and the bench receiver start charged to the pads' settled common mode (see Channel common mode charging through the window), and the channel is joined to the pads only at 4.5 ns, rst_n plus 4 ns, through a conductance on each side that closes from 1 pS to 100 S with a 10 ps tanh edge. tail_dac's ibias comes within 0.5% 1.75 ns after rst_n at ss, so the pads have settled by then and the line takes no power-up wave. The near end settles within 0.25 ns of the connection, and the window opens 0.5 ns after it plus one flight, at 11.02 ns with the 1 m channel's 6.02 ns. The run ends 1 ps after the last compared bit, at 26.90 ns (430 bit times) against 36.17 ns before.
 
 Runs by hand without a common mode (``python -m gialt.lane``, benches lane_coarse and lane_fine) start with the channel uncharged and wired to the pads. The supply ramp then launches a common-mode wave of about 0.36 V into the line, the bench receiver, open to the common mode, sends it back to the pads after twice the flight, and until then the pads sit at 0.24 to 0.32 V (ss to ff). Those runs keep the old start: the later of rst_n plus 4 ns and the supply ramp plus twice the flight, then 2 ns and one flight, at 20.17 ns.
 
