@@ -395,6 +395,10 @@ values.csv of a whole ``signoff run`` by ``python -m gialt.datasheet`` (``make
 datasheet``). The lane's figures come from 254 compared bits, two PRBS-7
 periods, a corner. A transient run proves no low error rate, and the 1e-12 eye
 is an estimate of the statistical model with the jitter and noise it names.
+The last table splits the lane's supply by block group over the compared window.
+Each group has a supply of its own in the lane deck, and energy_pj_per_bit is
+the sum of the groups' power divided by 16 Gb/s. The gearbox flops' own supply
+is left out.
 
 .. include:: datasheet_rows.rst
 
@@ -415,7 +419,7 @@ with its reason.
 
 The pending list also holds items that are not rows. The model bench does not
 measure the serialiser's blocks (they reach the model only through the lane),
-CI takes well over its 30-minute aim on 8 cores, the replica and tail_dac draw
+CI takes 81 minutes on 8 cores against 40, the replica and tail_dac draw
 about 1.44 mW at tt against the plan's 0.8 mW, and three crossed corners of
 res_scale and cap_scale miss a block's own figure (the cml_mux time constant at
 ff with both high, the cml_mux swing and the replica's range at ss with both
@@ -425,7 +429,7 @@ Codes found
 ~~~~~~~~~~~
 
 The logic found these codes on the model of each corner in the CI run of commit
-021c960, and the transistor lane of that run ran with them (schematic, wire
+ed2e13b, and the transistor lane of that run ran with them (schematic, wire
 loads doubled).
 
 .. list-table::
@@ -579,7 +583,7 @@ derate on every cell and net in its constraints, and routing to the end. The
 bench times the routed result with both corners loaded and the flow's extracted
 parasitics, and measures the derate on the worst paths against the same paths
 with the derate unset. Its figures stand in the row table above. The die is
-37.1 µm by 37.1 µm at 30% core utilisation, with 3,305 cells (311 flops), and
+31.0 µm by 31.0 µm at 45% core utilisation, with 3,228 cells (311 flops), and
 repair may use lvt and slvt cells. The design notes of the flow give the
 floorplan, the port budgets and the corners.
 

@@ -1,7 +1,69 @@
-CI run and bench time-outs
-==========================
+CI runs and bench time
+======================
 
-signoff stops a bench run that outlasts its time-out (``minutes`` of the bench in ``signoff/gialt.toml``) and fails the rows that read it. A time-out is how long signoff waits for a run; it is no limit of the specification.
+signoff starts the bench runs in the order of the rows, one a core on the machine's 8 cores, and runs the planted faults once every row is done. The locked rows list the longest benches first, so the three lanes and the flow start at once. A bench counts as one core, so every bench run runs one simulation at a time. signoff stops a run that outlasts its bench's time-out (``minutes`` in ``signoff/gialt.toml``) and fails the rows that read it. A time-out is how long signoff waits for a run; it is no limit of the specification.
+
+The table of a run is written by ``python -m gialt.ci_times table build/signoff/gialt --cpu FILE``. A run's start and end are the file times of its ``command.log.cmd`` and ``command.log``, counted from the first start. Its CPU time is the sum over every process whose environment names the run folder in SIGNOFF_DIR, read from /proc once a second by ``python -m gialt.ci_times sample FILE`` while CI runs. A process loses the last second before it ends, and one that lives less than a second is missed.
+
+CI run of commit ed2e13b
+------------------------
+
+``.ci/run`` on a clean clone with an empty HOME ended with exit code 0 and SIGNOFF OPEN in 80.8 minutes on this machine's 8 cores: 3.3 minutes of set-up (the venv, pytest, the channel and the logic's synthesis), 51.8 minutes of rows and 25.8 minutes of faults. The rows are those of the run before it, 35 of 36 met, with dcc_narrowest_phase still unmet, the power table printed as the stretch rows power_driver to power_calibration, and the four planted faults caught. The whole run used 332 CPU minutes, against 502 for the run of c4aad31. The table gives every bench run, counted from the start of the rows, with its CPU time from the sampler (schematic runs, and the flow's layout).
+
+============================================================ =========== ========== =========
+Run                                                          Start (min) Wall (min) CPU (min)
+============================================================ =========== ========== =========
+spec/flow/tt                                                 0.0         18.1       25.8
+spec/dcc/tt_clk_duty_0.45                                    0.0         9.8        7.9
+spec/dcc/tt_clk_duty_0.55                                    0.0         9.9        7.8
+spec/dcc/ss_clk_duty_0.45                                    0.0         9.4        7.4
+spec/lane/ss                                                 0.0         32.9       27.2
+spec/lane/tt                                                 0.0         34.1       28.2
+spec/lane/ff                                                 0.0         35.6       29.7
+spec/model/tt                                                0.0         10.6       8.0
+spec/dcc/ss_clk_duty_0.55                                    9.4         9.6        7.6
+spec/dcc/ff_clk_duty_0.45                                    9.8         10.4       8.3
+spec/dcc/ff_clk_duty_0.55                                    9.9         10.3       8.3
+spec/dcc_mismatch/tt                                         10.6        22.5       18.3
+spec/driver/tt                                               18.1        11.8       10.5
+spec/driver/ss                                               19.0        12.2       10.7
+spec/driver/ff                                               20.1        12.9       11.4
+spec/driver_rl/tt                                            20.2        1.8        1.4
+spec/driver_rl/ss                                            21.9        1.7        1.4
+spec/driver_rl/ff                                            23.6        2.4        1.9
+spec/swing_mismatch/ss                                       26.0        25.8       22.8
+spec/logic/tt                                                29.9        0.8        0.7
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.45 51.9        8.3        7.9
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.55 51.9        8.8        8.5
+faults/fault_main_tap_not_reduced/run/spec/logic/tt          51.9        0.8        0.7
+faults/fault_layout/run/spec/flow/tt                         51.9        12.8       23.3
+faults/fault_swapped_tap_polarity/run/spec/model/tt          51.9        8.2        7.8
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.45 60.1        7.1        7.0
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.55 60.7        8.0        7.9
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.45 67.3        8.3        8.2
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.55 68.7        8.8        8.7
+============================================================ =========== ========== =========
+
+What still takes the time:
+
+- The faults took 25.8 minutes, against 15. signoff ran the six dcc runs of fault_dcc_code_reversed two at a time, in three rounds of about 8 minutes, while the other three faults ran beside the first round (the flow in 12.8 minutes).
+- The rows ended with swing_mismatch, which started 26.0 minutes in, behind the driver and driver_rl runs of the locked order, and took 25.8 minutes alone on the machine (22.8 CPU minutes, against 12).
+- Each lane took 33 to 36 minutes, against 25: 8.3 minutes of block runs, training and pulses before the transient at tt, and a transient of 25 to 27 minutes for 26.9 ns (about 48 CPU seconds a nanosecond, against about 37 in the runs by hand at a load of 7, design notes of the lane deck).
+- Every bench run took more CPU time than the CPU table of Gialt architecture (Budgets) gives it, and more than the same bench run by hand at a lower load: the dcc runs 7.4 to 8.3 CPU minutes (5 in the table, 5.9 to 7.2 by hand), the driver 10.5 to 11.4 (5 with driver_rl), the model 8.0 (5), dcc_mismatch 18.3 (12, 14.4 by hand). The flow ran three threads for 25.8 CPU minutes, so the machine carried a load of 9 to 10 for the first 18 minutes.
+- The rows' CPU time comes to about 245 minutes, against about 175 in the CPU table without the crossed rows.
+
+
+Changes for CI's time
+---------------------
+
+The CI run of commit c4aad31 took 95 minutes: rows 63 and faults 29, with the lanes starting 18 to 26 minutes in behind shorter benches and the mismatch benches running three simulations each on one core's share.
+
+- The locked rows now list the longest benches first (lanes, model, flow, dcc, dcc_mismatch, driver, driver_rl, swing_mismatch, logic).
+- Every bench run runs one simulation at a time: the lane's and model's block runs (corrector, detector, replica) one after another, the corrector's sweeps in one run in place of two parts side by side, the driver's 23 settings in one deck, and the seeds of dcc_mismatch and swing_mismatch one after another (their ``--workers 3`` is gone).
+- The lane, model, dcc and dcc_mismatch benches train on a short corrector curve: every eighth code and 127, then every code within two codes of where the chopped loop's decision turns, with the rest interpolated. The logic found the same dcc_code on it as on the curve of every code at every corner, for the lane (50% input), the dcc bench (45% and 55%) and every seed of dcc_mismatch, and a training that compared an interpolated code near a turn fails its bench (design notes of dcc).
+- The lane joins its charged channel to the pads 4.5 ns after power-up, so no power-up wave travels the line, and its window opens at 11.02 ns in place of 20.17 ns. The transient ends at 26.90 ns in place of 36.17 ns (design notes of the lane deck).
+- The replica's sweep is one dc sweep, its comparator runs a coarse then a fine staircase, the pulse runs take a 2 ps step with a shape-preserving resampling, and the stock flow of the logic loads one Liberty file in the steps that time nothing, reuses global routing's pin access and runs on a 31 um die (design notes of the replica, the link model and the logic flow). Every row figure is unchanged, or moved as those notes record.
+- The faults are unchanged, and each reruns a row of a bench that is now short: fault_swapped_tap_polarity the model bench at tt, fault_dcc_code_reversed the six dcc runs, fault_main_tap_not_reduced the logic bench and fault_layout the flow.
 
 A CI run that failed on a time-out margin
 -----------------------------------------

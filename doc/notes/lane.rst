@@ -29,6 +29,8 @@ tt energy (pJ/bit)       0.8141    0.8133    0.8141    0.8141    0.8141    0.814
 ss energy (pJ/bit)       0.6381    0.6366    0.6379    0.6379    0.6379    0.6381
 ======================== ========= ========= ========= ========= ========= =========
 
+At ff the lane was run once with the channel joined at 4.5 ns and the window at 11.52 ns, 1 ns after the connection plus one flight: 0 errors, 92.00 mVppd, 0.875 UI and settle_mv 0.47 mV, against 91.97 mVppd, 0.891 UI and 0.50 mV wired with the window at 20.17 ns (``build/lead/switch_ff_final``). The sign-off window opens 0.5 ns after the connection plus one flight, at 11.02 ns. In CI's run at that window (see the design note CI runs and bench time) ff gave the same eye to 0.01 mVppd, 92.00 mVppd, with settle_mv 0.83 mV, so at ff the first compared bits still carry about 0.4 mV of the connection's step, inside the 2 mV row.
+
 Joining the channel earlier, at 2.5 ns (rst_n plus 2 ns, when the mean of ibias over 0.5 ns is already within 0.1% of its settled level at every corner), left the lane drifting. One nanosecond after the connection plus one flight (a window at 9.52 ns) the two periods differed by 0.87 mV at tt and 0.98 mV at ss, and 2 ns after it by 0.59 and 0.50 mV, against 0.43 and 0.40 mV for the connection at 4.5 ns, with the eye the same to 0.01 mVppd. The near end is still settling there, so the connection stays at 4.5 ns. Runs: ``build/lead/switch25_tt`` and ``build/lead/switch25_ss``, joined at 2.5 ns with the window held at 10.52 ns.
 
 A window that opens at the connection plus one flight (10.52 ns) holds the connection's own step and gives settle_mv of 18.5 mV at ss. Every window from 11.02 ns gives 0 errors in 254 bits and an eye within 0.06 mVppd of the wired run's at 20.17 ns, and the eye width is 0.875 UI at both corners in all of them, one phase step (1/64 UI) above the wired run's at ss, because the phase grid starts with the window. The first column is the bench's own output; the others were analysed from the waveforms with the window moved and agree with the bench to the phase grid. Runs: ``signoff sim signoff/gialt.toml lane --corner tt,ss,ff -j 3 --out build/base_lane`` (wired, window at 20.17 ns) and ``gialt.lane.run`` with the channel joined at 4.5 ns and the window held at 14.52 ns, on the header and cells of that run, in ``build/lead/switch_tt`` and ``build/lead/switch_ss``. ngspice took 1301 s (tt, 36.2 ns) against 1142 s (tt, 30.4 ns) of CPU time with other runs on the machine.
