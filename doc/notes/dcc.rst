@@ -108,7 +108,7 @@ rest point lies at -0.013 ps. dcc_mismatch runs its 20 seeds first and then adds
 at each input duty, the codes about every seed's rest points.
 
 The short curve was compared with the full sweep at each bench's own input
-duty. The lane's reference is the lead's full lane run at 50% input
+duty. The lane's reference is a full lane bench run at 50% input
 (``build/base_lane/spec/lane/<corner>``), and the short curve ran on that run's
 own header and netlist with its detector figures (``build/duty/final_lane_<corner>``).
 The reference of the dcc and dcc_mismatch benches is a sweep of every code as
