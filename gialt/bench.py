@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from gialt import corrector, detector, lane, replica, train
+from gialt import corrector, dcc_bench, detector, lane, replica, train
 from gialt.measure import MeasureError
 from model import ami, link, plant
 
@@ -49,9 +49,7 @@ def trained_codes(params, folder, preset):
     if not result["done"] or raised:
         raise MeasureError(f"training with preset {preset} ended with done {result['done']} and flags {raised}")
     # the short curve interpolates codes away from the loop's turns; a decision on one near a turn voids it
-    unsafe = corrector.unsafe_codes(result["trace"], result["dcc_code"], params["duty"], params["duty"]["detector"])
-    if unsafe:
-        raise MeasureError(f"training with preset {preset} relied on codes {unsafe} that the short curve did not measure")
+    dcc_bench.checked_training(result, params["duty"], params["duty"]["detector"])
     return {key: int(result[key]) for key in ("dcc_code", "tail_code", "pre", "post", "main")}
 
 

@@ -275,8 +275,8 @@ def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS, n
     if not energy > 0:
         raise measure.MeasureError("the lane's supplies deliver no power over the window")
 
-    # The pad common mode is read over the window itself, not a flight earlier, because the
-    # power-up wave that the receiver reflects is back on the pads until twice the flight.
+    # The pad common mode is read over the window itself, not a flight earlier, because on a channel
+    # wired from power-up the wave that the receiver reflects is back on the pads until twice the flight.
     tail = tail_current_ma(t, wave["pad_p"], wave["pad_n"], vdd, res_scale, t_begin, t_end)
     far_common = (wave["rx_p"] + wave["rx_n"]) / 2
     drift = (measure.window_mean(t, far_common, t_half, t_end)
