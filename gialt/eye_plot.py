@@ -13,7 +13,7 @@ from gialt import lane, measure
 
 
 def figure(folder, title, output):
-    wave = measure.read_wrdata(Path(folder) / "lane.txt", ["rx_p", "rx_n"])
+    wave = measure.read_wrdata(Path(folder) / "far.txt", lane.FAR_VECTORS)
     t = wave["time"]
     differential = (wave["rx_p"] - wave["rx_n"]) * 1e3
     t_begin, t_end = lane.read_window(folder)
@@ -34,13 +34,14 @@ def figure(folder, title, output):
 
 def startup(folder, title, output):
     """Near-end and far-end common mode and tail_dac's ibias against time, with the compared window."""
-    wave = measure.read_wrdata(Path(folder) / "lane.txt", ["pad_p", "pad_n", "rx_p", "rx_n", lane.BIAS])
+    wave = measure.read_wrdata(Path(folder) / "lane.txt", ["pad_p", "pad_n", lane.BIAS])
+    far = measure.read_wrdata(Path(folder) / "far.txt", lane.FAR_VECTORS)
     t = wave["time"] * 1e9
     t_begin, t_end = lane.read_window(folder)
 
     fig, (common, bias) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     common.plot(t, (wave["pad_p"] + wave["pad_n"]) / 2 * 1e3, linewidth=0.5, label="pads")
-    common.plot(t, (wave["rx_p"] + wave["rx_n"]) / 2 * 1e3, linewidth=0.5, label="bench receiver")
+    common.plot(far["time"] * 1e9, (far["rx_p"] + far["rx_n"]) / 2 * 1e3, linewidth=0.5, label="bench receiver")
     common.set_ylabel("common mode (mV)")
     common.legend(fontsize=8)
     bias.plot(t, wave[lane.BIAS] * 1e3, linewidth=0.5, color="tab:green")
@@ -56,7 +57,7 @@ def startup(folder, title, output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="run folder holding lane.txt")
+    parser.add_argument("folder", help="run folder holding lane.txt and far.txt")
     parser.add_argument("title")
     parser.add_argument("output")
     parser.add_argument("--startup", action="store_true", help="common mode and ibias against time")

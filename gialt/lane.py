@@ -57,6 +57,12 @@ LOAD_COMMON_MODE = 25.0
 STEP_LIMIT = 2e-12
 OUTPUT_STEP = 1e-12
 
+# The far end at a time t follows from the pads' waveform before t minus the flight alone, so the
+# transistors stop once the last compared bit has left the pads, and the channel then runs by itself,
+# driven by the pads as recorded. The margin covers the few ps that the line's fitted part adds to the
+# flight; a 1 ps grid of the pads gave the far end of the whole lane to 0.14 mV.
+NEAR_MARGIN = 50e-12
+
 NETLISTS = ["netlists/clock.sp", "netlists/serialiser.sp", "netlists/frontend.sp", "netlists/lane.sp"]
 STANDINS = ["standin/clock.sp", "standin/serialiser.sp", "standin/frontend.sp", "netlists/lane.sp"]
 CHANNEL = "channel/channel_1m.sp"
@@ -66,8 +72,8 @@ CHANNEL_CELL = "channel_1m"
 SUPPLIES = {"drv": "vdd_drv", "mux": "vdd_mux", "clk": "vdd_clk", "ser": "vdd_ser", "cal": "vdd_cal"}
 BRANCHES = [f"v{net}#branch" for net in SUPPLIES.values()]
 
-VECTORS = ["rx_p", "rx_n", "pad_p", "pad_n", *BRANCHES, "clk2g", "xlane.xser.even", "xlane.xser.odd",
-           "xlane.clk_p", "xlane.clk_n"]
+VECTORS = ["pad_p", "pad_n", *BRANCHES, "clk2g", "xlane.xser.even", "xlane.xser.odd", "xlane.clk_p", "xlane.clk_n"]
+FAR_VECTORS = ["rx_p", "rx_n"]
 # tail_dac's output, which the stand-ins lack
 BIAS = "xlane.xfe.ibias"
 
@@ -186,7 +192,6 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
     high_time = CLOCK_PERIOD / 2 - EDGE
     low, high = "{vdd/2-0.2}", "{vdd/2+0.2}"
     planes = plane_sources(stream, cycles)
-    switch, near = connection(connect)
     if codes["main"] != MAIN_UNITS - codes["pre"] - codes["post"] or codes["pre"] + codes["post"] > 22:
         raise ValueError(f"taps pre={codes['pre']} post={codes['post']} main={codes['main']} are not a legal split")
     ports = (["ck8_p", "ck8_n", "rst_n"] + [f"p{j}" for j in range(8)]
@@ -223,27 +228,58 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
         "",
         "xlane " + " ".join(ports) + " lane",
         "",
-        "* 1 m flex and bench receiver",
-        *switch,
-        f"xchannel {near} rx_p rx_n {CHANNEL_CELL}",
-        "rrx rx_p rx_n 100",
-        "crx_p rx_p 0 150f",
-        "crx_n rx_n 0 150f",
-        *initial,
+        *receiver(connect, initial),
         "",
         "* the lane powers up from zero, because the latches' operating point has no unique solution",
-        f".tran {OUTPUT_STEP:.4e} {stop:.4e} 0 {step_limit:.4e} uic",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"linearize {' '.join(vectors)}",
-        f"wrdata lane.txt {' '.join(vectors)}",
-        ".endc",
-        ".end",
+        *transient(stop, step_limit, vectors, "lane.txt"),
     ]
     return "\n".join(lines) + "\n"
+
+
+def receiver(connect, initial):
+    """The 1 m flex and the bench receiver from the pads, as both the lane and its far-end run hold them."""
+    switch, near = connection(connect)
+    return ["* 1 m flex and bench receiver", *switch, f"xchannel {near} rx_p rx_n {CHANNEL_CELL}",
+            "rrx rx_p rx_n 100", "crx_p rx_p 0 150f", "crx_n rx_n 0 150f", *initial]
+
+
+def transient(stop, step_limit, vectors, output):
+    return [f".tran {OUTPUT_STEP:.4e} {stop:.4e} 0 {step_limit:.4e} uic",
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+            f"linearize {' '.join(vectors)}", f"wrdata {output} {' '.join(vectors)}", ".endc", ".end"]
+
+
+def far_deck(channel, stop, step_limit=STEP_LIMIT, klu=True, initial=(), connect=None):
+    """The channel and bench receiver alone, driven by the pads of a lane run (pads.txt)."""
+    lines = [
+        "* gialt far end",
+        f".include {ROOT / channel}",
+        *([".options klu"] if klu else []),
+        "",
+        "* the pads as the lane run left them, linear between its 1 ps points",
+        "apads [pad_src_p pad_src_n] pads",
+        ".model pads filesource (file=\"pads.txt\" amploffset=[0 0] amplscale=[1 1] timeoffset=0 timescale=1"
+        " timerelative=false amplstep=false)",
+        "epad_p pad_p 0 pad_src_p 0 1",
+        "epad_n pad_n 0 pad_src_n 0 1",
+        "",
+        *receiver(connect, initial),
+        "",
+        *transient(stop, step_limit, FAR_VECTORS, "far.txt"),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_pads(folder, near_stop, stop):
+    """pads.txt for the far-end run from the lane's lane.txt, held at its last value until stop."""
+    wave = measure.read_wrdata(Path(folder) / "lane.txt", ["pad_p", "pad_n"])
+    t = wave["time"]
+    if t[0] > 0 or t[-1] < near_stop - OUTPUT_STEP:
+        raise measure.MeasureError(f"the lane's pads cover {t[0]:.4g} to {t[-1]:.4g} s, not 0 to {near_stop:.4g} s")
+    rows = np.column_stack([t, wave["pad_p"], wave["pad_n"]])
+    if stop > t[-1]:
+        rows = np.vstack([rows, [stop, rows[-1, 1], rows[-1, 2]]])
+    np.savetxt(Path(folder) / "pads.txt", rows, fmt="%.12e")
 
 
 def tail_current_ma(t, pad_p, pad_n, vdd, res_scale, t_begin, t_end):
@@ -258,29 +294,31 @@ def tail_current_ma(t, pad_p, pad_n, vdd, res_scale, t_begin, t_end):
 
 
 def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS, netlists=NETLISTS):
+    """Figures of a lane run: the far end over the compared window, the near end a flight earlier."""
     wave = measure.read_wrdata(folder / "lane.txt", vectors)
-    t = wave["time"]
-    differential = wave["rx_p"] - wave["rx_n"]
+    far = measure.read_wrdata(folder / "far.txt", FAR_VECTORS)
+    t, t_far = wave["time"], far["time"]
+    differential = far["rx_p"] - far["rx_n"]
     t_end = t_begin + COMPARED_BITS * UI
     t_half = t_begin + PRBS7_PERIOD * UI
+    near_begin, near_end = t_begin - flight, t_end - flight
 
-    found = measure.compare_bits(t, differential, UI, t_begin, COMPARED_BITS, pattern)
+    found = measure.compare_bits(t_far, differential, UI, t_begin, COMPARED_BITS, pattern)
     slots = (np.arange(COMPARED_BITS) + found["offset"]) % len(pattern)
-    opening = measure.eye(t, differential, UI, t_begin, COMPARED_BITS, pattern[slots])
-    settle = measure.period_difference(t, differential, UI, t_begin, PRBS7_PERIOD, opening["phase"])
-    group_energy = {group: measure.energy_pj_per_bit(t, wave[f"v{net}#branch"], vdd, t_begin, t_end, BIT_RATE,
+    opening = measure.eye(t_far, differential, UI, t_begin, COMPARED_BITS, pattern[slots])
+    settle = measure.period_difference(t_far, differential, UI, t_begin, PRBS7_PERIOD, opening["phase"])
+    far_common = (far["rx_p"] + far["rx_n"]) / 2
+    drift = (measure.window_mean(t_far, far_common, t_half, t_end)
+             - measure.window_mean(t_far, far_common, t_begin, t_half))
+
+    # the supplies and the pads are read while the compared bits leave the driver
+    group_energy = {group: measure.energy_pj_per_bit(t, wave[f"v{net}#branch"], vdd, near_begin, near_end, BIT_RATE,
                                                      idle=netlists == STANDINS)
                     for group, net in SUPPLIES.items()}
     energy = sum(group_energy.values())
     if not energy > 0:
         raise measure.MeasureError("the lane's supplies deliver no power over the window")
-
-    # The pad common mode is read over the window itself, not a flight earlier, because on a channel
-    # wired from power-up the wave that the receiver reflects is back on the pads until twice the flight.
-    tail = tail_current_ma(t, wave["pad_p"], wave["pad_n"], vdd, res_scale, t_begin, t_end)
-    far_common = (wave["rx_p"] + wave["rx_n"]) / 2
-    drift = (measure.window_mean(t, far_common, t_half, t_end)
-             - measure.window_mean(t, far_common, t_begin, t_half))
+    tail = tail_current_ma(t, wave["pad_p"], wave["pad_n"], vdd, res_scale, near_begin, near_end)
 
     margins = [measure.crossing_margin(t, wave[f"xlane.xser.{stream}"], wave[clock], vdd / 2, edge)
                for stream, (clock, edge) in CROSSINGS.items()]
@@ -307,10 +345,9 @@ def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS, n
         "latency_offset": found["offset"],
     }
 
-    # ibias is judged while the compared bits leave the driver, a flight ahead of the window
     if BIAS in wave:
-        bias_drift = (measure.window_mean(t, wave[BIAS], t_half - flight, t_end - flight)
-                      - measure.window_mean(t, wave[BIAS], t_begin - flight, t_half - flight))
+        bias_drift = (measure.window_mean(t, wave[BIAS], t_half - flight, near_end)
+                      - measure.window_mean(t, wave[BIAS], near_begin, t_half - flight))
         figures["ibias_drift_mv"] = abs(bias_drift) * 1e3
     return figures
 
@@ -340,13 +377,15 @@ def run(folder, header, netlist, codes, vdd, res_scale, netlists=NETLISTS, chann
         initial.append(f".ic v(line_p)={common_mode:.9g} v(line_n)={common_mode:.9g}")
         connect = CONNECT
     t_begin = window_start(flight, charged=common_mode is not None)
-    stop = t_begin + COMPARED_BITS * UI + OUTPUT_STEP
-    cycles = int(np.ceil(stop / WORD_PERIOD)) + 2
+    t_end = t_begin + COMPARED_BITS * UI
+    near_stop = t_end - flight + NEAR_MARGIN
+    stop = t_end + OUTPUT_STEP
+    cycles = int(np.ceil(near_stop / WORD_PERIOD)) + 2
     pattern = prbs7(PRBS7_PERIOD)
     stream = gearbox_stream(folder / "rtl", cycles, pattern)
     vectors = VECTORS if netlists == STANDINS else VECTORS + [BIAS]
 
-    text = deck(header, netlist, codes, stop, stream, cycles, netlists, channel, step_limit, klu, vectors, initial,
+    text = deck(header, netlist, codes, near_stop, stream, cycles, netlists, channel, step_limit, klu, vectors, initial,
                 connect)
     write_window(folder, t_begin, stop)
     wall = time.monotonic()
@@ -356,6 +395,9 @@ def run(folder, header, netlist, codes, vdd, res_scale, netlists=NETLISTS, chann
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"ngspice: {cpu:.0f} CPU s in {time.monotonic() - wall:.0f} s, step limit {step_limit * 1e12:g} ps, "
           f"{'KLU' if klu else 'Sparse'}", file=sys.stderr)
+
+    write_pads(folder, near_stop, stop)
+    spice.run(folder, "far", far_deck(channel, stop, step_limit, klu, initial, connect), ["far.txt"])
 
     figures = analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors, netlists)
     if figures["plane_margin_ps"] < PLANE_MARGIN_MIN * 1e12:

@@ -222,3 +222,57 @@ def test_missing_or_garbled_window_fails(tmp_path, text):
         (tmp_path / "window.json").write_text(text)
     with pytest.raises(lane.measure.MeasureError):
         lane.read_window(tmp_path)
+
+
+def test_far_end_run_holds_the_lane_decks_channel_and_receiver():
+    initial = [".ic v(rx_p)=0.5 v(rx_n)=0.5"]
+    near = lane_deck(connect=4.5e-9, initial=initial).splitlines()
+    far = lane.far_deck(lane.CHANNEL, 27e-9, initial=initial, connect=4.5e-9).splitlines()
+    shared = lane.receiver(4.5e-9, initial)
+    for text in (near, far):
+        start = text.index(shared[0])
+        assert text[start:start + len(shared)] == shared
+    assert "set num_threads=1" in far
+    assert f"wrdata far.txt {' '.join(lane.FAR_VECTORS)}" in far
+    assert any('filesource (file="pads.txt"' in line for line in far)
+    assert not any(line.startswith("xlane") for line in far)
+
+
+def pads_record(folder, stop, step=1e-12):
+    t = np.arange(0, stop + step / 2, step)
+    rows = np.column_stack([t, 0.5 + 0.05 * (t > 1e-9), 0.5 - 0.05 * (t > 1e-9)])
+    np.savetxt(folder / "lane.txt", rows, header="time pad_p pad_n", comments="")
+
+
+def test_pads_are_held_at_their_last_value_until_the_stop(tmp_path):
+    pads_record(tmp_path, 3e-9)
+    lane.write_pads(tmp_path, 3e-9, 5e-9)
+    rows = np.loadtxt(tmp_path / "pads.txt")
+    assert rows[-1, 0] == pytest.approx(5e-9)
+    assert rows[-1, 1:] == pytest.approx([0.55, 0.45])
+    assert np.all(np.diff(rows[:, 0]) > 0)
+
+
+def test_pads_that_stop_short_fail(tmp_path):
+    pads_record(tmp_path, 2e-9)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.write_pads(tmp_path, 3e-9, 5e-9)
+    (tmp_path / "lane.txt").write_text("time pad_p pad_n\n0 0.5\n")
+    with pytest.raises(lane.measure.MeasureError):
+        lane.write_pads(tmp_path, 1e-12, 5e-9)
+
+
+def test_far_end_takes_a_pad_step_one_flight_later(tmp_path):
+    # a 100 mV differential step at the pads at 1 ns reaches the receiver a flight later, in its own sign
+    pads_record(tmp_path, 1.5e-9)
+    stop = 1e-9 + 6.021934e-9 + 3e-9
+    lane.write_pads(tmp_path, 1.5e-9, stop)
+    _, initial = lane.channel_state.settled(tmp_path / "channel", lane.ROOT / lane.CHANNEL, lane.CHANNEL_CELL, 0.5)
+    lane.spice.run(tmp_path, "far", lane.far_deck(lane.CHANNEL, stop, initial=initial), ["far.txt"])
+    far = lane.measure.read_wrdata(tmp_path / "far.txt", lane.FAR_VECTORS)
+    t, differential = far["time"], far["rx_p"] - far["rx_n"]
+    flight = lane.channel_delay(lane.ROOT / lane.CHANNEL)
+    assert np.max(np.abs(differential[t < 1e-9 + flight - 20e-12])) < 1e-4
+    arrival = t[np.argmax(differential > 0.05)]
+    assert 1e-9 + flight < arrival < 1e-9 + flight + 0.5e-9
+    assert 0.08 < differential[-1] < 0.1

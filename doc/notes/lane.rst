@@ -1,7 +1,7 @@
 Lane deck
 =========
 
-The lane bench (``gialt.lane``) runs the whole transistor lane of ``netlists/lane.sp`` at one corner. Run by hand (``python -m gialt.lane``) it takes the codes of ``netlists/codes.toml``, and in the sign-off bench ``lane`` (``python -m gialt.bench lane``) it takes the codes that the logic found on the corner's model in the same run. The lane's five supply groups (driver and pads, final muxes, clock path, serialiser, calibration blocks), the gearbox flops' own supply and the net that the static codes are tied to each have a source of their own at vdd, and all ramp up from zero in 100 ps. rst_n is released at 0.5 ns, the 8 GHz clock comes through 50 ohm, and the eight gearbox planes are the recorded output of the gearbox RTL fed by its PRBS-7 generator (``gialt.rtl_planes``). The bench refuses a recorded stream that is not PRBS-7. The pads drive the 1 m channel model into the bench receiver (100 ohm and 150 fF a side). ngspice runs on one thread with KLU, a 2 ps step limit and a 1 ps output grid. The same run serves other benches as ``gialt.lane.run``, which takes the codes as the logic's registers hold them, with main as 64 − pre − post. The front end fixes 42 main units and the lane ties the rest as the 5-bit main code. The duty detector and the swing comparator are not strobed, because the codes are given.
+The lane bench (``gialt.lane``) runs the whole transistor lane of ``netlists/lane.sp`` at one corner. Run by hand (``python -m gialt.lane``) it takes the codes of ``netlists/codes.toml``, and in the sign-off bench ``lane`` (``python -m gialt.bench lane``) it takes the codes that the logic found on the corner's model in the same run. The lane's five supply groups (driver and pads, final muxes, clock path, serialiser, calibration blocks), the gearbox flops' own supply and the net that the static codes are tied to each have a source of their own at vdd, and all ramp up from zero in 100 ps. rst_n is released at 0.5 ns, the 8 GHz clock comes through 50 ohm, and the eight gearbox planes are the recorded output of the gearbox RTL fed by its PRBS-7 generator (``gialt.rtl_planes``). The bench refuses a recorded stream that is not PRBS-7. The pads drive the 1 m channel model into the bench receiver (100 ohm and 150 fF a side). ngspice runs on one thread with KLU, a 2 ps step limit and a 1 ps output grid. The transistors stop once the last compared bit has left the pads, and a second run of the channel and receiver alone, driven by the pads' recorded waveform, gives the far end (see Far end from the channel alone). The same run serves other benches as ``gialt.lane.run``, which takes the codes as the logic's registers hold them, with main as 64 − pre − post. The front end fixes 42 main units and the lane ties the rest as the 5-bit main code. The duty detector and the swing comparator are not strobed, because the codes are given.
 
 Compared window
 ---------------
@@ -38,7 +38,7 @@ A window that opens at the connection plus one flight (10.52 ns) holds the conne
 Figures
 -------
 
-Every figure is taken over the compared window, and the eye only on a settled lane.
+The far-end figures are taken over the compared window, and the near-end ones (supplies, pads, ibias) over the same bits a flight earlier, while they leave the driver. The eye is judged only on a settled lane.
 
 ===================== ============================================================================
 Figure                Meaning
@@ -52,7 +52,7 @@ settle_mv             largest change of the far-end differential at the eye's ph
 tail_current_ma       (vdd − mean pad common mode) / (25 ohm × res_scale)
 far_cm_drift_mv       change of the far-end common mode from the first period's mean to the second's
 ibias_drift_mv        the same for tail_dac's ibias, a flight ahead of the window (transistor lane only)
-energy_pj_per_bit     sum of the five supply groups' mean power over the window divided by 16 Gb/s
+energy_pj_per_bit     sum of the five supply groups' mean power, a flight ahead of the window, over 16 Gb/s
 power_drv_mw          mean power of vdd_drv (driver taps, loads and pads); power_mux_mw, power_clk_mw,
                       power_ser_mw and power_cal_mw likewise for the final muxes, the clock path
                       (receiver, corrector, buffers), the serialiser and the calibration blocks
@@ -61,7 +61,29 @@ crossing_margin_ps    smaller of setup and hold of the 4:2 outputs into the firs
 plane_margin_ps       distance from a plane change to the nearest clk2g rising edge (100 ps or more)
 ===================== ============================================================================
 
-The PRBS-7 period is odd, so each bit takes the other half-rate path in the second period and settle_mv also bounds the mismatch between the even and odd paths. tail_current_ma holds because the far end takes no common-mode current, so the loads carry the whole tail current. It is read over the window itself, because the pads carry the reflected power-up wave until twice the flight, while ibias is read a flight earlier, when the compared bits leave the driver.
+The PRBS-7 period is odd, so each bit takes the other half-rate path in the second period and settle_mv also bounds the mismatch between the even and odd paths. tail_current_ma holds because the far end takes no common-mode current, so the loads carry the whole tail current. On a channel wired from power-up (the hand runs) the near-end window opens 2 ns after the reflected power-up wave has come back to the pads.
+
+Far end from the channel alone
+------------------------------
+
+The channel and the bench receiver are linear, and the far end at a time t depends on the pads' waveform before t minus the flight alone. The lane deck therefore runs the transistors, with the whole channel and receiver as their load, only until the last compared bit has left the pads: the end of the window less the flight (6.02 ns) plus 50 ps, 20.93 ns in place of 26.90 ns. ``far.sp`` then runs the channel and receiver alone from the same initial state, with the pads driven by ideal sources that follow the lane's 1 ps record (``pads.txt``, an XSPICE filesource), and writes ``far.txt``. Both decks take their channel, connection and receiver lines from one function, so they cannot differ.
+
+The far run was checked on the pads of CI's tt lane of commit ed2e13b, which had run the transistors to 26.90 ns. It gave that run's far-end differential to 0.14 mV at most (0.02 mV rms) over the window, at the edges, where the two runs place their time points differently. Pads cut at 20.90 ns gave the same far end to the microvolt up to 26.90 ns, and pads cut at 20.80 ns moved it from 26.86 ns on, so 50 ps is enough margin. The near-end figures are now read while the compared bits leave the driver, a flight ahead of the window, as ibias already was.
+
+================== ============ ================
+Figure (tt)        CI, ed2e13b  near end stopped
+================== ============ ================
+bit errors         0 / 254      0 / 254
+eye (mVppd)        81.856       81.857
+eye width (UI)     0.875        0.875
+settle_mv          0.433        0.381
+tail current (mA)  8.032        8.028
+energy (pJ/bit)    0.8141       0.8141
+crossing (ps)      33.56        33.56
+ngspice CPU (s)    1307         889
+================== ============ ================
+
+settle_mv moved by 0.05 mV, within the far run's 0.14 mV. The CPU times are at a load of about 9.5 (CI) and 6.5. Run: ``gialt.lane.run`` on the header, cells and trained codes of CI's tt lane, in ``build/lead/near_tt``, and the far run alone on CI's pads in ``build/lead/replay_tt``.
 
 Time step collapse at the channel's delay line
 ----------------------------------------------
@@ -132,6 +154,8 @@ CPU time             1164 s    1851 s
 ==================== ========= ========= ========
 
 The width moved by one phase step of the eye search (1/64 UI). The far-end waveforms of the two runs differ by 2.0 mV at most and 0.95 mV rms over the window. Runs: ``signoff sim signoff/gialt.toml lane --corner tt`` and ``signoff sim signoff/gialt.toml lane_fine --corner tt`` (``python -m gialt.lane --max-step 1p``), copied to ``build/lane/tt_2p_sparse`` and ``build/lane/tt_1p_sparse``.
+
+A 3 ps step limit was tried on the stopped near end at tt and not taken. It saved 15% of ngspice's CPU time (752 s against 889 s) but moved the eye by −0.5% (81.46 mVppd) and settle_mv to 0.54 mV, ten times the movement from 2 ps to 1 ps. Run: ``build/lead/near_tt_3p``.
 
 Several threads a run
 ---------------------
