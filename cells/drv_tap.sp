@@ -2,7 +2,7 @@
 
 * always-on units
 * Every slice of the tap has its own tail node and 6 pair fins for each of its units, so an on unit sees
-* the same tail node whatever the code or the tap split. m=0 removes the slice from taps without fixed units.
+* the same tail node whatever the code or the tap split. Taps without fixed units are drv_tap_side.
 Nfixed_p out_n in_p tail_fixed vss nmos_slvt m={min(fixed,1)} nfin={6*max(fixed,1)} l=20n asej={1.4e-15*6*max(fixed,1)} adej={1.4e-15*6*max(fixed,1)} psej={1.04e-7*6*max(fixed,1)} pdej={1.04e-7*6*max(fixed,1)} $ 6 fins a unit, near the density of the first driver at taps off
 Nfixed_n out_p in_n tail_fixed vss nmos_slvt m={min(fixed,1)} nfin={6*max(fixed,1)} l=20n asej={1.4e-15*6*max(fixed,1)} adej={1.4e-15*6*max(fixed,1)} psej={1.04e-7*6*max(fixed,1)} pdej={1.04e-7*6*max(fixed,1)} $ matches its partner
 Nunit_f0 tail_fixed ibias vss vss nmos_lvt m={min(fixed,1)} nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ 24 fins hold 125 uA at about 0.34 V gate, saturated from about 0.15 V drain

@@ -17,8 +17,12 @@ export ADDER_MAP_FILE =
 # synthesis at the slow corner, repair and reports at slow and fast
 export CORNER          = WC
 export CORNERS         = slow fast
-export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+export SLOW_LIB_FILES  = $(call gialt_liberty,$(WC_NLDM_LIB_FILES))
+export FAST_LIB_FILES  = $(call gialt_liberty,$(BC_NLDM_LIB_FILES))
+
+# the bench writes these files without their internal power tables, which no step reads, into GIALT_LIBERTY
+GIALT_KIT_LIBERTY = $(WC_NLDM_LIB_FILES) $(BC_NLDM_LIB_FILES)
+gialt_liberty     = $(if $(GIALT_LIBERTY),$(addprefix $(GIALT_LIBERTY)/,$(notdir $(1:.gz=))),$(1))
 
 # steps that time nothing read only the Liberty of the SDC's driving cell, which read_sdc needs, in place of
 # the six sets that take about 18 s to load; their results are the same bit for bit
@@ -57,10 +61,12 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(GIALT_FLOW)/post_cts.tcl
 
 # detailed routing takes the access points that global routing's pin_access left in the database, in place
-# of a second search of 20 to 50 s that found the same ones; the other arguments are the flow's own
+# of a second search of 20 to 50 s that found the same ones; it stops after its set-up, and route_steps.tcl
+# runs its iterations
 export DETAILED_ROUTE_END_ITERATION = 64
 export DETAILED_ROUTE_ARGS          = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 \
-                                      -drc_report_iter_step 5 -no_pin_access
+                                      -drc_report_iter_step 5 -no_pin_access -single_step_dr
+export POST_DETAIL_ROUTE_TCL        = $(GIALT_FLOW)/route_steps.tcl
 
 # no figure reads the flow's metrics reports, which took 10 to 20 s a step
 export SKIP_REPORT_METRICS = 1

@@ -18,7 +18,12 @@ CODE_EDGE = 10e-12
 SWING = 0.2
 BITS = 7
 RAMP = 100e-12
-START = 1.0e-9
+
+# codes start four periods after power-up. the count must be even, so that the first divider meets
+# each code at the phase that it had with a 1 ns start (three periods moved alternate coarse codes by
+# 0.02 ps at tt). the width deck keeps 1 ns for its warm-up periods.
+START = 0.5e-9
+LIMIT_START = 1.0e-9
 
 # each code is held 2.5 periods and judged over the last whole period, which ends as the next code
 # arrives; a code change reaches clk_p only some 50 ps later
@@ -46,6 +51,7 @@ GUARD_PS = 0.25
 # after the first code step, which codes of one period missed by 0.055 ps)
 PHASE_PERIODS = 1
 END_CODES = 4
+LOADED_CODES = 4
 LONG_PHASE = 0.9
 
 # a 2 ps step limit moved single code steps by up to 0.05 ps at ff, and KLU took a fifth less CPU
@@ -84,6 +90,13 @@ cw_clk_n clk_n 0 {0.15f*cap_scale}
 DETECTOR = """\
 * duty detector, idle
 xdetector clk_p clk_n 0 0 det_out vdd_load 0 duty_det
+"""
+
+# the phase sweep reads ck_dcc, which the loads behind ck_buf moved by less than 0.01 ps, so it keeps
+# ck_buf and the wire loads of clk_p and clk_n alone
+BARE_LOADS = """\
+cw_clk_p clk_p 0 {0.15f*cap_scale}
+cw_clk_n clk_n 0 {0.15f*cap_scale}
 """
 
 
@@ -147,8 +160,10 @@ def detector_presets(netlist_text):
     return [f".ic v(xdetector.{node})={{vdd/2}}" for node in dict.fromkeys(nodes)]
 
 
-def deck(header, netlist, duty, codes, presets, starts=None, end=None):
+def deck(header, netlist, duty, codes, presets, starts=None, end=None, loads=True):
     starts = uniform_starts(len(codes)) if starts is None else starts
+    if not loads and presets is not None:
+        raise MeasureError("a deck without the lane loads holds no detector")
     end = START + starts[-1] + code_period() if end is None else end
     high = duty * PERIOD - EDGE
     if not 0 < high < PERIOD - 2 * EDGE:
@@ -174,7 +189,7 @@ def deck(header, netlist, duty, codes, presets, starts=None, end=None):
         "",
         "xclock ck8_p ck8_n c0 c1 c2 c3 c4 c5 c6 clk_p clk_n vdd 0 clock",
         "",
-        LOADS.replace("RAMP", f"{RAMP:.4e}"),
+        LOADS.replace("RAMP", f"{RAMP:.4e}") if loads else BARE_LOADS,
         DETECTOR + "\n".join(presets) + "\n" if presets is not None else "",
         ".options klu",
         ".control",
@@ -260,9 +275,9 @@ def clock_presets(netlist):
     return None
 
 
-def run_clock(folder, header, netlist, duty, codes, presets, starts=None, end=None):
+def run_clock(folder, header, netlist, duty, codes, presets, starts=None, end=None, loads=True):
     folder = Path(folder)
-    spice.run(folder, "clock", deck(header, netlist, duty, codes, presets, starts, end), ["clock.txt"])
+    spice.run(folder, "clock", deck(header, netlist, duty, codes, presets, starts, end, loads), ["clock.txt"])
     return measure.read_wrdata(folder / "clock.txt", ["v(vdd)", "v(clk_p)", "v(xclock.ck_dcc)"])
 
 
@@ -439,13 +454,53 @@ def phases(wave, codes, starts, end, start=START):
     return {"narrowest_phase_ps": 0.0 if swallowed else narrowest * 1e12, "swallowed_codes": sorted(swallowed)}
 
 
-def phase_sweep(header, netlist, folder, duty, codes=range(128)):
-    """Narrowest ck_dcc phase (ps) over every code and the codes that swallow a pulse, PHASE_PERIODS a code."""
-    presets = clock_presets(netlist)
+def narrowest_codes(wave, codes, starts, end, count, start=START):
+    """The count codes whose holds end the narrowest ck_dcc phases, in code order."""
+    t = wave["time"]
+    vdd = wave["v(vdd)"][t >= start]
+    if vdd.size < 2 or not vdd[0] > 0:
+        raise MeasureError("supply is not a steady positive level after the start")
+    begins = start + np.array(starts)
+    edges = measure.crossings(t, wave["v(xclock.ck_dcc)"], vdd[0] / 2, "both")
+    edges = edges[(edges >= begins[0]) & (edges <= start + end)]
+    if edges.size < 2:
+        raise MeasureError("ck_dcc has no whole phase in the sweep")
+    widths = np.diff(edges)
+    owners = np.searchsorted(begins, edges[1:], side="right") - 1
+    chosen = []
+    for index in np.argsort(widths, kind="stable"):
+        if codes[owners[index]] not in chosen:
+            chosen.append(codes[owners[index]])
+        if len(chosen) == count:
+            break
+    return sorted(chosen)
+
+
+def loaded_swallows(header, netlist, folder, duty, codes, presets):
+    """Codes whose pulse is lost at clk_p with the lane loads in place, each held a code period."""
     codes = checked_codes(codes)
+    starts = uniform_starts(len(codes))
+    wave = run_clock(folder, header, netlist, duty, codes, presets, starts)
+    return phases(wave, codes, starts, starts[-1] + code_period())["swallowed_codes"]
+
+
+def phase_sweep(header, netlist, folder, duty, codes=range(128)):
+    """Narrowest ck_dcc phase (ps) over every code and the codes that swallow a pulse, PHASE_PERIODS a code.
+
+    The sweep holds the receiver, the corrector and ck_buf with the wire loads of clk_p and clk_n. ck_buf
+    unloaded passes pulses that the lane loads may swallow, and the narrowest go first, so the codes of
+    the LOADED_CODES narrowest ck_dcc phases run again with every lane load in place.
+    """
+    codes = checked_codes(codes)
+    presets = clock_presets(netlist)
     starts, end = phase_starts(len(codes))
-    wave = run_clock(folder, header, netlist, duty, codes, presets, starts, START + end)
-    return {"input_duty": duty, "codes": codes, **phases(wave, codes, starts, end), "detector_loaded": presets is not None}
+    wave = run_clock(folder, header, netlist, duty, codes, None, starts, START + end, loads=False)
+    bare = phases(wave, codes, starts, end)
+    narrow = narrowest_codes(wave, codes, starts, end, LOADED_CODES)
+    loaded = loaded_swallows(header, netlist, Path(folder) / "loaded", duty, narrow, presets)
+    swallowed = sorted(set(bare["swallowed_codes"]) | set(loaded))
+    return {"input_duty": duty, "codes": codes, "narrowest_phase_ps": 0.0 if swallowed else bare["narrowest_phase_ps"],
+            "swallowed_codes": swallowed, "loaded_codes": narrow, "detector_loaded": presets is not None}
 
 
 def summary(result):
@@ -478,11 +533,11 @@ def width_sources(blocks, periods):
     """Corrector output stand-in through 50 ohm, and a toggled reset for the probe synchroniser."""
     points, reset = [], [(0.0, 0)]
     for period in range(LIMIT_WARMUP, 0, -1):
-        rise = START - period * PERIOD + PERIOD / 4
+        rise = LIMIT_START - period * PERIOD + PERIOD / 4
         points += [(rise - LIMIT_EDGE / 2, 0), (rise + LIMIT_EDGE / 2, 1),
                    (rise + PERIOD / 2 - LIMIT_EDGE / 2, 1), (rise + PERIOD / 2 + LIMIT_EDGE / 2, 0)]
     for index, (_, _, high) in enumerate(blocks):
-        block = START + index * periods * PERIOD
+        block = LIMIT_START + index * periods * PERIOD
         for period in range(periods):
             rise = block + period * PERIOD + PERIOD / 4
             points += [(rise - LIMIT_EDGE / 2, 0), (rise + LIMIT_EDGE / 2, 1),
@@ -496,7 +551,7 @@ def width_sources(blocks, periods):
 
 
 def width_deck(header, netlist, blocks, periods, presets):
-    stop = START + len(blocks) * periods * PERIOD + 10e-12
+    stop = LIMIT_START + len(blocks) * periods * PERIOD + 10e-12
     loads = LOADS.replace("RAMP", f"{RAMP:.4e}")
     # the main even latch takes the divider output, so that it must write on every clk_n phase
     loads = loads.replace("xmain_d0 vdd_load clk_n", "xmain_d0 clk4g_i clk_n")
@@ -532,7 +587,7 @@ def edge_count(t, v, threshold, begin, end):
     return int(np.count_nonzero(above[inside][1:] != above[inside][:-1]))
 
 
-def width_analyse(wave, blocks, periods, start=START):
+def width_analyse(wave, blocks, periods, start=LIMIT_START):
     """Whether the divider, the probe latch and the probe synchroniser worked through each block."""
     t = wave["time"]
     vdd = wave["v(vdd)"][t >= start]

@@ -17,6 +17,7 @@ SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.015
 DETECTOR = "duty_det"
 DUTIES = (0.45, 0.55)
+DETECTOR_DUTY = 0.55
 BITS = corrector.BITS
 
 # netlist rewrite
@@ -144,17 +145,55 @@ def with_mismatch(text, values):
 # seed deck: the detector alone on dc inputs through the clock buffer's output resistance, so that the
 # operating point puts the averages on their settled level; each transient strobes once, and the control
 # block bisects for the trip point in each chop state
-# the bracket is wider than the corrector's reach at the averages (about 15 ps at 11 mV/ps), and
-# eleven halvings leave 0.25 mV
+# the straight bracket is wider than the corrector's reach at the averages (about 15 ps at 11 mV/ps),
+# and eleven halvings leave 0.25 mV; the swapped trip point lies within twice the chopped offset of
+# minus the straight one, so its bracket is that point within 16 mV, halved seven times on the same grid;
+# the bracket's ends are never tried, and a search that never turns fails as outside it
 BRACKET_V = 0.256
 SEARCH_STEPS = 11
+SWAP_BRACKET_V = 0.016
+SWAP_STEPS = 7
 STROBE_AT = 0.2e-9
 DECISION_AT = 0.45e-9
-SEED_STOP = 0.5e-9
+SEED_STOP = 0.46e-9
 SEED_STEP = "2p"
 
 
-def seed_deck(header, netlist, bracket=BRACKET_V, steps=SEARCH_STEPS):
+def _bisection(state, bracket, steps):
+    """Control lines that set the bracket and bisect it steps times."""
+    lines = [
+        f"let value = {state} * $supply",
+        "alter vchop dc = $&value",
+        *bracket,
+        f"repeat {steps}",
+        "  let value = ($low + $high) / 2",
+        '  set probe = "$&value"',
+        "  let value = $supply / 2 + $probe / 2",
+        "  alter vclk_p dc = $&value",
+        "  let value = $supply / 2 - $probe / 2",
+        "  alter vclk_n dc = $&value",
+        f"  tran 1p {SEED_STOP:.4e} 0 {SEED_STEP}",
+        f"  meas tran mean_p find v(xdetector.avg_p) at={STROBE_AT:.4e}",
+        f"  meas tran mean_n find v(xdetector.avg_n) at={STROBE_AT:.4e}",
+        f"  meas tran held find v(det_out) at={DECISION_AT:.4e}",
+        f"  echo trial {state} $probe $&mean_p $&mean_n $&held",
+        "",
+        "  * straight, det_out high means the difference is above the trip point; swapped, below it",
+        "  let value = held gt $supply / 2",
+        *(["  let value = 1 - value"] if state else []),
+        "  if value",
+        "    set high = $probe",
+        "  else",
+        "    set low = $probe",
+        "  end",
+        "  destroy all",
+        "end",
+    ]
+    return lines
+
+
+def seed_deck(header, netlist, bracket=BRACKET_V, steps=SEARCH_STEPS, swap_bracket=SWAP_BRACKET_V,
+              swap_steps=SWAP_STEPS):
     high = detector.STROBE_HIGH - detector.EDGE
     source = detector.SOURCE_RESISTANCE
     lines = [
@@ -182,61 +221,21 @@ def seed_deck(header, netlist, bracket=BRACKET_V, steps=SEARCH_STEPS):
         "echo supply $supply",
         "destroy all",
         "",
-        "* both ends of the bracket first, then bisection",
-        "set state = 0",
-        "repeat 2",
-        "  let value = $state * $supply",
-        "  alter vchop dc = $&value",
-        f"  set low = {-bracket}",
-        f"  set high = {bracket}",
-        "  set step = 0",
-        f"  repeat {steps + 2}",
-        "    if $step = 0",
-        "      set probe = $low",
-        "    else",
-        "      if $step = 1",
-        "        set probe = $high",
-        "      else",
-        "        let value = ($low + $high) / 2",
-        '        set probe = "$&value"',
-        "      end",
-        "    end",
-        "    let value = $supply / 2 + $probe / 2",
-        "    alter vclk_p dc = $&value",
-        "    let value = $supply / 2 - $probe / 2",
-        "    alter vclk_n dc = $&value",
-        f"    tran 1p {SEED_STOP:.4e} 0 {SEED_STEP}",
-        f"    meas tran mean_p find v(xdetector.avg_p) at={STROBE_AT:.4e}",
-        f"    meas tran mean_n find v(xdetector.avg_n) at={STROBE_AT:.4e}",
-        f"    meas tran held find v(det_out) at={DECISION_AT:.4e}",
-        "    echo trial $state $probe $&mean_p $&mean_n $&held",
+        "* straight over the whole bracket",
+        *_bisection(0, [f"set low = {-bracket}", f"set high = {bracket}"], steps),
         "",
-        "    * straight, det_out high means the difference is above the trip point; swapped, below it",
-        "    if $step > 1",
-        "      let value = held gt $supply / 2",
-        "      if $state = 1",
-        "        let value = 1 - value",
-        "      end",
-        "      if value",
-        "        set high = $probe",
-        "      else",
-        "        set low = $probe",
-        "      end",
-        "    end",
-        "    destroy all",
-        "    let value = $step + 1",
-        '    set step = "$&value"',
-        "  end",
-        "  let value = $state + 1",
-        '  set state = "$&value"',
-        "end",
+        "* swapped about minus the straight bracket's low end",
+        *_bisection(1, [f"let value = -($low) + {swap_bracket}",
+                        'set high = "$&value"',
+                        f"let value = -($low) - {swap_bracket}",
+                        'set low = "$&value"'], swap_steps),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def read_trials(log, steps=SEARCH_STEPS):
+def read_trials(log, steps=SEARCH_STEPS, swap_steps=SWAP_STEPS):
     """Supply (V) and each trial's chop state, averages' difference (mV) and det_out (V) from a seed log."""
     supplies = re.findall(r"(?m)^supply\s+(\S+)\s*$", log)
     if len(supplies) != 1:
@@ -257,9 +256,9 @@ def read_trials(log, steps=SEARCH_STEPS):
         raise MeasureError(f"supply {supplies[0]!r} is not a number") from None
     if not supply > 0:
         raise MeasureError(f"supply {supply} V is not positive")
-    expected = [0] * (steps + 2) + [1] * (steps + 2)
+    expected = [0] * steps + [1] * swap_steps
     if [state for state, _, _ in trials] != expected:
-        raise MeasureError(f"{len(trials)} trials in the seed log, not {steps + 2} in each chop state in turn")
+        raise MeasureError(f"{len(trials)} trials in the seed log, not {steps} straight and then {swap_steps} swapped")
     return supply, trials
 
 
@@ -275,10 +274,9 @@ def trip_point(trials, state, supply):
         (above if (held > supply / 2) == rising else below).append(difference)
     if len(below) + len(above) < 3:
         raise MeasureError(f"{len(below) + len(above)} trials in chop state {state}")
-    first = [difference for trial_state, difference, _ in trials if trial_state == state][:2]
-    if first[0] not in below or first[1] not in above:
-        raise MeasureError(f"the trip point in chop state {state} lies outside the bracket of "
-                           f"{first[0]:.1f} to {first[1]:.1f} mV")
+    if not below or not above:
+        raise MeasureError(f"the trip point in chop state {state} lies outside the bracket, "
+                           f"every trial being {'above' if above else 'below'} it")
     if max(below) >= min(above):
         raise MeasureError(f"det_out does not change once with the input in chop state {state}")
     return (max(below) + min(above)) / 2
@@ -372,19 +370,25 @@ def end_code_states(trace, bits=BITS, top=DCC_CODES - 1):
 
 # nominal blocks
 
+def seed_detector(figures, offsets):
+    """Nominal detector figures with one seed's common offset as the offset and its chopped part in the ripple."""
+    figures = dict(figures)
+    figures["offset_mv"] = offsets["offset_mv"]
+    figures["ripple_mv"] = figures["ripple_mv"] + offsets["chopped_mv"]
+    return figures
+
+
 def seed_params(nominal, offsets):
     params = json.loads(json.dumps(nominal))
-    detector_figures = params["duty"]["detector"]
-    detector_figures["offset_mv"] = offsets["offset_mv"]
-    detector_figures["ripple_mv"] += offsets["chopped_mv"]
+    params["duty"]["detector"] = seed_detector(params["duty"]["detector"], offsets)
     return check(params)
 
 
-def seed_levels(nominal, offsets):
+def seed_levels(figures, offsets):
     """Rest points (ps) of the nominal loop and of the loop with each seed's offsets."""
-    levels = corrector.rest_points(nominal["duty"]["detector"])
+    levels = corrector.rest_points(figures)
     for seed in sorted(offsets):
-        levels += corrector.rest_points(seed_params(nominal, offsets[seed])["duty"]["detector"])
+        levels += corrector.rest_points(seed_detector(figures, offsets[seed]))
     return levels
 
 
@@ -398,20 +402,28 @@ def trained(params, folder, sweep):
 
 
 def simulate(header, netlist, folder, corner):
-    """Every seed's offsets, then at each input duty a short corrector curve that reaches every seed's rest."""
+    """Every seed's offsets, the nominal detector, and at each input duty a short curve reaching every seed's rest."""
     netlist_text = Path(netlist).read_text()
     devices = detector_devices(netlist_text)
     offsets = {seed: run_seed(header, netlist_text, devices, seed, folder / "seeds" / f"seed{seed:02d}")
                for seed in SEEDS}
     (folder / "offsets.json").write_text(json.dumps({str(seed): offsets[seed] for seed in SEEDS}, indent=1) + "\n")
 
+    # the detector sees the corrected clock, within a few ps of 50% whatever the input duty, so it is
+    # measured once, at the code nearest zero error of one input duty
+    duty = DETECTOR_DUTY
+    first = corrector.short_curve(header, netlist, folder / f"duty{duty}" / "curve", duty, allow_swallow=True)
+    nearest = min(first["measured_codes"], key=lambda code: abs(first["error_ps"][code]))
+    figures = detector.characterise(header, netlist, folder / "detector", duty, nearest)
+    (folder / "detector.json").write_text(json.dumps({"input_duty": duty, "code": nearest, **figures}, indent=1) + "\n")
+
     nominal, curves = {}, {}
     for duty in DUTIES:
-        sweep, figures, params = dcc_bench.short_params(header, netlist, folder / f"duty{duty}", corner, duty)
-        sweep = corrector.short_curve(header, netlist, folder / f"duty{duty}" / "curve", duty,
-                                      seed_levels(params, offsets), earlier=sweep)
-        curves[duty] = sweep
-        nominal[duty] = dcc_bench.params_for(corner, duty, sweep, figures)
+        earlier = first if duty == DETECTOR_DUTY else None
+        levels = seed_levels(figures, offsets) + ([] if earlier else [0.0])
+        curves[duty] = corrector.short_curve(header, netlist, folder / f"duty{duty}" / "curve", duty, levels,
+                                             allow_swallow=True, earlier=earlier)
+        nominal[duty] = dcc_bench.params_for(corner, duty, curves[duty], figures)
     (folder / "nominal.json").write_text(json.dumps(nominal, indent=1) + "\n")
     (folder / "curves.json").write_text(json.dumps(curves, indent=1) + "\n")
     return nominal, offsets, curves

@@ -16,22 +16,31 @@ STROBE_HIGH = STROBE_PERIOD / 2
 EDGE = 20e-12
 FIRST_STROBE = 0.5e-9
 
-# comparator deck: alternating inputs for the latency, then a slow ramp up and down for the trip point
-TOGGLES = 8
+# comparator decks: alternating inputs for the latency and a coarse ramp up and down, then a fine ramp
+# up and down across each coarse change for the trip point
+TOGGLES = 4
 TOGGLE_MV = 1.0
-RAMP_STROBES = 33
+RAMP_STROBES = 9
 RAMP_SPAN_MV = 4.0
+FINE_STROBES = 7
+# a 10 ps step limit lost the fine ramp's change, and 4 ps moved the latency by 0.03 ps
+COMPARATOR_STEP = "2p"
 INPUT_RESISTANCE = 100
 INPUT_CAPACITANCE = 0.5e-12
 
-# step deck: a dc step of the phases' levels through the clock buffer's output resistance
+# step deck: a dc step of the phases' levels through the clock buffer's output resistance, long
+# enough for twice the slow corner's time constant
 STEP_AT = 1e-9
 STEP_MV = 40.0
-STEP_STOP = 40e-9
+STEP_STOP = 22e-9
+# a 20 ps step limit stopped the run with a time step too small at the first strobe
+STEP_LIMIT = "10p"
 SOURCE_RESISTANCE = 100
-# one decision before the step, two straight and two swapped once it has settled
-CHOP_STROBES = (0.3e-9, 37.0e-9, 37.5e-9, 38.5e-9, 39.0e-9)
-CHOP_AT = 38.0e-9
+STEP_VECTORS = ("v(vdd)", "v(clk_p_src)", "v(clk_n_src)", "v(xdetector.cmp_p)", "v(xdetector.cmp_n)", "v(strobe)",
+                "v(det_out)")
+# one decision before the step, two straight and two swapped once it is more than three quarters done
+CHOP_STROBES = (0.3e-9, 19.0e-9, 19.5e-9, 20.5e-9, 21.0e-9)
+CHOP_AT = 20.0e-9
 CHOP_EXPECTED = (0, 1, 1, 0, 0)
 
 # path deck: two input duties in one run of the loaded clock path, the averages preset at vdd/2
@@ -40,7 +49,11 @@ PATH_START = 1.0e-9
 PATH_SETTLE_PERIODS = 2
 PATH_MEASURE_PERIODS = 4
 PATH_HOLD = (PATH_SETTLE_PERIODS + PATH_MEASURE_PERIODS) * PERIOD
-PATH_STEP = "1p"
+# against 1 ps, 1.5 ps moved the gain by 0.04% at tt and 0.06% at ff, but a found code's duty error
+# by 0.045 ps at ff, so the found code keeps 1 ps
+PATH_STEP = "1.5p"
+FOUND_STEP = "1p"
+FOUND_PERIODS = 4
 # each duty's measured periods hold a strobe's rise
 PATH_FIRST_STROBE = FIRST_STROBE + 1.5 * PERIOD
 KICKBACK = 100e-12
@@ -78,7 +91,7 @@ def comparator_schedule(toggles=TOGGLES, toggle_mv=TOGGLE_MV, strobes=RAMP_STROB
     return np.concatenate((alternating, ramp, ramp[::-1]))
 
 
-def comparator_deck(header, netlist, schedule):
+def comparator_deck(header, netlist, schedule, output="comparator.txt"):
     # each level changes after the strobe falls and is settled well before the next rise
     points_p, points_n = [(0.0, f"{{vdd/2+{schedule[0] / 2e3:.6e}}}")], [(0.0, f"{{vdd/2-{schedule[0] / 2e3:.6e}}}")]
     for k in range(1, len(schedule)):
@@ -109,8 +122,8 @@ def comparator_deck(header, netlist, schedule):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(vdd) v(strobe) v(det_out) v(in_p) v(in_n)",
-        f"tran 1p {stop:.6e} 0 2p",
-        "wrdata comparator.txt v(vdd) v(strobe) v(det_out) v(in_p) v(in_n)",
+        f"tran 1p {stop:.6e} 0 {COMPARATOR_STEP}",
+        f"wrdata {output} v(vdd) v(strobe) v(det_out) v(in_p) v(in_n)",
         ".endc",
         ".end",
     ]
@@ -159,7 +172,7 @@ def trip_point(inputs, outputs, rising):
 
 
 def comparator_figures(inputs, outputs, delays, toggles=TOGGLES, strobes=RAMP_STROBES):
-    """Offset (mV) and latency (ns) from the decisions of the comparator deck."""
+    """Offset (mV) and latency (ns) from the decisions of the coarse comparator deck."""
     if len(inputs) != toggles + 2 * strobes:
         raise MeasureError(f"{len(inputs)} decisions for a schedule of {toggles + 2 * strobes}")
     expected = (inputs[:toggles] > 0).astype(int)
@@ -168,22 +181,60 @@ def comparator_figures(inputs, outputs, delays, toggles=TOGGLES, strobes=RAMP_ST
     late = delays[1:toggles]
     if np.any(np.isnan(late)):
         raise MeasureError("det_out did not change after an alternating input")
+    return {"latency_ns": float(np.max(late)) * 1e9, **ramp_trips(inputs[toggles:], outputs[toggles:], strobes)}
 
-    up = slice(toggles, toggles + strobes)
-    down = slice(toggles + strobes, toggles + 2 * strobes)
-    trip_up = trip_point(inputs[up], outputs[up], True)
-    trip_down = trip_point(inputs[down], outputs[down], False)
+
+def ramp_trips(inputs, outputs, strobes):
+    """Offset (mV) and trip points from a ramp of strobes decisions up, then strobes down."""
+    if len(inputs) != 2 * strobes or len(outputs) != 2 * strobes:
+        raise MeasureError(f"{len(inputs)} decisions for two ramps of {strobes}")
+    trip_up = trip_point(inputs[:strobes], outputs[:strobes], True)
+    trip_down = trip_point(inputs[strobes:], outputs[strobes:], False)
 
     # det_out = 1 when input + offset > 0, so the offset is minus the trip point
-    return {"offset_mv": round(-(trip_up + trip_down) / 2, 6) + 0.0, "latency_ns": float(np.max(late)) * 1e9,
-            "trip_up_mv": trip_up, "trip_down_mv": trip_down}
+    return {"offset_mv": round(-(trip_up + trip_down) / 2, 6) + 0.0, "trip_up_mv": trip_up, "trip_down_mv": trip_down}
+
+
+def fine_schedule(schedule, outputs, toggles=TOGGLES, strobes=FINE_STROBES):
+    """Input (mV) for a fine ramp across the coarse ramp's change up, then across its change down.
+
+    Each fine ramp starts and ends one fine step beyond the two coarse inputs about the change, on a
+    grid that holds them, so a decision that the fine deck judges otherwise at either end still shows.
+    """
+    schedule, outputs = np.asarray(schedule, dtype=float), np.asarray(outputs)
+    half = (schedule.size - toggles) // 2
+    if schedule.size != toggles + 2 * half or outputs.shape != schedule.shape:
+        raise MeasureError(f"{outputs.size} decisions for a schedule of {schedule.size}")
+    ramps = []
+    for part in (slice(toggles, toggles + half), slice(toggles + half, None)):
+        flips = np.flatnonzero(np.diff(outputs[part]))
+        if flips.size != 1:
+            raise MeasureError(f"{flips.size} changes of det_out along a coarse ramp")
+        before, after = schedule[part][flips[0]], schedule[part][flips[0] + 1]
+        step = (after - before) / (strobes - 3)
+        ramps.append(before + step * np.arange(-1, strobes - 1))
+    return np.concatenate(ramps)
+
+
+def comparator_offset(header, netlist, folder):
+    """Latency and offset of the comparator alone, from a coarse deck and a fine one across its changes."""
+    names = ["v(vdd)", "v(strobe)", "v(det_out)", "v(in_p)", "v(in_n)"]
+    schedule = comparator_schedule()
+    wave = run_wave(folder, "comparator", comparator_deck(header, netlist, schedule), names)
+    inputs, outputs, delays = decisions(wave, len(schedule))
+    coarse = comparator_figures(inputs, outputs, delays)
+
+    schedule = fine_schedule(schedule, outputs)
+    wave = run_wave(folder, "fine", comparator_deck(header, netlist, schedule, "fine.txt"), names)
+    inputs, outputs, _ = decisions(wave, len(schedule))
+    return {"latency_ns": coarse["latency_ns"], **ramp_trips(inputs, outputs, FINE_STROBES)}
 
 
 def step_deck(header, netlist):
     half = STEP_MV / 2e3
     p = f"pwl(0 {{vdd/2-{half}}} {STEP_AT:.4e} {{vdd/2-{half}}} {STEP_AT + EDGE:.4e} {{vdd/2+{half}}})"
     n = f"pwl(0 {{vdd/2+{half}}} {STEP_AT:.4e} {{vdd/2+{half}}} {STEP_AT + EDGE:.4e} {{vdd/2-{half}}})"
-    vectors = "v(vdd) v(clk_p) v(clk_n) v(xdetector.cmp_p) v(xdetector.cmp_n) v(strobe) v(det_out)"
+    vectors = " ".join(STEP_VECTORS)
     strobes = []
     for rise in CHOP_STROBES:
         strobes += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + STROBE_HIGH, "{vdd}"), (rise + STROBE_HIGH + EDGE, 0)]
@@ -211,7 +262,7 @@ def step_deck(header, netlist):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"tran 1p {STEP_STOP:.6e} 0 5p",
+        f"tran 1p {STEP_STOP:.6e} 0 {STEP_LIMIT}",
         f"wrdata step.txt {vectors}",
         ".endc",
         ".end",
@@ -300,8 +351,8 @@ def clock_sources(duties, start=PATH_START, hold=PATH_HOLD):
             "rsourcen sourcen ck8_n 50"]
 
 
-def path_deck(header, netlist, duties, code):
-    stop = PATH_START + len(duties) * PATH_HOLD
+def path_deck(header, netlist, duties, code, hold=PATH_HOLD, step=PATH_STEP):
+    stop = PATH_START + len(duties) * hold
     lines = [
         "* clock path with its lane loads and the duty detector strobed",
         f".include {header}",
@@ -310,7 +361,7 @@ def path_deck(header, netlist, duties, code):
         "",
         "* the supply ramps up from zero, because the latches' operating point has no unique solution",
         f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})",
-        *clock_sources(list(duties)),
+        *clock_sources(list(duties), hold=hold),
         *code_sources(code),
         "xclock ck8_p ck8_n c0 c1 c2 c3 c4 c5 c6 clk_p clk_n vdd 0 clock",
         "",
@@ -327,7 +378,7 @@ def path_deck(header, netlist, duties, code):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(vdd) v(clk_p) v(clk_n) v(xdetector.cmp_p) v(xdetector.cmp_n) v(strobe)",
-        f"tran 0.25p {stop:.6e} 0 {PATH_STEP} uic",
+        f"tran 0.25p {stop:.6e} 0 {step} uic",
         "wrdata path.txt v(vdd) v(clk_p) v(clk_n) v(xdetector.cmp_p) v(xdetector.cmp_n) v(strobe)",
         ".endc",
         ".end",
@@ -421,26 +472,27 @@ def path_figures(wave, segments=2, start=PATH_START):
 
 
 def duty_error(header, netlist, folder, duty, code):
-    """Duty error (s) of clk_p at the final muxes at one code, the detector strobed on the clock path."""
+    """Duty error (s) of clk_p at the final muxes at one code, the detector strobed on the clock path.
+
+    The high phases are read from PATH_START for FOUND_PERIODS periods, the first duty of a path deck
+    having run from time zero.
+    """
     names = ["v(vdd)", "v(clk_p)", "v(clk_n)", "v(xdetector.cmp_p)", "v(xdetector.cmp_n)", "v(strobe)"]
-    wave = run_wave(folder, "path", path_deck(header, netlist, [duty], code), names)
-    begin = PATH_START + PATH_SETTLE_PERIODS * PERIOD
-    return high_error(wave["time"], wave["v(clk_p)"], supply(wave, PATH_START) / 2, begin, PATH_START + PATH_HOLD)
+    hold = FOUND_PERIODS * PERIOD
+    wave = run_wave(folder, "path", path_deck(header, netlist, [duty], code, hold, FOUND_STEP), names)
+    return high_error(wave["time"], wave["v(clk_p)"], supply(wave, PATH_START) / 2, PATH_START, PATH_START + hold)
 
 
 def characterise(header, netlist, folder, duty, code=64):
     """Detector figures at the corner of header, fed by the loaded clock path at the given input duty and code."""
     folder = Path(folder)
-    schedule = comparator_schedule()
-    wave = run_wave(folder / "comparator", "comparator", comparator_deck(header, netlist, schedule),
-                    ["v(vdd)", "v(strobe)", "v(det_out)", "v(in_p)", "v(in_n)"])
-    comparator = comparator_figures(*decisions(wave, len(schedule)))
+    comparator = comparator_offset(header, netlist, folder / "comparator")
 
-    wave = run_wave(folder / "step", "step", step_deck(header, netlist),
-                    ["v(vdd)", "v(clk_p)", "v(clk_n)", "v(xdetector.cmp_p)", "v(xdetector.cmp_n)", "v(strobe)",
-                     "v(det_out)"])
+    wave = run_wave(folder / "step", "step", step_deck(header, netlist), list(STEP_VECTORS))
     chop_check(wave)
-    tau = step_tau(wave["time"], wave["v(clk_p)"] - wave["v(clk_n)"],
+
+    # the sources' level is the one that the averages settle on, since no dc current leaves them
+    tau = step_tau(wave["time"], wave["v(clk_p_src)"] - wave["v(clk_n_src)"],
                    wave["v(xdetector.cmp_p)"] - wave["v(xdetector.cmp_n)"])
 
     duties = [duty - GAIN_DUTY_STEP / 2, duty + GAIN_DUTY_STEP / 2]

@@ -18,9 +18,10 @@ FRONTEND = ROOT / "netlists/frontend.sp"
 
 UI = 62.5e-12
 EDGE = 12e-12
-CLOCK_DELAY = 100e-12
+CLOCK_DELAY = 20e-12
 SLOT_ZERO = CLOCK_DELAY + EDGE / 2
-# 2 ps moved the de-emphasis at post 22 by 0.005 dB from 1 ps, in 60% of the time
+# 2 ps moved the de-emphasis at post 22 by 0.005 dB from 1 ps, in 60% of the time. 3 ps took 75% of
+# the time of 2 ps but moved single settings by up to 0.024 dB at ss.
 MAX_STEP = 2e-12
 
 UNITS = 64
@@ -103,6 +104,40 @@ def bench_cells():
     ]
 
 
+def bench_frontend(frontend=FRONTEND):
+    """Subcircuit frontend_bench: the front end's own lines without its swing replica, on the same ports.
+
+    The replica only loads ibias in the driver's decks, and its 181 devices were 40% of the deck.
+    """
+    lines = Path(frontend).read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+frontend\s", line)]
+    if len(starts) != 1:
+        raise MeasureError(f"{frontend} holds {len(starts)} subcircuits frontend, not 1")
+    ends = [index for index in range(starts[0], len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
+    if not ends:
+        raise MeasureError(f"subcircuit frontend in {frontend} has no .ends")
+    body = lines[starts[0]:ends[0] + 1]
+    body[0] = re.sub(r"(?i)^\.subckt\s+frontend\s", ".subckt frontend_bench ", body[0])
+
+    statements = []
+    for line in body:
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    kept, dropped = [], 0
+    for statement in statements:
+        words = " ".join(line.lstrip("+").split("$")[0] for line in statement).split()
+        cells = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+        if words and words[0][0] in "Xx" and cells and cells[-1].lower() == "replica":
+            dropped += 1
+        else:
+            kept += statement
+    if dropped != 1:
+        raise MeasureError(f"subcircuit frontend in {frontend} places the replica {dropped} times, not once")
+    return kept
+
+
 def frontend_ports(frontend=FRONTEND):
     text = re.sub(r"\n\+", " ", Path(frontend).read_text())
     found = re.search(r"(?im)^\.subckt\s+frontend\s+(.*)$", text)
@@ -111,10 +146,12 @@ def frontend_ports(frontend=FRONTEND):
     return [port for port in found.group(1).split() if "=" not in port and port.lower() != "params:"]
 
 
-def frontend_instance(tail_code, frontend=FRONTEND):
+def frontend_instance(tail_code, frontend=FRONTEND, cell="frontend"):
     """The front end with its data, clock and tap-code nets on bench nets of the same name."""
     nets = {f"tail{bit}": "vdd" if level else "0" for bit, level in enumerate(code_bits(tail_code, 6))}
-    nets |= {"iref": "iref", "rst_n": "vdd", "swing_chop": "0", "swing_strobe": "0", "swing_cmp": "swing_cmp",
+    # without the replica nothing drives swing_cmp, and a node with only a capacitor has no operating point
+    swing_cmp = "swing_cmp" if cell == "frontend" else "0"
+    nets |= {"iref": "iref", "rst_n": "vdd", "swing_chop": "0", "swing_strobe": "0", "swing_cmp": swing_cmp,
              "pad_p": "pad_p", "pad_n": "pad_n", "vdd": "vdd", "vdd_mux": "vdd", "vdd_cal": "vdd", "vss": "0"}
     ports = frontend_ports(frontend)
     for port in ports:
@@ -123,7 +160,7 @@ def frontend_instance(tail_code, frontend=FRONTEND):
     unknown = [port for port in ports if port not in nets]
     if unknown:
         raise MeasureError(f"front-end ports {', '.join(unknown)} have no connection in the driver bench")
-    return "xfe " + " ".join(nets[port] for port in ports) + " frontend"
+    return "xfe " + " ".join(nets[port] for port in ports) + " " + cell
 
 
 def code_sources(setting, supply):
@@ -189,7 +226,11 @@ def clock_sources():
     ]
 
 
-def common_lines(header, netlist, tail_code, frontend=FRONTEND):
+def common_lines(header, netlist, tail_code, frontend=FRONTEND, with_replica=True):
+    """Includes, bench cells, supplies and the front end, or frontend_bench in its place without the replica."""
+    placed = [frontend_instance(tail_code, frontend), "cswing swing_cmp 0 1f"] if with_replica else [
+        "* swing replica left out, see bench_frontend", *bench_frontend(frontend), "",
+        frontend_instance(tail_code, frontend, "frontend_bench")]
     return [
         f".include {header}",
         f".include {netlist}",
@@ -202,8 +243,7 @@ def common_lines(header, netlist, tail_code, frontend=FRONTEND):
         "vbench vdd_bench 0 {vdd}",
         "iref vdd_bench iref 40u",
         "",
-        frontend_instance(tail_code, frontend),
-        "cswing swing_cmp 0 1f",
+        *placed,
         # wire loads of the mux inputs, as in the lane
         *(f"cw_{net} {net} 0 {{0.15f*cap_scale}}" for net in ["clk_p", "clk_n", *data_nets()]),
     ]
@@ -213,7 +253,8 @@ def far_end():
     return ["* ideal bench load, no res_scale", "rfar pad_p pad_n 100", "cfar_p pad_p 0 150f", "cfar_n pad_n 0 150f"]
 
 
-def sweep_deck(header, netlist, tail_code, posts, supply, bits=BITS, max_step=MAX_STEP, frontend=FRONTEND):
+def sweep_deck(header, netlist, tail_code, posts, supply, bits=BITS, max_step=MAX_STEP, frontend=FRONTEND,
+               with_replica=False):
     first = taps(posts[0])
     control = []
     for post in posts:
@@ -226,7 +267,7 @@ def sweep_deck(header, netlist, tail_code, posts, supply, bits=BITS, max_step=MA
                     ""]
     lines = [
         "* driver bench, post taps with pre off",
-        *common_lines(header, netlist, tail_code, frontend),
+        *common_lines(header, netlist, tail_code, frontend, with_replica),
         "",
         "* half-rate clock, clk_p high in even slots",
         *clock_sources(),
@@ -274,7 +315,7 @@ def state_alters(supply, level):
 def swing_deck(header, netlist, tail_code, supply):
     lines = [
         "* driver launch swing, both data states at their operating points",
-        *common_lines(header, netlist, tail_code),
+        *common_lines(header, netlist, tail_code, with_replica=False),
         *static_lines(supply, 1),
         *code_sources(taps(0), supply),
         *far_end(),
@@ -297,7 +338,7 @@ def swing_deck(header, netlist, tail_code, supply):
 def rl_deck(header, netlist, tail_code, setting, supply):
     lines = [
         "* driver output impedance at its pads, data held high",
-        *common_lines(header, netlist, tail_code),
+        *common_lines(header, netlist, tail_code, with_replica=False),
         *static_lines(supply, 1),
         *code_sources(setting, supply),
         "ipad pad_n pad_p dc 0 ac 1",

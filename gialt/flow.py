@@ -1,3 +1,4 @@
+import gzip
 import json
 import os
 import re
@@ -17,6 +18,8 @@ ROUTE_METRIC = "detailedroute__route__drc_errors"
 FLOW_GOALS = ("synth", "do-floorplan", "do-place", "do-cts", "do-route", "do-finish")
 STEP_LOG = re.compile(r"\d_\w+\.log")
 STEP_TIME = re.compile(r"Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) ")
+KIT_LIBERTY = "GIALT_KIT_LIBERTY"
+POWER_GROUP = "internal_power"
 
 
 class FlowError(RuntimeError):
@@ -140,6 +143,64 @@ def write_step_times(steps, path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def without_internal_power(text, name):
+    """Liberty text with its internal_power groups left out; every other line is kept as it was."""
+    kept = []
+    depth = 0
+    skipped_from = None
+    for line_number, line in enumerate(text.splitlines(keepends=True), 1):
+        if skipped_from is None and line.lstrip().startswith(POWER_GROUP):
+            if "{" not in line:
+                raise FlowError(f"{name} line {line_number}: the {POWER_GROUP} group does not open on the line "
+                                "of its name")
+            skipped_from = depth
+        depth += line.count("{") - line.count("}")
+        if depth < 0:
+            raise FlowError(f"{name} line {line_number} closes more groups than it opened")
+        if skipped_from is None:
+            kept.append(line)
+        elif depth <= skipped_from:
+            skipped_from = None
+    if skipped_from is not None:
+        raise FlowError(f"{name} ends inside an {POWER_GROUP} group")
+    if depth:
+        raise FlowError(f"{name} leaves {depth} groups open")
+    return "".join(kept)
+
+
+def write_liberty(sources, folder):
+    """Copies of the kit's Liberty files without internal power, named as the files without .gz."""
+    if not sources:
+        raise FlowError("the flow names no Liberty file")
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for source in sources:
+        source = Path(source)
+        target = folder / source.name.removesuffix(".gz")
+        if target in written:
+            raise FlowError(f"two Liberty files are named {target.name}")
+        data = source.read_bytes()
+        if source.suffix == ".gz":
+            data = gzip.decompress(data)
+        text = data.decode("latin-1")
+        if not re.search(r"^\s*library\s*\(", text, re.MULTILINE):
+            raise FlowError(f"{source.name} is not a Liberty library")
+        target.write_bytes(without_internal_power(text, source.name).encode("latin-1"))
+        written.append(target)
+    return written
+
+
+def make_variable(flow_home, work, name):
+    command = ["make", "-s", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+               f"print-{name}"]
+    done = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    prefix = f"{name}:"
+    lines = [line for line in done.stdout.splitlines() if line.startswith(prefix)]
+    if done.returncode != 0 or len(lines) != 1:
+        raise FlowError(f"make could not print {name} (exit {done.returncode}): {done.stderr.strip()[-500:]}")
+    return lines[0][len(prefix):].split()
+
+
 def make(flow_home, work, log, *arguments, environment=None):
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", *arguments]
@@ -166,10 +227,18 @@ def run(folder):
     results = work / "results/asap7/gialt_logic/base"
     logs = work / "logs/asap7/gialt_logic/base"
 
+    # the timed steps and the final timing load the slow and fast Liberty without its internal power, which
+    # none of them reads, in 12 s in place of 27 s
+    liberty = folder / "liberty"
+    if liberty.exists():
+        shutil.rmtree(liberty)
+    write_liberty(make_variable(flow_home, work, KIT_LIBERTY), liberty)
+    environment = {"GIALT_LIBERTY": str(liberty)}
+
     # a fresh work folder needs no check of dependencies, so each stage runs in one make rather than one a
     # step; do-finish ends with the final report (6_final.odb, 6_final.spef) and makes no GDS, which no
     # figure reads
-    make(flow_home, work, folder / "flow.log", *FLOW_GOALS)
+    make(flow_home, work, folder / "flow.log", *FLOW_GOALS, environment=environment)
 
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).exists():
@@ -180,7 +249,7 @@ def run(folder):
     if report.exists():
         report.unlink()
     make(flow_home, work, folder / "timing.log", "run", f"RUN_SCRIPT={TIMING_SCRIPT}",
-         "RUN_LOG_NAME_STEM=gialt_timing", environment={"GIALT_TIMING_REPORT": str(report)})
+         "RUN_LOG_NAME_STEM=gialt_timing", environment={**environment, "GIALT_TIMING_REPORT": str(report)})
     if not report.exists():
         raise FlowError(f"the timing run wrote no {report.name}")
     slacks, paths = parse_timing(report.read_text())

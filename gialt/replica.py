@@ -16,17 +16,19 @@ MAIN_TAPS_OFF = 22
 
 STROBE_PERIOD = 500e-12
 EDGE = 20e-12
-LATENCY_OVERDRIVES_MV = [8.0, -8.0, 4.0, -4.0, 2.0, -2.0]
-OFFSET_SPAN_MV = 5.0
-OFFSET_STEP_MV = 0.1
-COARSE_STEP_MV = 1.0
-# The fine staircase starts this far under the coarse step, so that the 20 strobes (10 ns) before the
-# step see the levels of one long staircase and the reference has recovered from the first strobes.
-FINE_LEAD_MV = 2.0
+# the levels change this long after each strobe's rising edge, once its decision has reached out
+MOVE_AT = 200e-12
+LATENCY_OVERDRIVES_MV = [4.0, -4.0, 2.0, -2.0]
+# seven decisions halving from 3.2 mV find a trip within 6.3 mV of the target to 0.1 mV
+SEARCH_GRID_MV = 0.1
+SEARCH_MOVES = 6
+# Ramps of 1 ps and more at the edges of a move window left the first move up to 2.3e-4 of its size
+# short, so the ramps are 0.1 ps, and a strobe's level may differ from the plan by this share of the grid.
+SEARCH_TOLERANCE = 0.02
 STEP_CODES = (24, 40)
 STEP_TIME = 0.2e-9
-# over seven of the slowest time constant (0.33 ns at ss); the first decks held 3.8 ns for the same figure
-STEP_HOLD = 2.5e-9
+# six of the slowest time constant (0.33 ns at ss); 2.5 ns gave the same figure at tt and ss
+STEP_HOLD = 2.0e-9
 # the level may move by no more than this share of the step over the last tenth of each hold
 SETTLED_DRIFT = 0.002
 ROW = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
@@ -114,43 +116,76 @@ def aim_current(swing_mv, current_ma, target_mv):
     return float(np.interp(target_mv, swing_mv, current_ma))
 
 
-def comparator_inputs(target_v, staircase_mv):
-    """Overdrives (swing - target, mV) and drain levels (V) of each strobe: latency overdrives, then the staircase."""
-    overdrive = np.concatenate([LATENCY_OVERDRIVES_MV, staircase_mv])
-    # chop 0 sees swing - target = ref - drain, so a drain below ref is a positive overdrive
-    return overdrive, target_v - overdrive * 1e-3
+def search_plan(lead_mv, grid_mv, moves, tail_mv=()):
+    """Strobes of one comparator run: fixed overdrives, a successive approximation of the trip, then
+    tail_mv around the trip found.
 
-
-def coarse_staircase():
-    return np.arange(-OFFSET_SPAN_MV, OFFSET_SPAN_MV + COARSE_STEP_MV / 2, COARSE_STEP_MV)
-
-
-def fine_staircase(coarse_trip_mv):
-    """The 0.1 mV staircase from FINE_LEAD_MV under the coarse step that tripped to half a step over it.
-
-    Its points are those of one staircase over the whole span, so the strobes before the trip see the
-    same levels as they would on it.
+    The search starts at 0 mV and moves by grid_mv times 2**(moves - 1) down to grid_mv, so it
+    closes on a trip within that range on a grid of grid_mv. Before the tail it moves by half a grid
+    step more, onto the middle of the last bracket.
     """
-    start = max(-OFFSET_SPAN_MV, coarse_trip_mv - COARSE_STEP_MV / 2 - FINE_LEAD_MV)
-    start = -OFFSET_SPAN_MV + OFFSET_STEP_MV * round((start + OFFSET_SPAN_MV) / OFFSET_STEP_MV)
-    count = int(round((coarse_trip_mv + COARSE_STEP_MV - start) / OFFSET_STEP_MV))
-    return start + OFFSET_STEP_MV * np.arange(count + 1)
+    lead, tail = len(lead_mv), len(tail_mv)
+    sizes = grid_mv * 2.0 ** np.arange(moves - 1, -1, -1)
+    fixed = np.concatenate([lead_mv, np.zeros(moves + 1), tail_mv]).astype(float)
+    move = np.concatenate([np.zeros(lead + 1), sizes, [grid_mv / 2] * bool(tail), np.zeros(max(tail - 1, 0))])
+    search = np.zeros(fixed.size, dtype=bool)
+    search[lead:lead + moves + 1] = True
+    return {"fixed_mv": fixed, "move_mv": move, "search": search, "grid_mv": float(grid_mv)}
 
 
-def comparator_deck(header, netlist, target_v, chop, staircase_mv, output):
-    overdrive, drain = comparator_inputs(target_v, staircase_mv)
-    text = staircase_deck(header, netlist, drain, chop, "* swing comparator, latency and offset", output)
-    return text, overdrive
+def above_trip(levels, chop):
+    """Decisions that put the strobe's overdrive above the trip: 1 with chop 0, 0 with chop 1."""
+    levels = np.asarray(levels)
+    return levels == 1 if chop == 0 else levels == 0
 
 
-def staircase_deck(header, netlist, drain, chop, title, output, stepped_op=False):
-    """The comparator alone with its reference, deciding at each strobe on one level of drain (V)."""
-    points = ["0", f"{drain[0]:.6f}"]
-    for index in range(1, len(drain)):
-        # the drain level changes mid strobe low phase, well clear of the decision
-        change = (index - 0.25) * STROBE_PERIOD
-        points += [f"{change:.4e}", f"{drain[index - 1]:.6f}", f"{change + EDGE:.4e}", f"{drain[index]:.6f}"]
-    stop = (len(drain) + 0.5) * STROBE_PERIOD
+def planned_overdrive(plan, levels, chop):
+    """Overdrive (mV) that each strobe must see, the search moving away from each decision."""
+    above = above_trip(levels, chop)
+    if above.size != plan["fixed_mv"].size:
+        raise measure.MeasureError(f"{above.size} decisions for a plan of {plan['fixed_mv'].size} strobes")
+    search, found = 0.0, []
+    for index, (fixed, move) in enumerate(zip(plan["fixed_mv"], plan["move_mv"])):
+        if move:
+            search += -move if above[index - 1] else move
+        found.append(fixed + search)
+    return np.array(found)
+
+
+def search_trip(plan, overdrive_mv, levels, chop):
+    """Trip (swing - target, mV) between the highest search level decided under it and the lowest
+    decided over it, which must lie one grid step apart."""
+    overdrive_mv = np.asarray(overdrive_mv, dtype=float)
+    if overdrive_mv.size != plan["search"].size:
+        raise measure.MeasureError(f"{overdrive_mv.size} levels for a plan of {plan['search'].size} strobes")
+    level = overdrive_mv[plan["search"]]
+    above = above_trip(levels, chop)[plan["search"]]
+    if above.all() or not above.any():
+        raise measure.MeasureError(f"chop {chop}: every search decision fell on one side, from "
+                                   f"{level.min():.2f} to {level.max():.2f} mV")
+    low, high = level[~above].max(), level[above].min()
+    if abs(high - low - plan["grid_mv"]) > 1e-3:
+        raise measure.MeasureError(f"chop {chop}: search brackets the trip between {low:.3f} and {high:.3f} mV, "
+                                   f"not one {plan['grid_mv']} mV step")
+    return float(0.5 * (low + high))
+
+
+def search_deck(header, netlist, target_v, chop, plan, title, output, stepped_op=False):
+    """The comparator alone with its reference, its drain level following plan and its own decisions."""
+    count = plan["fixed_mv"].size
+    fixed = ["0", f"{plan['fixed_mv'][0] * 1e-3:.7e}"]
+    rate = ["0", "0"]
+    for index in range(1, count):
+        change = (index - 0.5) * STROBE_PERIOD + MOVE_AT
+        before, after = plan["fixed_mv"][index - 1:index + 1] * 1e-3
+        if after != before:
+            fixed += [f"{change:.6e}", f"{before:.7e}", f"{change + EDGE:.6e}", f"{after:.7e}"]
+        if plan["move_mv"][index]:
+            height = plan["move_mv"][index] * 1e-3 / (0.995 * EDGE)
+            rate += [f"{change:.7e}", "0", f"{change + EDGE / 200:.7e}", f"{height:.10e}",
+                     f"{change + 199 * EDGE / 200:.7e}", f"{height:.10e}", f"{change + EDGE:.7e}", "0"]
+    direction = "(1 - 2*u(v(out) - v(vdd)/2))" if chop == 0 else "(2*u(v(out) - v(vdd)/2) - 1)"
+    stop = (count + 0.5) * STROBE_PERIOD
     lines = [
         title,
         f".include {header}",
@@ -159,7 +194,13 @@ def staircase_deck(header, netlist, drain, chop, title, output, stepped_op=False
         "iref vdd iref 40u",
         "xdac iref 0 0 0 0 0 0 vdd ibias vdd 0 tail_dac",
         "xreference ref iref vdd 0 swing_reference",
-        f"vdrain drain_source 0 pwl({' '.join(points)})",
+        "* search level as the charge of a 1 F node, stepped in each move window away from the last decision",
+        f"vfixed fixed 0 pwl({' '.join(fixed)})",
+        f"vrate rate 0 pwl({' '.join(rate)})",
+        "csearch search 0 1",
+        "rsearch search 0 1e12",
+        f"bsearch 0 search i = v(rate)*{direction}",
+        f"bdrain drain_source 0 v = {target_v:.7f} - v(fixed) - v(search)",
         "rdrain drain_source drain {150*res_scale}",
         f"vstrobe strobe_source 0 pulse(0 {{vdd}} {STROBE_PERIOD / 2:.4e} {EDGE} {EDGE} {STROBE_PERIOD / 2 - EDGE:.4e} {STROBE_PERIOD:.4e})",
         "rstrobe strobe_source strobe 100",
@@ -175,9 +216,10 @@ def staircase_deck(header, netlist, drain, chop, title, output, stepped_op=False
         ".control",
         "set num_threads=1",
         "run",
+        "let overdrive = 1000*(v(fixed) + v(search))",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {output}.txt strobe out",
+        f"wrdata {output}.txt strobe out overdrive",
         ".endc",
         ".end",
     ]
@@ -201,50 +243,42 @@ def decisions(time, strobe, out, supply, count):
     return levels, np.array(latency)
 
 
-def trip_mv(overdrive, levels, expect):
-    """Overdrive at which a rising staircase flips the decision away from expect[0] to expect[1]."""
-    overdrive, levels = np.asarray(overdrive), np.asarray(levels)
-    flips = [index for index in range(1, len(levels))
-             if levels[index - 1] == expect[0] and levels[index] == expect[1]]
-    if len(flips) != 1 or levels[0] != expect[0] or levels[-1] != expect[1]:
-        raise measure.MeasureError(f"staircase decisions {''.join(map(str, levels))} do not flip once "
-                                   f"from {expect[0]} to {expect[1]}")
-    index = flips[0]
-    return 0.5 * (overdrive[index - 1] + overdrive[index])
-
-
-def staircase_run(header, netlist, folder, target_v, supply, chop, staircase_mv, name):
-    """Decisions on the staircase and the latencies of one comparator run, its latency decisions checked."""
-    text, overdrive = comparator_deck(header, netlist, target_v, chop, staircase_mv, name)
+def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+    """Decisions, the overdrive (mV) that each strobe saw and the latencies of one comparator run."""
+    text = search_deck(header, netlist, target_v, chop, plan, "* swing comparator, search of its trip", name,
+                       stepped_op)
     spice.run(folder, name, text, [f"{name}.txt"])
-    wave = measure.read_wrdata(Path(folder) / f"{name}.txt", ["time", "strobe", "out"])
-    levels, latency = decisions(wave["time"], wave["strobe"], wave["out"], supply, len(overdrive))
-
-    # overdrive is swing - target; chop 1 swaps the inputs, so its decision follows the negative
-    wanted = (overdrive > 0).astype(int) if chop == 0 else (overdrive < 0).astype(int)
-    count = len(LATENCY_OVERDRIVES_MV)
-    if not np.array_equal(levels[:count], wanted[:count]):
-        raise measure.MeasureError(f"chop {chop}: decisions {levels[:count]} at overdrives "
-                                   f"{overdrive[:count]} mV, expected {wanted[:count]}")
-    if len(latency) < count - 1:
-        raise measure.MeasureError(f"chop {chop}: the output moved after {len(latency)} strobes only")
-    return levels[count:], latency
+    wave = measure.read_wrdata(Path(folder) / f"{name}.txt", ["strobe", "out", "overdrive"])
+    levels, latency = decisions(wave["time"], wave["strobe"], wave["out"], supply, plan["fixed_mv"].size)
+    edges = measure.crossings(wave["time"], wave["strobe"], supply / 2, "rise")[:levels.size]
+    overdrive = np.interp(edges, wave["time"], wave["overdrive"])
+    planned = planned_overdrive(plan, levels, chop)
+    if np.max(np.abs(overdrive - planned)) > SEARCH_TOLERANCE * plan["grid_mv"]:
+        raise measure.MeasureError(f"chop {chop}: strobes saw {np.round(overdrive, 4)} mV where the plan and "
+                                   f"the decisions give {np.round(planned, 4)} mV")
+    return levels, planned, latency
 
 
 def comparator(header, netlist, folder, target_v, supply):
     """Input-referred offset in the interface's sign and the slowest decision, from both chop states.
 
-    Each chop state runs a 1 mV staircase over the whole span, then a 0.1 mV one over the step that
-    tripped. The fine run gives the trip and the latency.
+    Each chop state decides first at the latency overdrives around the target and then searches for
+    its trip, in one run.
     """
+    plan = search_plan(LATENCY_OVERDRIVES_MV, SEARCH_GRID_MV, SEARCH_MOVES)
+    count = len(LATENCY_OVERDRIVES_MV)
     trips, latencies = {}, []
     for chop in (0, 1):
-        flip = (0, 1) if chop == 0 else (1, 0)
-        coarse = coarse_staircase()
-        levels, _ = staircase_run(header, netlist, folder, target_v, supply, chop, coarse, f"coarse_chop{chop}")
-        fine = fine_staircase(trip_mv(coarse, levels, flip))
-        levels, latency = staircase_run(header, netlist, folder, target_v, supply, chop, fine, f"fine_chop{chop}")
-        trips[chop] = trip_mv(fine, levels, flip)
+        levels, overdrive, latency = search_run(header, netlist, folder, target_v, supply, chop, plan,
+                                                f"search_chop{chop}")
+        # overdrive is swing - target; chop 1 swaps the inputs, so its decision follows the negative
+        wanted = (overdrive[:count] > 0).astype(int) if chop == 0 else (overdrive[:count] < 0).astype(int)
+        if not np.array_equal(levels[:count], wanted):
+            raise measure.MeasureError(f"chop {chop}: decisions {levels[:count]} at overdrives "
+                                       f"{overdrive[:count]} mV, expected {wanted}")
+        if len(latency) < count - 1:
+            raise measure.MeasureError(f"chop {chop}: the output moved after {len(latency)} strobes only")
+        trips[chop] = search_trip(plan, overdrive, levels, chop)
         latencies.append(latency.max())
 
     return {**offset_and_shift(trips[0], trips[1]), "latency_ns": float(max(latencies) * 1e9)}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gialt import driver, measure, replica, spice, train
+from gialt import driver, replica, spice, train
 from gialt.measure import MeasureError
 from model import plant
 
@@ -20,7 +20,8 @@ SIGMA_V = 0.015
 
 # every device of these is drawn, down through every subcircuit that they instantiate
 REPLICA_CELLS = ("replica", "swing_reference", "swing_comparator")
-DRIVER_TAP = "drv_tap"
+# the side taps hold no always-on units and have a cell of their own
+DRIVER_TAPS = ("drv_tap", "drv_tap_side")
 TAIL_UNIT = re.compile(r"^nunit_", re.I)
 SWING_FLAGS = ("swing_range", "swing_timeout")
 
@@ -30,13 +31,12 @@ SWING_FLAGS = ("swing_range", "swing_timeout")
 SAMPLED_STEP = 9
 SAMPLED_CODES = tuple(range(0, replica.TAIL_CODES, SAMPLED_STEP))
 
-# comparator trip: (span, step) of each staircase in mV, each centred on the last one's trip, so a
-# trip anywhere within the first span is found to a quarter millivolt in 39 strobes a chop state.
-# The first span is over twelve times the offset sigma of the unit-array comparator (4.75 mV); it
-# was 120 mV for the single devices, and its points are a part of that staircase's, so the later
-# stages are the same.
-STAIRCASES = ((60.0, 12.0), (9.0, 1.5), (1.25, 0.25))
-LATENCY_OVERDRIVES_MV = (8.0, -8.0, 4.0, -4.0)
+# Each chop state searches for its trip in nine decisions on a 0.25 mV grid, from 0 mV by 32 mV
+# down to 0.25 mV, which reaches a trip within 63.75 mV, over thirteen times the offset sigma of the
+# unit-array comparator (4.75 mV). Overdrives of 4 mV each way around the trip found follow.
+SEARCH_GRID_MV = 0.25
+SEARCH_MOVES = 8
+LATENCY_OVERDRIVES_MV = (4.0, -4.0)
 
 class NetlistError(ValueError):
     pass
@@ -155,7 +155,7 @@ def plan_cells(text, taps):
     """
     lines = text.splitlines()
     blocks = subckt_blocks(lines)
-    for cell in (*REPLICA_CELLS, DRIVER_TAP):
+    for cell in (*REPLICA_CELLS, *taps.values()):
         if cell not in blocks:
             raise NetlistError(f"no subcircuit {cell} in the netlist")
 
@@ -164,10 +164,10 @@ def plan_cells(text, taps):
         body, extra, drawn = copy_cell(lines, blocks, root, root, lambda device: True, True, REPLICA_CELLS)
         replaced[root] = (body, drawn)
         added += [(root, name, inner, inner_drawn) for name, inner, inner_drawn in extra]
-    for tap in taps:
-        body, _, drawn = copy_cell(lines, blocks, DRIVER_TAP, tap_cell(tap), lambda device: bool(TAIL_UNIT.match(device)),
+    for tap, cell in taps.items():
+        body, _, drawn = copy_cell(lines, blocks, cell, tap_cell(tap), lambda device: bool(TAIL_UNIT.match(device)),
                                    False, ())
-        added.append((DRIVER_TAP, tap_cell(tap), body, drawn))
+        added.append((cell, tap_cell(tap), body, drawn))
     names = [name for _, name, _, _ in added]
     if len(set(names)) != len(names):
         raise NetlistError("two copies share a name")
@@ -184,11 +184,11 @@ def plan_cells(text, taps):
 
 
 def tap_cell(instance):
-    return f"{DRIVER_TAP}_{instance.lower()}"
+    return f"drv_tap_{instance.lower()}"
 
 
 def driver_taps(frontend_text):
-    """Instance names of every drv_tap in the front end, in order."""
+    """{instance: cell} of every driver tap in the front end, in order."""
     lines = frontend_text.splitlines()
     blocks = subckt_blocks(lines)
     if "frontend" not in blocks:
@@ -197,13 +197,13 @@ def driver_taps(frontend_text):
     found = []
     for start, stop in statements(lines[first:end])[1:-1]:
         words = statement_words(lines[first + start:first + stop])
-        if words and words[0][0] in "Xx" and instance_cell(words).lower() == DRIVER_TAP:
-            found.append(words[0])
+        if words and words[0][0] in "Xx" and instance_cell(words).lower() in DRIVER_TAPS:
+            found.append((words[0], instance_cell(words).lower()))
     if not found:
-        raise NetlistError("the front end holds no drv_tap")
-    if len({name.lower() for name in found}) != len(found):
-        raise NetlistError("two drv_tap instances share a name")
-    return found
+        raise NetlistError("the front end holds no driver tap")
+    if len({name.lower() for name, _ in found}) != len(found):
+        raise NetlistError("two driver tap instances share a name")
+    return dict(found)
 
 
 def mismatch_cells(text, taps, seed, sigma=SIGMA_V):
@@ -253,9 +253,9 @@ def mismatch_frontend(text, taps):
         words = code.split()
         if not words or words[0] not in taps:
             continue
-        pattern = re.compile(rf"(?<=\s){re.escape(DRIVER_TAP)}(?=\s|$)", re.I)
+        pattern = re.compile(rf"(?<=\s){re.escape(taps[words[0]])}(?=\s|$)", re.I)
         if stop - start != 1 or len(pattern.findall(code)) != 1:
-            raise NetlistError(f"instance {words[0]} does not name {DRIVER_TAP} once on one line")
+            raise NetlistError(f"instance {words[0]} does not name {taps[words[0]]} once on one line")
         lines[first + start] = pattern.sub(tap_cell(words[0]), code) + comment
         done.add(words[0])
     if done != set(taps):
@@ -289,48 +289,25 @@ def scaled_curve(nominal, sampled, codes=SAMPLED_CODES):
 
 # comparator
 
-def comparator_deck(header, netlist, target_v, chop, overdrive_mv, name):
-    """The comparator alone with its reference, deciding at each strobe on the drain levels of overdrive_mv."""
-    drain = target_v - np.asarray(overdrive_mv) * 1e-3
-    return replica.staircase_deck(header, netlist, drain, chop, "* swing comparator staircase", name, stepped_op=True)
-
-
-def staircase(centre_mv, span_mv, step_mv):
-    count = int(round(2 * span_mv / step_mv))
-    return centre_mv - span_mv + step_mv * np.arange(count + 1)
-
-
 def expected(overdrive_mv, trip_mv, chop):
     """Decisions with the trip at trip_mv: chop 0 decides 1 above it, chop 1 below it."""
     above = np.asarray(overdrive_mv) > trip_mv
     return (above if chop == 0 else ~above).astype(int)
 
 
-def decide(header, netlist, folder, target_v, supply, chop, overdrive_mv, name):
-    spice.run(folder, name, comparator_deck(header, netlist, target_v, chop, overdrive_mv, name), [f"{name}.txt"])
-    wave = measure.read_wrdata(folder / f"{name}.txt", ["strobe", "out"])
-    return replica.decisions(wave["time"], wave["strobe"], wave["out"], supply, len(overdrive_mv))
-
-
 def comparator_trip(header, netlist, folder, target_v, supply, chop):
-    """Trip point of one chop state (swing - target, mV) and the slowest decision near it (s)."""
-    flip = (0, 1) if chop == 0 else (1, 0)
-    centre = 0.0
-    for stage, (span, step) in enumerate(STAIRCASES[:-1]):
-        steps = staircase(centre, span, step)
-        levels, _ = decide(header, netlist, folder, target_v, supply, chop, steps, f"stage{stage}_chop{chop}")
-        centre = replica.trip_mv(steps, levels, flip)
-
-    lead = centre + np.array(LATENCY_OVERDRIVES_MV)
-    fine = staircase(centre, *STAIRCASES[-1])
-    levels, latency = decide(header, netlist, folder, target_v, supply, chop, np.concatenate([lead, fine]),
-                             f"fine_chop{chop}")
-    if not np.array_equal(levels[:lead.size], expected(lead, centre, chop)):
-        raise MeasureError(f"chop {chop}: decisions {levels[:lead.size]} at {np.round(lead, 2)} mV around a trip "
-                           f"near {centre:.2f} mV")
-    if latency.size < lead.size - 1:
+    """Trip point of one chop state (swing - target, mV) and the slowest decision of its run (s)."""
+    plan = replica.search_plan((), SEARCH_GRID_MV, SEARCH_MOVES, LATENCY_OVERDRIVES_MV)
+    levels, overdrive, latency = replica.search_run(header, netlist, folder, target_v, supply, chop, plan,
+                                                    f"search_chop{chop}", stepped_op=True)
+    trip = replica.search_trip(plan, overdrive, levels, chop)
+    count = len(LATENCY_OVERDRIVES_MV)
+    if not np.array_equal(levels[-count:], expected(overdrive[-count:], trip, chop)):
+        raise MeasureError(f"chop {chop}: decisions {levels[-count:]} at {np.round(overdrive[-count:], 2)} mV "
+                           f"around a trip at {trip:.3f} mV")
+    if latency.size < count - 1:
         raise MeasureError(f"chop {chop}: the output moved after {latency.size} strobes only")
-    return replica.trip_mv(fine, levels[lead.size:], flip), float(latency.max())
+    return trip, float(latency.max())
 
 
 # one seed

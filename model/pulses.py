@@ -2,7 +2,7 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicSpline, PchipInterpolator
 
 from gialt import spice
 from gialt.measure import MeasureError, read_wrdata
@@ -17,10 +17,9 @@ EDGE = 12e-12
 CLOCK_DELAY = 100e-12
 SLOT_ZERO = CLOCK_DELAY + EDGE / 2
 RESET_RELEASE = 100e-12
-# A 2 ps step with the cubic resampling in cut gives the eye of a 1 ps step resampled linearly to
-# 0.01 mV at tt and 0.02 mV at ss, in about half the time. Linear resampling of a 2 ps run read
-# 0.09 mV low at tt.
-MAX_STEP = 2e-12
+# With the cubic resampling in cut, a 2.5 ps step reads the eye at 1e-12 of a 2 ps step to 0.02 mV
+# at tt and ss and 0.06 mV at ff. A 3 ps step read 0.06 mV low at ss and 4 ps 0.05 mV high at tt.
+MAX_STEP = 2.5e-12
 
 TAPS = ("pre", "main", "post")
 TAP_OFFSET = {"pre": -1, "main": 0, "post": 1}
@@ -29,17 +28,26 @@ MAIN_FIXED = 42
 UNITS = 64
 
 # slots of the run: each window holds one isolated bit of one tap
-FIRST_WINDOW = 16
-WINDOW = 24
+# The bias still creeps for about 30 slots after reset, and what is left of it under the first
+# window reads as tail on the pre pulse: with the first window at 16 slots the eye at 1e-12 read
+# 0.38 mV low at tt, at 24 slots 0.04 mV low, against 32 slots.
+FIRST_WINDOW = 32
+WINDOW = 22
 REFERENCE = 8
 LEAD = 4
 SPAN = 21
 BASELINE = 4
 
 LOAD_OHM = 100.0
-AC_POINTS = 4000
+# the port is swept at 401 points and carried on the 10 MHz grid that the link model's FFTs need
+AC_POINTS = 401
 AC_START = 10e6
 AC_STOP = 40e9
+FREQUENCY_STEP = 10e6
+FREQUENCIES = 4000
+
+# the replica's comparator only loads the replica's own nodes, and its strobe is held low here
+IDLE_BLOCK = ("replica", "swing_comparator")
 
 # a pulse whose tail has not died out by the end of its span would be cut short
 TAIL_LIMIT = 0.03
@@ -168,6 +176,9 @@ def deck(header, netlist, codes, ports, frontend=FRONTEND, background=0):
         "X2 b out vdd vss bench_inv n={n} p={p}",
         ".ends",
         "",
+        "* the plain Newton op fails on this deck before gmin stepping takes over",
+        ".option noopiter",
+        "",
         "* supplies",
         "Vfront vdd 0 {vdd}",
         "Vbench vdd_bench 0 {vdd}",
@@ -214,7 +225,11 @@ def deck(header, netlist, codes, ports, frontend=FRONTEND, background=0):
 
 
 def read_impedance(path):
-    """Frequency and complex differential impedance from an ac wrdata file."""
+    """Frequency and complex differential impedance on the 10 MHz grid, from an ac wrdata file.
+
+    The sweep's admittance is carried onto the grid by a cubic spline of its real and imaginary
+    parts, which follow the port's smooth G + jwC closely.
+    """
     try:
         rows = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
@@ -223,7 +238,40 @@ def read_impedance(path):
         raise PulseError(f"{path}: expected {AC_POINTS} rows of frequency, real and imaginary part")
     if not np.all(np.isfinite(rows)):
         raise PulseError(f"{path}: infinite or NaN value")
-    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
+    sweep = np.linspace(AC_START, AC_STOP, AC_POINTS)
+    if not np.allclose(rows[:, 0], sweep, rtol=1e-6):
+        raise PulseError(f"{path}: ac sweep is not {AC_POINTS} points from {AC_START:g} to {AC_STOP:g} Hz")
+    impedance = rows[:, 1] + 1j * rows[:, 2]
+    if np.any(impedance == 0):
+        raise PulseError(f"{path}: zero impedance")
+
+    admittance = 1 / impedance
+    grid = FREQUENCY_STEP * np.arange(1, FREQUENCIES + 1)
+    spline = CubicSpline(rows[:, 0], admittance.real), CubicSpline(rows[:, 0], admittance.imag)
+    return grid, 1 / (spline[0](grid) + 1j * spline[1](grid))
+
+
+def without_idle_block(text, parent=IDLE_BLOCK[0], block=IDLE_BLOCK[1]):
+    """Netlist text less the one instance of block inside .subckt parent, continuation lines joined."""
+    kept, dropped, inside = [], 0, False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == parent
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if "params:" in (word.lower() for word in nodes):
+                nodes = nodes[:[word.lower() for word in nodes].index("params:")]
+            if nodes and nodes[-1].lower() == block:
+                dropped += 1
+                continue
+        kept.append(line)
+    if dropped != 1:
+        raise PulseError(f"expected one {block} in .subckt {parent}, found {dropped}")
+    return "\n".join(kept) + "\n"
 
 
 def resample(t, v, grid):
@@ -288,18 +336,22 @@ def measure(header, netlist, folder, codes, frontend=FRONTEND, background=0):
 
     The result holds, for each tap, the differential pad voltage (V) into LOAD_OHM and the
     driver's Norton current (A) on a grid of SAMPLES_PER_UI a UI that starts LEAD UI before the
-    data bit's slot, and the port's output admittance without the load.
+    data bit's slot, and the port's output admittance without the load. The deck leaves out
+    IDLE_BLOCK, which moved the eye by less than 0.0001 mV.
     """
     codes = check_codes(codes)
     folder = Path(folder)
-    text = deck(header, netlist, codes, subckt_ports(frontend, "frontend"), frontend, background)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        cells = without_idle_block(Path(netlist).read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise PulseError(f"{netlist}: cannot read: {error}") from None
+    (folder / "bench_cells.spice").write_text(cells)
+    text = deck(header, folder / "bench_cells.spice", codes, subckt_ports(frontend, "frontend"), frontend, background)
     spice.run(folder, "pulses", text, outputs=("pulses.txt", "impedance.txt"))
 
     wave = read_wrdata(folder / "pulses.txt", ["pad_p", "pad_n"])
     frequency, impedance = read_impedance(folder / "impedance.txt")
-    expected = AC_START + np.arange(AC_POINTS) * (AC_STOP - AC_START) / (AC_POINTS - 1)
-    if not np.allclose(frequency, expected, rtol=1e-6):
-        raise PulseError("ac sweep is not on the 10 MHz grid")
     pulses, level = cut(wave["time"], wave["pad_p"] - wave["pad_n"])
 
     currents = {tap: norton(pulses[tap], frequency, impedance) for tap in TAPS}

@@ -9,8 +9,8 @@ Xpost_mux post_d0 post_d0b post_d1 post_d1b clk_p clk_n post_p post_n vdd_mux vs
 
 * driver taps, pre and post crosswise so their weights subtract
 Xmain_tap main_p main_n out_p out_n main0 main1 main2 main3 main4 ibias vdd vss drv_tap fixed=42
-Xpre_tap pre_p pre_n out_n out_p pre0 pre1 pre2 pre3 pre4 ibias vdd vss drv_tap fixed=0
-Xpost_tap post_p post_n out_n out_p post0 post1 post2 post3 post4 ibias vdd vss drv_tap fixed=0
+Xpre_tap pre_p pre_n out_n out_p pre0 pre1 pre2 pre3 pre4 ibias vdd vss drv_tap_side
+Xpost_tap post_p post_n out_n out_p post0 post1 post2 post3 post4 ibias vdd vss drv_tap_side
 
 * loads and pads
 Xload out_p out_n pad_p pad_n vdd vss drv_load

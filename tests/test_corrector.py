@@ -6,6 +6,7 @@ from gialt.measure import MeasureError
 
 PERIOD = corrector.PERIOD
 START = corrector.START
+LIMIT_START = corrector.LIMIT_START
 STEP = 0.25e-12
 RAMP = 8e-12
 VDD = 0.7
@@ -264,11 +265,11 @@ WIDTHS = [30e-12, 20e-12, 10e-12]
 def limit_wave(failing):
     """Divider, latch and probe synchroniser that work in every block except those listed as (phase, width)."""
     blocks, periods = corrector.width_pattern(WIDTHS)
-    t = np.arange(0, START + len(blocks) * periods * PERIOD + PERIOD, STEP)
+    t = np.arange(0, LIMIT_START + len(blocks) * periods * PERIOD + PERIOD, STEP)
     divider = np.zeros(t.size)
     probe = np.ones(t.size)
     for index, (kind, width, _) in enumerate(blocks):
-        block = START + index * periods * PERIOD
+        block = LIMIT_START + index * periods * PERIOD
         inside = (t >= block + 10e-12) & (t < block + periods * PERIOD + 10e-12)
         probe[inside] = 0.0
         if (kind, width) in failing:
@@ -323,7 +324,7 @@ def test_a_pass_after_a_failure_does_not_lower_the_limit():
 
 def test_a_synchroniser_that_never_releases_fails_its_block():
     data, blocks, periods = limit_wave(failing=[])
-    block = START + 4 * periods * PERIOD
+    block = LIMIT_START + 4 * periods * PERIOD
     t = data["time"]
     data["v(probe_out)"] = np.where((t > block) & (t < block + periods * PERIOD), 0.0, data["v(probe_out)"])
     result = corrector.width_analyse(data, blocks, periods)
@@ -338,7 +339,7 @@ def test_a_limit_beyond_the_widest_phase_raises():
 
 def test_a_short_limit_run_raises():
     data, blocks, periods = limit_wave(failing=[])
-    keep = data["time"] < START + 2 * periods * PERIOD
+    keep = data["time"] < LIMIT_START + 2 * periods * PERIOD
     with pytest.raises(MeasureError):
         corrector.width_analyse({name: values[keep] for name, values in data.items()}, blocks, periods)
 
@@ -609,18 +610,42 @@ def test_phase_sweep_holds_the_end_codes_a_code_period_and_the_rest_one_period()
 def test_phase_deck_runs_to_the_end_of_the_last_code(monkeypatch, tmp_path):
     decks = []
 
-    def run(folder, header, netlist, duty, codes, presets, starts=None, end=None):
-        decks.append(corrector.deck(header, netlist, duty, codes, presets, starts, end))
+    def run(folder, header, netlist, duty, codes, presets, starts=None, end=None, loads=True):
+        decks.append(corrector.deck(header, netlist, duty, codes, presets, starts, end, loads))
         raise MeasureError("stop after the deck")
 
     monkeypatch.setattr(corrector, "run_clock", run)
-    monkeypatch.setattr(corrector, "clock_presets", lambda netlist: [])
+    monkeypatch.setattr(corrector, "clock_presets", lambda netlist: None)
     with pytest.raises(MeasureError):
         corrector.phase_sweep("header.sp", "cells.sp", tmp_path, 0.35, list(range(10)))
     assert f"tran 0.25p {START + 22 * PERIOD + 10e-12:.6e} " in decks[0]
     bit0 = next(line for line in decks[0].splitlines() if line.startswith("vcode0 "))
     assert f"{START + 2.5 * PERIOD - corrector.CODE_EDGE / 2:.6e} {{0*vdd}}" in bit0
     assert f"{START + 12 * PERIOD + corrector.CODE_EDGE / 2:.6e} {{0*vdd}}" in bit0
+
+
+def test_phase_deck_holds_the_clock_path_without_the_lane_loads(monkeypatch, tmp_path):
+    decks = []
+
+    def run(folder, header, netlist, duty, codes, presets, starts=None, end=None, loads=True):
+        decks.append(corrector.deck(header, netlist, duty, codes, presets, starts, end, loads))
+        raise MeasureError("stop after the deck")
+
+    monkeypatch.setattr(corrector, "run_clock", run)
+    monkeypatch.setattr(corrector, "clock_presets", lambda netlist: [])
+    with pytest.raises(MeasureError):
+        corrector.phase_sweep("header.sp", "cells.sp", tmp_path, 0.65, list(range(10)))
+    with pytest.raises(MeasureError):
+        corrector.curve("header.sp", "cells.sp", tmp_path, 0.45, [0, 1])
+    bare, loaded = decks
+    assert "xclock ck8_p ck8_n" in bare and "cw_clk_p clk_p 0" in bare and "cw_clk_n clk_n 0" in bare
+    for instance in ("xmain_mux", "xpre_d0", "xrst_sync", "xdiv_4g", "xdetector"):
+        assert instance not in bare and instance in loaded
+
+
+def test_a_bare_deck_refuses_the_detector():
+    with pytest.raises(MeasureError):
+        corrector.deck("header.sp", "cells.sp", 0.45, [0], [], loads=False)
 
 
 @pytest.mark.parametrize("starts, end", [([0.0, 1e-10], 1e-10), ([0.0], 1e-10), ([0.0, 2e-10, 1e-10], 3e-10)])
@@ -663,3 +688,51 @@ def test_code_starts_leave_each_code_at_least_a_code_period(codes):
 
 def test_a_sweep_of_every_code_keeps_the_code_period():
     assert corrector.code_starts(range(128)) == pytest.approx(corrector.uniform_starts(128))
+
+
+def test_codes_start_at_the_divider_phase_of_a_whole_number_of_its_periods():
+    periods = corrector.START / PERIOD
+    assert periods == pytest.approx(round(periods)) and round(periods) % corrector.DIVIDER_PERIODS == 0
+    assert corrector.LIMIT_START - corrector.LIMIT_WARMUP * PERIOD > 0
+
+
+@pytest.mark.parametrize("narrow, wide", [(2, 4), (4, 2)])
+def test_narrowest_codes_pick_the_narrowest_phase_first(narrow, wide):
+    count = int((START + 9 * HOLD) / PERIOD) + 1
+    highs = [PERIOD / 2] * count
+    highs[round(START / PERIOD) + narrow], highs[round(START / PERIOD) + wide] = 30e-12, 40e-12
+    wave = phase_wave(highs)
+    assert corrector.narrowest_codes(wave, PHASE_CODES, *UNIFORM, 1) == [narrow]
+    assert corrector.narrowest_codes(wave, PHASE_CODES, *UNIFORM, 2) == sorted([narrow, wide])
+
+
+def test_narrowest_codes_of_a_stopped_clock_or_supply_raise():
+    data = phase_wave([PERIOD / 2] * 40)
+    stopped = dict(data, **{"v(xclock.ck_dcc)": np.zeros(data["time"].size)})
+    with pytest.raises(MeasureError):
+        corrector.narrowest_codes(stopped, PHASE_CODES, *UNIFORM, 2)
+    unpowered = dict(data, **{"v(vdd)": np.zeros(data["time"].size)})
+    with pytest.raises(MeasureError):
+        corrector.narrowest_codes(unpowered, PHASE_CODES, *UNIFORM, 2)
+
+
+@pytest.mark.parametrize("lost, narrowest", [([], 28.0), ([9], 0.0)])
+def test_phase_sweep_runs_its_narrowest_codes_again_loaded(monkeypatch, tmp_path, lost, narrowest):
+    runs = []
+
+    def run(folder, header, netlist, duty, codes, presets, starts=None, end=None, loads=True):
+        runs.append({"codes": list(codes), "loads": loads})
+        return {"run": len(runs)}
+
+    def phases(wave, codes, starts, end, start=START):
+        return {"narrowest_phase_ps": 28.0, "swallowed_codes": []} if wave["run"] == 1 else \
+            {"narrowest_phase_ps": 27.0, "swallowed_codes": lost}
+
+    monkeypatch.setattr(corrector, "run_clock", run)
+    monkeypatch.setattr(corrector, "clock_presets", lambda netlist: [])
+    monkeypatch.setattr(corrector, "phases", phases)
+    monkeypatch.setattr(corrector, "narrowest_codes", lambda wave, codes, starts, end, count: [0, 9])
+    result = corrector.phase_sweep("header.sp", "cells.sp", tmp_path, 0.35, list(range(10)))
+    assert runs == [{"codes": list(range(10)), "loads": False}, {"codes": [0, 9], "loads": True}]
+    assert result["narrowest_phase_ps"] == narrowest and result["swallowed_codes"] == lost
+    assert result["loaded_codes"] == [0, 9]

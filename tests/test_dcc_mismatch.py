@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -79,18 +80,21 @@ def test_seeds_draw_the_same_values_every_time_and_differ_between_seeds():
 def bisection_log(straight_mv, swapped_mv, supply=0.7, held=None):
     """The log lines that the seed deck prints for a detector with these offsets."""
     lines = [f"supply {supply}"]
+    brackets = {0: (-dcc_mismatch.BRACKET_V, dcc_mismatch.BRACKET_V, dcc_mismatch.SEARCH_STEPS)}
     for state in (0, 1):
-        low, high = -dcc_mismatch.BRACKET_V, dcc_mismatch.BRACKET_V
-        for step in range(dcc_mismatch.SEARCH_STEPS + 2):
-            probe = low if step == 0 else high if step == 1 else (low + high) / 2
+        if state == 1:
+            brackets[1] = (-low - dcc_mismatch.SWAP_BRACKET_V, -low + dcc_mismatch.SWAP_BRACKET_V,
+                           dcc_mismatch.SWAP_STEPS)
+        low, high, steps = brackets[state]
+        for _ in range(steps):
+            probe = (low + high) / 2
             above = probe * 1e3 + straight_mv > 0 if state == 0 else -probe * 1e3 + swapped_mv > 0
             level = held if held is not None else supply * above
             lines.append(f"trial {state} {probe:.9g} {supply / 2 + probe / 2:.9g} {supply / 2 - probe / 2:.9g} {level}")
-            if step > 1:
-                if above == (state == 0):
-                    high = probe
-                else:
-                    low = probe
+            if above == (state == 0):
+                high = probe
+            else:
+                low = probe
     return "\n".join(lines) + "\n"
 
 
@@ -118,6 +122,20 @@ def test_an_offset_beyond_the_bracket_raises():
         offsets(bisection_log(300.0, 300.0))
 
 
+@pytest.mark.parametrize("straight_mv, swapped_mv", [(20.0, 37.0), (20.0, 3.0)])
+def test_a_swapped_offset_beyond_its_bracket_raises(straight_mv, swapped_mv):
+    with pytest.raises(MeasureError, match="chop state 1 lies outside the bracket"):
+        offsets(bisection_log(straight_mv, swapped_mv))
+
+
+def test_the_swapped_bracket_is_about_minus_the_straight_trip_point():
+    trials = [line.split() for line in bisection_log(-40.0, -37.0).splitlines() if line.startswith("trial 1")]
+    probes = [float(words[2]) * 1e3 for words in trials]
+    assert len(probes) == dcc_mismatch.SWAP_STEPS
+    assert probes[0] == pytest.approx(-40.0, abs=RESOLUTION_MV)
+    assert max(abs(probe + 40.0) for probe in probes) < 16.0
+
+
 def test_an_undecided_comparator_raises():
     with pytest.raises(MeasureError, match="logic level"):
         offsets(bisection_log(10.0, 10.0, held=0.35))
@@ -135,7 +153,7 @@ def test_a_cut_log_raises():
 
 
 def test_a_garbled_trial_raises():
-    log = bisection_log(10.0, 10.0).replace("trial 1 0 ", "trial 1 zero ", 1)
+    log = re.sub(r"(?m)^trial 1 \S+", "trial 1 zero", bisection_log(10.0, 10.0), count=1)
     with pytest.raises(MeasureError, match="garbled"):
         offsets(log)
 
@@ -218,3 +236,58 @@ def test_the_model_gives_back_the_offset_of_each_chop_state():
     assert plant.compared_mv(0.0) == pytest.approx(20.0)
     plant.set_chop(0.0, 1)
     assert plant.compared_mv(0.0) == pytest.approx(17.0)
+
+
+def test_seed_levels_turn_at_each_seed_offset_about_the_nominal_ripple():
+    figures = {"gain_mv_per_ps": 10.0, "offset_mv": 0.0, "ripple_mv": 1.0}
+    offsets = {2: {"offset_mv": -30.0, "chopped_mv": 2.0}, 1: {"offset_mv": 20.0, "chopped_mv": 0.0}}
+    levels = dcc_mismatch.seed_levels(figures, offsets)
+    assert levels == pytest.approx([-0.1, -0.1, -0.1, -2.1, 1.9, -0.1, 2.7, -3.3, -0.3])
+    assert figures == {"gain_mv_per_ps": 10.0, "offset_mv": 0.0, "ripple_mv": 1.0}
+
+
+# bench flow
+def fake_blocks(monkeypatch, tmp_path):
+    """Stand-ins for the seed runs, the corrector's short curve and the detector, which record their calls."""
+    calls = {"curves": [], "detector": []}
+    figures = {"gain_mv_per_ps": 11.0, "offset_mv": 0.0, "tau_ns": 8.0, "latency_ns": 0.1, "ripple_mv": 0.15}
+
+    def short_curve(header, netlist, folder, duty, levels=(0.0,), allow_swallow=False, earlier=None):
+        calls["curves"].append({"duty": duty, "levels": list(levels), "earlier": earlier})
+        errors = [0.25 * (code - (92 if duty < 0.5 else 39)) for code in range(128)]
+        return {"input_duty": duty, "codes": list(range(128)), "error_ps": errors, "measured_codes": [0, 40, 92, 127],
+                "narrowest_phase_ps": 40.0, "swallowed_codes": [], "passes": [{}]}
+
+    def characterise(header, netlist, folder, duty, code):
+        calls["detector"].append((duty, code))
+        return dict(figures)
+
+    offsets = {seed: {"straight_mv": seed, "swapped_mv": seed, "offset_mv": float(seed), "chopped_mv": 0.0}
+               for seed in dcc_mismatch.SEEDS}
+    monkeypatch.setattr(dcc_mismatch, "run_seed", lambda header, text, devices, seed, folder: offsets[seed])
+    monkeypatch.setattr(dcc_mismatch.corrector, "short_curve", short_curve)
+    monkeypatch.setattr(dcc_mismatch.detector, "characterise", characterise)
+    return calls, figures
+
+
+def test_the_detector_is_measured_once_for_both_input_duties(monkeypatch, tmp_path):
+    calls, figures = fake_blocks(monkeypatch, tmp_path)
+    nominal, _, curves = dcc_mismatch.simulate("header.sp", CELLS, tmp_path, "tt")
+    assert calls["detector"] == [(dcc_mismatch.DETECTOR_DUTY, 40)]
+    assert all(nominal[duty]["duty"]["detector"] == figures for duty in dcc_mismatch.DUTIES)
+    assert set(curves) == set(dcc_mismatch.DUTIES)
+
+
+def test_each_input_duty_takes_one_curve_to_every_seed_rest(monkeypatch, tmp_path):
+    calls, figures = fake_blocks(monkeypatch, tmp_path)
+    offsets = {seed: {"offset_mv": float(seed), "chopped_mv": 0.0} for seed in dcc_mismatch.SEEDS}
+    levels = dcc_mismatch.seed_levels(figures, offsets)
+    dcc_mismatch.simulate("header.sp", CELLS, tmp_path, "tt")
+    first, *later = calls["curves"]
+    assert first["duty"] == dcc_mismatch.DETECTOR_DUTY and first["earlier"] is None
+    by_duty = {call["duty"]: call for call in later}
+    assert sorted(by_duty) == sorted(dcc_mismatch.DUTIES) and len(later) == 2
+    assert by_duty[dcc_mismatch.DETECTOR_DUTY]["earlier"] is not None
+    assert by_duty[dcc_mismatch.DETECTOR_DUTY]["levels"] == pytest.approx(levels)
+    other = next(duty for duty in dcc_mismatch.DUTIES if duty != dcc_mismatch.DETECTOR_DUTY)
+    assert by_duty[other]["earlier"] is None and by_duty[other]["levels"] == pytest.approx(levels + [0.0])

@@ -86,9 +86,9 @@ def test_chop_that_does_not_swap_fails(outputs):
 
 
 # comparator decisions
-def comparator_wave(offset_mv, latency=100e-12, inverted=False):
+def comparator_wave(offset_mv, latency=100e-12, inverted=False, schedule=None, hysteresis_mv=0.0):
     """Strobes, and a det_out that settles latency after each rise on the input plus offset."""
-    schedule = detector.comparator_schedule()
+    schedule = detector.comparator_schedule() if schedule is None else np.asarray(schedule)
     t = np.arange(0, detector.FIRST_STROBE + len(schedule) * detector.STROBE_PERIOD, 1e-12)
     since = t - detector.FIRST_STROBE
     index = np.floor(since / detector.STROBE_PERIOD).astype(int)
@@ -98,17 +98,67 @@ def comparator_wave(offset_mv, latency=100e-12, inverted=False):
     # the input changes after the strobe falls and holds through the next rise
     held = np.clip(np.where(phase < detector.STROBE_HIGH + 40e-12, index, index + 1), 0, len(schedule) - 1)
     difference = schedule[held] * 1e-3
-    decided = (schedule + offset_mv > 0) != inverted
+    decided = []
+    for value in schedule:
+        last = decided[-1] if decided else 0
+        decided.append((value + offset_mv + (hysteresis_mv if last else -hysteresis_mv) > 0) != inverted)
+    decided = np.array(decided)
     shown = np.where(phase >= latency, index, index - 1)
     out = np.where(shown >= 0, decided[np.clip(shown, 0, None)], 0) * VDD
     return {"time": t, "v(vdd)": np.full(t.size, VDD), "v(strobe)": strobe, "v(det_out)": out,
             "v(in_p)": VDD / 2 + difference / 2, "v(in_n)": VDD / 2 - difference / 2}, len(schedule)
 
 
-@pytest.mark.parametrize("offset_mv", [0.6, -0.6, 0.0])
+def two_decks(offset_mv, hysteresis_mv=0.0):
+    """Figures of the coarse deck and the fine deck that it asks for, on a modelled comparator."""
+    schedule = detector.comparator_schedule()
+    inputs, outputs, delays = detector.decisions(*comparator_wave(offset_mv, schedule=schedule,
+                                                                  hysteresis_mv=hysteresis_mv))
+    coarse = detector.comparator_figures(inputs, outputs, delays)
+    fine = detector.fine_schedule(schedule, outputs)
+    inputs, outputs, _ = detector.decisions(*comparator_wave(offset_mv, schedule=fine, hysteresis_mv=hysteresis_mv))
+    return coarse, fine, detector.ramp_trips(inputs, outputs, detector.FINE_STROBES)
+
+
+@pytest.mark.parametrize("offset_mv", [0.6, -0.6, 0.0, 0.85])
 def test_offset_is_minus_the_trip_point(offset_mv):
-    figures = detector.comparator_figures(*detector.decisions(*comparator_wave(offset_mv)))
+    _, _, figures = two_decks(offset_mv)
     assert figures["offset_mv"] == pytest.approx(offset_mv, abs=0.13)
+
+
+def test_coarse_deck_alone_reads_the_offset_to_half_its_step():
+    coarse, _, _ = two_decks(0.6)
+    assert coarse["offset_mv"] == pytest.approx(0.5)
+
+
+def test_hysteresis_shows_as_trip_points_apart():
+    _, _, figures = two_decks(0.0, hysteresis_mv=0.7)
+    assert figures["trip_up_mv"] == pytest.approx(0.7, abs=0.13)
+    assert figures["trip_down_mv"] == pytest.approx(-0.7, abs=0.13)
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=0.13)
+
+
+def test_fine_ramps_cross_each_coarse_change_on_the_coarse_grid():
+    schedule = detector.comparator_schedule()
+    outputs = np.concatenate(((schedule[:detector.TOGGLES] > 0), schedule[detector.TOGGLES:][:9] > 0.5,
+                              schedule[detector.TOGGLES:][9:] > -1.5)).astype(int)
+    fine = detector.fine_schedule(schedule, outputs)
+    assert fine[:7] == pytest.approx([-0.25, 0.0, 0.25, 0.5, 0.75, 1.0, 1.25])
+    assert fine[7:] == pytest.approx([-0.75, -1.0, -1.25, -1.5, -1.75, -2.0, -2.25])
+
+
+@pytest.mark.parametrize("ramp", [[0, 0, 1, 0, 1, 1, 1, 1, 1], [0] * 9])
+def test_fine_schedule_needs_one_coarse_change(ramp):
+    schedule = detector.comparator_schedule()
+    outputs = np.concatenate(((schedule[:detector.TOGGLES] > 0), ramp, schedule[detector.TOGGLES:][9:] > 0)).astype(int)
+    with pytest.raises(MeasureError):
+        detector.fine_schedule(schedule, outputs)
+
+
+def test_fine_schedule_needs_a_decision_for_each_input():
+    schedule = detector.comparator_schedule()
+    with pytest.raises(MeasureError):
+        detector.fine_schedule(schedule, (schedule > 0).astype(int)[:-1])
 
 
 def test_offset_beyond_the_alternating_input_fails():
@@ -129,6 +179,13 @@ def test_inverted_comparator_fails():
 def test_trip_point_outside_the_ramp_fails():
     with pytest.raises(MeasureError):
         detector.comparator_figures(*detector.decisions(*comparator_wave(detector.RAMP_SPAN_MV + 1)))
+
+
+def test_fine_ramp_without_its_change_fails():
+    _, fine, _ = two_decks(0.6)
+    inputs, outputs, _ = detector.decisions(*comparator_wave(0.6 + 2.0, schedule=fine))
+    with pytest.raises(MeasureError):
+        detector.ramp_trips(inputs, outputs, detector.FINE_STROBES)
 
 
 def test_output_between_levels_at_a_strobe_fails():
@@ -232,3 +289,17 @@ def test_params_need_every_code():
     sweep = {"codes": list(range(128)), "error_ps": [0.25 * code - 16 for code in range(128)], "narrowest_phase_ps": 40.0}
     params = dcc_bench.params_for("tt", 0.45, sweep, figures)
     assert params["duty"]["error_ps"][64] == 0.0 and set(params["duty"]["detector"]) == set(dcc_bench.DETECTOR_KEYS)
+
+
+def test_step_deck_writes_the_source_levels_that_the_time_constant_reads():
+    written = detector.step_deck("header.sp", "cells.sp").split("wrdata step.txt", 1)[1].splitlines()[0].split()
+    assert set(detector.STEP_VECTORS) == set(written) and "v(clk_p_src)" in written
+
+
+@pytest.mark.parametrize("duties, hold, step", [([0.43, 0.47], detector.PATH_HOLD, detector.PATH_STEP),
+                                                ([0.45], detector.FOUND_PERIODS * PERIOD, detector.FOUND_STEP)])
+def test_path_deck_ends_after_its_last_duty_at_its_own_step_limit(duties, hold, step):
+    deck = detector.path_deck("header.sp", "cells.sp", duties, 91, hold, step)
+    words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    assert float(words[2]) == pytest.approx(detector.PATH_START + len(duties) * hold)
+    assert words[4] == step

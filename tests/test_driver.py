@@ -310,3 +310,59 @@ def test_every_setting_runs_in_one_deck(tmp_path, monkeypatch):
     assert outputs == [f"post{post:02d}.txt" for post in range(23)]
     assert text.count("\ntran ") == 23
     assert files == {post: folder / f"post{post:02d}.txt" for post in range(23)}
+
+
+# front end without the replica
+
+def bench_frontend_of(tmp_path, text):
+    path = tmp_path / "frontend.sp"
+    path.write_text(text)
+    return driver.bench_frontend(path)
+
+
+def test_bench_frontend_leaves_out_the_replica_alone():
+    lines = driver.bench_frontend(CASES / "driver_frontend.sp")
+    original = read("driver_frontend.sp").splitlines()
+    start = original.index(next(line for line in original if line.startswith(".subckt frontend ")))
+    dropped = {"Xreplica ibias iref swing_chop swing_strobe", "+ swing_cmp vdd vss replica $ two lines"}
+    assert lines[0] == original[start].replace(".subckt frontend ", ".subckt frontend_bench ")
+    assert lines[1:] == [line for line in original[start + 1:] if line not in dropped]
+    assert "Xcopy ibias vdd vss replica_inv" in lines and lines[-1] == ".ends"
+
+
+def test_bench_frontend_keeps_the_ports(tmp_path):
+    path = tmp_path / "frontend.sp"
+    path.write_text("\n".join(driver.bench_frontend(CASES / "driver_frontend.sp")).replace("frontend_bench", "frontend"))
+    assert driver.frontend_ports(path) == driver.frontend_ports(CASES / "driver_frontend.sp")
+
+
+@pytest.mark.parametrize("change", ["no frontend", "two replicas", "no replica", "no ends", "two frontends"])
+def test_bench_frontend_refuses_garbled_front_end(tmp_path, change):
+    text = read("driver_frontend.sp")
+    text = {"no frontend": text.replace(".subckt frontend ", ".subckt front "),
+            "two replicas": text.replace("Xcopy ibias vdd vss replica_inv", "Xcopy ibias iref 0 0 cmp vdd vss replica"),
+            "no replica": text.replace("+ swing_cmp vdd vss replica $", "+ swing_cmp vdd vss replica_x $"),
+            "no ends": text[:text.rindex(".ends")],
+            "two frontends": text + text[text.index(".subckt frontend "):]}[change]
+    with pytest.raises(MeasureError):
+        bench_frontend_of(tmp_path, text)
+
+
+def test_decks_place_front_end_without_replica():
+    text = driver.sweep_deck("header.sp", "cells.sp", 29, [0], 0.7)
+    instance = next(line for line in text.splitlines() if line.startswith("xfe "))
+    nets = dict(zip(driver.frontend_ports(), instance.split()[1:-1]))
+    assert instance.split()[-1] == "frontend_bench" and nets["swing_cmp"] == "0"
+    assert f".include {driver.FRONTEND}" in text.splitlines()
+    assert ".subckt frontend_bench " in text and "cswing" not in text
+    body = text[text.index(".subckt frontend_bench "):text.index(".ends")]
+    assert not [line for line in body.splitlines() if line.split()[-1:] == ["replica"]]
+    for deck in (driver.swing_deck("header.sp", "cells.sp", 29, 0.7),
+                 driver.rl_deck("header.sp", "cells.sp", 29, driver.taps(18, 2), 0.7)):
+        assert "frontend_bench\n" in deck and ".subckt frontend_bench " in deck
+
+
+def test_deck_with_replica_keeps_whole_front_end():
+    lines = driver.common_lines("header.sp", "cells.sp", 29)
+    assert lines[lines.index("iref vdd_bench iref 40u") + 2].endswith(" frontend")
+    assert "cswing swing_cmp 0 1f" in lines and not [line for line in lines if "frontend_bench" in line]

@@ -1,3 +1,4 @@
+import gzip
 import json
 from pathlib import Path
 
@@ -123,3 +124,77 @@ def test_step_times_in_step_order(tmp_path):
 def test_no_step_log_fails(tmp_path):
     with pytest.raises(FlowError, match="no step log"):
         flow.step_times(tmp_path)
+
+
+def liberty_cell():
+    return (CASES / "flow_liberty_cell.lib").read_text()
+
+
+def test_internal_power_left_out():
+    text = liberty_cell()
+    kept = flow.without_internal_power(text, "cell")
+    assert "internal_power" not in kept and "rise_power" not in kept and "fall_power" not in kept
+    assert "0.21" not in kept and "0.11" not in kept
+
+    # every other line stays, in its order
+    assert len(kept.splitlines()) == len(text.splitlines()) - 15
+    lines = text.splitlines()
+    timing = lines.index('      timing () {')
+    assert kept.splitlines()[-13:-3] == lines[timing - 4:timing - 1] + lines[timing:timing + 7]
+    assert "cell_leakage_power : 1153.2;" in kept and 'when : "A";' in kept
+    assert kept.count("{") == kept.count("}") == 7
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("      internal_power () { related_pin", "      internal_power ()\n{ related_pin"),
+     "does not open"),
+    (lambda text: text.split('values ("0.21, 0.22");')[0], "ends inside"),
+    (lambda text: text.rsplit("}", 1)[0], "leaves 1 groups open"),
+    (lambda text: text.replace('values ("0.13, 0.14");', 'values ("0.13, 0.14"); } }'), "closes more"),
+])
+def test_garbled_liberty_fails(change, message):
+    with pytest.raises(FlowError, match=message):
+        flow.without_internal_power(change(liberty_cell()), "cell")
+
+
+def test_liberty_written_plain_and_from_gzip(tmp_path):
+    plain = tmp_path / "kit/plain_cell.lib"
+    packed = tmp_path / "kit/packed_cell.lib.gz"
+    plain.parent.mkdir()
+    plain.write_text(liberty_cell())
+    packed.write_bytes(gzip.compress(liberty_cell().replace("INVx1_TEST", "INVx2_TEST").encode()))
+    written = flow.write_liberty([plain, packed], tmp_path / "out")
+    assert [path.name for path in written] == ["plain_cell.lib", "packed_cell.lib"]
+    assert "INVx2_TEST" in written[1].read_text() and "internal_power" not in written[1].read_text()
+    assert written[0].read_text() == flow.without_internal_power(liberty_cell(), "cell")
+
+
+def test_bad_liberty_source_fails(tmp_path):
+    with pytest.raises(FlowError, match="names no Liberty"):
+        flow.write_liberty([], tmp_path / "out")
+    with pytest.raises(FileNotFoundError):
+        flow.write_liberty([tmp_path / "missing.lib"], tmp_path / "out")
+    (tmp_path / "notes.lib").write_text("cell (A) { }\n")
+    with pytest.raises(FlowError, match="not a Liberty library"):
+        flow.write_liberty([tmp_path / "notes.lib"], tmp_path / "out")
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a/same.lib").write_text(liberty_cell())
+    (tmp_path / "same.lib.gz").write_bytes(gzip.compress(liberty_cell().encode()))
+    with pytest.raises(FlowError, match="two Liberty files"):
+        flow.write_liberty([tmp_path / "a/same.lib", tmp_path / "same.lib.gz"], tmp_path / "out")
+
+
+def test_make_variable_read(monkeypatch):
+    printed = "make[1]: Entering directory\nGIALT_KIT_LIBERTY: /kit/a_SS.lib.gz /kit/b_FF.lib\n"
+    monkeypatch.setattr(flow.subprocess, "run",
+                        lambda *args, **kwargs: flow.subprocess.CompletedProcess(args, 0, printed, ""))
+    assert flow.make_variable("/flow", "/work", flow.KIT_LIBERTY) == ["/kit/a_SS.lib.gz", "/kit/b_FF.lib"]
+
+
+@pytest.mark.parametrize("code, printed", [(2, "GIALT_KIT_LIBERTY: /kit/a.lib\n"), (0, "nothing\n"),
+                                           (0, "GIALT_KIT_LIBERTY: a\nGIALT_KIT_LIBERTY: b\n")])
+def test_make_variable_unread_fails(monkeypatch, code, printed):
+    monkeypatch.setattr(flow.subprocess, "run",
+                        lambda *args, **kwargs: flow.subprocess.CompletedProcess(args, code, printed, "no rule"))
+    with pytest.raises(FlowError, match="could not print GIALT_KIT_LIBERTY"):
+        flow.make_variable("/flow", "/work", flow.KIT_LIBERTY)

@@ -331,10 +331,37 @@ def test_bad_length_is_refused():
         link.far_end(good, length=0.0)
 
 
-@pytest.mark.parametrize("name", ["impedance_short.txt", "impedance_text.txt", "impedance_absent.txt"])
+@pytest.mark.parametrize("name", ["impedance_short.txt", "impedance_text.txt", "impedance_absent.txt",
+                                  "impedance_log_sweep.txt"])
 def test_garbled_impedance_file_is_refused(name):
     with pytest.raises(pulses.PulseError):
         pulses.read_impedance(CASES / name)
+
+
+def test_impedance_sweep_is_carried_onto_the_grid():
+    frequency, impedance = pulses.read_impedance(CASES / "impedance_branch.txt")
+    assert len(frequency) == 4000
+    assert frequency[0] == pytest.approx(10e6) and np.allclose(np.diff(frequency), 10e6)
+    # 50 ohm and 100 fF across the port, and 200 fF through 30 ohm
+    w = 2 * np.pi * frequency
+    exact = 1 / (1 / 50 + 1j * w * 100e-15 + 1 / (30 + 1 / (1j * w * 200e-15)))
+    assert np.abs(impedance - exact).max() < 1e-5 * np.abs(exact).max()
+    assert impedance[-1].imag < 0 and abs(impedance[-1]) == pytest.approx(abs(exact[-1]), rel=1e-6)
+
+
+def test_idle_comparator_is_left_out_of_the_replica_alone():
+    text = pulses.without_idle_block((CASES / "pulses_replica.sp").read_text())
+    lines = text.splitlines()
+    assert not any(line.startswith("Xcompare ref drain") for line in lines)
+    assert "Xcompare inp inn chop strobe out vdd vss swing_comparator params: offset=0" in lines
+    assert "Rload vdd drain 150" in lines and ".ends replica" in lines
+    assert not any(line.startswith("+") for line in lines)
+
+
+@pytest.mark.parametrize("name", ["pulses_replica_twice.sp", "impedance_branch.txt"])
+def test_replica_without_one_comparator_is_refused(name):
+    with pytest.raises(pulses.PulseError):
+        pulses.without_idle_block((CASES / name).read_text())
 
 
 def test_rescaled_taps_follow_their_units():

@@ -107,53 +107,138 @@ def test_aim_current_target_outside_curve(target):
 
 # comparator
 
-def test_overdrive_lowers_drain():
-    overdrive, drain = replica.comparator_inputs(0.4, replica.coarse_staircase())
-    assert drain[0] == pytest.approx(0.4 - overdrive[0] * 1e-3)
-    assert overdrive[0] > 0 and drain[0] < 0.4
-    assert overdrive[-1] == pytest.approx(replica.OFFSET_SPAN_MV)
+def ideal_run(plan, trip, chop, latency=80e-12):
+    """Decisions and overdrives of a comparator that trips exactly at trip (mV), with a fixed latency."""
+    levels, overdrive, search, above = [], [], 0.0, False
+    for fixed, move in zip(plan["fixed_mv"], plan["move_mv"]):
+        if move:
+            search += -move if above else move
+        overdrive.append(fixed + search)
+        above = overdrive[-1] > trip
+        levels.append(int(above) if chop == 0 else int(not above))
+    moved = np.count_nonzero(np.diff(levels)) + 1
+    return np.array(levels), np.array(overdrive), np.full(moved, latency)
 
 
-def single_staircase():
-    return np.arange(-replica.OFFSET_SPAN_MV, replica.OFFSET_SPAN_MV + 0.05, replica.OFFSET_STEP_MV)
+def replica_plan():
+    return replica.search_plan(replica.LATENCY_OVERDRIVES_MV, replica.SEARCH_GRID_MV, replica.SEARCH_MOVES)
 
 
-@pytest.mark.parametrize("coarse_trip, first", [(-4.5, -5.0), (-1.5, -4.0), (0.5, -2.0), (4.5, 2.0)])
-def test_fine_staircase_lies_on_the_single_grid(coarse_trip, first):
-    fine = replica.fine_staircase(coarse_trip)
-    assert fine[0] == pytest.approx(first) and fine[-1] == pytest.approx(coarse_trip + 1.0)
-    assert np.diff(fine) == pytest.approx(np.full(fine.size - 1, 0.1))
-    # a coarse trip at the top reaches half a step beyond the span, on the same grid
-    grid = (fine + replica.OFFSET_SPAN_MV) / replica.OFFSET_STEP_MV
-    assert np.abs(grid - np.round(grid)) == pytest.approx(np.zeros(fine.size), abs=1e-9)
+def test_plan_moves_halve_to_the_grid():
+    plan = replica_plan()
+    lead = len(replica.LATENCY_OVERDRIVES_MV)
+    assert plan["fixed_mv"].size == lead + 7 and plan["search"].sum() == 7
+    assert plan["move_mv"][lead + 1:] == pytest.approx([3.2, 1.6, 0.8, 0.4, 0.2, 0.1])
+    assert not plan["move_mv"][:lead + 1].any()
+    tailed = replica.search_plan((), 0.25, 8, (8.0, -4.0))
+    assert tailed["move_mv"][-2:] == pytest.approx([0.125, 0.0])
+    assert tailed["fixed_mv"][-2:] == pytest.approx([8.0, -4.0]) and not tailed["search"][-2:].any()
 
 
-@pytest.mark.parametrize("trip, chop", [(-1.03, 0), (-1.03, 1), (2.97, 0), (0.38, 1)])
-def test_two_staircases_find_the_single_staircase_trip(trip, chop):
-    flip = (0, 1) if chop == 0 else (1, 0)
-
-    def decide(steps):
-        above = np.asarray(steps) > trip
-        return (above if chop == 0 else ~above).astype(int)
-
-    coarse = replica.coarse_staircase()
-    fine = replica.fine_staircase(replica.trip_mv(coarse, decide(coarse), flip))
-    single = single_staircase()
-    assert replica.trip_mv(fine, decide(fine), flip) == pytest.approx(replica.trip_mv(single, decide(single), flip))
+@pytest.mark.parametrize("chop", [0, 1])
+@pytest.mark.parametrize("trip, found", [(-1.03, -1.05), (2.97, 2.95), (0.38, 0.35), (-6.24, -6.25), (6.21, 6.25)])
+def test_search_finds_the_grid_trip(trip, found, chop):
+    plan = replica_plan()
+    levels, overdrive, _ = ideal_run(plan, trip, chop)
+    assert replica.planned_overdrive(plan, levels, chop) == pytest.approx(overdrive)
+    assert replica.search_trip(plan, overdrive, levels, chop) == pytest.approx(found)
 
 
-def test_trip_rising_and_falling():
-    steps = np.arange(-3.0, 3.05, 0.5)
-    rising = (steps > 0.8).astype(int)
-    assert replica.trip_mv(steps, rising, (0, 1)) == pytest.approx(0.75)
-    falling = (steps < -1.2).astype(int)
-    assert replica.trip_mv(steps, falling, (1, 0)) == pytest.approx(-1.25)
+def test_search_tail_sits_around_the_trip():
+    plan = replica.search_plan((), 0.25, 8, (8.0, -8.0))
+    levels, overdrive, _ = ideal_run(plan, -13.4, 1)
+    trip = replica.search_trip(plan, overdrive, levels, 1)
+    assert trip == pytest.approx(-13.375)
+    assert overdrive[-2:] == pytest.approx([trip + 8.0, trip - 8.0])
 
 
-@pytest.mark.parametrize("levels", [[0, 0, 0, 0], [0, 1, 0, 1], [1, 1, 0, 1], [0, 0, 1, 0]])
-def test_trip_needs_one_clean_flip(levels):
+@pytest.mark.parametrize("trip", [6.32, -6.4, 20.0])
+def test_search_refuses_a_trip_out_of_range(trip):
+    plan = replica_plan()
+    levels, overdrive, _ = ideal_run(plan, trip, 0)
     with pytest.raises(MeasureError):
-        replica.trip_mv(np.arange(4.0), np.array(levels), (0, 1))
+        replica.search_trip(plan, overdrive, levels, 0)
+
+
+def test_search_refuses_decisions_that_do_not_close():
+    plan = replica_plan()
+    levels, overdrive, _ = ideal_run(plan, 0.38, 0)
+    # a decision that contradicts the others leaves a bracket wider than one step
+    search = np.flatnonzero(plan["search"])
+    flipped = levels.copy()
+    flipped[search[2]] ^= 1
+    with pytest.raises(MeasureError):
+        replica.search_trip(plan, overdrive, flipped, 0)
+    with pytest.raises(MeasureError):
+        replica.search_trip(plan, overdrive[:-1], levels, 0)
+    with pytest.raises(MeasureError):
+        replica.planned_overdrive(plan, levels[:-1], 0)
+
+
+def test_planned_overdrive_follows_the_chop():
+    plan = replica.search_plan((), 1.0, 2)
+    # chop 0 decides 1 above the trip and moves down, chop 1 decides 1 below it and moves up
+    assert replica.planned_overdrive(plan, [1, 0, 1], 0) == pytest.approx([0.0, -2.0, -1.0])
+    assert replica.planned_overdrive(plan, [1, 0, 1], 1) == pytest.approx([0.0, 2.0, 1.0])
+
+
+def pwl_points(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(f"{name} "))
+    values = np.array([float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()])
+    return values[0::2], values[1::2]
+
+
+@pytest.mark.parametrize("chop", [0, 1])
+def test_search_deck_moves_by_the_plan(chop):
+    plan = replica_plan()
+    deck = replica.search_deck("header.sp", "cells.sp", 0.4, chop, plan, "* probe", "probe")
+    assert "set num_threads=1" in deck and ".option noopiter" not in deck
+    assert "wrdata probe.txt strobe out overdrive" in deck
+    direction = "(1 - 2*u(v(out) - v(vdd)/2))" if chop == 0 else "(2*u(v(out) - v(vdd)/2) - 1)"
+    assert f"bsearch 0 search i = v(rate)*{direction}" in deck.splitlines()
+    edges = (np.arange(plan["fixed_mv"].size) + 0.5) * replica.STROBE_PERIOD
+    time, rate = pwl_points(deck, "vrate")
+    assert np.all(np.diff(time) > 0)
+    # each window's area on the 1 F node is its move in volts, between a decision and the next strobe
+    for index in range(1, edges.size):
+        inside = (time > edges[index - 1] + replica.MOVE_AT - 1e-15) & (time < edges[index])
+        area = np.trapezoid(rate[inside], time[inside])
+        assert area * 1e3 == pytest.approx(plan["move_mv"][index], abs=1e-6)
+    time, fixed = pwl_points(deck, "vfixed")
+    assert np.interp(edges, time, fixed) * 1e3 == pytest.approx(plan["fixed_mv"])
+    assert ".option noopiter" in replica.search_deck("h", "c", 0.4, chop, plan, "* probe", "probe", stepped_op=True)
+
+
+def write_run(path, plan, levels, overdrive, latency=80e-12, supply=0.7):
+    time, strobe, out = strobed(levels, latency, supply=supply)
+    edges = (np.arange(len(levels)) + 0.5) * replica.STROBE_PERIOD
+    level = np.full_like(time, overdrive[0])
+    for index in range(1, len(levels)):
+        level[time >= edges[index - 1] + replica.MOVE_AT] = overdrive[index]
+    rows = np.column_stack([time, strobe, out, level])
+    np.savetxt(path, rows, header="time strobe out overdrive", comments="")
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.002])
+def test_search_run_reads_the_levels(monkeypatch, tmp_path, shift):
+    plan = replica_plan()
+    levels, overdrive, _ = ideal_run(plan, 0.38, 1)
+    seen = overdrive.copy()
+    seen[-1] += shift
+
+    def run(folder, name, text, outputs=()):
+        write_run(Path(folder) / f"{name}.txt", plan, levels, seen)
+        return ""
+
+    monkeypatch.setattr(replica.spice, "run", run)
+    if shift:
+        with pytest.raises(MeasureError):
+            replica.search_run("h", "c", tmp_path, 0.4, 0.7, 1, plan, "probe")
+        return
+    found, planned, latency = replica.search_run("h", "c", tmp_path, 0.4, 0.7, 1, plan, "probe")
+    assert list(found) == list(levels)
+    assert planned == pytest.approx(overdrive)
+    assert latency == pytest.approx(80e-12, abs=2e-12)
 
 
 @pytest.mark.parametrize("slow_chop", [0, 1])
@@ -163,18 +248,26 @@ def test_comparator_takes_both_trips_and_the_slower_chop(monkeypatch, slow_chop)
     trips = {0: -0.43, 1: 1.37}
     runs = []
 
-    def staircase_run(header, netlist, folder, target_v, supply, chop, staircase_mv, name):
+    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
         runs.append(name)
-        above = np.asarray(staircase_mv) > trips[chop]
-        latency = np.array([60e-12, 90e-12 if chop == slow_chop else 70e-12])
-        return (above if chop == 0 else ~above).astype(int), latency
+        return ideal_run(plan, trips[chop], chop, 90e-12 if chop == slow_chop else 70e-12)
 
-    monkeypatch.setattr(replica, "staircase_run", staircase_run)
+    monkeypatch.setattr(replica, "search_run", search_run)
     found = replica.comparator("header.sp", "cells.sp", "folder", 0.4, 0.7)
-    assert runs == ["coarse_chop0", "fine_chop0", "coarse_chop1", "fine_chop1"]
+    assert runs == ["search_chop0", "search_chop1"]
     assert found["offset_mv"] == pytest.approx(0.9)
     assert found["shift_mv"] == pytest.approx(0.45)
     assert found["latency_ns"] == pytest.approx(0.09)
+
+
+def test_comparator_refuses_a_wrong_latency_decision(monkeypatch):
+    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+        # a trip beyond +2 mV turns the answer at the +2 mV overdrive
+        return ideal_run(plan, 2.5, chop)
+
+    monkeypatch.setattr(replica, "search_run", search_run)
+    with pytest.raises(MeasureError):
+        replica.comparator("header.sp", "cells.sp", "folder", 0.4, 0.7)
 
 
 def test_offset_and_shift():

@@ -68,7 +68,7 @@ def test_seed_levels_hold_the_nominal_and_every_seed(typical):
     nominal = copy.deepcopy(typical)
     nominal["duty"]["detector"].update(gain_mv_per_ps=10.0, offset_mv=0.0, ripple_mv=1.0)
     offsets = {2: {"offset_mv": -30.0, "chopped_mv": 1.0}, 1: {"offset_mv": 20.0, "chopped_mv": 0.0}}
-    levels = dcc_mismatch.seed_levels(nominal, offsets)
+    levels = dcc_mismatch.seed_levels(nominal["duty"]["detector"], offsets)
     assert levels == pytest.approx([-0.1, -0.1, -0.1, -2.1, 1.9, -0.1, 2.8, -3.2, -0.2])
 
 

@@ -119,14 +119,14 @@ def test_missing_subckt_raises(cell):
     first, end = bench.subckt_blocks(lines)[cell]
     cut = "\n".join(lines[:first] + lines[end:])
     with pytest.raises(bench.NetlistError):
-        bench.mismatch_cells(cut, ["Xmain_tap"], 1)
+        bench.mismatch_cells(cut, {"Xmain_tap": "drv_tap"}, 1)
 
 
 def test_drawn_device_twice_raises():
     cells = read("swing_mismatch_cells.sp").replace("Nsink ref iref vss vss nmos_lvt nfin=16 l=20n",
                                                    "Nsink ref iref vss vss nmos_lvt nfin=16 l=20n delvtrand=0.01")
     with pytest.raises(bench.NetlistError):
-        bench.mismatch_cells(cells, ["Xmain_tap"], 1)
+        bench.mismatch_cells(cells, {"Xmain_tap": "drv_tap"}, 1)
 
 
 def test_unterminated_subckt_raises():
@@ -141,9 +141,9 @@ def test_front_end_without_taps_raises():
     with pytest.raises(bench.NetlistError):
         bench.driver_taps(frontend)
     with pytest.raises(bench.NetlistError):
-        bench.mismatch_frontend(read("swing_mismatch_frontend.sp"), ["Xmain_tap", "Xside_tap"])
+        bench.mismatch_frontend(read("swing_mismatch_frontend.sp"), {"Xmain_tap": "drv_tap", "Xside_tap": "drv_tap"})
     with pytest.raises(bench.NetlistError):
-        bench.mismatch_frontend(read("swing_mismatch_cells.sp"), ["Xmain_tap"])
+        bench.mismatch_frontend(read("swing_mismatch_cells.sp"), {"Xmain_tap": "drv_tap"})
 
 
 # replica curve
@@ -198,15 +198,51 @@ def test_expected_decisions_follow_the_chop():
     assert list(bench.expected(overdrive, 2.0, 0)) == [0, 0, 0, 1]
 
 
-def test_comparator_deck_starts_with_gmin_stepping():
-    deck = bench.comparator_deck("header.sp", "cells.sp", 0.4, 1, [8.0, -8.0], "probe").splitlines()
-    assert deck.index(".option noopiter") < next(index for index, line in enumerate(deck) if line.startswith(".tran"))
-    assert "vchop chop 0 {1*vdd}" in deck
+def ideal_run(plan, trip, chop, latency=90e-12):
+    levels, overdrive, search, above = [], [], 0.0, False
+    for fixed, move in zip(plan["fixed_mv"], plan["move_mv"]):
+        if move:
+            search += -move if above else move
+        overdrive.append(fixed + search)
+        above = overdrive[-1] > trip
+        levels.append(int(above) if chop == 0 else int(not above))
+    return np.array(levels), np.array(overdrive), np.full(np.count_nonzero(np.diff(levels)) + 1, latency)
 
 
-def test_staircase_spans_both_ways():
-    steps = bench.staircase(10.0, 4.0, 0.25)
-    assert steps[0] == pytest.approx(6.0) and steps[-1] == pytest.approx(14.0) and steps.size == 33
+@pytest.mark.parametrize("chop", [0, 1])
+@pytest.mark.parametrize("trip, found", [(13.4, 13.375), (-33.51, -33.625), (0.01, 0.125), (63.6, 63.625)])
+def test_comparator_trip_on_the_grid(monkeypatch, trip, found, chop):
+    seen = {}
+
+    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+        seen.update(name=name, stepped_op=stepped_op, strobes=plan["fixed_mv"].size)
+        return ideal_run(plan, trip, chop)
+
+    monkeypatch.setattr(bench.replica, "search_run", search_run)
+    assert bench.comparator_trip("h", "c", "folder", 0.4, 0.665, chop) == pytest.approx((found, 90e-12))
+    assert seen == {"name": f"search_chop{chop}", "stepped_op": True, "strobes": 11}
+
+
+def test_comparator_trip_checks_the_latency_decisions(monkeypatch):
+    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+        levels, overdrive, latency = ideal_run(plan, 5.0, chop)
+        levels[-2] ^= 1
+        return levels, overdrive, latency
+
+    monkeypatch.setattr(bench.replica, "search_run", search_run)
+    with pytest.raises(MeasureError):
+        bench.comparator_trip("h", "c", "folder", 0.4, 0.665, 0)
+
+
+def test_search_reaches_past_the_offset_spread():
+    plan = bench.replica.search_plan((), bench.SEARCH_GRID_MV, bench.SEARCH_MOVES, bench.LATENCY_OVERDRIVES_MV)
+    reach = plan["move_mv"][plan["search"]].sum()
+    assert reach >= 60 and bench.SEARCH_GRID_MV <= 0.25
+    # the smallest latency overdrives lie beyond the last search step
+    assert min(abs(value) for value in bench.LATENCY_OVERDRIVES_MV) > 2 * bench.SEARCH_GRID_MV
+    levels, overdrive, _ = ideal_run(plan, 70.0, 0)
+    with pytest.raises(MeasureError):
+        bench.replica.search_trip(plan, overdrive, levels, 0)
 
 
 def test_seed_swing_offset_sign_and_shift():
@@ -284,27 +320,13 @@ def test_worst_seed_rejects_garbled_records(records):
         bench.worst_seed(records)
 
 
-def test_staircases_chain():
-    stages = bench.STAIRCASES
-    assert stages[0][0] >= 50
-    # the first staircase's points are those of the 120 mV staircase of the first runs
-    grid = (bench.staircase(0.0, *stages[0]) + 120.0) / stages[0][1]
-    assert np.abs(grid - np.round(grid)) == pytest.approx(np.zeros(grid.size))
-    strobes = sum(bench.staircase(0.0, *stage).size for stage in stages) + len(bench.LATENCY_OVERDRIVES_MV)
-    assert strobes == 39
-    for (_, step), (span, _) in zip(stages, stages[1:]):
-        assert span > step / 2 + 0.2
-    assert stages[-1][1] <= 0.25
-    assert max(abs(value) for value in bench.LATENCY_OVERDRIVES_MV[2:]) > stages[-2][1] / 2
-
-
 def test_replica_cell_placed_twice_raises():
     cells = read("swing_mismatch_cells.sp").replace(
         "Xcompare ref drain chop strobe swing_cmp vdd vss swing_comparator",
         "Xcompare ref drain chop strobe swing_cmp vdd vss swing_comparator\n"
         "Xcompare_2 ref drain chop strobe other vdd vss swing_comparator")
     with pytest.raises(bench.NetlistError):
-        bench.mismatch_cells(cells, ["Xmain_tap"], 1)
+        bench.mismatch_cells(cells, {"Xmain_tap": "drv_tap"}, 1)
 
 
 def test_seeds_run_one_after_another(tmp_path, monkeypatch):
@@ -321,3 +343,27 @@ def test_seeds_run_one_after_another(tmp_path, monkeypatch):
     assert calls == ["nominal", "measure 1", "finish 1", "measure 2", "finish 2", "measure 3", "finish 3"]
     with pytest.raises(SystemExit):
         bench.main(["--workers", "3"])
+
+
+def test_side_taps_on_their_own_cell():
+    side = "\n".join([".subckt drv_tap_side in_p in_n out_p out_n s0 ibias vdd vss",
+                      "Xswitch0 gate0 s0 ibias vdd vss drv_tap_switch",
+                      "Nseg0_p out_n in_p tail0 vss nmos_slvt nfin=6 l=20n",
+                      "Nunit_s0_0 tail0 gate0 vss vss nmos_lvt nfin=24 l=20n $ side unit", ".ends", ""])
+    cells = read("swing_mismatch_cells.sp") + "\n" + side
+    frontend = re.sub(r"drv_tap fixed=0", "drv_tap_side", read("swing_mismatch_frontend.sp"))
+    taps = bench.driver_taps(frontend)
+    assert taps == {"Xmain_tap": "drv_tap", "Xpre_tap": "drv_tap_side", "Xpost_tap": "drv_tap_side"}
+    text, values = bench.mismatch_cells(cells, taps, 3)
+    blocks = blocks_of(text)
+    for tap in ("xpre_tap", "xpost_tap"):
+        body = blocks[f"drv_tap_{tap}"]
+        assert body[0].startswith(f".subckt drv_tap_{tap} in_p in_n out_p out_n s0 ibias")
+        assert [line.split()[0] for line in body if DRAWN.search(line)] == ["Nunit_s0_0"]
+    # the replica's and the main tap's draws keep their places in the sequence
+    assert len(values) == 10 + 3 + 1 + 1
+    full = bench.mismatch_cells(read("swing_mismatch_cells.sp"), bench.driver_taps(read("swing_mismatch_frontend.sp")), 3)[1]
+    assert [values[path] for path in list(values)[:13]] == [full[path] for path in list(full)[:13]]
+    rewritten = bench.mismatch_frontend(frontend, taps)
+    assert re.search(r"^Xpre_tap .* drv_tap_xpre_tap$", rewritten, re.M)
+    assert re.search(r"^Xmain_tap .* drv_tap_xmain_tap fixed=42$", rewritten, re.M)

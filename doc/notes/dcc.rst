@@ -190,8 +190,11 @@ with a 65% input, the narrowest phase is the settled one of the end code. At ss
 with a 35% input it is a high phase just after the code steps from 0 to 1
 (35.17 ps, against 35.28 ps settled at code 0). A phase of ck_dcc or clk_p longer
 than 0.9 periods counts as a swallowed pulse, and every code held while it
-lasted is listed. The run is 140 periods after the 1 ns start, against 320 for
-the two sweeps of 64 codes that the bench ran before.
+lasted is listed. The run is 140 periods after a 0.5 ns start, against 320 for
+the two sweeps of 64 codes that the bench ran before. Its deck holds the
+receiver, the corrector and ck_buf with the wire loads of clk_p and clk_n, and
+none of the lane loads (see Shorter runs below). The table is from the deck
+with the lane loads and a 1 ns start.
 
 =====================================  ========  ========  ========  ========  ========  ========
 Narrowest ck_dcc phase (ps)            tt 35%    tt 65%    ss 35%    ss 65%    ff 35%    ff 65%
@@ -241,6 +244,95 @@ phase, and the narrowest phase came out at 29.18 ps against the old deck's 28.96
 ``old_extreme_ss35``), because every code step then fell at the same phase of
 the clock. Holding the first and last four codes 2.5 periods gives the old deck's
 phases (``build/duty/final2_dcc_<corner><duty>``).
+
+Shorter runs
+------------
+
+Two changes cut the CPU time of the corrector runs that the benches make. Every
+deck of the curve, the short curve and the phase sweep now starts its first code
+0.5 ns after power-up in place of 1 ns. The count of periods must stay even, so
+that the first divider meets each code at the phase that it had before: a start
+of three periods moved alternate coarse codes by about 0.02 ps at tt. The width
+deck of phase_limit keeps 1 ns, because its warm-up periods start before it.
+
+The phase sweep also drops the lane loads and the idle detector, which leaves
+136 devices of 351. The loads move ck_dcc very little: in a sweep of 16 codes at
+tt with a 35% input, every ck_dcc edge moved by 0.007 ps or less without them,
+while the clk_p edges moved by up to 3 ps (``build/corrector/exp2/tt35_phase_*``). An unloaded ck_buf passes pulses
+that the loads could swallow, and the narrowest pulses are lost first, so the
+four codes that end the narrowest ck_dcc phases of the sweep run again, each
+held a code period, in the deck with every lane load and the idle detector,
+and a pulse lost at clk_p there counts as swallowed as well
+(``corrector.narrowest_codes``, ``corrector.loaded_swallows``). At tt with a
+35% input these were codes 0 to 3, none swallowed, in 16 s of wall time; the
+whole dcc run took 235 CPU s at a load of about 6, with dcc_code 92, a duty
+error of 0.130 ps and a narrowest phase of 28.332 ps
+(``build/lead/dcc_loaded_tt45``). What the loaded buffer passes is also given
+by phase_limit (22, 28/30 and 18 ps at tt, ss and ff), which every narrowest
+phase below clears. The dcc_curve bench's sweeps of every
+code also start at 0.5 ns, and that bench was not run again.
+
+The new runs took the header and netlist of the dcc runs of the Phase sweep
+section (``build/duty/final2_dcc_<corner><duty>``) and that run's detector
+figures, and trained the logic on the new short curve (``gialt.train``). They are
+``build/corrector/new_<corner><duty>``, and the old runs are the final2 runs.
+
+=====================================  =======  =======  =======  =======  =======  =======
+Figure                                 tt 45%   tt 55%   ss 45%   ss 55%   ff 45%   ff 55%
+=====================================  =======  =======  =======  =======  =======  =======
+narrowest ck_dcc phase, old (ps)       28.3268  28.9557  35.1708  33.9317  27.5218  28.5975
+narrowest ck_dcc phase, new (ps)       28.3324  28.9594  35.1750  33.9287  27.5218  28.5996
+codes that swallow a pulse, both       0        0        0        0        0        0
+dcc_code, old / new                    92 / 92  39 / 39  91 / 91  40 / 40  91 / 91  39 / 39
+largest move, measured codes (ps)      0.014    0.010    0.034    0.027    0.007    0.005
+largest move, trained code (ps)        0.0005   0.0004   0.0052   0.0023   0.0001   0.0002
+=====================================  =======  =======  =======  =======  =======  =======
+
+The narrowest phases are those of 35% input in the 45% runs and of 65% in the
+55% runs. Every code moved by less than 0.05 ps and was measured in both runs.
+The largest moves are at the first code of each pass (code 0, and the first code
+of a fine pass), which now has four periods less to settle, and they fall below
+0.005 ps by the fourth code. The model's duty error at the trained code moved by
+0.005 ps at most. At 50% input on the header and netlist of the lane's reference
+run at tt, with the detector figures of ``build/duty/final_lane_tt``, the new
+short curve measured the same 22 codes, moved them by 0.014 ps at most (code 0)
+and trained dcc_code 66 as before (``build/corrector/lane_tt``). The lane at ss
+and ff and dcc_mismatch were not run again.
+
+The short curve takes the same runs as before with 4 periods less each, 0.89 of
+the old count of time points. The phase sweep evaluates 136 devices at 0.97 of
+the old time points, 0.38 of the old device evaluations. On the shared machine
+at a load of 7 to 8 on its 8 cores, the short curve took 88 to 113 s of CPU time
+and the phase sweep 68 to 88 s, against 59 to 76 s for the coarse pass, 28 to
+39 s for the fine pass and 158 to 231 s for the phase sweep before, which were
+measured at a lower load. Run one after another on the same machine at a load
+of 4 to 5, the decks of tt with a 45% input took 218.5 s (old) and 63.6 s (new)
+for the phase sweep, 77.4 and 68.7 s for the coarse pass and 35.1 and 29.2 s for
+the fine pass (``build/corrector/ab``). A whole dcc run at tt with a 45% input
+(``build/corrector/bench_tt45``, ``signoff sim``, with the detector's runs as they
+stood in the working tree) took 255 s of CPU time and 4.3 minutes of wall time,
+of which the coarse pass took 69 s, the fine pass 31 s, the detector 46 s, the
+found code 28 s and the phase sweep 85 s (wall times from its files), against
+400 s and 6.8 minutes for ``build/duty/final2_dcc_tt45``. Its dcc_code (92) and
+narrowest phase (28.3324 ps) are those of the table, and its duty error of
+0.130 ps (0.133 ps before) comes from the detector's runs.
+
+These were tried and not taken:
+
+- A 3 ps step limit moved the ck_dcc phases of the 16-code sweep by 0.30 ps, and
+  6 ps by 6.8 ps (``build/corrector/exp1``). A 2 ps limit moved the coarse pass by
+  up to 0.18 ps at ff (``build/corrector/exp2/ff45_coarse_s500s2``).
+- ngspice 45 applies a subcircuit's m to its resistors and capacitors but not to
+  its OSDI devices (an op of one transistor and 1 kohm, m=3 on the instance,
+  ``build/corrector/mtest``), so the identical tap latches and the pre and post
+  muxes can't share an instance.
+- A coarse pass of every 32nd code, each held 4.5 periods, read within 0.044 ps
+  of the sweep of every code at ss with a 45% input and took 26.5 periods in
+  place of 46.5, but it trained the reversed-bit curve of
+  fault_dcc_code_reversed to code 125 in place of 127
+  (tests/test_short_curve.py). Held 2.5 periods, its codes read up to 0.34 ps
+  off at ss, and every 16th code held 2.5 periods up to 0.23 ps off
+  (``build/corrector/exp3``).
 
 Results
 -------

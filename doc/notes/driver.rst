@@ -2,8 +2,11 @@ driver
 ======
 
 The driver bench (``gialt/driver.py``) runs the front end of
-``netlists/frontend.sp`` as the lane holds it: the three CML muxes, the three
-driver taps, the loads with their pads, tail_dac and the replica. The far end is
+``netlists/frontend.sp`` as the lane holds it, without the swing replica: the
+three CML muxes, the three driver taps, the loads with their pads and tail_dac.
+The decks place ``frontend_bench``, which ``bench_frontend`` makes from the
+front end's own lines less the replica's instance, so the two cannot drift
+apart (see Bench findings for why the replica is left out). The far end is
 the ideal bench load, 100 ohm across the pads and 150 fF on each pad, with no
 res_scale. The half-rate clock comes through the bench's CMOS buffers from
 50 ohm, and every mux data input is a PWL source with 12 ps edges through
@@ -20,7 +23,8 @@ tail_code and the taps are read from the training.
 Every post setting from 0 to 22 runs with pre off and main = 64 − post, so the
 main tap's segments hold 22 − post units beyond its fixed 42. Each setting is
 one transient of 20 bits from its own operating point: two zeros, eight ones,
-eight zeros and two ones. The settings run one after another in one deck of
+eight zeros and two ones. The clock starts 20 ps after the operating point,
+and the step limit is 2 ps. The settings run one after another in one deck of
 alter loops on one thread, since signoff counts the bench as one core.
 
 Measurement
@@ -52,8 +56,8 @@ deemph_error_max_db         largest difference from 20·log10(64/(64 − 2·post
 =========================== ==================================================
 
 ``gialt.driver.launch_swing(header, netlist, folder, tail_code)`` runs the post 0
-transient of this bench alone (11 to 21 CPU seconds, the more on a loaded
-machine) and returns its launch swing. It serves benches that pass a copy of
+transient of this bench alone (15 CPU seconds at tt at a load average near 5)
+and returns its launch swing. It serves benches that pass a copy of
 the cells with mismatch added.
 
 Results
@@ -100,7 +104,8 @@ Return loss
 The driver_rl bench (``python -m gialt.driver driver_rl``) biases the front end
 at the tail code that the logic trains on the corner's replica, with the 1 m
 preset's taps from the same training (pre 2, post 18 at every corner), data held
-high and the clock held with clk_p high. An ac current between the pads with no
+high and the clock held with clk_p high, the replica left out as in the driver
+bench. An ac current between the pads with no
 far-end load gives the differential output impedance Z, and the bench prints
 the smallest −20·log10|(Z − 100)/(Z + 100)| from 10 MHz to 8 GHz in 10 MHz
 steps. Runs: ``signoff sim signoff/gialt.toml driver_rl --corner tt`` (and ss,
@@ -120,47 +125,68 @@ the band edge, where the pads and the driver's drains shunt the 50 ohm loads.
 Bench time
 ----------
 
-Both benches first run the replica's characterisation and the training, and
-then their own decks one simulation at a time. The runs below give the
-figures of the earlier code to every digit that the benches print at tt, and
-CI's figures at ss and ff to the digits of the tables (at ff the code 39 and
-the figures of the paragraph under the first table). CPU and wall time of each
-``signoff sim`` run, with the machine's load average between 7 and 8.5 on its
-8 cores:
+Both benches first run the replica's characterisation and the training (about
+40 CPU seconds at tt on the tree of these runs), and then their own decks one
+simulation at a time. ngspice spends about 90% of a setting in evaluating the
+devices, so a setting costs its time points times its Newton iterations times
+its devices: for post 0 at tt, 837 time points and 2,899 iterations, 154 of
+them in the operating point. KLU gave the same figures to six digits, and its
+time could not be told from Sparse's. Three changes cut the deck, none of
+which moves a figure by 0.001 dB:
 
-============= ================== ================== ===========================
-Run           before (CPU, wall) after (CPU, wall)  folder (after)
-============= ================== ================== ===========================
-driver tt     571 s, 401 s       491 s, 515 s       ``build/swing/new_driver_tt``
-driver ss                        527 s, 581 s       ``build/swing/new_driver_ss``
-driver ff                        594 s, 604 s       ``build/swing/new_driver_ff``
-driver_rl tt  182 s, 185 s       69 s, 85 s         ``build/swing/new_driver_rl_tt``
-driver_rl ss                     72 s, 78 s         ``build/swing/new_driver_rl_ss``
-driver_rl ff                     108 s, 113 s       ``build/swing/new_driver_rl_ff``
-============= ================== ================== ===========================
+- The swing replica is left out (``bench_frontend``). Its 181 devices were 40%
+  of the deck once the side taps lose their m=0 devices.
+- The side taps become drv_tap_side, without drv_tap's m=0 fixed slice
+  (doc/notes/drv_tap.rst). This waits on signoff/gialt.toml, and the runs
+  through signoff below still hold the m=0 devices.
+- The clock starts 20 ps after the operating point, not 100 ps. The circuit is
+  at rest there, and the figures agree to every digit printed.
 
-The runs before are ``build/swing/base_driver_tt`` and ``base_driver_rl_tt``,
-with the two decks of settings side by side. The characterisation went from
-about 170 to about 65 CPU seconds (doc/notes/replica.rst), and driver_rl is
-now mostly that. The 23 transients of the driver bench take about 430 s of its
-time at tt at this load, about 19 s a setting, so the pair of benches stays
-near 9 to 12 CPU minutes a corner here against the 5 minutes aimed at. Against
-the earlier code at the same load the pair takes 74% of the time at tt (560
-against 753 s), which from CI's 6.5 CPU minutes a corner would be about 5.
+The same three settings (posts 0, 11 and 22, tail code 29, tt, load average
+near 8) took 63.9 CPU seconds on the earlier deck, 53.5 with drv_tap_side, 31.5
+without the replica as well and 30.9 with the clock at 20 ps as well. All
+23 settings of the new deck with drv_tap_side took 224.8 CPU seconds
+(``build/driver/exp/full_2ps_tt``).
 
-ngspice's own count for the post 0 setting at tt gives 877 time points and
-3,124 Newton iterations, 299 of them in the operating point, and 92% of the run
-in evaluating the devices, so a faster matrix solver cannot help much: KLU
-gave the same figures to six digits, and its time could not be told from
-Sparse's at this load. A 4 ps step limit saved 23% of a setting on the first
-version of the deck but moved post 22 by 0.025 dB (see below), and was not
-taken.
+CPU and wall time of each ``signoff sim`` run (earlier code against the code of
+this note, side taps still with m=0 devices):
 
-The pre and post taps each hold drv_tap's 42 always-on units and their pair
-devices with m=0, and ngspice evaluates those 88 devices at every iteration. A
-copy of the post 0 deck with them left out of the two side taps ran in 19.3 s
-against 21.8 s, with the same waveform to 1 nV (``build/swing/exp/dR`` and
-``m0``). That change belongs to drv_tap and is not made here.
+============= ============== ============== ======== =====================================
+Run           CPU (s)        wall (s)       load     folder
+============= ============== ============== ======== =====================================
+driver tt     513            516            1.6 to 8 ``build/driver/old_driver_tt``, earlier
+driver tt     319            321            about 7  ``build/driver/final_driver_tt``
+driver ss     321            323            about 7  ``build/driver/final_driver_ss``
+driver_rl tt  42             45             about 7  ``build/driver/new_driver_rl_tt``
+driver_rl ss  37             37             about 7  ``build/driver/new_driver_rl_ss``
+============= ============== ============== ======== =====================================
+
+CI's run of ed2e13b took 10.5 to 11.4 CPU minutes a driver run and 1.8 to 2.4
+minutes of wall time a driver_rl run. driver_rl is now nearly all the replica's
+characterisation and the training, because its ac deck takes about 2 CPU
+seconds.
+
+The de-emphasis table of the new deck lies within 0.0007 dB of the earlier
+deck's at every post setting at tt and within 0.0002 dB at ss, and the launch
+swing agrees to 0.00001 Vppd. At tt the sign-off run and the run with
+drv_tap_side agree to 0.00001 dB. Row figures, earlier deck against new:
+
+=============================== ============ ============ ============ ============
+Figure                          tt earlier   tt new       ss earlier   ss new
+=============================== ============ ============ ============ ============
+tail_code                       29           29           27           27
+launch_swing_vppd               0.39692      0.39693      0.34773      0.34773
+deemph_max_db                   9.8336       9.8331       9.6210       9.6209
+deemph_step_db                  0.83095      0.83092      0.82741      0.82740
+deemph_zero_db                  0.05450      0.05486      0.13827      0.13834
+largest change of one setting                0.0006                    0.0002
+return_loss_db                  10.838       10.839       10.349       10.349
+=============================== ============ ============ ============ ============
+
+The earlier figures at tt are ``build/driver/old_driver_tt``, and at ss and for
+the return loss CI's run of ed2e13b, whose deck is the earlier one. The return
+loss rises by 0.001 dB at tt and 0.0004 dB at ss without the replica on
+ibias.
 
 Bench findings
 --------------
@@ -174,7 +200,22 @@ Operating point of the front end
 Time step
     On a first version of the deck (data through CMOS buffers, 22 bits) at tt,
     post 22 gave 9.786 dB with a 1 ps step limit, 9.781 dB at 2 ps and 9.756 dB
-    at 4 ps, in 35, 22 and 17 CPU seconds a setting. The bench uses 2 ps.
+    at 4 ps, in 35, 22 and 17 CPU seconds a setting. On the present deck a 3 ps
+    limit took 75% of the time of 2 ps and moved post 22 by 0.004 dB at tt,
+    but single settings by up to 0.011 dB at tt and 0.024 dB at ss (post 14),
+    with the settled levels unchanged, so the first bit's peak is what moves. A
+    4 ps limit took 60% of the time of 2 ps and moved post 22 by 0.014 dB. The
+    bench keeps 2 ps. Runs: ``build/driver/exp/d_delay20``, ``e_step3`` and
+    ``f_step4``, and the sign-off runs ``build/driver/new_driver_tt`` and
+    ``new_driver_ss`` at 3 ps.
+
+Swing replica in the decks
+    The replica's 64 tail units hang on ibias, and its comparator sits idle with
+    its chop and strobe at zero, so in the driver's decks it only loads the bias
+    node. Left out, it moves the de-emphasis by at most 0.0007 dB at any
+    setting, the launch swing by less than 0.00001 Vppd and the return loss by
+    0.001 dB at tt. Runs: ``build/driver/exp/b_side`` and ``c_side_norep``, and
+    the table above.
 
 Isolated bits
     A first pattern held an isolated bit inside each run of ten. At taps off the

@@ -130,3 +130,35 @@ cml_mux output time constant (ps)        7.62  9.66  6.58  7.68  9.74  6.63
 The two split rows give the tail current with pre 2 and post 18 against the
 current with taps off at the same code. The front end's power now includes the
 replica (about 1.5 mW at tt).
+
+Side taps without the fixed slice
+---------------------------------
+
+The pre and post taps are drv_tap with fixed=0, so their fixed pair and 42
+always-on units are placed with m=0. ngspice still evaluates a device with m=0
+at every Newton iteration: 88 devices of the 545 in the driver bench's earlier
+deck, and 16% of each of its settings' CPU time in the runs below. ``cells/drv_tap_side.sp``
+holds the side tap without them: drv_tap's five segments, their switches and
+wire loads, line for line, with its own copy of the gate switch
+(``drv_tap_side_switch``), because signoff takes a cell's file with only the
+subcircuits that the cell places, and ngspice refuses a subcircuit defined
+twice. drv_tap stays as it is and is placed only as the main tap (fixed=42).
+Every tail unit is still an instance of its own (``Nunit_s*``), 73 in the main
+tap and 31 in each side tap. ``tests/test_drv_tap.py`` checks that the side
+cell is drv_tap less its fixed slice and that the two switches agree.
+
+The front end does not place drv_tap_side yet. It needs the cell in
+``[library] cells`` and in the cell list of every bench that names drv_tap
+(signoff/gialt.toml), and the planted fault ``fault_swapped_tap_polarity``
+quotes the two tap lines that change. Until then every deck of the front end
+still evaluates the m=0 devices.
+
+Leaving out devices with m=0 changes nothing electrically. The driver bench's
+deck of the earlier code (2 ps step limit, replica in the deck) at tail code 29
+at tt, with the side taps as drv_tap_side, gives the same de-emphasis at every
+post setting from 0 to 22 to within 0.00001 dB and the same launch swing
+(0.39693 Vppd). Posts 0, 11 and 22 alone, run one after the other at a load
+average near 8, took 53.5 CPU seconds against 63.9 with the m=0 devices. Runs:
+before ``build/driver/old_driver_tt`` (sign-off run of the earlier code) and
+``build/driver/exp/a_old``, after ``build/driver/exp/full_side_old_deck_tt``
+and ``build/driver/exp/b_side``.

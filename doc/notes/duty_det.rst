@@ -32,8 +32,8 @@ vdd, vss              supply
 Measurement
 -----------
 
-``gialt/detector.py`` measures the figures that the logic's model reads. Three
-short decks keep the cost under a CPU minute a corner.
+``gialt/detector.py`` measures the figures that the logic's model reads in four
+short decks, which take about half a CPU minute a corner.
 
 - The gain comes from the loaded clock path of benches/clock_path.sp with the
   detector in place, at the code whose corrector error is nearest zero, with the
@@ -41,17 +41,24 @@ short decks keep the cost under a CPU minute a corner.
   leaves the averages, each settles on the mean of its phase, and the gain is
   the change of the difference of the two means over the change of the duty
   error at clk_p. The deck powers up from zero with the averages preset at
-  vdd/2.
+  vdd/2, and runs with a 1.5 ps step limit, as the corrector's curve does.
 - The ripple is the difference at the comparator's inputs at each strobe's rise,
   less the averages' slow drift from their preset. The drift is fitted clear of
   the kickback that follows each strobe edge.
-- The time constant is the time to 63% of a 40 mV step of the phases' mean
-  levels. The same deck then strobes the detector straight and swapped, and
-  fails unless det_out follows the sign of the step and then its opposite.
-- The offset is minus the comparator's trip point, read from a slow ramp up and
-  down of a differential input at the comparator alone, in 0.25 mV steps.
-- The latency is the longest delay from the strobe's rise to det_out over
-  alternating inputs of 1 mV.
+- The time constant is the time to 63% of a 40 mV step of the sources that
+  drive the phases' mean levels through 100 ohm. The deck ends 21 ns after the
+  step, twice the time constant at ss. From 18 ns after the step it strobes the
+  detector straight and swapped, and fails unless det_out follows the sign of
+  the step and then its opposite.
+- The offset is minus the comparator's trip point at the comparator alone. A
+  first deck ramps a differential input up and down in 1 mV steps, and a second
+  ramps it across each change of det_out in 0.25 mV steps, from one step before
+  the two coarse inputs about the change to one step after them.
+- The latency is the longest delay from the strobe's rise to det_out over four
+  alternating inputs of 1 mV, in the first comparator deck.
+- The duty error of a found code is clk_p's mean high time less half the period
+  over the four periods from 1.0 ns, in the loaded clock path at a 1 ps step
+  limit.
 
 The figures at a 45% input duty and code 64, from ``python -m gialt.detector
 0.45`` run as a command bench on the schematic, are:
@@ -160,10 +167,13 @@ levels about vdd/2 through 100 ohm, the clock buffer's output resistance as in
 then puts the averages exactly on their settled level, so no time constant is
 simulated. The lane's loads on clk_p and clk_n shape the clock's edges, which
 the nominal gain and curve hold, and are left out here. Every trial is a
-transient of 0.5 ns with one strobe, and the control block bisects the
-averages' difference over ±256 mV in 11 steps, to 0.25 mV, first straight and
-then swapped. The offset of each state is read in the sense of the logic's
-model.
+transient of 0.46 ns with one strobe at 0.2 ns. The control block bisects the
+averages' difference straight over ±256 mV in 11 steps, to 0.25 mV, and then
+swapped over minus the straight result ±16 mV in 7 steps, on the same grid,
+because the two trip points differ by twice the chopped part (under 4 mV in
+every seed). The ends of a bracket are not simulated, and a search in which
+det_out never changes fails with its trip point outside the bracket. The offset
+of each state is read in the sense of the logic's model.
 
 ===================  ==========================================================
 Figure               Definition
@@ -183,17 +193,21 @@ The seed run serves both input duties. The detector sees the corrector's
 output, whose duty lies within a few ps of 50% once the loop has trimmed it,
 whatever the input duty. The nominal characterisation at 45% and 55% input
 gave a gain of 11.139 and 11.126 mV/ps and a ripple of 0.151 and 0.146 mV,
-so the detector's input does not depend on the input duty.
+so the detector's input does not depend on the input duty. The bench measures
+the nominal detector once, at 55% input and the code of that curve nearest zero
+error, and uses its figures at both input duties.
 
 The rest of the model comes from the nominal blocks at the same corner, as in
-the dcc bench. The seeds run first. At 45% and at 55% input the bench then takes
-the dcc bench's short corrector curve and detector figures, and extends the
-curve over every code about the rest points of each seed's loop. The swing part
-is the dcc bench's stand-in. For each seed and input duty the logic is trained
+the dcc bench. The seeds run first. At 55% input the bench then runs the
+corrector's coarse pass and its fine pass about zero error, and the detector at
+the code nearest zero. At each input duty the short curve then takes every code
+about the rest points of the nominal loop and of each seed's loop in one fine
+pass (at 45% input with the codes about zero error as well). The swing part is
+the dcc bench's stand-in. For each seed and input duty the logic is trained
 on the model with that seed's offsets, and the found code's duty error is read
 from the nominal curve. A training with no offset at each input duty is printed
 as a reference. Every seed run, curve pass, characterisation and training runs
-on its own, one after another. ``--workers`` is accepted and ignored.
+on its own, one after another.
 
 =========================  ======  ======  ======  ======================================
 Figure                     tt      ss      ff      Meaning
@@ -261,3 +275,114 @@ previous state, and the presets made the warnings more frequent. The seed run
 now accepts a singular matrix that gmin or source stepping resolves in the
 lines that follow, and fails on any other error as ``spice.run`` does. In the
 sign-off run four of the 20 seeds logged such a warning.
+
+Shorter runs
+------------
+
+The detector's decks, the found code's run and the dcc_mismatch bench were cut
+for CI's time, where ``detector.characterise`` ran in every lane, model, dcc and
+dcc_mismatch run (about 1.65 CPU minutes each under CI's load). The changes are:
+
+- The comparator's 0.25 mV ramps of 33 strobes each way became a 1 mV ramp of 9
+  strobes each way and a second deck of 7 strobes across each change, with four
+  alternating inputs in place of eight. The trip points, and so the offset, come
+  from the same 0.25 mV grid as before.
+- The step deck ends at 22 ns in place of 40 ns, with a 10 ps step limit in
+  place of 5 ps, and the time constant is read against the sources' level in
+  place of the input nodes' level at the end of the run, which still carried
+  the current into the averages.
+- The path deck runs with a 1.5 ps step limit in place of 1 ps.
+- The found code's run reads the four periods from 1.0 ns and ends at 1.5 ns in
+  place of 1.75 ns, still with a 1 ps step limit.
+- Each mismatch seed searches the swapped trip point over ±16 mV about minus the
+  straight one in 7 steps, tries no bracket ends, and stops 40 ps earlier, so a
+  seed takes 18 transients in place of 26.
+- dcc_mismatch measures the nominal detector once, at 55% input, and the 45%
+  curve takes one fine pass for the codes about zero error and every seed's
+  rest together.
+
+Figures at 45% input and code 91 on the schematic, from the old and the new
+module on the same netlist, with the duty error in ps (folders under
+``build/detector``: ``old_char_tt``, ``new_char_tt``, ``old_char_ff`` and
+``new_char_ff``, and for the duty error ``v3_found_old``, ``new2_char_tt``,
+``old_char_ff`` and ``new2_char_ff``):
+
+=========================  ==========  ==========  ==========  ==========
+Figure                     tt old      tt new      ff old      ff new
+=========================  ==========  ==========  ==========  ==========
+gain_mv_per_ps             11.1389     11.1434     11.7001     11.6929
+offset_mv                  0.0         0.0         0.0         0.0
+tau_ns                     8.00067     8.00134     6.13333     6.13353
+latency_ns                 0.103924    0.103924    0.077429    0.077429
+ripple_mv                  0.1511      0.1514      0.1092      0.1047
+found code's duty error    -0.1025     -0.1050     0.1055      0.1047
+=========================  ==========  ==========  ==========  ==========
+
+The gain and the ripple moved with the path deck's step limit, and the time
+constant with its reference level. The found code's duty error moved with its
+window. Its high phases alternate by about 0.02 ps with the divider's load and
+drift by about 0.01 ps over 0.5 ns (``build/detector/check.png``), and the new
+window starts 0.25 ns earlier. A 1.5 ps step limit there moved the duty error at
+ff by 0.045 ps (0.1055 to 0.0610 ps), so the found code keeps 1 ps.
+
+On the shared machine (load average 6 to 7), the old and the new module at ff
+took these CPU seconds, one run after the other. ngspice's accepted time points
+(the rows of each log) are the same at tt and ff.
+
+=====================  ==========  ==========  ============  ============
+Run at ff              old (s)     new (s)     old points    new points
+=====================  ==========  ==========  ============  ============
+comparator decks       18.8        9.8         20,085        10,154
+step deck              8.2         2.6         8,082         2,283
+path deck              37.3        28.6        2,804         1,948
+characterise           64.3        41.0
+found code             32.0        18.4        1,959         1,680
+20 seeds               277         182         26 runs each  18 runs each
+=====================  ==========  ==========  ============  ============
+
+Every seed's offsets in both chop states were equal on the old and the new
+deck, at tt (``build/detector/mismatch_tt`` against
+``build/duty/final_mismatch_tt``) and at ff (``build/detector/s_old_ff`` and
+``s_new_ff``).
+
+The dcc_mismatch bench on the schematic, run as signoff runs it with the
+corrector module of commit f14d2bd, gave every seed's offsets and every trained
+code as before, at tt (``build/detector/clean_new_tt`` against
+``build/duty/final_mismatch_tt``) and at ff (``build/detector/clean_new_ff``
+against ``clean_old_ff``). The 55% curve was the same, and the 45% curve, now
+one fine pass in place of two, moved by at most 0.003 ps at a measured code, so
+the error at a trained code moved by at most 0.002 ps.
+
+=========================  ==========  ==========  ==========  ==========
+Figure                     tt old      tt new      ff old      ff new
+=========================  ==========  ==========  ==========  ==========
+offset_before_trim_ps      6.2917      6.2904      5.9412      5.9436
+offset_after_trim_ps       0.2782      0.2782      0.3288      0.3276
+end_code_flags             0           0           0           0
+after_trim_no_offset_ps    0.1353      0.1335      0.0584      0.0584
+CPU minutes                14.3        13.1        12.7        12.8
+=========================  ==========  ==========  ==========  ==========
+
+offset_before_trim_ps moved with the gain of the 55% characterisation (11.1257 to
+11.1279 mV/ps at tt), which now serves both input duties. The CPU times are from
+the shared machine at load averages of 5 to 9, and the same curve pass took 53
+to 75 CPU seconds from one run to the next, so they compare only roughly. At tt
+the new run took 3.0 CPU minutes for the 20 seeds (3.6 before), 0.65 for the one
+characterisation (1.9 for two), 8.5 for the five curve passes (7.9 for six
+before) and 1.3 for the 42 trainings. The bench is still over the 7 CPU minutes
+that were aimed at, because of the curve passes.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+In CI's run of ed2e13b the bench took 18.3 CPU minutes, of which the nominal
+part at both input duties took about 14 under CI's load. A dcc run at tt does
+the same part (coarse pass, fine pass about zero error, characterisation) in
+about 3 CPU minutes, and its second fine pass has no code left to take. The
+mismatch bench does it twice and adds a fine pass at each input duty over every
+code within two codes of each seed's straight and swapped turn (40 and 39 codes
+at tt), so each curve measures 57 codes against the 23 of a dcc run. The seeds'
+turns spread over ±6.3 ps (seed 4's offset of 70 mV), so those codes span about
+50 codes of each curve. The five curve passes now take about 65% of the bench's
+CPU time, at the corrector's cost of 3.5 to 4 CPU seconds a code on the shared
+machine, which this bench does not set.

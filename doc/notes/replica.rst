@@ -51,30 +51,33 @@ Characterisation
 a corner. It sweeps tail_code from 0 to 63 in one dc sweep of the front end
 (taps off, main mux output high, 100 ohm across the pads), runs the comparator
 alone with its own reference in both chop states, and steps the front end from
-tail_code 24 to 40 and back, holding each code for 2.5 ns. In the sweep one
+tail_code 24 to 40 and back, holding each code for 2.0 ns. In the sweep one
 swept source sets the six code bits through behavioural sources in the bench,
 so each code starts from the solution of the one before, and every row prints
-the code that its bit sources applied. Each comparator run first decides at
-alternating overdrives of 8 mV down to 2 mV for the latency. A first run per
-chop state then climbs a 1 mV staircase from -5 to +5 mV, and a second climbs
-0.1 mV steps from 2 mV under the 1 mV step that tripped to half a step over it.
-The second run gives the trip point and the latency. Its levels are those of
-one 0.1 mV staircase over the whole span, so the 20 strobes before the trip see
-the same levels as on that staircase. The half difference of the two trip
+the code that its bit sources applied. Each chop state takes one comparator
+run. It first decides at alternating overdrives of 4 and 2 mV around the
+target, and then searches for its trip by successive approximation. The
+search starts at the target and moves by 3.2 mV, then 1.6 mV and so on down to
+0.1 mV, each move away from the last decision, so seven decisions bracket a
+trip within 6.3 mV of the target between two levels 0.1 mV apart. These are
+the levels of the earlier 0.1 mV staircases, and the trip is the middle of
+the bracket. The run fails if every search decision falls on one side, if the
+bracket is wider than one step, or if a strobe saw a level more than 2% of a
+step from the one that the decisions call for. The latency is that of the
+slowest decision in either run. The half difference of the two trip
 points is the chopped offset, and their mean moves the target. tau_ns is the
 larger of the 63% time and a third of the 95% time of either step, and the run
 fails if the level still moves by more than 0.2% of the step over the last
 tenth of a hold. Figures at each corner on the present cells (``signoff sim
-signoff/gialt.toml replica --corner``, folders ``build/swing/new_replica_ff``
-and the replica runs inside ``build/swing/new_model_tt`` and
-``build/swing/new_driver_ss``):
+signoff/gialt.toml replica --corner``, folders ``build/swing/n2_replica_tt``,
+``n2_replica_ss`` and ``n2_replica_ff``):
 
 ================================ ====== ====== ======
 Figure                           tt     ss     ff
 ================================ ====== ====== ======
-target_mv                        299.23 295.16 303.20
-aim_current_ma                   7.982  6.938  9.495
-code at the target               28.5   26.8   38.8
+target_mv                        299.23 295.26 303.20
+aim_current_ma                   7.982  6.941  9.495
+code at the target               28.5   26.9   38.8
 replica level at code 0 (mV)     230.3  241.8  212.4
 replica level at code 63 (mV)    357.3  330.8  351.0
 current at code 0 (mA)           6.14   5.62   6.66
@@ -82,11 +85,11 @@ current at code 63 (mA)          9.58   8.00   10.98
 largest current step (%)         1.16   1.04   1.19
 tau_ns                           0.255  0.325  0.195
 comparator offset_mv             0.0    0.0    0.0
-comparator latency_ns            0.076  0.115  0.054
+comparator latency_ns            0.077  0.099  0.055
 ================================ ====== ====== ======
 
 The offset is zero on nominal devices, and the mean of the two trip points moved
-the target by -0.85 mV at ss. With these figures and a neutral duty part the
+the target by -0.75 mV at ss. With these figures and a neutral duty part the
 logic's chopped loop on the model (``gialt.train.train``) wrote tail_code 29,
 27 and 39 at tt, ss and ff, with no flag, where the driver carries 0.36%,
 0.12% and 0.13% more than aim_current_ma with taps off.
@@ -144,6 +147,53 @@ Runs before (the earlier code): ``build/swing/base_replica_tt`` and
 every deck in the ``.jsonl`` file beside each folder), and the replica runs
 inside the bench runs listed in the driver note.
 
+Comparator search
+~~~~~~~~~~~~~~~~~
+
+The staircases took 54 strobes a chop state in two runs, and each strobe
+costs about 0.4 CPU seconds. The search takes 11 strobes in one run. In its
+deck the drain level is the target less a fixed part (the latency overdrives)
+and the voltage of a 1 F node. A behavioural current source charges that
+node by the size of each move in a 20 ps window 200 ps after each strobe, in
+the direction that the held decision on out gives, so the level follows the
+decisions inside one transient. The ramps of each window are 0.1 ps, because
+ramps of 1 ps left the first move 2.3e-4 of its size short. The run writes the
+level that each strobe saw, and the bench compares it with the level that the
+decisions call for. The step run holds each code for 2.0 ns in place of 2.5
+ns, which gave the same tau_ns at tt and ss when the earlier waveforms were
+cut to 2.0 ns.
+
+Against the staircases (runs ``build/swing/b3_replica_tt`` and
+``b3_replica_ss`` before, ``n2_replica_tt`` and ``n2_replica_ss`` after, all
+``signoff sim``) the sweep, tau_ns and the offset (0.0 mV) are unchanged, and
+the target and the latency moved as follows:
+
+=============================== ================ ================
+Figure                          tt               ss
+=============================== ================ ================
+target shift (mV)               -1.05, unchanged -0.85 to -0.75
+target_mv                       299.23           295.16 to 295.26
+aim_current_ma                  7.982            6.9383 to 6.9409
+code at the target              28.494           26.792 to 26.858
+latency_ns                      0.0756 to 0.0771 0.1155 to 0.0993
+CPU seconds of the run          67.5 to 38.7     76.7 to 33.3
+=============================== ================ ================
+
+At ss the search decided 0 at -0.8 mV, where the staircase had decided 1 after
+20 strobes of 0 decisions, so the trip lies close to that level and the
+history of the reference's kickback decides on which side. The search's decisions alternate as the loop's do. The latency is the
+decision time at the smallest overdrive met, which is set by how near a level
+falls to the trip. The runs before took place on an idle machine, the runs
+after at a load average of 6.4 to 6.8. At ff (``build/swing/n2_replica_ff``,
+61 CPU seconds, 12 codes of the sweep falling back to gmin stepping) every
+figure is that of the table before, and the latency moved from 0.054 to
+0.055 ns. At ff with res_scale 1.15 and cap_scale 1.10
+(``build/swing/n2_replica_ff_highpass`` against ``new_replica_ff_highpass``)
+the target moved by one step, from 320.76 to 320.86 mV, aim_current_ma from
+7.4502 to 7.4525 mA and the latency from 0.056 to 0.054 ns. The logic's loop
+on the model wrote tail_code 29, 27 and 39 at tt, ss and ff on the new figures,
+with no flag.
+
 Chopper wired the wrong way round
 ---------------------------------
 
@@ -193,9 +243,9 @@ At ff with res_scale 1.15 and cap_scale 1.10 (``signoff sim ... replica --corner
 ff --at res_scale=1.15 --at cap_scale=1.10``) the comparator run decided 1 at
 -1 mV, and the characterisation stopped. The kickback shift of the target had
 grown past 1 mV, so the smallest latency overdrives no longer had a known
-answer. The latency overdrives now stop at 2 mV and the staircase spans 5 mV
-each way. The same run then gave code 11.6 at the target, and the sign-off
-corners gave the figures above unchanged.
+answer. The latency overdrives now stop at 2 mV, and the staircase spanned 5 mV
+each way (the search now reaches 6.3 mV). The same run then gave code 11.6 at
+the target, and the sign-off corners gave the figures above unchanged.
 
 Mismatch bench
 --------------
@@ -210,25 +260,26 @@ For each seed (1 to 20) numpy's ``default_rng(seed)`` draws a threshold offset
 of 15 mV sigma for every nMOS and pMOS of the replica, its reference and its
 comparator, and for every tail unit of the three driver taps. The offset is
 set as the BSIM-CMG instance parameter delvtrand. Each inverter, gate and NOR
-of the comparator gets a copy of its subcircuit, and each drv_tap instance of
-the front end a copy of drv_tap in a copy of the front end, so no two
-instances share a draw. That gives 400 devices a seed (80 in the replica
-slice, 16 in its reference, 85 in the comparator and its gates, 73 tail units
-in each tap), and the values are kept in ``seedNN/delvtrand.json``.
+of the comparator gets a copy of its subcircuit, and each tap instance of the
+front end (drv_tap, or drv_tap_side) a copy of its cell in a copy of the
+front end, so no two instances share a draw. That gives 400 devices a seed
+with the present front end (80 in the replica slice, 16 in its reference, 85
+in the comparator and its gates, 73 tail units in each tap), and the values
+are kept in ``seedNN/delvtrand.json``. The draws are made in that order, so a
+side tap placed as drv_tap_side, without the 42 fixed units, changes no value
+of the replica or the main tap.
 tail_dac, the muxes and the driver's pairs and gate switches keep nominal
 devices. Each seed then runs four steps:
 
 1. The front end at tail codes 0, 9, 18 and so on to 63, in one dc sweep as in
    the characterisation, for the replica level, the target and the driver's
    current.
-2. The comparator alone with its reference in both chop states. Three
-   staircases of 12, 1.5 and 0.25 mV steps, the first over 60 mV each way and
-   each later one centred on the last one's trip, find the trip to 0.25 mV in
-   39 strobes a chop state, and overdrives of 8 and 4 mV each way around the
-   trip give the latency. The first staircase spanned 120 mV while the
-   comparator had single devices. Its points are a part of that staircase's,
-   so the later stages are the same, and a trip beyond 60 mV (over twelve
-   times the present offset sigma) fails the run.
+2. The comparator alone with its reference in both chop states, one run
+   each. The search of the characterisation, on a 0.25 mV grid with moves
+   from 32 mV down, brackets the trip in nine decisions, and a trip beyond
+   63.75 mV (over thirteen times the offset sigma) fails the run. The search
+   then moves onto the middle of the bracket, and overdrives of 4 mV each way
+   around it are checked against their known answers.
 3. The logic's training on the model (``gialt.train``) with the seed's curve,
    target, offset and latency. The duty part is a neutral stand-in that only
    lets the duty step finish.
@@ -252,42 +303,48 @@ move of the code at the target (replica slice, reference, kickback), the loop
 error is the trained code against that code, and the driver error is the
 seed's own tail units at the trained code.
 
-Figures at ss on the present cells. The earlier run, ``signoff sim
-signoff/gialt.toml swing_mismatch --corner ss`` with three workers (folder
-``build/signoff/gialt.sim.swing_mismatch/spec``), and the present run with the
-seeds one after another (``build/swing/new_swing_mismatch_ss``, run by hand at
-the header and cells that signoff writes for this bench) give every figure of
-the table the same:
+Figures at ss on the present cells, from ``signoff sim signoff/gialt.toml
+swing_mismatch --corner ss`` with the staircases (``build/swing/b3_sm_ss``) and
+with the search (``build/swing/n2_sm_ss``):
 
-=============================== =================================
-Figure                          ss
-=============================== =================================
-launch_swing_min_vppd           0.3391 (seed 13, tail_code 23)
-launch_swing_nominal_vppd       0.3477 (nominal devices, code 27)
-launch_swing_mean_vppd          0.3509
-launch_swing_sigma_pct          1.38
-tail codes written              23 to 38
-swing_flags                     0
-comparator offset sigma         4.75 mV (largest 13.4 mV)
-target sigma                    5.1 mV (287.5 to 309.3 mV)
-replica error sigma             2.33% (-2.73 to +5.15%)
-largest driver error            2.3%
-comparator latency              0.131 ns at most
-=============================== =================================
+========================= ================================== ==================================
+Figure                    staircases                         search
+========================= ================================== ==================================
+launch_swing_min_vppd     0.339106 (seed 13, tail_code 23)   0.339149 (seed 13, tail_code 23)
+launch_swing_nominal_vppd 0.34773 (nominal devices, code 27) 0.34778 (nominal devices, code 27)
+launch_swing_mean_vppd    0.35085                            0.35091
+launch_swing_sigma_pct    1.379                              1.380
+tail codes written        23 to 38                           23 to 38, each seed's the same
+swing_flags               0                                  0
+comparator offset sigma   4.750 mV (largest 13.375 mV)       4.772 mV (largest 13.5 mV)
+target sigma              5.1 mV (287.5 to 309.3 mV)         5.1 mV (287.6 to 309.3 mV)
+replica error sigma       2.33% (-2.73 to +5.15%)            2.33% (-2.73 to +5.15%)
+largest driver error      2.3%                               2.3%
+comparator latency        0.131 ns at most                   0.121 ns at most
+========================= ================================== ==================================
 
 Both rows are met. Every seed's target lies on its curve, which spans 241.8 to
 330.8 mV at ss with nominal devices, and the nominal target is 296.0 mV. The
 worst seed 13 has a replica error of -2.7% and a driver error of -1.3%.
 
-The present run took 1,196 CPU seconds (20 minutes, load average 7 to 8.5 on
-8 cores) in 1,255 s of wall time: 656 s in the comparator runs, 402 s in the
-launch transients, 57 s in the seeds' sweeps and 42 s in the nominal runs.
-The earlier code and the present one, run side by side for the nominal runs
-and seeds 1 and 2 (``build/swing/old_sm2_ss`` and ``new_sm2b_ss``), took 287 and
-179 CPU seconds, with the same tail codes, trips and launch swings. The nominal
-sweep went from 103 to 10 s and a seed from about 76 to 66 s. The figures
-that follow the sampled curve moved by the rounding of the dc sweep's rows
-(the code at the target by 0.002, from 28.8906 to 28.8884 on seed 1).
+Of the 40 trip points, 36 are the same. Four moved by one 0.25 mV step (seeds
+1, 5 and 19 in chop 0, seed 9 in chop 1), which moved those seeds' targets by
+0.125 mV and their codes at the target by up to 0.10, and no seed's tail_code.
+Every launch swing rose by 0.04 to 0.06 mV. That move comes from the driver
+bench's launch deck, which changed in the same tree (no replica beside the
+driver, a 3 ps step limit and an earlier clock), and not from this bench:
+``driver.launch_swing`` on seed 13's netlists of the run before and its code
+23 gave 0.339149 Vppd, the value of the run after.
+
+The run with the search took 579 CPU seconds in 588 s (load average 6.3 to
+6.6 on 8 cores), against 1,293 CPU seconds in 1,311 s for the staircases at a
+load average rising from 0.4 to 6.3. Per seed it spent about 12 s in the two
+comparator runs (11 strobes each, against 39 in three runs each), 10 s
+in the launch transient and 3.4 s in the sweep, and 29 s went to the nominal
+runs. A launch run with 6-bit runs in place of 8 (and a 3 ps step limit) read
+seed 13 at 0.33860 Vppd against 0.33915, because the level still rises over
+the first 300 ps of the run as the mux tails settle, so the bench keeps the
+driver bench's launch run (``build/swing/x/l13_6_3e-12``, by hand).
 
 Launch swing missed at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,0 +1,89 @@
+.subckt drv_tap_side in_p in_n out_p out_n s0 s1 s2 s3 s4 ibias vdd vss
+
+* drv_tap's five segments without its fixed slice, for the pre and post taps. ngspice evaluates a
+* device with m=0 at every iteration, so the side taps leave the slice out rather than zero it.
+
+* segment 0, 1 unit
+Xswitch0 gate0 s0 ibias vdd vss drv_tap_side_switch
+Nseg0_p out_n in_p tail0 vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ 6 fins a unit
+Nseg0_n out_p in_n tail0 vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ matches its partner
+Nunit_s0_0 tail0 gate0 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ 24 fins hold 125 uA at about 0.34 V gate, saturated from about 0.15 V drain
+
+* segment 1, 2 units
+Xswitch1 gate1 s1 ibias vdd vss drv_tap_side_switch
+Nseg1_p out_n in_p tail1 vss nmos_slvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ 6 fins a unit
+Nseg1_n out_p in_n tail1 vss nmos_slvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ matches its partner
+Nunit_s1_0 tail1 gate1 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s1_1 tail1 gate1 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+
+* segment 2, 4 units
+Xswitch2 gate2 s2 ibias vdd vss drv_tap_side_switch
+Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ 6 fins a unit
+Nseg2_n out_p in_n tail2 vss nmos_slvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ matches its partner
+Nunit_s2_0 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s2_1 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s2_2 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s2_3 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+
+* segment 3, 8 units
+Xswitch3 gate3 s3 ibias vdd vss drv_tap_side_switch
+Nseg3_p out_n in_p tail3 vss nmos_slvt nfin=48 l=20n asej=6.72e-14 adej=6.72e-14 psej=4.992e-06 pdej=4.992e-06 $ 6 fins a unit
+Nseg3_n out_p in_n tail3 vss nmos_slvt nfin=48 l=20n asej=6.72e-14 adej=6.72e-14 psej=4.992e-06 pdej=4.992e-06 $ matches its partner
+Nunit_s3_0 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s3_1 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s3_2 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s3_3 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s3_4 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s3_5 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s3_6 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s3_7 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+
+* segment 4, 16 units
+Xswitch4 gate4 s4 ibias vdd vss drv_tap_side_switch
+Nseg4_p out_n in_p tail4 vss nmos_slvt nfin=96 l=20n asej=1.344e-13 adej=1.344e-13 psej=9.984e-06 pdej=9.984e-06 $ 6 fins a unit
+Nseg4_n out_p in_n tail4 vss nmos_slvt nfin=96 l=20n asej=1.344e-13 adej=1.344e-13 psej=9.984e-06 pdej=9.984e-06 $ matches its partner
+Nunit_s4_0 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_1 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_2 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_3 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_4 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_5 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_6 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_7 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_8 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_9 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_10 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_11 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_12 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_13 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_14 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+Nunit_s4_15 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
+
+* wire loads
+Cw_out_p out_p vss {0.15f*cap_scale*wire_scale}
+Cw_out_n out_n vss {0.15f*cap_scale*wire_scale}
+Cw_tail0 tail0 vss {0.15f*cap_scale*wire_scale}
+Cw_tail1 tail1 vss {0.15f*cap_scale*wire_scale}
+Cw_tail2 tail2 vss {0.15f*cap_scale*wire_scale}
+Cw_tail3 tail3 vss {0.15f*cap_scale*wire_scale}
+Cw_tail4 tail4 vss {0.15f*cap_scale*wire_scale}
+Cw_gate0 gate0 vss {0.15f*cap_scale*wire_scale}
+Cw_gate1 gate1 vss {0.15f*cap_scale*wire_scale}
+Cw_gate2 gate2 vss {0.15f*cap_scale*wire_scale}
+Cw_gate3 gate3 vss {0.15f*cap_scale*wire_scale}
+Cw_gate4 gate4 vss {0.15f*cap_scale*wire_scale}
+.ends
+
+* a copy of drv_tap_switch, because this file must stand alone and ngspice refuses a subcircuit
+* defined twice
+.subckt drv_tap_side_switch gate code ibias vdd vss
+
+* gate switches
+Npass gate code ibias vss nmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ static, carries no current once settled
+Noff gate code_n vss vss nmos_lvt nfin=2 l=20n asej=2.8e-15 adej=2.8e-15 psej=2.08e-07 pdej=2.08e-07 $ holds the gate at vss, static
+Ninv_p code_n code vdd vdd pmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ minimum, static code
+Ninv_n code_n code vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ minimum, static code
+
+* wire loads
+Cw_code_n code_n vss {0.15f*cap_scale*wire_scale}
+.ends
