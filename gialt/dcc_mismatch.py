@@ -295,30 +295,9 @@ def seed_offsets(trials, supply):
             "offset_mv": (straight + swapped) / 2, "chopped_mv": (straight - swapped) / 2}
 
 
-RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
-
-
-def log_failures(log):
-    """Failure lines of an ngspice log, where a singular matrix that stepping then resolved is no failure.
-
-    The operating point of a trial can start singular at the comparator's set-reset latch, whose two
-    states are both solutions; ngspice then finds it by gmin stepping, and the trial is sound.
-    """
-    lines = log.splitlines()
-    failures = []
-    for index, line in enumerate(lines):
-        if not spice.FAILURE.search(line):
-            continue
-        following = " ".join(lines[index + 1:index + 6])
-        if "singular matrix" in line.lower() and RECOVERED.search(following) and "failed" not in following.lower():
-            continue
-        failures.append(line.strip())
-    return failures
-
-
 def run_deck(folder, name, text):
-    """As spice.run, but with the log judged by log_failures."""
-    return spice.run(folder, name, text, judge=log_failures)
+    """As spice.run, with a singular matrix that stepping resolved taken as sound."""
+    return spice.run(folder, name, text, judge=spice.recovered)
 
 
 def run_seed(header, netlist_text, devices, seed, folder):

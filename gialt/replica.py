@@ -361,7 +361,7 @@ def characterise(header, netlist, folder):
     """The swing part of the model parameters at the header's corner."""
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    report = spice.run(folder, "sweep", sweep_deck(header, netlist))
+    report = spice.run(folder, "sweep", sweep_deck(header, netlist), judge=spice.recovered)
     sweep = parse_sweep(report)
     targets = sweep["target_mv"]
     if np.ptp(targets) > 0.01:

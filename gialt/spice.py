@@ -9,6 +9,7 @@ CONFIG = "signoff/gialt.toml"
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix"
                      r"|measure.*failed|failed to converge", re.I)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
 
 
 def run(folder, name, text, outputs=(), judge=None):
@@ -34,6 +35,25 @@ def run(folder, name, text, outputs=(), judge=None):
         raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:3]}"
                            f"{' missing ' + ', '.join(missing) if missing else ''}; see {log}")
     return report
+
+
+def recovered(log):
+    """Failure lines of an ngspice log, where a singular matrix that stepping then resolved is no failure.
+
+    An operating point can start singular where a latch's two states are both solutions, or where an
+    off device leaves a node without conductance; ngspice then finds it by gmin stepping, and the run
+    is sound.
+    """
+    lines = log.splitlines()
+    failures = []
+    for index, line in enumerate(lines):
+        if not FAILURE.search(line):
+            continue
+        following = " ".join(lines[index + 1:index + 6])
+        if "singular matrix" in line.lower() and RECOVERED.search(following) and "failed" not in following.lower():
+            continue
+        failures.append(line.strip())
+    return failures
 
 
 def signoff_sim_line(benches, corners, cores, defines=()):

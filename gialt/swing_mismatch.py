@@ -313,7 +313,7 @@ def comparator_trip(header, netlist, folder, target_v, supply, chop):
 # one seed
 
 def sampled_curve(header, cells, frontend, folder):
-    report = spice.run(folder, "sweep", replica.sweep_deck(header, cells, frontend, SAMPLED_STEP))
+    report = spice.run(folder, "sweep", replica.sweep_deck(header, cells, frontend, SAMPLED_STEP), judge=spice.recovered)
     sampled = replica.parse_sweep(report, SAMPLED_CODES)
     if np.ptp(sampled["target_mv"]) > 0.01:
         raise MeasureError(f"target moved by {np.ptp(sampled['target_mv']):.3f} mV across the sweep")
@@ -424,7 +424,7 @@ def error_split(record, nominal, current_ma):
 def run_nominal(header, netlist, folder):
     """The corner's nominal curve and path time constant, which every seed's model takes from here."""
     folder = Path(folder)
-    sweep = replica.parse_sweep(spice.run(folder, "sweep", replica.sweep_deck(header, netlist)))
+    sweep = replica.parse_sweep(spice.run(folder, "sweep", replica.sweep_deck(header, netlist), judge=spice.recovered))
     tau_ns = replica.step_tau(header, netlist, folder / "step")
     nominal = {"swing_mv": [float(value) for value in sweep["swing_mv"]],
                "current_ma": [float(value) for value in sweep["current_ma"]],

@@ -203,28 +203,6 @@ def test_a_trace_without_the_duty_loop_raises():
         dcc_mismatch.end_code_states([{"loop": "swing", "chop": 0, "code": 32, "bit": 1}])
 
 
-# seed log
-RECOVERED = """Using SPARSE 1.3 as Direct Linear Solver
-Warning: singular matrix:  check nodes n.xdetector.xcomparator.nclear_na#t and xdetector.xcomparator.held
-
-Note: Starting dynamic gmin stepping
-Note: Dynamic gmin stepping completed
-"""
-
-
-def test_a_singular_start_that_gmin_stepping_resolves_is_no_failure():
-    assert dcc_mismatch.log_failures(RECOVERED) == []
-
-
-@pytest.mark.parametrize("log", [
-    RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
-    RECOVERED + "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n",
-    "Error: no such vector held\n",
-])
-def test_other_log_failures_remain(log):
-    assert dcc_mismatch.log_failures(log)
-
-
 # the seed's offsets in the model
 def test_the_model_gives_back_the_offset_of_each_chop_state():
     nominal = plant_params(json.loads((CASES / "plant_tt.json").read_text()), 0.45)

@@ -80,3 +80,39 @@ def test_signoff_sim_line_log_and_exit(tmp_path, monkeypatch):
     assert lines[0] == (f"signoff sim signoff/gialt.toml lane dcc --corner tt,ff -j 2 -D wire_loads=a.sp "
                         f"--out {tmp_path / 'out'}")
     assert lines[1:] == [f"ran in {spice.ROOT}", "complaint"]
+
+
+# logs of a singular start
+RECOVERED = """Using SPARSE 1.3 as Direct Linear Solver
+Warning: singular matrix:  check nodes n.xdetector.xcomparator.nclear_na#t and xdetector.xcomparator.held
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_a_singular_start_that_gmin_stepping_resolves_is_no_failure():
+    assert spice.recovered(RECOVERED) == []
+
+
+@pytest.mark.parametrize("log", [
+    RECOVERED.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed"),
+    RECOVERED + "doAnalyses: TRAN:  Timestep too small; time = 1e-10\n",
+    "Error: no such vector held\n",
+])
+def test_other_log_failures_remain(log):
+    assert spice.recovered(log)
+
+
+
+SWEEP = """Using SPARSE 1.3 as Direct Linear Solver
+Warning: singular matrix:  check node n.xfe.xpre_tap.nunit_s4_11#t
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 8
+"""
+
+
+def test_a_sweep_point_that_gmin_stepping_resolves_is_no_failure():
+    assert spice.recovered(SWEEP) == []
+    assert spice.recovered(SWEEP.replace("Note: Dynamic gmin stepping completed\n", "")) != []
