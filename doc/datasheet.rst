@@ -419,8 +419,8 @@ with its reason.
 
 The pending list also holds items that are not rows. The model bench does not
 measure the serialiser's blocks (they reach the model only through the lane),
-CI takes 81 minutes on 8 cores against 40, the replica and tail_dac draw
-about 1.44 mW at tt against the plan's 0.8 mW, and three crossed corners of
+the corrector's curve reads the duty error at ff about 0.045 ps under a 1 ps
+run, the replica and tail_dac draw about 1.44 mW at tt against the plan's 0.8 mW, and three crossed corners of
 res_scale and cap_scale miss a block's own figure (the cml_mux time constant at
 ff with both high, the cml_mux swing and the replica's range at ss with both
 low). The duty detector was not run at the crossed corners.
@@ -429,7 +429,7 @@ Codes found
 ~~~~~~~~~~~
 
 The logic found these codes on the model of each corner in the CI run of commit
-ed2e13b, and the transistor lane of that run ran with them (schematic, wire
+20a0d23, and the transistor lane of that run ran with them (schematic, wire
 loads doubled).
 
 .. list-table::
@@ -465,7 +465,7 @@ Eye at the bench receiver
 
    Far-end differential waveform folded on two UI at tt (schematic, wire loads
    doubled, codes of the logic), over the two compared PRBS-7 periods. Bench
-   lane in the CI run of commit 021c960, plotted by ``python -m gialt.eye_plot``.
+   lane in the CI run of commit 20a0d23, plotted by ``python -m gialt.eye_plot``.
 
 .. figure:: img/eye_ss.png
 
@@ -481,8 +481,8 @@ Eye at the bench receiver
    1e-9 and 1e-12, with 0.5 ps rms jitter and 1 mV rms noise, through the 1 m
    channel. The pulse record is the one that bench lane left at tt in the same
    CI run (its ``model/pulses_1m`` folder), plotted by ``python -m
-   gialt.datasheet_plots contour``. The 1e-12 contour opens 51.4 mVppd and
-   0.617 UI, which is the model bench's eye_height_1e12 figure in that run.
+   gialt.datasheet_plots contour``. The 1e-12 contour opens 51.8 mVppd and
+   0.621 UI, which is the model bench's eye_height_1e12 figure in that run.
 
 Training
 --------
@@ -492,7 +492,7 @@ Training
    dcc_code and tail_code at each comparison of the logic's bring-up at tt, on
    the model built from the corner's own block runs (RTL in Icarus under
    cocotb, model plant). The markers give the chop state and the dashed line
-   the code written. Bench lane in the CI run of commit 021c960 (its
+   the code written. Bench lane in the CI run of commit 20a0d23 (its
    ``train_1m/result.json``, whose trace ``verif/harness.py`` records), plotted
    by ``python -m gialt.datasheet_plots training``.
 

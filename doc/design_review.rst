@@ -168,7 +168,7 @@ Only the finding on CI's time is covered so far. B1 to B8 (the final muxes' swin
    * - B9
      - CI took 95 minutes of its 120 on a clean clone, with load averages of 18 to 22 on 8 cores: the lanes started 18 to 26 minutes in, and the mismatch benches ran three simulations each on one core's share.
      - serious
-     - The locked rows list the longest benches first. Every bench run runs one simulation at a time. The lane and model benches train on a short corrector curve that gives the same codes, and the lane joins its charged channel to the pads once the near end has settled, so its window opens at 11.02 ns in place of 20.17 ns. Each fault reruns a short bench.
+     - The locked rows list the longest benches first. Every bench run runs one simulation at a time. The lane and model benches train on a short corrector curve that gives the same codes, and the lane joins its charged channel to the pads once the near end has settled, so its window opens at 11.02 ns in place of 20.17 ns. The lane's transistors stop once the last compared bit has left the pads and the far end comes from the channel alone. The block runs, the driver bench, the pulse runs and the flow are shorter, and each fault reruns a short bench. CI's run of commit 20a0d23 took 33.9 minutes (rows 18.8, faults 12.8), each lane 16.8 to 18.4.
      - CI's own run, recorded in the design note CI runs and bench time with each bench's wall and CPU time and start. No test holds CI's time.
 
 The changed plan, reviewed again
@@ -188,6 +188,6 @@ Only P2 is covered so far. P1, P3, P4 and P5 stand in the open items with the cr
    * - P2
      - The CPU table did not close: the built CI's benches added to 284 CPU minutes, 35.5 minutes on 8 cores if packed perfectly, before the crossed rows and PyBERT.
      - serious
-     - A budget column that closes, seeds one after another, one run a core, each lane within 25 minutes of wall time and the faults within 15.
+     - A budget column that closes, seeds one after another, one run a core, each lane within 25 minutes of wall time and the faults within 15. In CI's run of commit 20a0d23 the rows' bench runs took 121.6 CPU minutes, every bench within its line of the table.
      - CI's own run, recorded in the design note CI runs and bench time against the CPU table of Gialt architecture (Budgets).
 

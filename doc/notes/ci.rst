@@ -5,8 +5,92 @@ signoff starts the bench runs in the order of the rows, one a core on the machin
 
 The table of a run is written by ``python -m gialt.ci_times table build/signoff/gialt --cpu FILE``. A run's start and end are the file times of its ``command.log.cmd`` and ``command.log``, counted from the first start. Its CPU time is the sum over every process whose environment names the run folder in SIGNOFF_DIR, read from /proc once a second by ``python -m gialt.ci_times sample FILE`` while CI runs. A process loses the last second before it ends, and one that lives less than a second is missed.
 
+CI run of commit 20a0d23
+------------------------
+
+``.ci/run`` on a clean clone with an empty HOME ended with exit code 0 and SIGNOFF OPEN in 33.9 minutes on this machine's 8 cores: 2.3 minutes of set-up (the venv, pytest, the channel and the logic's synthesis), 18.8 minutes of rows and 12.8 minutes of faults. 35 of 36 rows are met, with dcc_narrowest_phase still unmet as before, the power table is printed as the stretch rows power_driver to power_calibration, and the four planted faults are caught. The table gives every bench run, counted from the start of the rows, with its CPU time from the sampler (schematic runs, and the flow's layout).
+
+============================================================ =========== ========== =========
+Run                                                          Start (min) Wall (min) CPU (min)
+============================================================ =========== ========== =========
+spec/flow/tt                                                 0.0         9.9        16.4
+spec/dcc/ss_clk_duty_0.45                                    0.0         3.9        3.6
+spec/dcc/tt_clk_duty_0.45                                    0.0         4.3        4.0
+spec/dcc/tt_clk_duty_0.55                                    0.0         4.2        3.9
+spec/lane/ss                                                 0.0         16.8       15.7
+spec/lane/ff                                                 0.0         18.4       17.1
+spec/lane/tt                                                 0.0         17.2       16.0
+spec/model/tt                                                0.0         5.0        4.6
+spec/dcc/ss_clk_duty_0.55                                    3.9         4.6        3.6
+spec/dcc/ff_clk_duty_0.45                                    4.2         4.6        3.8
+spec/dcc/ff_clk_duty_0.55                                    4.3         4.8        3.9
+spec/dcc_mismatch/tt                                         5.0         11.4       10.0
+spec/driver/tt                                               8.5         3.8        3.5
+spec/driver/ss                                               8.9         3.5        3.4
+spec/driver/ff                                               9.1         3.9        3.8
+spec/driver_rl/tt                                            9.9         0.5        0.4
+spec/driver_rl/ss                                            10.4        0.4        0.4
+spec/driver_rl/ff                                            10.8        0.7        0.7
+spec/swing_mismatch/ss                                       11.6        7.2        6.3
+spec/logic/tt                                                12.3        0.5        0.5
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.55 18.8        3.8        3.7
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.45 18.8        3.3        3.2
+faults/fault_main_tap_not_reduced/run/spec/logic/tt          18.8        0.5        0.5
+faults/fault_layout/run/spec/flow/tt                         18.8        7.1        13.6
+faults/fault_swapped_tap_polarity/run/spec/model/tt          18.8        3.6        3.5
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.45 22.2        3.5        3.4
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.55 22.7        4.2        4.1
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.45 25.7        3.7        3.6
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.55 26.9        4.7        4.6
+============================================================ =========== ========== =========
+
+The bench runs of the rows took 121.6 CPU minutes and those of the faults 40.2. Against the CPU table of Gialt architecture (Budgets), in CI's own minutes:
+
+============================ ====================== ============
+Bench                        CPU minutes, this run  Budget
+============================ ====================== ============
+lane, 3 corners              48.8                   60
+model                        4.6                    15
+dcc, 6 runs                  22.8                   30
+dcc_mismatch                 10.0                   12
+swing_mismatch               6.3                    12
+driver and driver_rl         12.2                   15
+logic and flow               16.9                   30
+============================ ====================== ============
+
+Each lane measured its blocks, trained and took its pulses in 3.7 to 4.2 minutes, and its transistors ran 20.93 ns in 13 to 14 minutes (742 CPU s at tt, about 35 CPU s a ns at a load of 6 to 8), so each lane took 16.8 to 18.4 minutes, within 25. The logic found the same codes as in the run of ed2e13b at every corner: dcc_code 66, 66 and 65 and tail_code 29, 27 and 39 in the lanes, and dcc_code 92/39, 91/40 and 91/39 in the dcc runs. Every row figure is that run's or moved as the design notes of each block record; the largest moves are the model's eye at 1e-12 (51.40 to 51.77 mVppd, a later first pulse window), the flow's slacks (setup 18.47 to 19.96 ps, hold 10.55 to 11.16 ps, the router's schedule) and settle_mv at tt (0.43 to 0.38 mV, the far end from the channel alone). In the faults, signoff ran fault_dcc_code_reversed's six dcc runs two at a time in three rounds of about 4 minutes, and the flow of fault_layout took 7.1 minutes beside them. No time-out is under twice the wall time of its bench in this run.
+
+A CI run that failed on a swing_mismatch seed
+---------------------------------------------
+
+CI's run of commit 6fba325 ended SIGNOFF FAIL after 31.3 minutes (rows 16.6, faults 11.9), with the four faults caught and every row met but the two of swing_mismatch. Its seed 18 stopped the bench: the replica's dc sweep met a singular matrix at the thermal node of an off tail unit of the pre tap, gmin stepping resolved it, and the bench's log check took the warning as a failure. The side taps had become drv_tap_side in that commit, and no hand run of swing_mismatch had used them. The replica's sweeps now take a singular matrix that gmin stepping resolved as sound, as the dcc_mismatch seeds already did (``gialt.spice.recovered``), and swing_mismatch at ss then met both rows with the worst seed at 0.33911 Vppd in 7.2 CPU minutes (``build/lead/sm_ss``). The run's other bench times are within 2 minutes of the table above.
+
+Changes for CI's time
+---------------------
+
+The CI run of commit c4aad31 took 95 minutes: rows 63 and faults 29, with the lanes starting 18 to 26 minutes in behind shorter benches and the mismatch benches running three simulations each on one core's share. The run of ed2e13b took 80.8 minutes after the first set of changes, and the run of 20a0d23 33.9 minutes after the second.
+
+First set (ed2e13b):
+
+- The locked rows list the longest benches first (lanes, model, flow, dcc, dcc_mismatch, driver, driver_rl, swing_mismatch, logic).
+- Every bench run runs one simulation at a time, and the seeds of dcc_mismatch and swing_mismatch run one after another.
+- The lane, model, dcc and dcc_mismatch benches train on a short corrector curve: every eighth code and 127, then every code within two codes of where the chopped loop's decision turns. A training that compared an interpolated code near a turn fails its bench (design notes of dcc).
+- The lane joins its charged channel to the pads 4.5 ns after power-up, so its window opens at 11.02 ns in place of 20.17 ns.
+
+Second set (20a0d23), where a profile of the lane deck showed 85% of ngspice's time in device evaluation:
+
+- The lane's transistors stop once the last compared bit has left the pads (20.93 ns in place of 26.90 ns), and a run of the channel and receiver alone, driven by the pads' recorded waveform, gives the far end (design notes of the lane deck).
+- The detector's and the replica's comparators find their trip points in fewer strobes, the replica in one transient whose levels follow the decisions, and the detector's step and path runs are shorter (design notes of duty_det and the replica).
+- The corrector's decks start their codes at 0.5 ns, and the narrowest-phase sweep runs on the clock path alone, with the four codes of its narrowest phases run again with every load of the lane in place (design notes of dcc).
+- dcc_mismatch measures its nominal detector once for both input duties and runs one fine pass for every seed's rest.
+- The pulse runs take a 2.5 ps step and 401 ac points, the driver bench leaves the replica out of its front end, and the pre and post taps are drv_tap_side, drv_tap without its fixed slice, so no device with m=0 is evaluated (design notes of the link model, the driver and drv_tap).
+- The flow reads Liberty without internal power tables and routes with a schedule whose first two repair iterations rip up only the nets of a violation (design notes of the logic flow).
+- The faults are unchanged: fault_swapped_tap_polarity reruns the model bench at tt, fault_dcc_code_reversed the six dcc runs, fault_main_tap_not_reduced the logic bench and fault_layout the flow.
+
 CI run of commit ed2e13b
 ------------------------
+
+This run is the first set of changes below.
 
 ``.ci/run`` on a clean clone with an empty HOME ended with exit code 0 and SIGNOFF OPEN in 80.8 minutes on this machine's 8 cores: 3.3 minutes of set-up (the venv, pytest, the channel and the logic's synthesis), 51.8 minutes of rows and 25.8 minutes of faults. The rows are those of the run before it, 35 of 36 met, with dcc_narrowest_phase still unmet, the power table printed as the stretch rows power_driver to power_calibration, and the four planted faults caught. The whole run used 332 CPU minutes, against 502 for the run of c4aad31. The table gives every bench run, counted from the start of the rows, with its CPU time from the sampler (schematic runs, and the flow's layout).
 
@@ -44,7 +128,7 @@ faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.45 67.3        8.3    
 faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.55 68.7        8.8        8.7
 ============================================================ =========== ========== =========
 
-What still takes the time:
+What took the time in that run:
 
 - The faults took 25.8 minutes, against 15. signoff ran the six dcc runs of fault_dcc_code_reversed two at a time, in three rounds of about 8 minutes, while the other three faults ran beside the first round (the flow in 12.8 minutes).
 - The rows ended with swing_mismatch, which started 26.0 minutes in, behind the driver and driver_rl runs of the locked order, and took 25.8 minutes alone on the machine (22.8 CPU minutes, against 12).
@@ -52,18 +136,6 @@ What still takes the time:
 - Every bench run took more CPU time than the CPU table of Gialt architecture (Budgets) gives it, and more than the same bench run by hand at a lower load: the dcc runs 7.4 to 8.3 CPU minutes (5 in the table, 5.9 to 7.2 by hand), the driver 10.5 to 11.4 (5 with driver_rl), the model 8.0 (5), dcc_mismatch 18.3 (12, 14.4 by hand). The flow ran three threads for 25.8 CPU minutes, so the machine carried a load of 9 to 10 for the first 18 minutes.
 - The rows' CPU time comes to about 245 minutes, against about 175 in the CPU table without the crossed rows.
 
-
-Changes for CI's time
----------------------
-
-The CI run of commit c4aad31 took 95 minutes: rows 63 and faults 29, with the lanes starting 18 to 26 minutes in behind shorter benches and the mismatch benches running three simulations each on one core's share.
-
-- The locked rows now list the longest benches first (lanes, model, flow, dcc, dcc_mismatch, driver, driver_rl, swing_mismatch, logic).
-- Every bench run runs one simulation at a time: the lane's and model's block runs (corrector, detector, replica) one after another, the corrector's sweeps in one run in place of two parts side by side, the driver's 23 settings in one deck, and the seeds of dcc_mismatch and swing_mismatch one after another (their ``--workers 3`` is gone).
-- The lane, model, dcc and dcc_mismatch benches train on a short corrector curve: every eighth code and 127, then every code within two codes of where the chopped loop's decision turns, with the rest interpolated. The logic found the same dcc_code on it as on the curve of every code at every corner, for the lane (50% input), the dcc bench (45% and 55%) and every seed of dcc_mismatch, and a training that compared an interpolated code near a turn fails its bench (design notes of dcc).
-- The lane joins its charged channel to the pads 4.5 ns after power-up, so no power-up wave travels the line, and its window opens at 11.02 ns in place of 20.17 ns. The transient ends at 26.90 ns in place of 36.17 ns (design notes of the lane deck).
-- The replica's sweep is one dc sweep, its comparator runs a coarse then a fine staircase, the pulse runs take a 2 ps step with a shape-preserving resampling, and the stock flow of the logic loads one Liberty file in the steps that time nothing, reuses global routing's pin access and runs on a 31 um die (design notes of the replica, the link model and the logic flow). Every row figure is unchanged, or moved as those notes record.
-- The faults are unchanged, and each reruns a row of a bench that is now short: fault_swapped_tap_polarity the model bench at tt, fault_dcc_code_reversed the six dcc runs, fault_main_tap_not_reduced the logic bench and fault_layout the flow.
 
 A CI run that failed on a time-out margin
 -----------------------------------------
@@ -74,6 +146,6 @@ Commits 9ebc5bc and 8f7f084 changed nothing that CI's rows run: the generated da
 
 Cause: each time-out had been set near the wall time that a bench took when it was written, before the lanes, the flow and the mismatch benches ran side by side. Beside them the lane's corrector sweep and its 36 ns transient run slower: the lane at tt took 43 minutes in CI against about 30 when run alone.
 
-Fix: every time-out is now about twice the longest wall time that its bench took in CI's run of 021c960: lane 90 minutes, flow 60, dcc, dcc_mismatch, swing_mismatch and model 40, driver 30. No deck, row or limit changed. The lane's wall time itself is the open item bench_cpu.
+Fix: every time-out is now about twice the longest wall time that its bench took in CI's run of 021c960: lane 90 minutes, flow 60, dcc, dcc_mismatch, swing_mismatch and model 40, driver 30. No deck, row or limit changed. The lane's wall time itself stood as the open item bench_cpu until the run of 20a0d23.
 
 CI's run of commit c4aad31, which holds this fix, passed on this machine in 5696 s (rows 3794 s, faults 1749 s), SIGNOFF OPEN with the same values.csv, line for line, as the run of 021c960. In it the lane at tt took 44 minutes and the driver at ff 14, each of which the old time-outs would have left with a minute to spare.

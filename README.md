@@ -23,11 +23,11 @@ The lane trains itself. After rst_n the logic (`rtl/`, SystemVerilog on clk2g) r
 
 ## Results
 
-Each lane run first measures the corner's own blocks, one simulation after another (the duty detector, the corrector's curve from every eighth code and every code where the duty loop can come to rest, the replica's curve and its path's time constant), builds the model from them, lets the logic find the codes on that model in Icarus under cocotb, and then runs the whole transistor lane with the codes found. The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared: 254, two PRBS-7 periods, in a window that opens once the near end has settled and crossed the channel. The channel and the bench receiver start charged to the pads' settled common mode, and the channel is joined to the pads 4.5 ns after power-up, so no power-up wave travels the line, and the window opens at 11.02 ns.
+Each lane run first measures the corner's own blocks, one simulation after another (the duty detector, the corrector's curve from every eighth code and every code where the duty loop can come to rest, the replica's curve and its path's time constant), builds the model from them, lets the logic find the codes on that model in Icarus under cocotb, and then runs the whole transistor lane with the codes found. The lane carries PRBS-7 through the pads, the 1 m channel model and the bench receiver with every block of its data path and clock path as transistors. A transient run proves no low error rate, and ngspice's devices are silent in transient, so the lane reports how many bits it compared: 254, two PRBS-7 periods, in a window that opens once the near end has settled and crossed the channel. The channel and the bench receiver start charged to the pads' settled common mode, and the channel is joined to the pads 4.5 ns after power-up, so no power-up wave travels the line, and the window opens at 11.02 ns. The transistors run until the last compared bit has left the pads (20.93 ns), and a second run of the channel and receiver alone, driven by the pads' recorded waveform, gives the far end to 26.90 ns.
 
 Every row of the specification, with its figure at each corner, the run that made it and whether it comes from the model, the schematic or a layout, is in the datasheet (`doc/datasheet.rst`), whose row tables `make datasheet` writes from a whole sign-off run. The tables below are a summary.
 
-Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit ed2e13b, which ended SIGNOFF OPEN with the four planted faults caught.
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit 20a0d23, which ended SIGNOFF OPEN with the four planted faults caught.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -36,38 +36,38 @@ Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the s
 | eye height at the bench receiver (mVppd) | 81.9 | 65.4 | 92.0 | 40 or more |
 | eye width (UI) | 0.875 | 0.875 | 0.875 | 0.5 or more |
 | energy (pJ/bit), a row at tt only | 0.81 | 0.64 | 1.06 | 1.9 or less at tt (stretch 1.2) |
-| statistical model's PRBS-7 eye against the lane, height (%) | 4.0 | 2.3 | 5.3 | 20 or less (model) |
+| statistical model's PRBS-7 eye against the lane, height (%) | 3.8 | 1.0 | 5.2 | 20 or less (model) |
 | statistical model's PRBS-7 eye against the lane, width (%) | 0.0 | 0.0 | 1.8 | 20 or less (model) |
 | IBIS-AMI model's PRBS-7 eye against the lane, height (%) | 6.5 | 14.3 | 3.7 | 20 or less (model) |
 | IBIS-AMI model's PRBS-7 eye against the lane, width (%) | 1.8 | 1.8 | 1.8 | 20 or less (model) |
-| largest difference between the two compared periods (mV) | 0.43 | 0.39 | 0.83 | 2 or less (own row) |
-| tail current against the swing loop's aim (%) | 0.63 | 0.72 | 0.38 | 3 or less (own row) |
+| largest difference between the two compared periods (mV) | 0.38 | 0.40 | 0.83 | 2 or less (own row) |
+| tail current against the swing loop's aim (%) | 0.57 | 0.56 | 0.33 | 3 or less (own row) |
 | 4:2 to tap-latch crossing margin (ps) | 33.6 | 46.3 | 24.6 | 10 or more (own row) |
 | CML mux output time constant (ps), bench cml_mux | 7.70 | 9.77 | 6.64 | 10 or less (own row) |
 
-Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The lane feeds five block groups from supplies of their own, and the energy is the sum of their power over the compared window (same CI run, schematic):
+Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The lane feeds five block groups from supplies of their own, and the energy is the sum of their power while the compared bits leave the driver (same CI run, schematic):
 
 | Group power (mW) | tt | ss | ff |
 |---|---|---|---|
-| driver taps, loads and pads | 5.62 | 4.65 | 7.00 |
+| driver taps, loads and pads | 5.62 | 4.64 | 7.00 |
 | final CML muxes | 4.31 | 3.00 | 6.06 |
 | clock receiver, corrector and buffers | 1.10 | 0.92 | 1.37 |
 | reset synchroniser, dividers, DDR muxes and tap latches | 0.26 | 0.21 | 0.31 |
 | duty detector, tail_dac, replica and reference | 1.74 | 1.43 | 2.15 |
-| sum | 13.03 | 10.21 | 16.90 |
+| sum | 13.03 | 10.20 | 16.90 |
  The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern. The IBIS-AMI rows take the corner's column of `ibis/gialt.ibs` and the C++ transmitter with the trained taps through the same channel, in pyibis-ami, and measure the eye in the same way. That eye reads 4 to 14% above the transistors, because one C_comp can't hold the driver's port admittance below about 3 GHz (doc/notes/ami.rst).
 
-The logic goes through the stock OpenROAD flow of the asap7 platform (bench `flow`, layout, same CI run): 3,228 cells on a 31.0 µm square die, 18.47 ps worst setup slack and 10.55 ps worst hold slack over the slow and fast corners with a measured 5.000% derate, and 0 route violations (doc/notes/flow.rst).
+The logic goes through the stock OpenROAD flow of the asap7 platform (bench `flow`, layout, same CI run): 3,228 cells on a 31.0 µm square die, 19.96 ps worst setup slack and 11.16 ps worst hold slack over the slow and fast corners with a measured 5.000% derate, and 0 route violations (doc/notes/flow.rst).
 
 The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. It gives 0 failures, 16 cases passed, the unreachable input duty flagged, and 0 unknown output bits after reset. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
 
-The model bench (model) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 51.4 mVppd at tt on the 1 m channel (limit 30) and 21.5 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
+The model bench (model) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 51.8 mVppd at tt on the 1 m channel (limit 30) and 21.9 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
 
-The dcc bench (schematic, same CI run) measures the duty detector at its corner with the detector loading clk8g and the corrector's curve at every code where the duty loop can come to rest (every eighth code elsewhere), trains the logic's duty loop on them, and then simulates the code found with the transistor detector in place. A second run steps through every code at 35% or 65% input for the narrowest phase.
+The dcc bench (schematic, same CI run) measures the duty detector at its corner with the detector loading clk8g and the corrector's curve at every code where the duty loop can come to rest (every eighth code elsewhere), trains the logic's duty loop on them, and then simulates the code found with the transistor detector in place. A second run steps through every code at 35% or 65% input for the narrowest phase, on the clock path alone, and runs the four codes of the narrowest phases again with every load of the lane in place to see that none loses a pulse.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| duty error after training, 45% / 55% input (ps) | 0.13 / 0.03 | 0.01 / 0.07 | 0.11 / 0.08 | 2 or less |
+| duty error after training, 45% / 55% input (ps) | 0.13 / 0.03 | 0.01 / 0.07 | 0.10 / 0.08 | 2 or less |
 | codes found, 45% / 55% input | 92 / 39 | 91 / 40 | 91 / 39 | |
 | detector time constant (ns) | 8.0 | 10.1 | 6.1 | 5 or more (architecture) |
 | narrowest corrector output phase over every code, 35% / 65% input (ps) | 28.3 / 29.0 | 35.2 / 33.9 | 27.5 / 28.6 | 30 or more (own row), **unmet** |
@@ -82,8 +82,8 @@ The driver bench (schematic, same CI run) measures the corner's replica, lets th
 | launch swing with taps off (Vppd) | 0.397 | 0.348 | 0.435 | 0.32 or more |
 | de-emphasis at post 22 (dB) | 9.83 | 9.62 | 9.87 | 9.0 or more |
 | largest step between adjacent settings (dB) | 0.831 | 0.827 | 0.831 | 1.0 or less |
-| de-emphasis with taps off (dB) | 0.054 | 0.138 | 0.119 | 0.5 or less |
-| return loss, worst from 10 MHz to 8 GHz (dB), worst at 8 GHz | 10.84 | 10.35 | 11.10 | 8.0 or more |
+| de-emphasis with taps off (dB) | 0.055 | 0.138 | 0.120 | 0.5 or less |
+| return loss, worst from 10 MHz to 8 GHz (dB), worst at 8 GHz | 10.84 | 10.35 | 11.09 | 8.0 or more |
 
 The mismatch benches (schematic, same CI run) draw a 15 mV sigma threshold offset for every device concerned from 20 fixed seeds, measure each seed in one short run, and close the logic's chopped loop on the model with that seed's figures.
 
@@ -103,7 +103,7 @@ Every wire load in the final muxes and the driver is doubled in place of a layou
 
 Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-CI takes 81 minutes on a clean clone on 8 cores (set-up 3, rows 52, faults 26), against the 40 that the plan asks, and its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes take 33 to 36 minutes each, against 25. These misses stand in the open items as bench_cpu.
+CI takes 34 minutes on a clean clone on 8 cores (set-up 2.3, rows 18.8, faults 12.8), within the 40 that the plan asks, and its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes take 17 to 18 minutes each, within 25.
 
 ## Use
 
