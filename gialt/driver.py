@@ -11,6 +11,7 @@ import numpy as np
 
 from gialt import bench, measure, replica, spice
 from gialt.measure import MeasureError
+from gialt.netlist import without_instance
 from model import plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,33 +110,10 @@ def bench_frontend(frontend=FRONTEND):
 
     The replica only loads ibias in the driver's decks, and its 181 devices were 40% of the deck.
     """
-    lines = Path(frontend).read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+frontend\s", line)]
-    if len(starts) != 1:
-        raise MeasureError(f"{frontend} holds {len(starts)} subcircuits frontend, not 1")
-    ends = [index for index in range(starts[0], len(lines)) if re.match(r"(?i)\.ends\b", lines[index])]
-    if not ends:
-        raise MeasureError(f"subcircuit frontend in {frontend} has no .ends")
-    body = lines[starts[0]:ends[0] + 1]
-    body[0] = re.sub(r"(?i)^\.subckt\s+frontend\s", ".subckt frontend_bench ", body[0])
-
-    statements = []
-    for line in body:
-        if line.startswith("+") and statements:
-            statements[-1].append(line)
-        else:
-            statements.append([line])
-    kept, dropped = [], 0
-    for statement in statements:
-        words = " ".join(line.lstrip("+").split("$")[0] for line in statement).split()
-        cells = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
-        if words and words[0][0] in "Xx" and cells and cells[-1].lower() == "replica":
-            dropped += 1
-        else:
-            kept += statement
-    if dropped != 1:
-        raise MeasureError(f"subcircuit frontend in {frontend} places the replica {dropped} times, not once")
-    return kept
+    _, _, kept = without_instance(Path(frontend).read_text().splitlines(), "frontend", "replica")
+    lines = [line for statement in kept for line in statement]
+    lines[0] = re.sub(r"(?i)^\.subckt\s+frontend\s", ".subckt frontend_bench ", lines[0])
+    return lines
 
 
 def frontend_ports(frontend=FRONTEND):

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from gialt import driver, replica, spice, train
+from gialt.netlist import NetlistError, code_of, instance_cell, statement_words, statements, subckt_blocks
 from gialt.measure import MeasureError
 from model import plant
 
@@ -38,66 +39,7 @@ SEARCH_GRID_MV = 0.25
 SEARCH_MOVES = 8
 LATENCY_OVERDRIVES_MV = (4.0, -4.0)
 
-class NetlistError(ValueError):
-    pass
-
-
 # netlist rewrite
-
-def statements(lines):
-    """Index ranges of the statements of a netlist, each a line and its '+' continuations."""
-    found = []
-    for index, line in enumerate(lines):
-        if line.startswith("+") and found:
-            found[-1][1] = index + 1
-        else:
-            found.append([index, index + 1])
-    return [tuple(span) for span in found]
-
-
-def subckt_blocks(lines):
-    """{name: (first line, line after .ends)} of every subcircuit, names in lower case."""
-    blocks, start, name = {}, None, None
-    for first, end in statements(lines):
-        words = statement_words(lines[first:end])
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if start is not None:
-                raise NetlistError(f"nested .subckt {words[1:2]} inside {name}")
-            if len(words) < 2:
-                raise NetlistError(f"line {first + 1}: .subckt without a name")
-            start, name = first, words[1].lower()
-        elif keyword == ".ends":
-            if start is None:
-                raise NetlistError(f"line {first + 1}: .ends without .subckt")
-            if name in blocks:
-                raise NetlistError(f"subcircuit {name} is defined twice")
-            blocks[name] = (start, end)
-            start, name = None, None
-    if start is not None:
-        raise NetlistError(f"subcircuit {name} has no .ends")
-    return blocks
-
-
-def statement_words(lines):
-    return " ".join(code_of(line)[0].lstrip("+") for line in lines).split()
-
-
-def code_of(line):
-    """A line without its trailing '$' comment, and the comment."""
-    found = re.search(r"\s\$", line)
-    return (line[:found.start()], line[found.start():]) if found else (line, "")
-
-
-def instance_cell(words):
-    """Subcircuit named by an X statement: the last word before its parameters."""
-    names = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
-    if len(names) < 2:
-        raise NetlistError(f"instance {words[0]} names no subcircuit")
-    return names[-1]
-
 
 def copy_cell(lines, blocks, source, name, chosen, descend, roots):
     """Body of subcircuit source renamed to name, with devices to draw marked.

@@ -6,6 +6,7 @@ from scipy.interpolate import CubicSpline, PchipInterpolator
 
 from gialt import spice
 from gialt.measure import MeasureError, read_wrdata
+from gialt.netlist import NetlistError, statements, without_instance
 
 ROOT = Path(__file__).resolve().parent.parent
 FRONTEND = ROOT / "netlists/frontend.sp"
@@ -253,25 +254,15 @@ def read_impedance(path):
 
 def without_idle_block(text, parent=IDLE_BLOCK[0], block=IDLE_BLOCK[1]):
     """Netlist text less the one instance of block inside .subckt parent, continuation lines joined."""
-    kept, dropped, inside = [], 0, False
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == parent
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            if "params:" in (word.lower() for word in nodes):
-                nodes = nodes[:[word.lower() for word in nodes].index("params:")]
-            if nodes and nodes[-1].lower() == block:
-                dropped += 1
-                continue
-        kept.append(line)
-    if dropped != 1:
-        raise PulseError(f"expected one {block} in .subckt {parent}, found {dropped}")
-    return "\n".join(kept) + "\n"
+    lines = text.splitlines()
+    try:
+        first, end, kept = without_instance(lines, parent, block)
+    except NetlistError as error:
+        raise PulseError(str(error)) from None
+    before = [lines[start:stop] for start, stop in statements(lines[:first])]
+    after = [lines[end + start:end + stop] for start, stop in statements(lines[end:])]
+    joined = [statement[0] + "".join(" " + line[1:] for line in statement[1:]) for statement in before + kept + after]
+    return "\n".join(joined) + "\n"
 
 
 def resample(t, v, grid):
