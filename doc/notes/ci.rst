@@ -60,6 +60,8 @@ logic and flow               16.9                   30
 
 Each lane measured its blocks, trained and took its pulses in 3.7 to 4.2 minutes, and its transistors ran 20.93 ns in 13 to 14 minutes (742 CPU s at tt, about 35 CPU s a ns at a load of 6 to 8), so each lane took 16.8 to 18.4 minutes, within 25. The logic found the same codes as in the run of ed2e13b at every corner: dcc_code 66, 66 and 65 and tail_code 29, 27 and 39 in the lanes, and dcc_code 92/39, 91/40 and 91/39 in the dcc runs. Every row figure is that run's or moved as the design notes of each block record; the largest moves are the model's eye at 1e-12 (51.40 to 51.77 mVppd, a later first pulse window), the flow's slacks (setup 18.47 to 19.96 ps, hold 10.55 to 11.16 ps, the router's schedule) and settle_mv at tt (0.43 to 0.38 mV, the far end from the channel alone). In the faults, signoff ran fault_dcc_code_reversed's six dcc runs two at a time in three rounds of about 4 minutes, and the flow of fault_layout took 7.1 minutes beside them. No time-out is under twice the wall time of its bench in this run.
 
+CI's run of commit 2421bd0, which changed only how the driver bench and the pulse deck parse a netlist (``gialt.netlist``), passed in the same way in 32.7 minutes (rows 17.8, faults 12.4) with the same values.csv, line for line.
+
 A CI run that failed on a swing_mismatch seed
 ---------------------------------------------
 
