@@ -191,9 +191,8 @@ def write_liberty(sources, folder):
 
 
 def make_variable(flow_home, work, name):
-    command = ["make", "-s", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               f"print-{name}"]
-    done = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    done = subprocess.run(make_command(flow_home, work, "-s", f"print-{name}"), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
     prefix = f"{name}:"
     lines = [line for line in done.stdout.splitlines() if line.startswith(prefix)]
     if done.returncode != 0 or len(lines) != 1:
@@ -201,9 +200,13 @@ def make_variable(flow_home, work, name):
     return lines[0][len(prefix):].split()
 
 
+def make_command(flow_home, work, *arguments):
+    return ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}",
+            *arguments]
+
+
 def make(flow_home, work, log, *arguments, environment=None):
-    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               f"NUM_CORES={CORES}", *arguments]
+    command = make_command(flow_home, work, *arguments)
     with open(log, "w") as output:
         done = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
                               env={**os.environ, **(environment or {})})

@@ -243,6 +243,12 @@ def decisions(time, strobe, out, supply, count):
     return levels, np.array(latency)
 
 
+def expected(overdrive_mv, trip_mv, chop):
+    """Decisions with the trip at trip_mv: chop 0 decides 1 above it, chop 1 below it."""
+    above = np.asarray(overdrive_mv) > trip_mv
+    return (above if chop == 0 else ~above).astype(int)
+
+
 def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
     """Decisions, the overdrive (mV) that each strobe saw and the latencies of one comparator run."""
     text = search_deck(header, netlist, target_v, chop, plan, "* swing comparator, search of its trip", name,
@@ -272,7 +278,7 @@ def comparator(header, netlist, folder, target_v, supply):
         levels, overdrive, latency = search_run(header, netlist, folder, target_v, supply, chop, plan,
                                                 f"search_chop{chop}")
         # overdrive is swing - target; chop 1 swaps the inputs, so its decision follows the negative
-        wanted = (overdrive[:count] > 0).astype(int) if chop == 0 else (overdrive[:count] < 0).astype(int)
+        wanted = expected(overdrive[:count], 0.0, chop)
         if not np.array_equal(levels[:count], wanted):
             raise measure.MeasureError(f"chop {chop}: decisions {levels[:count]} at overdrives "
                                        f"{overdrive[:count]} mV, expected {wanted}")

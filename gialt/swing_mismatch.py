@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from gialt import driver, replica, spice, train
-from gialt.netlist import NetlistError, code_of, instance_cell, statement_words, statements, subckt_blocks
 from gialt.measure import MeasureError
+from gialt.netlist import NetlistError, code_of, instance_cell, statement_words, statements, subckt_blocks
+from gialt.replica import expected
 from model import plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -230,12 +231,6 @@ def scaled_curve(nominal, sampled, codes=SAMPLED_CODES):
 
 
 # comparator
-
-def expected(overdrive_mv, trip_mv, chop):
-    """Decisions with the trip at trip_mv: chop 0 decides 1 above it, chop 1 below it."""
-    above = np.asarray(overdrive_mv) > trip_mv
-    return (above if chop == 0 else ~above).astype(int)
-
 
 def comparator_trip(header, netlist, folder, target_v, supply, chop):
     """Trip point of one chop state (swing - target, mV) and the slowest decision of its run (s)."""

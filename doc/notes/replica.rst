@@ -462,3 +462,15 @@ Its mismatch grows in proportion, so the same target sigma would take about
 would fall from 9.49 to about 8.1 mA. The cml_mux bench also runs out of
 tail_code at this corner (see Crossed corners), so the reference is left as it
 is and the remedy belongs to tail_dac's range at ss.
+
+Singular start of a seed's sweep
+--------------------------------
+
+In CI's run of commit 6fba325 the dc sweep of swing_mismatch seed 18 at ss
+logged a singular matrix at the thermal node of an off tail unit of the pre tap
+(``xpre_tap.nunit_s4_11``), now a drv_tap_side, and gmin stepping then solved
+the point. The sweep's rows were sound, but the log check took the warning as a
+failure and the bench stopped. The replica's sweeps now judge their logs with
+``gialt.spice.recovered``, which passes a singular matrix only where gmin or
+source stepping then completed, as the dcc_mismatch seeds already did. The
+bench then met both rows at ss, worst seed 0.33911 Vppd (``build/lead/sm_ss``).
