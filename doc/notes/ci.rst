@@ -62,6 +62,8 @@ Each lane measured its blocks, trained and took its pulses in 3.7 to 4.2 minutes
 
 CI's run of commit 2421bd0, which changed only how the driver bench and the pulse deck parse a netlist (``gialt.netlist``), passed in the same way in 32.7 minutes (rows 17.8, faults 12.4) with the same values.csv, line for line.
 
+CI's run of commit b89cb96, which shared the comparator's expected decisions between the replica and swing_mismatch and the flow's make command line between its two callers, passed in 35.2 minutes (rows 19.9, faults 12.7), again with the same values.csv.
+
 A CI run that failed on a swing_mismatch seed
 ---------------------------------------------
 
