@@ -29,11 +29,15 @@ Xclock ck8_p ck8_n c0 c1 c2 c3 c4 c5 c6 clk_p clk_n vdd 0 clock
 
 * final muxes
 * the loads have a supply of their own, which keeps them out of clock_power_mw. d0 is held
-* high and d1 low, so the mux outputs switch on every clock edge as they do in use.
+* high and d1 low, so the mux outputs switch on every clock edge as they do in use. Their tail
+* bias comes from a 40 uA reference diode as in tail_dac.
 Vload vdd_load 0 {vdd}
-Xpre_mux vdd_load 0 0 vdd_load clk_p clk_n pre_p pre_n vdd_load 0 cml_mux slices=4
-Xmain_mux vdd_load 0 0 vdd_load clk_p clk_n main_p main_n vdd_load 0 cml_mux slices=10
-Xpost_mux vdd_load 0 0 vdd_load clk_p clk_n post_p post_n vdd_load 0 cml_mux slices=4
+Xpre_mux vdd_load 0 0 vdd_load clk_p clk_n pre_p pre_n mux_bias vdd_load 0 cml_mux slices=4
+Xmain_mux vdd_load 0 0 vdd_load clk_p clk_n main_p main_n mux_bias vdd_load 0 cml_mux slices=10
+Xpost_mux vdd_load 0 0 vdd_load clk_p clk_n post_p post_n mux_bias vdd_load 0 cml_mux slices=4
+Imux_ref vdd_load mux_iref 40u
+Nmux_ref mux_iref mux_iref 0 0 nmos_lvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-6 pdej=3.328e-6
+Xmux_bias mux_iref mux_bias mux_low vdd_load 0 cml_bias
 
 * tap latches, static data
 Xpre_d0 vdd_load clk_n pre_d0b pre_d0 vdd_load 0 tap_latch

@@ -1,4 +1,4 @@
-cml_mux output time constant into the main driver tap
+cml_mux output time constant and idle-pair kick into the main driver tap
 
 .param ui=62.5p
 .param edge=12p
@@ -26,19 +26,50 @@ Vck_n ck_n_src 0 pulse({vdd} 0 100p {edge} {edge} {ui-edge} {2*ui})
 Xck_p ck_p_src ck_p vdd_bench 0 bench_buffer n=30 p=45
 Xck_n ck_n_src ck_n vdd_bench 0 bench_buffer n=30 p=45
 
-* data as the tap latches give it
-* d1 rises and falls mid ck_p high, d0 mid ck_p low, so q rises at a ck_n edge and falls at a ck_p edge.
-Vd0_p d0_p_src 0 pwl(0 0 693.75p 0 705.75p {vdd} 1068.75p {vdd} 1080.75p 0)
-Vd0_n d0_n_src 0 pwl(0 {vdd} 693.75p {vdd} 705.75p 0 1068.75p 0 1080.75p {vdd})
-Vd1_p d1_p_src 0 pwl(0 0 631.25p 0 643.25p {vdd} 1131.25p {vdd} 1143.25p 0)
-Vd1_n d1_n_src 0 pwl(0 {vdd} 631.25p {vdd} 643.25p 0 1131.25p 0 1143.25p {vdd})
-Xd0_p d0_p_src d0_p vdd_bench 0 bench_buffer
-Xd0_n d0_n_src d0_n vdd_bench 0 bench_buffer
-Xd1_p d1_p_src d1_p vdd_bench 0 bench_buffer
-Xd1_n d1_n_src d1_n vdd_bench 0 bench_buffer
+* data from tap latches wired as in the lane
+* Each pair's latch opens with the other pair's clock, so the idle data changes one latch delay after
+* the launching crossing, at the corner's own latch delay. The mux takes the latch's qb rail, so the
+* sources carry the complement of the bits, which by slot from the first ck_p crossing are 0 for 9
+* slots, 1 for 4, 0 for 5, 1 for 4 and 0 for 4. Each source changes mid-slot while its latch is shut.
+Vd0_in d0_in 0 pwl(0 {vdd} 631p {vdd} 643p 0 881p 0 893p {vdd} 1131p {vdd} 1143p 0 1381p 0 1393p {vdd})
+Vd1_in d1_in 0 pwl(0 {vdd} 568.5p {vdd} 580.5p 0 818.5p 0 830.5p {vdd} 1193.5p {vdd} 1205.5p 0 1443.5p 0 1455.5p {vdd})
+Xlatch_d0 d0_in ck_n d0_n d0_p vdd_bench 0 tap_latch
+Xlatch_d1 d1_in ck_p d1_n d1_p vdd_bench 0 tap_latch
+
+* next latches on the q rails
+Xnext_d0 d0_n ck_p next_d0 next_d0b vdd_bench 0 tap_latch
+Xnext_d1 d1_n ck_n next_d1 next_d1b vdd_bench 0 tap_latch
+
+* input wire loads
+Cw_d0_p d0_p 0 {0.15f*cap_scale*wire_scale}
+Cw_d0_n d0_n 0 {0.15f*cap_scale*wire_scale}
+Cw_d1_p d1_p 0 {0.15f*cap_scale*wire_scale}
+Cw_d1_n d1_n 0 {0.15f*cap_scale*wire_scale}
+Cw_ck_p ck_p 0 {0.15f*cap_scale*wire_scale}
+Cw_ck_n ck_n 0 {0.15f*cap_scale*wire_scale}
 
 * device under test
-Xmux d0_p d0_n d1_p d1_n ck_p ck_n q_p q_n vdd_mux 0 cml_mux
+Xmux d0_p d0_n d1_p d1_n ck_p ck_n q_p q_n mux_bias vdd_mux 0 cml_mux
+Vmux_bias vdd_mux_bias 0 {vdd}
+Xbias iref mux_bias mux_low vdd_mux_bias 0 cml_bias
+Cw_mux_bias mux_bias 0 {0.15f*cap_scale*wire_scale}
+Cw_mux_low mux_low 0 {0.15f*cap_scale}
+
+* bias start-up with the tail gates of all three muxes
+* A second cml_bias on a supply of its own ramps from zero in 100 ps, as in the lane, while the main
+* mux above runs from the operating point. Its muxes have static inputs, so only the start-up is seen.
+Vstart vdd_start 0 pwl(0 0 100p {vdd})
+Istart_ref vdd_start start_iref 40u
+Nstart_ref start_iref start_iref 0 0 nmos_lvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-6 pdej=3.328e-6
+Xstart_bias start_iref start_bias start_low vdd_start 0 cml_bias
+Xstart_pre vdd_start 0 0 vdd_start vdd_start 0 start_pre_p start_pre_n start_bias vdd_start 0 cml_mux slices=4
+Xstart_main vdd_start 0 0 vdd_start vdd_start 0 start_main_p start_main_n start_bias vdd_start 0 cml_mux slices=10
+Xstart_post vdd_start 0 0 vdd_start vdd_start 0 start_post_p start_post_n start_bias vdd_start 0 cml_mux slices=4
+Cw_start_bias start_bias 0 {0.15f*cap_scale*wire_scale}
+
+* the same static main mux on the settled bias, for the start-up's final level
+Vsettled vdd_settled 0 {vdd}
+Xsettled vdd_settled 0 0 vdd_settled vdd_settled 0 settled_p settled_n mux_bias vdd_settled 0 cml_mux
 
 * main tap at taps off, m = 22
 Vlogic_high high 0 {vdd}
@@ -121,71 +152,228 @@ if v(t0) > 0.5*v(vdd_bench)
 end
 print tail_code
 
-tran 0.2p 1.5n 0 0.5p
+tran 0.2p 1.7n 0 0.5p
+
+* figures
 let vq = v(q_p) - v(q_n)
+let ckd = v(ck_p) - v(ck_n)
+meas tran vdd_level find v(vdd_bench) at=100p
 
-* rise and fall time constants
-* The end levels are read mid-bit, clear of the clock-crossing glitches and of the kicks from the idle data pair.
+* clock crossings, slot k starts at crossing k+1
+meas tran c6 when ckd=0 cross=7
+meas tran c7 when ckd=0 cross=8
+meas tran c8 when ckd=0 cross=9
+meas tran c9 when ckd=0 cross=10
+meas tran c10 when ckd=0 cross=11
+meas tran c11 when ckd=0 cross=12
+meas tran c12 when ckd=0 cross=13
+meas tran c13 when ckd=0 cross=14
+meas tran c14 when ckd=0 cross=15
+meas tran c15 when ckd=0 cross=16
+meas tran c16 when ckd=0 cross=17
+meas tran c17 when ckd=0 cross=18
+meas tran c18 when ckd=0 cross=19
+meas tran c19 when ckd=0 cross=20
+meas tran c20 when ckd=0 cross=21
+meas tran c21 when ckd=0 cross=22
+meas tran c22 when ckd=0 cross=23
+meas tran c23 when ckd=0 cross=24
+meas tran c24 when ckd=0 cross=25
+let slot = c9 - c8
 
-meas tran t_rise when vq=0 rise=1 from=600p
-let t_before = t_rise - 94p
-let t_after = t_rise + 156p
-let t_start = t_rise - 40p
-meas tran v_low find vq at=$&t_before
-meas tran v_high find vq at=$&t_after
-let v10 = v_low + 0.1*(v_high - v_low)
-let v90 = v_low + 0.9*(v_high - v_low)
-meas tran t10 when vq=$&v10 rise=1 from=$&t_start
-meas tran t90 when vq=$&v90 rise=1 from=$&t_start
-let tau_rise = (t90 - t10)/ln(9)
+* settled levels, mean over the middle half of slots where no input changes
+let from7 = c7 + slot/4
+let to7 = c7 + 3*slot/4
+let from11 = c11 + slot/4
+let to11 = c11 + 3*slot/4
+let from15 = c15 + slot/4
+let to15 = c15 + 3*slot/4
+let from16 = c16 + slot/4
+let to16 = c16 + 3*slot/4
+let from20 = c20 + slot/4
+let to20 = c20 + 3*slot/4
+let from24 = c24 + slot/4
+let to24 = c24 + 3*slot/4
+meas tran low7 avg vq from=$&from7 to=$&to7
+meas tran high11 avg vq from=$&from11 to=$&to11
+meas tran low15 avg vq from=$&from15 to=$&to15
+meas tran low16 avg vq from=$&from16 to=$&to16
+meas tran high20 avg vq from=$&from20 to=$&to20
+meas tran low24 avg vq from=$&from24 to=$&to24
 
-meas tran t_fall when vq=0 fall=1 from=1000p
-let u_before = t_fall - 94p
-let u_after = t_fall + 156p
-let u_start = t_fall - 40p
-meas tran w_high find vq at=$&u_before
-meas tran w_low find vq at=$&u_after
-let w90 = w_low + 0.9*(w_high - w_low)
-let w10 = w_low + 0.1*(w_high - w_low)
-meas tran s90 when vq=$&w90 fall=1 from=$&u_start
-meas tran s10 when vq=$&w10 fall=1 from=$&u_start
-let tau_fall = (s10 - s90)/ln(9)
+* time constants from the launching clock edge
+* The search for each edge runs from its launching clock's 10% point to the next crossing. The
+* clocked devices start to conduct a few ps before the crossing, so a fast edge can pass its 10%
+* level at the crossing itself.
+let ck_10 = 0.1*vdd_level
+meas tran launch9 when v(ck_n)=$&ck_10 rise=1 from=$&c8
+meas tran launch13 when v(ck_n)=$&ck_10 rise=1 from=$&c12
+meas tran launch18 when v(ck_p)=$&ck_10 rise=1 from=$&c17
+meas tran launch22 when v(ck_p)=$&ck_10 rise=1 from=$&c21
 
-let tau = tau_rise
-if tau_fall > tau
-  let tau = tau_fall
-end
-let cml_tau_ps = tau*1e12
+let r10 = low7 + 0.1*(high11 - low7)
+let r90 = low7 + 0.9*(high11 - low7)
+meas tran rise_d1_t10 when vq=$&r10 rise=1 from=$&launch9 to=$&c10
+meas tran rise_d1_t90 when vq=$&r90 rise=1 from=$&launch9 to=$&c10
+let tau_rise_d1 = (rise_d1_t90 - rise_d1_t10)/ln(9)
+
+let f90 = low15 + 0.9*(high11 - low15)
+let f10 = low15 + 0.1*(high11 - low15)
+meas tran fall_d1_t90 when vq=$&f90 fall=1 from=$&launch13 to=$&c14
+meas tran fall_d1_t10 when vq=$&f10 fall=1 from=$&launch13 to=$&c14
+let tau_fall_d1 = (fall_d1_t10 - fall_d1_t90)/ln(9)
+
+let s10 = low16 + 0.1*(high20 - low16)
+let s90 = low16 + 0.9*(high20 - low16)
+meas tran rise_d0_t10 when vq=$&s10 rise=1 from=$&launch18 to=$&c19
+meas tran rise_d0_t90 when vq=$&s90 rise=1 from=$&launch18 to=$&c19
+let tau_rise_d0 = (rise_d0_t90 - rise_d0_t10)/ln(9)
+
+let g90 = low24 + 0.9*(high20 - low24)
+let g10 = low24 + 0.1*(high20 - low24)
+meas tran fall_d0_t90 when vq=$&g90 fall=1 from=$&launch22 to=$&c23
+meas tran fall_d0_t10 when vq=$&g10 fall=1 from=$&launch22 to=$&c23
+let tau_fall_d0 = (fall_d0_t10 - fall_d0_t90)/ln(9)
+
+let tau_d1 = (tau_rise_d1 + tau_fall_d1 + abs(tau_rise_d1 - tau_fall_d1))/2
+let tau_d0 = (tau_rise_d0 + tau_fall_d0 + abs(tau_rise_d0 - tau_fall_d0))/2
+let cml_tau_ps = 1e12*(tau_d1 + tau_d0 + abs(tau_d1 - tau_d0))/2
+print tau_rise_d1 tau_fall_d1 tau_rise_d0 tau_fall_d0
 print cml_tau_ps
 
+* idle-pair kick, active data held
+* Slots 8 and 12 switch d1 up and down while d0 holds the output low and high, and slots 17 and 21 do
+* the same to d0. Each window is the idle pair's own clock below 10% of the supply, which leaves out
+* the crossing glitch at its start and the next launch at its end.
+meas tran idle8_from when v(ck_n)=$&ck_10 fall=1 from=$&c8
+meas tran idle8_to when v(ck_n)=$&ck_10 rise=1 from=$&idle8_from
+meas tran idle12_from when v(ck_n)=$&ck_10 fall=1 from=$&c12
+meas tran idle12_to when v(ck_n)=$&ck_10 rise=1 from=$&idle12_from
+meas tran idle17_from when v(ck_p)=$&ck_10 fall=1 from=$&c17
+meas tran idle17_to when v(ck_p)=$&ck_10 rise=1 from=$&idle17_from
+meas tran idle21_from when v(ck_p)=$&ck_10 fall=1 from=$&c21
+meas tran idle21_to when v(ck_p)=$&ck_10 rise=1 from=$&idle21_from
+meas tran min8 min vq from=$&idle8_from to=$&idle8_to
+meas tran max8 max vq from=$&idle8_from to=$&idle8_to
+meas tran min12 min vq from=$&idle12_from to=$&idle12_to
+meas tran max12 max vq from=$&idle12_from to=$&idle12_to
+meas tran min17 min vq from=$&idle17_from to=$&idle17_to
+meas tran max17 max vq from=$&idle17_from to=$&idle17_to
+meas tran min21 min vq from=$&idle21_from to=$&idle21_to
+meas tran max21 max vq from=$&idle21_from to=$&idle21_to
+
+* latch delay from the crossing that opens the latch to the crossing of its mux inputs
+let dd0 = v(d0_p) - v(d0_n)
+let dd1 = v(d1_p) - v(d1_n)
+meas tran switch8 when dd1=0 rise=1 from=$&c8
+meas tran switch17 when dd0=0 rise=1 from=$&c17
+let latch_d1_ps = (switch8 - c8)*1e12
+let latch_d0_ps = (switch17 - c17)*1e12
+print latch_d1_ps latch_d0_ps
+
+* margin from the idle data's 90% point to the turn-on of its own pair's clock
+let dd_90 = 0.8*vdd_level
+let dd_10 = -0.8*vdd_level
+meas tran settle8 when dd1=$&dd_90 rise=1 from=$&c8
+meas tran settle12 when dd1=$&dd_10 fall=1 from=$&c12
+meas tran settle17 when dd0=$&dd_90 rise=1 from=$&c17
+meas tran settle21 when dd0=$&dd_10 fall=1 from=$&c21
+let margin8 = launch9 - settle8
+let margin12 = launch13 - settle12
+let margin17 = launch18 - settle17
+let margin21 = launch22 - settle21
+let margin_d1 = (margin8 + margin12 - abs(margin8 - margin12))/2
+let margin_d0 = (margin17 + margin21 - abs(margin17 - margin21))/2
+let latch_margin_ps = 1e12*(margin_d1 + margin_d0 - abs(margin_d1 - margin_d0))/2
+print margin8 margin12 margin17 margin21 latch_margin_ps
+
+* toward the other level and away from it, as shares of the differential swing
+let swing_d1 = high11 - low7
+let swing_d0 = high20 - low16
+let toward8 = (max8 - low7)/swing_d1
+let away8 = (low7 - min8)/swing_d1
+let toward12 = (high11 - min12)/swing_d1
+let away12 = (max12 - high11)/swing_d1
+let toward17 = (max17 - low16)/swing_d0
+let away17 = (low16 - min17)/swing_d0
+let toward21 = (high20 - min21)/swing_d0
+let away21 = (max21 - high20)/swing_d0
+let toward_d1 = (toward8 + toward12 + abs(toward8 - toward12))/2
+let toward_d0 = (toward17 + toward21 + abs(toward17 - toward21))/2
+let away_d1 = (away8 + away12 + abs(away8 - away12))/2
+let away_d0 = (away17 + away21 + abs(away17 - away21))/2
+let kick_toward_pct = 100*(toward_d1 + toward_d0 + abs(toward_d1 - toward_d0))/2
+let kick_away_pct = 100*(away_d1 + away_d0 + abs(away_d1 - away_d0))/2
+let cml_kick_pct = (kick_toward_pct + kick_away_pct + abs(kick_toward_pct - kick_away_pct))/2
+print toward8 toward12 toward17 toward21 away8 away12 away17 away21
+print kick_toward_pct kick_away_pct
+print cml_kick_pct
+
+* crossing glitch in slots with no edge and no idle change, whole slot from crossing to crossing
+meas tran cmin7 min vq from=$&c7 to=$&c8
+meas tran cmax7 max vq from=$&c7 to=$&c8
+meas tran cmin10 min vq from=$&c10 to=$&c11
+meas tran cmax10 max vq from=$&c10 to=$&c11
+meas tran cmin15 min vq from=$&c15 to=$&c16
+meas tran cmax15 max vq from=$&c15 to=$&c16
+meas tran cmin19 min vq from=$&c19 to=$&c20
+meas tran cmax19 max vq from=$&c19 to=$&c20
+let glitch7 = (abs(cmax7 - low7) + abs(cmin7 - low7) + abs(abs(cmax7 - low7) - abs(cmin7 - low7)))/2/swing_d1
+let glitch10 = (abs(cmax10 - high11) + abs(cmin10 - high11) + abs(abs(cmax10 - high11) - abs(cmin10 - high11)))/2/swing_d1
+let glitch15 = (abs(cmax15 - low16) + abs(cmin15 - low16) + abs(abs(cmax15 - low16) - abs(cmin15 - low16)))/2/swing_d0
+let glitch19 = (abs(cmax19 - high20) + abs(cmin19 - high20) + abs(abs(cmax19 - high20) - abs(cmin19 - high20)))/2/swing_d0
+let glitch_low = (glitch7 + glitch15 + abs(glitch7 - glitch15))/2
+let glitch_high = (glitch10 + glitch19 + abs(glitch10 - glitch19))/2
+let cml_crossing_pct = 100*(glitch_low + glitch_high + abs(glitch_low - glitch_high))/2
+print glitch7 glitch10 glitch15 glitch19
+print cml_crossing_pct
+
 * swing and headroom at settled points
-meas tran qp_high find v(q_p) at=$&t_after
-meas tran qp_low find v(q_p) at=$&t_before
-meas tran qn_high find v(q_n) at=$&t_before
-meas tran qn_low find v(q_n) at=$&t_after
+let before = (from7 + to7)/2
+let after = (from11 + to11)/2
+meas tran qp_high find v(q_p) at=$&after
+meas tran qp_low find v(q_p) at=$&before
+meas tran qn_high find v(q_n) at=$&before
+meas tran qn_low find v(q_n) at=$&after
 let cml_swing_v = qp_high - qp_low
 if qn_high - qn_low < cml_swing_v
   let cml_swing_v = qn_high - qn_low
 end
 print cml_swing_v
-meas tran out_low find v(out_n) at=$&t_after
-meas tran tail_node find v(xtap.tail_fixed) at=$&t_after
+
+* bias loop range
+meas tran mux_bias_v find v(mux_bias) at=$&after
+meas tran mux_low_v find v(mux_low) at=$&after
+meas tran mux_target_v find v(xbias.target) at=$&after
+let replica_error_mv = 1e3*(mux_low_v - mux_target_v)
+print mux_bias_v mux_low_v mux_target_v replica_error_mv
+
+* bias settling from power-up, last time the start-up mux's swing is 1% away from the settled one
+* The settled mux shares mux_bias with the switching mux, so its swing is averaged over the last 0.4 ns.
+let start_swing = v(start_main_p) - v(start_main_n)
+let settled_swing = v(settled_p) - v(settled_n)
+meas tran settled_v avg settled_swing from=1.25n to=1.65n
+let start_error = abs(start_swing - settled_v)/settled_v
+meas tran bias_settle_time when start_error=0.01 cross=last
+let bias_settle_ps = bias_settle_time*1e12
+print bias_settle_ps
+meas tran out_low find v(out_n) at=$&after
+meas tran tail_node find v(xtap.tail_fixed) at=$&after
 let headroom_v = out_low - tail_node
 print headroom_v out_low tail_node
 
-* currents and clock edge
-meas tran i_mux avg i(Vmux) from=300p to=1300p
-meas tran i_drv avg i(Vdrv) from=300p to=1300p
-meas tran i_dac avg i(Vdac) from=300p to=1300p
+* currents over eight clock periods, and clock edge
+meas tran i_mux avg i(Vmux) from=$&c6 to=$&c22
+meas tran i_drv avg i(Vdrv) from=$&c6 to=$&c22
+meas tran i_dac avg i(Vdac) from=$&c6 to=$&c22
 meas tran ibias_v find v(ibias) at=500p
 let mux_current_ma = -i_mux*1e3
 let driver_current_ma = -i_drv*1e3
 let unit_current_ua = driver_current_ma*1e3/64
 let dac_current_ua = -i_dac*1e6
 print mux_current_ma driver_current_ma unit_current_ua dac_current_ua ibias_v
-meas tran supply find v(vdd_bench) at=100p
-let ck_20 = 0.2*supply
-let ck_80 = 0.8*supply
+let ck_20 = 0.2*vdd_level
+let ck_80 = 0.8*vdd_level
 meas tran ck_rise_20 when v(ck_p)=$&ck_20 rise=3
 meas tran ck_rise_80 when v(ck_p)=$&ck_80 rise=3
 let clock_edge_ps = (ck_rise_80 - ck_rise_20)*1e12

@@ -1,5 +1,9 @@
 serialiser development bench
 
+* The kit's flops find no operating point at ss and -30 C once their outputs carry their wire loads,
+* and a 1 Gohm shunt on every node (0.7 nA at 0.7 V) lets them converge where 10 Gohm does not.
+.option rshunt=1e9
+
 .include netlists/serialiser.sp
 
 .subckt clock_driver in out vdd vss

@@ -1,10 +1,10 @@
 .subckt drv_tap in_p in_n out_p out_n s0 s1 s2 s3 s4 ibias vdd vss params: fixed=0
 
 * always-on units
-* Every slice of the tap has its own tail node and 6 pair fins for each of its units, so an on unit sees
+* Every slice of the tap has its own tail node and 8 pair fins for each of its units, so an on unit sees
 * the same tail node whatever the code or the tap split. Taps without fixed units are drv_tap_side.
-Nfixed_p out_n in_p tail_fixed vss nmos_slvt m={min(fixed,1)} nfin={6*max(fixed,1)} l=20n asej={1.4e-15*6*max(fixed,1)} adej={1.4e-15*6*max(fixed,1)} psej={1.04e-7*6*max(fixed,1)} pdej={1.04e-7*6*max(fixed,1)} $ 6 fins a unit, near the density of the first driver at taps off
-Nfixed_n out_p in_n tail_fixed vss nmos_slvt m={min(fixed,1)} nfin={6*max(fixed,1)} l=20n asej={1.4e-15*6*max(fixed,1)} adej={1.4e-15*6*max(fixed,1)} psej={1.04e-7*6*max(fixed,1)} pdej={1.04e-7*6*max(fixed,1)} $ matches its partner
+Nfixed_p out_n in_p tail_fixed vss nmos_slvt m={min(fixed,1)} nfin={8*max(fixed,1)} l=20n asej={1.4e-15*8*max(fixed,1)} adej={1.4e-15*8*max(fixed,1)} psej={1.04e-7*8*max(fixed,1)} pdej={1.04e-7*8*max(fixed,1)} $ 8 fins a unit keep the off side under 2% of the tail at a 0.39 V input swing
+Nfixed_n out_p in_n tail_fixed vss nmos_slvt m={min(fixed,1)} nfin={8*max(fixed,1)} l=20n asej={1.4e-15*8*max(fixed,1)} adej={1.4e-15*8*max(fixed,1)} psej={1.04e-7*8*max(fixed,1)} pdej={1.04e-7*8*max(fixed,1)} $ matches its partner
 Nunit_f0 tail_fixed ibias vss vss nmos_lvt m={min(fixed,1)} nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ 24 fins hold 125 uA at about 0.34 V gate, saturated from about 0.15 V drain
 Nunit_f1 tail_fixed ibias vss vss nmos_lvt m={min(max(fixed-1,0),1)} nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_f2 tail_fixed ibias vss vss nmos_lvt m={min(max(fixed-2,0),1)} nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
@@ -50,21 +50,21 @@ Nunit_f41 tail_fixed ibias vss vss nmos_lvt m={min(max(fixed-41,0),1)} nfin=24 l
 
 * segment 0, 1 unit
 Xswitch0 gate0 s0 ibias vdd vss drv_tap_switch
-Nseg0_p out_n in_p tail0 vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ 6 fins a unit
-Nseg0_n out_p in_n tail0 vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ matches its partner
+Nseg0_p out_n in_p tail0 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ 8 fins a unit
+Nseg0_n out_p in_n tail0 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ matches its partner
 Nunit_s0_0 tail0 gate0 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 
 * segment 1, 2 units
 Xswitch1 gate1 s1 ibias vdd vss drv_tap_switch
-Nseg1_p out_n in_p tail1 vss nmos_slvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ 6 fins a unit
-Nseg1_n out_p in_n tail1 vss nmos_slvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ matches its partner
+Nseg1_p out_n in_p tail1 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ 8 fins a unit
+Nseg1_n out_p in_n tail1 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ matches its partner
 Nunit_s1_0 tail1 gate1 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s1_1 tail1 gate1 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 
 * segment 2, 4 units
 Xswitch2 gate2 s2 ibias vdd vss drv_tap_switch
-Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ 6 fins a unit
-Nseg2_n out_p in_n tail2 vss nmos_slvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ matches its partner
+Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ 8 fins a unit
+Nseg2_n out_p in_n tail2 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ matches its partner
 Nunit_s2_0 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s2_1 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s2_2 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
@@ -72,8 +72,8 @@ Nunit_s2_3 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-1
 
 * segment 3, 8 units
 Xswitch3 gate3 s3 ibias vdd vss drv_tap_switch
-Nseg3_p out_n in_p tail3 vss nmos_slvt nfin=48 l=20n asej=6.72e-14 adej=6.72e-14 psej=4.992e-06 pdej=4.992e-06 $ 6 fins a unit
-Nseg3_n out_p in_n tail3 vss nmos_slvt nfin=48 l=20n asej=6.72e-14 adej=6.72e-14 psej=4.992e-06 pdej=4.992e-06 $ matches its partner
+Nseg3_p out_n in_p tail3 vss nmos_slvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ 8 fins a unit
+Nseg3_n out_p in_n tail3 vss nmos_slvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ matches its partner
 Nunit_s3_0 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s3_1 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s3_2 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
@@ -85,8 +85,8 @@ Nunit_s3_7 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-1
 
 * segment 4, 16 units
 Xswitch4 gate4 s4 ibias vdd vss drv_tap_switch
-Nseg4_p out_n in_p tail4 vss nmos_slvt nfin=96 l=20n asej=1.344e-13 adej=1.344e-13 psej=9.984e-06 pdej=9.984e-06 $ 6 fins a unit
-Nseg4_n out_p in_n tail4 vss nmos_slvt nfin=96 l=20n asej=1.344e-13 adej=1.344e-13 psej=9.984e-06 pdej=9.984e-06 $ matches its partner
+Nseg4_p out_n in_p tail4 vss nmos_slvt nfin=128 l=20n asej=1.792e-13 adej=1.792e-13 psej=1.331e-05 pdej=1.331e-05 $ 8 fins a unit
+Nseg4_n out_p in_n tail4 vss nmos_slvt nfin=128 l=20n asej=1.792e-13 adej=1.792e-13 psej=1.331e-05 pdej=1.331e-05 $ matches its partner
 Nunit_s4_0 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s4_1 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s4_2 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit

@@ -5,21 +5,21 @@
 
 * segment 0, 1 unit
 Xswitch0 gate0 s0 ibias vdd vss drv_tap_side_switch
-Nseg0_p out_n in_p tail0 vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ 6 fins a unit
-Nseg0_n out_p in_n tail0 vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ matches its partner
+Nseg0_p out_n in_p tail0 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ 8 fins a unit
+Nseg0_n out_p in_n tail0 vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ matches its partner
 Nunit_s0_0 tail0 gate0 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ 24 fins hold 125 uA at about 0.34 V gate, saturated from about 0.15 V drain
 
 * segment 1, 2 units
 Xswitch1 gate1 s1 ibias vdd vss drv_tap_side_switch
-Nseg1_p out_n in_p tail1 vss nmos_slvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ 6 fins a unit
-Nseg1_n out_p in_n tail1 vss nmos_slvt nfin=12 l=20n asej=1.68e-14 adej=1.68e-14 psej=1.248e-06 pdej=1.248e-06 $ matches its partner
+Nseg1_p out_n in_p tail1 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ 8 fins a unit
+Nseg1_n out_p in_n tail1 vss nmos_slvt nfin=16 l=20n asej=2.24e-14 adej=2.24e-14 psej=1.664e-06 pdej=1.664e-06 $ matches its partner
 Nunit_s1_0 tail1 gate1 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s1_1 tail1 gate1 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 
 * segment 2, 4 units
 Xswitch2 gate2 s2 ibias vdd vss drv_tap_side_switch
-Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ 6 fins a unit
-Nseg2_n out_p in_n tail2 vss nmos_slvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ matches its partner
+Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ 8 fins a unit
+Nseg2_n out_p in_n tail2 vss nmos_slvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-06 pdej=3.328e-06 $ matches its partner
 Nunit_s2_0 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s2_1 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s2_2 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
@@ -27,8 +27,8 @@ Nunit_s2_3 tail2 gate2 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-1
 
 * segment 3, 8 units
 Xswitch3 gate3 s3 ibias vdd vss drv_tap_side_switch
-Nseg3_p out_n in_p tail3 vss nmos_slvt nfin=48 l=20n asej=6.72e-14 adej=6.72e-14 psej=4.992e-06 pdej=4.992e-06 $ 6 fins a unit
-Nseg3_n out_p in_n tail3 vss nmos_slvt nfin=48 l=20n asej=6.72e-14 adej=6.72e-14 psej=4.992e-06 pdej=4.992e-06 $ matches its partner
+Nseg3_p out_n in_p tail3 vss nmos_slvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ 8 fins a unit
+Nseg3_n out_p in_n tail3 vss nmos_slvt nfin=64 l=20n asej=8.96e-14 adej=8.96e-14 psej=6.656e-06 pdej=6.656e-06 $ matches its partner
 Nunit_s3_0 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s3_1 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s3_2 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
@@ -40,8 +40,8 @@ Nunit_s3_7 tail3 gate3 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-1
 
 * segment 4, 16 units
 Xswitch4 gate4 s4 ibias vdd vss drv_tap_side_switch
-Nseg4_p out_n in_p tail4 vss nmos_slvt nfin=96 l=20n asej=1.344e-13 adej=1.344e-13 psej=9.984e-06 pdej=9.984e-06 $ 6 fins a unit
-Nseg4_n out_p in_n tail4 vss nmos_slvt nfin=96 l=20n asej=1.344e-13 adej=1.344e-13 psej=9.984e-06 pdej=9.984e-06 $ matches its partner
+Nseg4_p out_n in_p tail4 vss nmos_slvt nfin=128 l=20n asej=1.792e-13 adej=1.792e-13 psej=1.331e-05 pdej=1.331e-05 $ 8 fins a unit
+Nseg4_n out_p in_n tail4 vss nmos_slvt nfin=128 l=20n asej=1.792e-13 adej=1.792e-13 psej=1.331e-05 pdej=1.331e-05 $ matches its partner
 Nunit_s4_0 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s4_1 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit
 Nunit_s4_2 tail4 gate4 vss vss nmos_lvt nfin=24 l=20n asej=3.36e-14 adej=3.36e-14 psej=2.496e-06 pdej=2.496e-06 $ as the first unit

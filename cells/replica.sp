@@ -1,27 +1,44 @@
-.subckt replica ibias iref chop strobe swing_cmp vdd vss
+.subckt replica ibias iref chop strobe swing_cmp mux_low vdd vss
 
-* gate at the high level of the main mux output
+* gates at the high and low levels of the main mux output
 Rgate vdd gate {112*res_scale} $ one load of the ten-slice main mux
+Rgate_off mux_low gate_off {112*res_scale} $ as the on side
 
-* slice of 64 units, a quarter of one side of the driver pair
+* slice of 64 units, a quarter of the driver pair
 * Each tail unit is a quarter of a driver tail unit at its current density, and the pair is split in
 * the same way. Every unit is its own instance, so that threshold mismatch averages over the array.
-Nin_0 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ 6 pair fins for each 24 tail fins as in the driver, so the tail node sits where the driver's does
-Nin_1 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_2 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_3 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_4 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_5 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_6 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_7 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_8 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_9 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_10 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_11 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_12 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_13 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_14 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
-Nin_15 drain gate tail vss nmos_slvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first pair unit
+Nin_0 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ 8 pair fins for each 24 tail fins as in the driver, so the tail node sits where the driver's does
+Nin_1 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_2 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_3 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_4 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_5 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_6 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_7 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_8 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_9 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_10 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_11 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_12 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_13 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_14 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Nin_15 drain gate tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first pair unit
+Noff_0 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ off side, as the first pair unit
+Noff_1 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_2 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_3 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_4 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_5 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_6 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_7 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_8 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_9 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_10 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_11 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_12 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_13 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_14 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
+Noff_15 drain_off gate_off tail vss nmos_slvt nfin=8 l=20n asej=1.12e-14 adej=1.12e-14 psej=8.32e-07 pdej=8.32e-07 $ as the first off unit
 Nunit_0 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ a quarter of the driver's 24-fin unit
 Nunit_1 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
 Nunit_2 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
@@ -87,13 +104,16 @@ Nunit_61 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej
 Nunit_62 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
 Nunit_63 tail ibias vss vss nmos_lvt nfin=6 l=20n asej=8.4e-15 adej=8.4e-15 psej=6.24e-07 pdej=6.24e-07 $ as the first unit
 
-* load
+* loads
 * Four times the 37.5 ohm that the driver's on side sees with the far end (50 ohm beside 150 ohm), so the
 * drain sits at the driver's low level and the drop is a quarter-scale copy of I times the on-die load.
+* The target divider hangs from the off side's drain, and that drain's load is 150 ohm over the
+* divider's ratio, so the off side's current moves ref exactly as far as it lowers the launched swing.
 Rload vdd drain {150*res_scale} $ four times 37.5 ohm for a quarter of the units
+Rload_off vdd drain_off {223.1*res_scale} $ 150 ohm times 12.51k over 8.41k
 
 * target
-Xreference ref iref vdd vss swing_reference
+Xreference ref iref drain_off vss swing_reference
 
 * chopped comparator
 Xcompare ref drain chop strobe swing_cmp vdd vss swing_comparator
@@ -102,15 +122,17 @@ Xcompare ref drain chop strobe swing_cmp vdd vss swing_comparator
 Cw_gate gate vss {0.15f*cap_scale}
 Cw_tail tail vss {0.15f*cap_scale}
 Cw_drain drain vss {0.15f*cap_scale}
+Cw_gate_off gate_off vss {0.15f*cap_scale}
+Cw_drain_off drain_off vss {0.15f*cap_scale}
 .ends
 
-.subckt swing_reference ref iref vdd vss
+.subckt swing_reference ref iref top vss
 
-* divider of vdd with a mirror of iref drawn through it
-* Four fifths of the 0.3 V drop aimed at tt follow vdd and one fifth follows iref times res_scale, so the
-* trained current falls by less at ss than with a plain divider, which keeps the ss launch swing near 0.35 Vppd.
-Rtop vdd ref {4.29k*res_scale} $ with Rbottom, 0.343 of vdd below vdd
-Rbottom ref vss {8.22k*res_scale} $ 2.82 kohm seen from ref with Rtop
+* divider of top with a mirror of iref drawn through it
+* Four fifths of the 0.3 V drop aimed at tt follow the supply and one fifth follows iref times res_scale, so
+* the trained current falls by less at ss than with a plain divider, which keeps the ss launch swing near 0.35 Vppd.
+Rtop top ref {4.10k*res_scale} $ with Rbottom, 0.328 of top below top
+Rbottom ref vss {8.41k*res_scale} $ 2.76 kohm seen from ref with Rtop
 
 * sink of 16 one-fin mirrors of the tail_dac reference, each its own instance
 * The sinks run in weak inversion at 1.25 uA each, where a millivolt of threshold moves the target by
@@ -132,7 +154,10 @@ Nsink_13 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1
 Nsink_14 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
 Nsink_15 ref iref vss vss nmos_lvt nfin=1 l=20n asej=1.4e-15 adej=1.4e-15 psej=1.04e-07 pdej=1.04e-07 $ as the first sink
 
-Cref ref vss {1p*cap_scale} $ holds ref against the comparator's kickback
+* The divider is compensated, so ref follows a move of top at once and at the divider's own ratio.
+* A plain 1 pF to vss gave the off side's effect on ref a 2 ns time constant.
+Cref_top top ref {0.672p*cap_scale} $ with Cref_bottom, 1 pF holds ref against the comparator's kickback
+Cref_bottom ref vss {0.328p*cap_scale} $ Cref_top times 4.10k over 8.41k, so both arms have one time constant
 Cw_ref ref vss {0.15f*cap_scale}
 .ends
 

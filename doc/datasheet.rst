@@ -5,8 +5,9 @@ Gialt is a 16 Gb/s NRZ transmitter lane for the uplink of the pixel-detector
 readout chip. It takes a 32-bit word at 500 MHz, serialises it through a CMOS
 double-data-rate tree and three CML 2:1 muxes, and drives 1 m of low-mass flex
 cable through a three-tap nMOS CML driver. The half-rate 8 GHz clock is
-distributed in CMOS and switches the tails of the CML muxes directly, and a
-duty-cycle corrector removes the duty distortion of that clock. The lane trains
+distributed in CMOS and drives the CML muxes' clocked switches directly, and a
+duty-cycle corrector removes the duty distortion of that clock. A replica bias
+holds the muxes' swing at 0.6 of vdd whatever the resistors' spread. The lane trains
 itself after reset. Its logic sets the corrector code on a chopped duty detector
 and the driver's tail current on a chopped swing replica, and then sends PRBS-7,
 PRBS-31 or the user's words.
@@ -85,7 +86,7 @@ Block diagram
      8:4 CMOS DDR muxes (clk2g)                       4 x 4 Gb/s
      4:2 CMOS DDR muxes (clk4g_i even, clk4g_q odd)   2 x 8 Gb/s
      tap-alignment latches (clk8g)                    pre, main, post, 1 UI apart
-     3 CML 2:1 muxes, clock on tail (clk8g)           16 Gb/s
+     3 CML 2:1 muxes, clocked switches (clk8g)        16 Gb/s
      nMOS CML driver, segmented tails, 50 ohm loads, pad 150 fF
      1 m flex (14 dB at 8 GHz)  ->  bench receiver, 100 ohm, 150 fF
 

@@ -154,7 +154,7 @@ Review of the changed plan
 Review of the built lane
 ------------------------
 
-Only the finding on CI's time is covered so far. B1 to B8 (the final muxes' swing, tail_dac's span, the idle-pair kick, the wire loads of the final muxes' inputs, the register block's refusals and the IBIS-AMI model in the board teams' tools) stand in the open items until their work is done.
+B1 to B4 and B9 are covered below. B5 to B8 (the register block's refusals and the IBIS-AMI model in the board teams' tools) stand in the open items until their work is done.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +165,26 @@ Only the finding on CI's time is covered so far. B1 to B8 (the final muxes' swin
      - Severity
      - Fix
      - Covered by
+   * - B1
+     - The crossed-corner miss of cml_mux at ff with high passives (19.0 ps) was the bench's 10%/90% search, which started 40 ps before the edge, where the idle pair's floating tail node pulled the high output down by 0.10 V. The kick is real and reached the pads as a 9.6% dip in mid-bit.
+     - serious
+     - Each branch of the mux has its clocked switch between the output and its data device, and a one-fin pMOS holds an off branch's inner node at vdd, so an idle pair's data change moves only its own inner nodes. The bench takes the mux inputs from tap latches wired as in the lane, measures the time constant from the launching clock and prints the kick over the idle phase.
+     - Bench cml_mux (``benches/cml_mux.sp``) at every corner (rows cml_mux_time_constant and cml_mux_kick) and bench crossed (``gialt/crossed_bench.py``) at the four crossed conditions (rows crossed_*_mux_time_constant and crossed_*_mux_kick). Bench lane prints ``mid_bit_dip_pct`` at the pads (row lane_mid_bit_dip). Tests ``tests/test_cml_mux_bench.py`` and the mid-bit dip tests of ``tests/test_measure.py``.
+   * - B2
+     - tail_dac compressed its own span to 1.50 to 1 at ss with low passives, because its mirrors' two sides sat at different drain voltages.
+     - serious
+     - A pMOS DAC with a cascode in every step, so every step's drain sits at the reference leg's level, and the bias diode under a copy of the driver pair, so its drain sits where the driver's tail node does. The trained code sits 18 or more codes from either end. The span at the driver is 1.67 to 1.82 and is still under 1.9, because the copy's drain sits at ibias while the driver pair nears triode at code 63.
+     - Bench driver (``gialt/driver.py``) prints ``tail_span`` and ``tail_code_margin`` at every corner (rows tail_dac_span and tail_code_margin) and bench crossed at the four crossed conditions. tail_dac_span stands unmet in the open items.
+   * - B3
+     - The final muxes' swing was set by nothing, 0.26 V at ss with low passives, so the driver pair's off side carried up to 14% of its tail current, which the one-sided replica could not see.
+     - serious
+     - A tail current source under each mux, biased by cml_bias, a replica of half a mux slice held by an amplifier at 0.6 of vdd below vdd through a divider of res_scale resistors, so the swing tracks the load resistor. The driver pair has 8 fins a unit. The replica's slice has an off side whose gate sits at the mux's low level (cml_bias's ``low``) and whose current lowers the swing that the comparator judges.
+     - Bench driver prints ``driver_off_side_pct`` at every corner (row driver_off_side) and bench crossed at the four crossed conditions (rows crossed_*_off_side, crossed_*_mux_swing and crossed_*_launch_swing). Tests of ``off_side`` in ``tests/test_driver.py`` and of the replica's sweep in ``tests/test_replica.py``.
+   * - B4
+     - The gearbox flops' outputs carried no wire load, and the final muxes' data and clock inputs and ibias carried cap_scale but not wire_scale.
+     - serious
+     - gbx_flop has its output wire load. The lane's wire loads on the final muxes' data and clock input nets and tail_dac's load on ibias multiply wire_scale.
+     - ``make wire-scale`` (``gialt/wire_scale.py``) writes the movement table of the lane and dcc benches between wire_scale 1 and 2 (design note Wire loads doubled). CI runs at wire_scale 2.
    * - B9
      - CI took 95 minutes of its 120 on a clean clone, with load averages of 18 to 22 on 8 cores: the lanes started 18 to 26 minutes in, and the mismatch benches ran three simulations each on one core's share.
      - serious
@@ -174,7 +194,7 @@ Only the finding on CI's time is covered so far. B1 to B8 (the final muxes' swin
 The changed plan, reviewed again
 --------------------------------
 
-Only P2 is covered so far. P1, P3, P4 and P5 stand in the open items with the crossed-condition and tap-legality work.
+P1, P2, P3 and P5 are covered below. P4 stands in the open items with the tap-legality work.
 
 .. list-table::
    :header-rows: 1
@@ -185,9 +205,24 @@ Only P2 is covered so far. P1, P3, P4 and P5 stand in the open items with the cr
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - A 0.3 V floor on the final muxes' swing could not give the 2% off-side bound, and about 0.4 V was needed at the present pair.
+     - serious
+     - The driver pair's off side was first measured against its input swing (design note of cml_mux). cml_bias holds the swing at 0.6 of vdd, about 0.4 V at 0.665 V, and the driver pair was widened to 8 fins a unit, because at ss with low passives the mux stack could not carry more than about 0.39 V (design note of drv_tap).
+     - Rows driver_off_side at every corner and crossed_*_off_side at the four crossed conditions.
    * - P2
      - The CPU table did not close: the built CI's benches added to 284 CPU minutes, 35.5 minutes on 8 cores if packed perfectly, before the crossed rows and PyBERT.
      - serious
      - A budget column that closes, seeds one after another, one run a core, each lane within 25 minutes of wall time and the faults within 15. In CI's run of commit 20a0d23 the rows' bench runs took 121.6 CPU minutes, every bench within its line of the table.
      - CI's own run, recorded in the design note CI runs and bench time against the CPU table of Gialt architecture (Budgets).
+   * - P3
+     - The kick row looked at the half UI before an edge, while the lane's idle data changes one latch delay after the launching crossing, and the share of the swing was undefined.
+     - serious
+     - The kick is the largest deviation from the settled level over the whole idle phase, with the idle data changed by tap latches at their own delay, as a share of the differential swing. The lane prints its mid-bit dip at the pads against the same 5%.
+     - Rows cml_mux_kick, crossed_*_mux_kick and lane_mid_bit_dip.
+   * - P5
+     - Rows with ``at`` could not run on decks whose own lines never use the parameter, and hand runs at the passive crossings of cml_mux had kept the corner's cap_scale.
+     - moderate
+     - The cml_mux deck uses cap_scale on its input wire loads. The crossed bench is a command bench whose every deck includes signoff's header, and it stops unless that header sets res_scale and cap_scale to the values signoff passed.
+     - Bench crossed (``header_scales`` in ``gialt/crossed_bench.py``, tested in ``tests/test_crossed_bench.py``) and the crossed rows, one run a crossing.
 

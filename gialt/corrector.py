@@ -65,11 +65,15 @@ LIMIT_EDGE = 10e-12
 LIMIT_WARMUP = 6
 
 LOADS = """\
-* final muxes on a supply of their own, d0 high and d1 low so that they switch on every edge
+* final muxes on a supply of their own, d0 high and d1 low so that they switch on every edge, and
+* their tail bias from a 40 uA reference diode as in tail_dac
 vload vdd_load 0 pwl(0 0 RAMP {vdd})
-xpre_mux vdd_load 0 0 vdd_load clk_p clk_n pre_p pre_n vdd_load 0 cml_mux slices=4
-xmain_mux vdd_load 0 0 vdd_load clk_p clk_n main_p main_n vdd_load 0 cml_mux slices=10
-xpost_mux vdd_load 0 0 vdd_load clk_p clk_n post_p post_n vdd_load 0 cml_mux slices=4
+xpre_mux vdd_load 0 0 vdd_load clk_p clk_n pre_p pre_n mux_bias vdd_load 0 cml_mux slices=4
+xmain_mux vdd_load 0 0 vdd_load clk_p clk_n main_p main_n mux_bias vdd_load 0 cml_mux slices=10
+xpost_mux vdd_load 0 0 vdd_load clk_p clk_n post_p post_n mux_bias vdd_load 0 cml_mux slices=4
+imux_ref vdd_load mux_iref 40u
+nmux_ref mux_iref mux_iref 0 0 nmos_lvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-6 pdej=3.328e-6
+xmux_bias mux_iref mux_bias mux_low vdd_load 0 cml_bias
 
 * tap latches with static data
 xpre_d0 vdd_load clk_n pre_d0b pre_d0 vdd_load 0 tap_latch

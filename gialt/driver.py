@@ -59,6 +59,7 @@ NEUTRAL_DUTY = {
 }
 
 STATE = re.compile(r"^state\s+(\S+)\s+(\S+)\s*$", re.M)
+SIDES = re.compile(r"^sides\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 # tap settings
@@ -313,6 +314,30 @@ def swing_deck(header, netlist, tail_code, supply):
     return "\n".join(lines) + "\n"
 
 
+def off_side_deck(header, netlist, tail_code, supply):
+    """Operating point with taps off, main data high and the clock held, so main_p and main_n sit at the
+    mux's high and low levels; prints the current of each side of the pair from its load and the far end."""
+    lines = [
+        "* driver pair, on and off side currents",
+        *common_lines(header, netlist, tail_code, with_replica=False),
+        *static_lines(supply, 1),
+        *code_sources(taps(0), supply),
+        *far_end(),
+        "vscale scale 0 {res_scale}",
+        ".option noopiter",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let far = (v(pad_p) - v(pad_n))/100",
+        "let on_side = (v(vdd) - v(xfe.out_n))/(50*v(scale)) + far",
+        "let off_side = (v(vdd) - v(xfe.out_p))/(50*v(scale)) - far",
+        "echo sides $&on_side $&off_side",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def rl_deck(header, netlist, tail_code, setting, supply):
     lines = [
         "* driver output impedance at its pads, data held high",
@@ -344,6 +369,53 @@ def parse_states(report):
     if not (np.isfinite(high) and np.isfinite(low)) or not high > 0 > low:
         raise MeasureError(f"data states give {high:.4g} V and {low:.4g} V, not a positive and a negative level")
     return high, low
+
+
+def parse_sides(report):
+    """On and off side currents (A) of the pair from an off-side run."""
+    found = SIDES.findall(report)
+    if len(found) != 1:
+        raise MeasureError(f"off-side run printed {len(found)} sides lines, not 1")
+    try:
+        on, off = (float(value) for value in found[0])
+    except ValueError:
+        raise MeasureError(f"off-side run printed {found[0]}, not two numbers") from None
+    return on, off
+
+
+def off_share_pct(on, off):
+    """Off side's share (%) of the pair's tail current."""
+    # an off side at or above the on side means swapped sides or a pair that is not switched
+    if not (np.isfinite(on) and np.isfinite(off)) or not on > 0 or off < -1e-3 * on or off >= on:
+        raise MeasureError(f"pair sides of {on:.4g} A and {off:.4g} A are not an on and an off side")
+    return float(max(off, 0.0) / (on + max(off, 0.0)) * 100)
+
+
+def off_side(header, netlist, folder, tail_code):
+    """The driver pair's off-side share (%) of its tail current with taps off at tail_code."""
+    tail_code = check_tail_code(tail_code)
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
+    supply = replica.supply_of(header)
+    report = spice.run(folder, "off_side", off_side_deck(header, netlist, tail_code, supply))
+    return off_share_pct(*parse_sides(report))
+
+
+def tail_span(swing):
+    """Driver current at tail_code 63 over code 0, from the replica's characterisation."""
+    try:
+        current = np.asarray(swing["current_ma"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the characterisation holds no current_ma curve of numbers") from None
+    if current.shape != (TAIL_CODES,) or not np.all(np.isfinite(current)) or not np.all(current > 0):
+        raise MeasureError(f"current_ma must hold {TAIL_CODES} positive finite values")
+    return float(current[-1] / current[0])
+
+
+def code_margin(tail_code):
+    """Codes between tail_code and the nearer end of the range."""
+    if isinstance(tail_code, bool) or not isinstance(tail_code, (int, np.integer)) or not 0 <= tail_code < TAIL_CODES:
+        raise MeasureError(f"tail_code must be an integer 0 to {TAIL_CODES - 1}, not {tail_code!r}")
+    return int(min(tail_code, TAIL_CODES - 1 - tail_code))
 
 
 def launch_swing(header, netlist, folder, tail_code, frontend=FRONTEND):
@@ -548,6 +620,9 @@ def driver_bench(where):
     operating = launch_swing_op(header, netlist, folder / "launch_swing_op", tail_code)
     return {
         "tail_code": tail_code,
+        "tail_code_margin": code_margin(tail_code),
+        "tail_span": tail_span(swing),
+        "driver_off_side_pct": off_side(header, netlist, folder / "off_side", tail_code),
         "aim_current_ma": swing["aim_current_ma"],
         "launch_swing_vppd": swing_vppd,
         "launch_swing_op_vppd": operating,

@@ -319,6 +319,7 @@ def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS, n
     if not energy > 0:
         raise measure.MeasureError("the lane's supplies deliver no power over the window")
     tail = tail_current_ma(t, wave["pad_p"], wave["pad_n"], vdd, res_scale, near_begin, near_end)
+    dip = measure.mid_bit_dip(t, wave["pad_p"] - wave["pad_n"], UI, near_begin, near_end)
 
     margins = [measure.crossing_margin(t, wave[f"xlane.xser.{stream}"], wave[clock], vdd / 2, edge)
                for stream, (clock, edge) in CROSSINGS.items()]
@@ -334,6 +335,7 @@ def analyse(folder, vdd, res_scale, t_begin, flight, pattern, vectors=VECTORS, n
         "eye_width_ui": opening["width_ui"],
         "settle_mv": settle * 1e3,
         "tail_current_ma": tail,
+        "mid_bit_dip_pct": dip * 100,
         "far_cm_drift_mv": abs(drift) * 1e3,
         "energy_pj_per_bit": energy,
         "power_mw": energy * 1e-12 * BIT_RATE * 1e3,

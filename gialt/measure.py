@@ -240,3 +240,66 @@ def period_difference(t, v, ui, t_begin, period, phase):
 
     samples = np.interp(t_begin + phase + np.arange(2 * period) * ui, t, v)
     return float(np.max(np.abs(samples[period:] - samples[:period])))
+
+
+# parts of a bit after the crossing that starts it: the body where the dip is sought, and the late
+# stretch that gives its settled level, clear of the next edge
+DIP_BODY = (0.15, 0.8)
+DIP_LATE = (0.7, 0.8)
+
+
+def bit_boundary(t, v, t_begin, t_end, ui):
+    """Phase (s, within one UI of t_begin) of the zero crossings of v between t_begin and t_end, their circular mean."""
+    t, v = _trace(t, v)
+    if not ui > 0:
+        raise MeasureError(f"unit interval must be positive, not {ui!r}")
+    _cover(t, t_begin, t_end)
+    found = crossings(t, v, 0.0, "both")
+    found = found[(found > t_begin) & (found < t_end)]
+    if found.size < 2:
+        raise MeasureError("the waveform crosses zero fewer than twice in the window")
+    pointer = np.mean(np.exp(2j * np.pi * (found - t_begin) / ui))
+    if abs(pointer) < 0.5:
+        raise MeasureError(f"the crossings are spread over the unit interval (phase coherence {abs(pointer):.2f})")
+    return float(np.angle(pointer) / (2 * np.pi) % 1.0 * ui)
+
+
+def mid_bit_dip(t, v, ui, t_begin, t_end):
+    """Largest mid-bit deviation that the next bit alone brings into a bit, as a share of the settled swing.
+
+    Bits with the same three bits up to and including their own are compared between a next bit of 1 and
+    of 0. In a half-rate CML mux the idle pair's data changes from the previous bit to the next one during
+    a bit, so that difference holds its kick, beside the pre tap's step, which is flat once settled.
+    """
+    t, v = _trace(t, v)
+    start = t_begin + bit_boundary(t, v, t_begin, t_end, ui)
+    count = int((t_end - start) / ui)
+    if count < 16:
+        raise MeasureError(f"{count} whole bits in the window, too few to compare")
+    phases = np.arange(PHASES_PER_UI) / PHASES_PER_UI
+    samples = np.interp(start + (np.arange(count)[:, None] + phases[None, :]) * ui, t, v)
+    late = (phases >= DIP_LATE[0]) & (phases <= DIP_LATE[1])
+    body = (phases >= DIP_BODY[0]) & (phases <= DIP_BODY[1])
+    levels = samples[:, late].mean(axis=1)
+    bits = (levels > 0).astype(int)
+
+    steady = np.array([k for k in range(1, count - 1) if bits[k - 1] == bits[k] == bits[k + 1]])
+    if steady.size == 0 or np.all(bits[steady] == bits[steady[0]]):
+        raise MeasureError("no runs of three equal bits of both values to give the settled swing")
+    swing = levels[steady][bits[steady] == 1].mean() - levels[steady][bits[steady] == 0].mean()
+
+    worst, compared = 0.0, 0
+    for context in range(8):
+        before = [(context >> 2) & 1, (context >> 1) & 1, context & 1]
+        same = [k for k in range(2, count - 1) if bits[k - 2:k + 1].tolist() == before]
+        one = [k for k in same if bits[k + 1] == 1]
+        zero = [k for k in same if bits[k + 1] == 0]
+        if not one or not zero:
+            continue
+        difference = samples[one].mean(axis=0) - samples[zero].mean(axis=0)
+        settled = difference[late].mean()
+        worst = max(worst, float(np.max(np.abs(difference[body] - settled))))
+        compared += 1
+    if compared < 8:
+        raise MeasureError(f"only {compared} of the 8 bit contexts occur with both next bits")
+    return worst / swing

@@ -27,11 +27,14 @@ SEARCH_MOVES = 6
 SEARCH_TOLERANCE = 0.02
 STEP_CODES = (24, 40)
 STEP_TIME = 0.2e-9
-# six of the slowest time constant (0.33 ns at ss); 2.5 ns gave the same figure at tt and ss
-STEP_HOLD = 2.0e-9
+# The driver nears triode at ss, where ibias creeps in on a tail of about 0.85 ns after a 63% time
+# near 0.6 ns, and 4 ns of hold still left it 0.25% short.
+STEP_HOLD = 6.0e-9
 # the level may move by no more than this share of the step over the last tenth of each hold
 SETTLED_DRIFT = 0.002
-ROW = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+# sweep points over which one bit moves from one level to the other
+SWEEP_RAMP = 10
+ROW = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
 def front_end_lines(codes):
@@ -51,11 +54,41 @@ def front_end_lines(codes):
     ]
 
 
-def sweep_deck(header, netlist, frontend=FRONTEND, step=1):
+def code_path(codes):
+    """States from the first code through every one of codes, one bit flipped a step, and the
+    position in that path of each code."""
+    codes = [int(code) for code in codes]
+    if codes == list(range(TAIL_CODES)):
+        # Gray order visits every code with one bit flipped a step
+        path = [index ^ (index >> 1) for index in range(TAIL_CODES)]
+        return path, [path.index(code) for code in codes]
+    path, places = [codes[0]], [0]
+    for code in codes[1:]:
+        for bit in range(6):
+            if (path[-1] ^ code) >> bit & 1:
+                path.append(path[-1] ^ 1 << bit)
+        places.append(len(path) - 1)
+    return path, places
+
+
+def sweep_deck(header, netlist, frontend=FRONTEND, step=1, ramp=SWEEP_RAMP):
     """The front end over tail_code 0 to 63 in steps of step, as one dc sweep of a code source."""
-    # every bit follows the swept code, so each point starts from the last one's solution
-    bits = [f"bt{bit} t{bit} 0 v = {{vdd}}*(floor((v(code) + 0.5)/{2 ** bit})"
-            f" - 2*floor((v(code) + 0.5)/{2 ** (bit + 1)}))" for bit in range(6)]
+    # A bit that jumps between codes moves a tail_dac cascode gate by about 0.3 V, and Newton's method
+    # from the last point then fails and falls back to gmin stepping. Several bits ramped together met
+    # points that even gmin and source stepping could not solve. So the sweep flips one bit at a time,
+    # in Gray order where it visits every code, ramped over ramp points, and reads only the points
+    # that hold a code.
+    codes = list(range(0, TAIL_CODES, step))
+    path, places = code_path(codes)
+    bits = []
+    for bit in range(6):
+        corners = {0: path[0] >> bit & 1, (len(path) - 1) * ramp: path[-1] >> bit & 1}
+        for place in range(1, len(path)):
+            if (path[place] ^ path[place - 1]) >> bit & 1:
+                corners[(place - 1) * ramp] = path[place - 1] >> bit & 1
+                corners[place * ramp] = path[place] >> bit & 1
+        table = ", ".join(f"{point}, {level}" for point, level in sorted(corners.items()))
+        bits.append(f"bt{bit} t{bit} 0 v = {{vdd}}*pwl(v(code), {table})")
     lines = [
         "* replica and driver over tail_code",
         f".include {header}",
@@ -65,32 +98,34 @@ def sweep_deck(header, netlist, frontend=FRONTEND, step=1):
         "vcode code 0 0",
         *bits,
         "* at ff some codes met a singular matrix on the first Newton pass, so the first point starts with",
-        "* gmin stepping, as does any later one where Newton's method from the last code fails",
+        "* gmin stepping, as does any later one where Newton's method from the last point fails",
         ".option noopiter",
         ".control",
         "set num_threads=1",
-        f"dc vcode 0 {TAIL_CODES - 1} {step}",
+        f"dc vcode 0 {(len(path) - 1) * ramp} 1",
         "let applied = (" + " + ".join(f"{2 ** bit}*v(t{bit})" for bit in range(6)) + ")/v(vdd)",
         "let current = (2*v(vdd) - v(xfe.out_p) - v(xfe.out_n))/(50*v(scale))",
-        "let swing = v(vdd) - v(xfe.xreplica.drain)",
-        "let target = v(vdd) - v(xfe.xreplica.ref)",
-        "let index = 0",
-        "while index < length(applied)",
-        "  let point_code = applied[index]",
-        "  let point_current = current[index]",
-        "  let point_swing = swing[index]",
-        "  let point_target = target[index]",
-        "  echo row $&point_code $&point_current $&point_swing $&point_target",
-        "  let index = index + 1",
-        "end",
-        ".endc",
-        ".end",
+        "let reference = v(xfe.xreplica.ref)",
+        "let on_drain = v(xfe.xreplica.drain)",
+        "let off_drain = v(xfe.xreplica.drain_off)",
     ]
+    for place in places:
+        point = place * ramp
+        lines += [f"let point_{name} = {vector}[{point}]" for name, vector in
+                  (("code", "applied"), ("current", "current"), ("reference", "reference"), ("on", "on_drain"),
+                   ("off", "off_drain"))]
+        lines.append("echo row $&point_code $&point_current $&point_reference $&point_on $&point_off")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_sweep(report, codes=range(TAIL_CODES)):
-    """Rows of a sweep log in mA and mV; the code of each row is the one its bit sources applied."""
+def parse_sweep(report, supply, codes=range(TAIL_CODES)):
+    """Rows of a sweep log in mA and mV; the code of each row is the one its bit sources applied.
+
+    The comparator sees ref - drain. The off side's current moves ref, so the target is the mean drop of
+    ref under the supply, and swing_mv is that target plus the comparator's input, which keeps
+    swing_mv - target_mv equal to what the comparator judges at every code.
+    """
     codes = np.asarray(codes, dtype=float)
     rows = ROW.findall(report)
     if len(rows) != len(codes):
@@ -102,7 +137,11 @@ def parse_sweep(report, codes=range(TAIL_CODES)):
     if not np.all(np.isfinite(table)) or not np.allclose(table[:, 0], codes, rtol=0, atol=1e-3):
         raise measure.MeasureError(f"tail_code sweep applied codes {[row[0] for row in rows]}, "
                                    f"not {codes.astype(int).tolist()}, or a value is not finite")
-    return {"current_ma": table[:, 1] * 1e3, "swing_mv": table[:, 2] * 1e3, "target_mv": table[:, 3] * 1e3}
+    reference, on_drain, off_drain = table[:, 2], table[:, 3], table[:, 4]
+    target_mv = float(np.mean(supply - reference)) * 1e3
+    return {"current_ma": table[:, 1] * 1e3, "swing_mv": target_mv + (reference - on_drain) * 1e3,
+            "target_mv": target_mv, "reference_v": reference, "off_drain_v": off_drain,
+            "on_drop_mv": (supply - on_drain) * 1e3}
 
 
 def aim_current(swing_mv, current_ma, target_mv):
@@ -170,8 +209,9 @@ def search_trip(plan, overdrive_mv, levels, chop):
     return float(0.5 * (low + high))
 
 
-def search_deck(header, netlist, target_v, chop, plan, title, output, stepped_op=False):
-    """The comparator alone with its reference, its drain level following plan and its own decisions."""
+def search_deck(header, netlist, target_v, chop, plan, title, output, stepped_op=False, high_v=None):
+    """The comparator alone with its reference hung from high_v (vdd if None), its drain level following
+    plan and its own decisions."""
     count = plan["fixed_mv"].size
     fixed = ["0", f"{plan['fixed_mv'][0] * 1e-3:.7e}"]
     rate = ["0", "0"]
@@ -193,7 +233,8 @@ def search_deck(header, netlist, target_v, chop, plan, title, output, stepped_op
         "vdd vdd 0 {vdd}",
         "iref vdd iref 40u",
         "xdac iref 0 0 0 0 0 0 vdd ibias vdd 0 tail_dac",
-        "xreference ref iref vdd 0 swing_reference",
+        "vhigh high 0 {vdd}" if high_v is None else f"vhigh high 0 {high_v:.7f}",
+        "xreference ref iref high 0 swing_reference",
         "* search level as the charge of a 1 F node, stepped in each move window away from the last decision",
         f"vfixed fixed 0 pwl({' '.join(fixed)})",
         f"vrate rate 0 pwl({' '.join(rate)})",
@@ -249,11 +290,13 @@ def expected(overdrive_mv, trip_mv, chop):
     return (above if chop == 0 else ~above).astype(int)
 
 
-def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False, high_v=None):
     """Decisions, the overdrive (mV) that each strobe saw and the latencies of one comparator run."""
     text = search_deck(header, netlist, target_v, chop, plan, "* swing comparator, search of its trip", name,
-                       stepped_op)
-    spice.run(folder, name, text, [f"{name}.txt"])
+                       stepped_op, high_v)
+    # at ff with high passives the first Newton pass of the operating point met a singular matrix at a
+    # sink of the reference, which gmin stepping then resolved
+    spice.run(folder, name, text, [f"{name}.txt"], judge=spice.recovered)
     wave = measure.read_wrdata(Path(folder) / f"{name}.txt", ["strobe", "out", "overdrive"])
     levels, latency = decisions(wave["time"], wave["strobe"], wave["out"], supply, plan["fixed_mv"].size)
     edges = measure.crossings(wave["time"], wave["strobe"], supply / 2, "rise")[:levels.size]
@@ -265,7 +308,7 @@ def search_run(header, netlist, folder, target_v, supply, chop, plan, name, step
     return levels, planned, latency
 
 
-def comparator(header, netlist, folder, target_v, supply):
+def comparator(header, netlist, folder, target_v, supply, high_v=None):
     """Input-referred offset in the interface's sign and the slowest decision, from both chop states.
 
     Each chop state decides first at the latency overdrives around the target and then searches for
@@ -276,7 +319,7 @@ def comparator(header, netlist, folder, target_v, supply):
     trips, latencies = {}, []
     for chop in (0, 1):
         levels, overdrive, latency = search_run(header, netlist, folder, target_v, supply, chop, plan,
-                                                f"search_chop{chop}")
+                                                f"search_chop{chop}", high_v=high_v)
         # overdrive is swing - target; chop 1 swaps the inputs, so its decision follows the negative
         wanted = expected(overdrive[:count], 0.0, chop)
         if not np.array_equal(levels[:count], wanted):
@@ -322,7 +365,7 @@ def step_deck(header, netlist, start, stop_code):
         ".control",
         "set num_threads=1",
         "run",
-        "let swing = v(vdd) - v(xfe.xreplica.drain)",
+        "let swing = v(xfe.xreplica.ref) - v(xfe.xreplica.drain)",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata step.txt swing xfe.ibias",
@@ -367,15 +410,17 @@ def characterise(header, netlist, folder):
     """The swing part of the model parameters at the header's corner."""
     folder = Path(folder).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    report = spice.run(folder, "sweep", sweep_deck(header, netlist), judge=spice.recovered)
-    sweep = parse_sweep(report)
-    targets = sweep["target_mv"]
-    if np.ptp(targets) > 0.01:
-        raise measure.MeasureError(f"target moved by {np.ptp(targets):.3f} mV across the sweep")
-    target_mv = float(np.mean(targets))
-
     supply = supply_of(header)
-    compared = comparator(header, netlist, folder / "comparator", supply - target_mv * 1e-3, supply)
+    report = spice.run(folder, "sweep", sweep_deck(header, netlist), judge=spice.recovered)
+    sweep = parse_sweep(report, supply)
+    target_mv = sweep["target_mv"]
+    if not sweep["swing_mv"][0] <= target_mv <= sweep["swing_mv"][-1]:
+        raise measure.MeasureError(f"target {target_mv:.1f} mV lies outside the replica's "
+                                   f"{sweep['swing_mv'][0]:.1f} to {sweep['swing_mv'][-1]:.1f} mV")
+
+    # the reference hangs from the off side's drain, held in the comparator run at its mean level
+    compared = comparator(header, netlist, folder / "comparator", supply - target_mv * 1e-3, supply,
+                          float(np.mean(sweep["off_drain_v"])))
     target_mv += compared["shift_mv"]
     return {
         "swing_mv": [float(value) for value in sweep["swing_mv"]],

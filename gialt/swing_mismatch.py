@@ -232,11 +232,11 @@ def scaled_curve(nominal, sampled, codes=SAMPLED_CODES):
 
 # comparator
 
-def comparator_trip(header, netlist, folder, target_v, supply, chop):
+def comparator_trip(header, netlist, folder, target_v, supply, chop, high_v=None):
     """Trip point of one chop state (swing - target, mV) and the slowest decision of its run (s)."""
     plan = replica.search_plan((), SEARCH_GRID_MV, SEARCH_MOVES, LATENCY_OVERDRIVES_MV)
     levels, overdrive, latency = replica.search_run(header, netlist, folder, target_v, supply, chop, plan,
-                                                    f"search_chop{chop}", stepped_op=True)
+                                                    f"search_chop{chop}", stepped_op=True, high_v=high_v)
     trip = replica.search_trip(plan, overdrive, levels, chop)
     count = len(LATENCY_OVERDRIVES_MV)
     if not np.array_equal(levels[-count:], expected(overdrive[-count:], trip, chop)):
@@ -251,12 +251,10 @@ def comparator_trip(header, netlist, folder, target_v, supply, chop):
 
 def sampled_curve(header, cells, frontend, folder):
     report = spice.run(folder, "sweep", replica.sweep_deck(header, cells, frontend, SAMPLED_STEP), judge=spice.recovered)
-    sampled = replica.parse_sweep(report, SAMPLED_CODES)
-    if np.ptp(sampled["target_mv"]) > 0.01:
-        raise MeasureError(f"target moved by {np.ptp(sampled['target_mv']):.3f} mV across the sweep")
+    sampled = replica.parse_sweep(report, replica.supply_of(header), SAMPLED_CODES)
     return {"swing_mv": [float(value) for value in sampled["swing_mv"]],
             "current_ma": [float(value) for value in sampled["current_ma"]],
-            "target_mv": float(np.mean(sampled["target_mv"]))}
+            "target_mv": sampled["target_mv"], "off_drain_v": float(np.mean(sampled["off_drain_v"]))}
 
 
 def measure_seed(seed, header, cells_text, frontend_text, folder, supply):
@@ -268,7 +266,8 @@ def measure_seed(seed, header, cells_text, frontend_text, folder, supply):
     trips, latencies = {}, []
     for chop in (0, 1):
         trips[chop], latency = comparator_trip(header, cells, folder / "comparator",
-                                               supply - sampled["target_mv"] * 1e-3, supply, chop)
+                                               supply - sampled["target_mv"] * 1e-3, supply, chop,
+                                               sampled["off_drain_v"])
         latencies.append(latency)
     measured = {"seed": seed, "folder": str(folder), "cells": str(cells), "frontend": str(frontend),
                 "devices": len(values), "sampled": sampled, "trips_mv": [trips[0], trips[1]],
@@ -361,11 +360,12 @@ def error_split(record, nominal, current_ma):
 def run_nominal(header, netlist, folder):
     """The corner's nominal curve and path time constant, which every seed's model takes from here."""
     folder = Path(folder)
-    sweep = replica.parse_sweep(spice.run(folder, "sweep", replica.sweep_deck(header, netlist), judge=spice.recovered))
+    report = spice.run(folder, "sweep", replica.sweep_deck(header, netlist), judge=spice.recovered)
+    sweep = replica.parse_sweep(report, replica.supply_of(header))
     tau_ns = replica.step_tau(header, netlist, folder / "step")
     nominal = {"swing_mv": [float(value) for value in sweep["swing_mv"]],
                "current_ma": [float(value) for value in sweep["current_ma"]],
-               "target_mv": float(np.mean(sweep["target_mv"])), "tau_ns": tau_ns}
+               "target_mv": sweep["target_mv"], "tau_ns": tau_ns}
 
     # reference figure: nominal devices at the code nearest the target, no loop
     code = int(round(np.interp(nominal["target_mv"], sweep["swing_mv"], np.arange(replica.TAIL_CODES))))

@@ -20,20 +20,21 @@ xfe pre_d0 pre_d0b pre_d1 pre_d1b main_d0 main_d0b main_d1 main_d1b post_d0 post
 + tail0 tail1 tail2 tail3 tail4 tail5 iref rst_n swing_chop swing_strobe swing_cmp pad_p pad_n vdd_drv vdd_mux vdd_cal vss frontend
 
 * wire loads between blocks
-cw_clk_p clk_p vss {0.15f*cap_scale}
-cw_clk_n clk_n vss {0.15f*cap_scale}
-cw_pre_d0 pre_d0 vss {0.15f*cap_scale}
-cw_pre_d0b pre_d0b vss {0.15f*cap_scale}
-cw_pre_d1 pre_d1 vss {0.15f*cap_scale}
-cw_pre_d1b pre_d1b vss {0.15f*cap_scale}
-cw_main_d0 main_d0 vss {0.15f*cap_scale}
-cw_main_d0b main_d0b vss {0.15f*cap_scale}
-cw_main_d1 main_d1 vss {0.15f*cap_scale}
-cw_main_d1b main_d1b vss {0.15f*cap_scale}
-cw_post_d0 post_d0 vss {0.15f*cap_scale}
-cw_post_d0b post_d0b vss {0.15f*cap_scale}
-cw_post_d1 post_d1 vss {0.15f*cap_scale}
-cw_post_d1b post_d1b vss {0.15f*cap_scale}
+* the final muxes' clock and data inputs multiply wire_scale with the muxes and the driver
+cw_clk_p clk_p vss {0.15f*cap_scale*wire_scale}
+cw_clk_n clk_n vss {0.15f*cap_scale*wire_scale}
+cw_pre_d0 pre_d0 vss {0.15f*cap_scale*wire_scale}
+cw_pre_d0b pre_d0b vss {0.15f*cap_scale*wire_scale}
+cw_pre_d1 pre_d1 vss {0.15f*cap_scale*wire_scale}
+cw_pre_d1b pre_d1b vss {0.15f*cap_scale*wire_scale}
+cw_main_d0 main_d0 vss {0.15f*cap_scale*wire_scale}
+cw_main_d0b main_d0b vss {0.15f*cap_scale*wire_scale}
+cw_main_d1 main_d1 vss {0.15f*cap_scale*wire_scale}
+cw_main_d1b main_d1b vss {0.15f*cap_scale*wire_scale}
+cw_post_d0 post_d0 vss {0.15f*cap_scale*wire_scale}
+cw_post_d0b post_d0b vss {0.15f*cap_scale*wire_scale}
+cw_post_d1 post_d1 vss {0.15f*cap_scale*wire_scale}
+cw_post_d1b post_d1b vss {0.15f*cap_scale*wire_scale}
 cw_clk2g clk2g vss {0.15f*cap_scale}
 cw_det_out det_out vss {0.15f*cap_scale}
 cw_swing_cmp swing_cmp vss {0.15f*cap_scale}

@@ -212,6 +212,64 @@ def test_states_refuse_bad_report(name):
         driver.parse_states(read(name))
 
 
+# off side, span and code margin
+
+def test_sides_give_both_currents():
+    assert driver.parse_sides(read("driver_sides_good.log")) == (7.92e-3, 8.0e-5)
+
+
+@pytest.mark.parametrize("name", ["driver_sides_missing.log", "driver_sides_garbled.log"])
+def test_sides_refuse_bad_report(name):
+    with pytest.raises(MeasureError):
+        driver.parse_sides(read(name))
+
+
+def test_off_share_of_known_sides():
+    assert driver.off_share_pct(7.92e-3, 8.0e-5) == pytest.approx(1.0)
+    assert driver.off_share_pct(6.0e-3, 2.0e-3) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("on, off", [(8.0e-5, 7.92e-3), (0.0, 1e-5), (-7.9e-3, 8e-5), (7.9e-3, -1e-4),
+                                     (float("nan"), 1e-5), (7.9e-3, float("inf"))])
+def test_off_share_refuses_sides_that_are_not_on_and_off(on, off):
+    with pytest.raises(MeasureError):
+        driver.off_share_pct(on, off)
+
+
+def test_off_side_deck_holds_main_high_with_taps_off():
+    deck = driver.off_side_deck("header.sp", "cells.sp", 29, 0.7)
+    lines = deck.splitlines()
+    assert "vmain_d0 main_d0_src 0 0.7" in lines and "vmain_d0b main_d0b_src 0 0" in lines
+    assert "vclk_p clk_p_src 0 0.7" in lines and "vclk_n clk_n_src 0 0" in lines
+    assert "vpost0 post0 0 0" in lines and "vpre0 pre0 0 0" in lines and "vmain4 main4 0 0.7" in lines
+    assert "vscale scale 0 {res_scale}" in lines and "op" in lines and "set num_threads=1" in lines
+    assert "frontend_bench\n" in deck and "rfar pad_p pad_n 100" in lines
+
+
+def test_tail_span_of_known_curve():
+    swing = {"current_ma": list(5.0 + 0.15 * np.arange(64))}
+    assert driver.tail_span(swing) == pytest.approx(14.45 / 5.0)
+
+
+@pytest.mark.parametrize("swing", [{}, {"current_ma": [5.0] * 63}, {"current_ma": [5.0] * 63 + [float("nan")]},
+                                   {"current_ma": [0.0] + [5.0] * 63}, {"current_ma": ["5"] * 63 + ["x"]},
+                                   {"current_ma": None}])
+def test_tail_span_refuses_garbled_curve(swing):
+    with pytest.raises(MeasureError):
+        driver.tail_span(swing)
+
+
+@pytest.mark.parametrize("code, margin", [(0, 0), (5, 5), (58, 5), (31, 31), (32, 31), (63, 0), (np.int64(50), 13)])
+def test_code_margin_takes_the_nearer_end(code, margin):
+    assert driver.code_margin(code) == margin
+
+
+@pytest.mark.parametrize("code", [-1, 64, 31.5, True, "20", None])
+def test_code_margin_refuses_codes_outside_the_range(code):
+    with pytest.raises(MeasureError):
+        driver.code_margin(code)
+
+
 # return loss
 
 def test_return_loss_of_known_impedance():

@@ -59,7 +59,8 @@ def test_copy_check_catches_a_side_tap_that_drifts(broken):
     if broken == "drop":
         text = re.sub(r"^Nunit_s4_15 .*\n", "", text, flags=re.M)
     else:
-        text = text.replace("Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=24", "Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=20")
+        text = text.replace("Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=32", "Nseg2_p out_n in_p tail2 vss nmos_slvt nfin=28")
+        assert "nfin=28" in text
     main = subckts(MAIN.read_text())["drv_tap"][1]
     assert subckts(text)["drv_tap_side"][1] != [line.replace(" drv_tap_switch", " drv_tap_side_switch") for line in main
                                                 if not FIXED_SLICE.match(line)]

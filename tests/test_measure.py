@@ -347,3 +347,59 @@ def test_window_mean_refuses_a_bad_window(t_begin, t_end):
     t = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(MeasureError):
         measure.window_mean(t, np.zeros(t.size), t_begin, t_end)
+
+
+# pads with a post tap, a first-order edge and an idle-pair kick in mid-bit
+def kicked_pads(kick, bits=None, ui=62.5e-12, tau=5e-12, post=0.25, phase=0.45):
+    bits = np.asarray(prbs7(300) if bits is None else bits, dtype=float)
+    signs = 2 * bits - 1
+    t = np.arange(0, len(bits) * ui, 0.25e-12)
+    slot = np.minimum((t // ui).astype(int), len(bits) - 1)
+    level = np.zeros(len(bits))
+    level[1:] = signs[1:] - post * signs[:-1]
+    level[0] = signs[0]
+    v = np.zeros_like(t)
+    for k in range(1, len(bits)):
+        v += (level[k] - level[k - 1]) * (t >= k * ui) * (1 - np.exp(-np.clip(t - k * ui, 0, None) / tau))
+    v += level[0]
+    change = np.zeros(len(bits))
+    change[1:-1] = (signs[2:] - signs[:-2]) / 2
+    bump = np.exp(-(((t - slot * ui) / ui - phase) / 0.08) ** 2 / 2)
+    return t, 0.1 * (v + kick * change[slot] * bump)
+
+
+def test_mid_bit_dip_reads_a_known_kick():
+    swing = 0.1 * 2 * (1 - 0.25)
+    for kick in (0.06, 0.12):
+        t, v = kicked_pads(kick)
+        dip = measure.mid_bit_dip(t, v, 62.5e-12, 1e-9, t[-1] - 1e-9)
+        assert dip == pytest.approx(0.1 * kick / swing, rel=0.1)
+
+
+def test_mid_bit_dip_of_a_clean_lane_is_small():
+    t, v = kicked_pads(0.0)
+    assert measure.mid_bit_dip(t, v, 62.5e-12, 1e-9, t[-1] - 1e-9) < 0.005
+
+
+def test_mid_bit_dip_is_a_magnitude():
+    t, up = kicked_pads(0.08)
+    _, down = kicked_pads(-0.08)
+    read = [measure.mid_bit_dip(t, v, 62.5e-12, 1e-9, t[-1] - 1e-9) for v in (up, down)]
+    assert read[0] == pytest.approx(read[1], rel=0.05) and read[0] > 0.04
+
+
+def test_mid_bit_dip_refuses_bad_input():
+    t, v = kicked_pads(0.05)
+    with pytest.raises(MeasureError):
+        measure.mid_bit_dip(t, np.full_like(v, 0.1), 62.5e-12, 1e-9, t[-1] - 1e-9)
+    with pytest.raises(MeasureError):
+        measure.mid_bit_dip(t, v, 62.5e-12, 1e-9, 1.5e-9)
+    garbled = v.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.mid_bit_dip(t, garbled, 62.5e-12, 1e-9, t[-1] - 1e-9)
+    with pytest.raises(MeasureError):
+        measure.mid_bit_dip(t, v, 62.5e-12, 1e-9, t[-1] + 1e-9)
+    t_clock, v_clock = kicked_pads(0.05, bits=[0, 1] * 150)
+    with pytest.raises(MeasureError):
+        measure.mid_bit_dip(t_clock, v_clock, 62.5e-12, 1e-9, t_clock[-1] - 1e-9)

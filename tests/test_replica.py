@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 
@@ -18,32 +17,46 @@ def read(name):
 # sweep log
 
 def test_sweep_rows_in_units():
-    sweep = replica.parse_sweep(read("replica_sweep_good.log"))
+    sweep = replica.parse_sweep(read("replica_sweep_good.log"), 0.7)
     assert sweep["current_ma"][0] == pytest.approx(5.0)
     assert sweep["current_ma"][63] == pytest.approx(11.3)
     assert sweep["swing_mv"][25] == pytest.approx(300.0)
-    assert np.all(sweep["target_mv"] == pytest.approx(300.0))
+    assert sweep["swing_mv"][0] == pytest.approx(200.0)
+    assert sweep["target_mv"] == pytest.approx(300.0)
+    assert sweep["off_drain_v"] == pytest.approx(np.full(64, 0.69))
+
+
+def test_sweep_follows_the_reference_as_the_off_side_moves_it():
+    # ref falls 0.1 mV a code, as the off side's current pulls the divider down
+    codes = np.arange(64)
+    rows = "".join(f"row {code} {5e-3 + 1e-4 * code:.6e} {0.4 - 1e-4 * code:.7f} {0.5 - 0.004 * code:.7f} "
+                   f"{0.69 - 2e-4 * code:.7f}\n" for code in codes)
+    sweep = replica.parse_sweep(rows, 0.7)
+    assert sweep["target_mv"] == pytest.approx(303.15)
+    compared = (0.4 - 1e-4 * codes) - (0.5 - 0.004 * codes)
+    assert sweep["swing_mv"] - sweep["target_mv"] == pytest.approx(compared * 1e3)
+    assert sweep["swing_mv"][0] == pytest.approx(203.15)
 
 
 @pytest.mark.parametrize("name", ["replica_sweep_short.log", "replica_sweep_nan.log", "replica_sweep_swapped.log"])
 def test_sweep_rejects_bad_log(name):
     with pytest.raises(MeasureError):
-        replica.parse_sweep(read(name))
+        replica.parse_sweep(read(name), 0.7)
 
 
 def test_sweep_rejects_empty_log():
     with pytest.raises(MeasureError):
-        replica.parse_sweep("")
+        replica.parse_sweep("", 0.7)
 
 
 def sampled_log(codes, applied=None):
     applied = codes if applied is None else applied
-    return "".join(f"row {code} {5e-3 + 1e-4 * code:.6g} {0.2 + 0.004 * code:.6g} 0.3\n" for code in applied)
+    return "".join(f"row {code} {5e-3 + 1e-4 * code:.6g} 0.4 {0.5 - 0.004 * code:.6g} 0.69\n" for code in applied)
 
 
 def test_sweep_rows_at_sampled_codes():
     codes = range(0, 64, 9)
-    sweep = replica.parse_sweep(sampled_log(codes), codes)
+    sweep = replica.parse_sweep(sampled_log(codes), 0.7, codes)
     assert sweep["current_ma"] == pytest.approx([5.0 + 0.1 * code for code in codes])
     assert sweep["swing_mv"][-1] == pytest.approx(452.0)
 
@@ -52,34 +65,69 @@ def test_sweep_rows_at_sampled_codes():
                                      [0, 9, 18, 27, 36, 45, 54]])
 def test_sweep_rejects_codes_not_applied(applied):
     with pytest.raises(MeasureError):
-        replica.parse_sweep(sampled_log(range(0, 64, 9), applied), range(0, 64, 9))
+        replica.parse_sweep(sampled_log(range(0, 64, 9), applied), 0.7, range(0, 64, 9))
 
 
 def test_sweep_rejects_garbled_value():
-    log = sampled_log(range(0, 64, 9)).replace("0.3\nrow 9", "0.3x\nrow 9")
+    log = sampled_log(range(0, 64, 9)).replace("0.69\nrow 9", "0.69x\nrow 9")
+    assert log.count("0.69x") == 1
     with pytest.raises(MeasureError):
-        replica.parse_sweep(log, range(0, 64, 9))
+        replica.parse_sweep(log, 0.7, range(0, 64, 9))
 
 
 def bit_sources(deck):
-    """{bit: function of the swept code} from the deck's bit sources, vdd taken as 1."""
+    """{bit: level (0 to 1) against the sweep point} from the deck's piecewise-linear bit sources."""
     found = {}
     for line in deck.splitlines():
-        match = re.fullmatch(r"bt(\d) t\1 0 v = \{vdd\}\*(.*)", line)
+        match = re.fullmatch(r"bt(\d) t\1 0 v = \{vdd\}\*pwl\(v\(code\), (.*)\)", line)
         if match:
-            expression = match.group(2).replace("v(code)", "code").replace("floor", "math.floor")
-            found[int(match.group(1))] = eval(f"lambda code: {expression}", {"math": math})
+            table = np.array([float(value) for value in match.group(2).split(",")]).reshape(-1, 2)
+            assert np.all(np.diff(table[:, 0]) > 0)
+            found[int(match.group(1))] = lambda point, table=table: np.interp(point, table[:, 0], table[:, 1])
     return found
 
 
+def sweep_points(deck):
+    last = int(re.search(r"(?m)^dc vcode 0 (\d+) 1$", deck).group(1))
+    read = [int(index) for index in re.findall(r"(?m)^let point_code = applied\[(\d+)\]$", deck)]
+    return np.arange(last + 1), read
+
+
 @pytest.mark.parametrize("step", [1, 9])
-def test_sweep_deck_applies_every_code(step):
+def test_sweep_deck_reads_every_code_in_order(step):
     deck = replica.sweep_deck("header.sp", "cells.sp", step=step)
-    assert f"dc vcode 0 63 {step}" in deck.splitlines()
     bits = bit_sources(deck)
     assert sorted(bits) == list(range(6))
-    for code in range(64):
-        assert sum(bits[bit](float(code)) * 2 ** bit for bit in range(6)) == code
+    points, read = sweep_points(deck)
+    codes = [sum(bits[bit](point) * 2 ** bit for bit in range(6)) for point in read]
+    assert codes == pytest.approx(list(range(0, 64, step)), abs=1e-12)
+    assert deck.count("echo row ") == len(range(0, 64, step))
+
+
+@pytest.mark.parametrize("step", [1, 9])
+def test_sweep_deck_moves_one_bit_a_tenth_at_a_time(step):
+    deck = replica.sweep_deck("header.sp", "cells.sp", step=step)
+    bits = bit_sources(deck)
+    points, _ = sweep_points(deck)
+    levels = np.array([[bits[bit](point) for bit in range(6)] for point in points])
+    moves = np.abs(np.diff(levels, axis=0))
+    assert moves.max() == pytest.approx(1 / replica.SWEEP_RAMP)
+    assert np.all(np.count_nonzero(moves > 1e-12, axis=1) == 1)
+
+
+def test_code_path_is_gray_over_every_code():
+    path, places = replica.code_path(range(64))
+    assert sorted(path) == list(range(64)) and path[:4] == [0, 1, 3, 2]
+    assert [path[place] for place in places] == list(range(64))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(path, path[1:]))
+
+
+def test_code_path_through_sampled_codes():
+    codes = list(range(0, 64, 9))
+    path, places = replica.code_path(codes)
+    assert [path[place] for place in places] == codes and places == sorted(places)
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(path, path[1:]))
+    assert len(path) - 1 == sum(bin(a ^ b).count("1") for a, b in zip(codes, codes[1:]))
 
 
 # aim current
@@ -226,7 +274,8 @@ def test_search_run_reads_the_levels(monkeypatch, tmp_path, shift):
     seen = overdrive.copy()
     seen[-1] += shift
 
-    def run(folder, name, text, outputs=()):
+    def run(folder, name, text, outputs=(), judge=None):
+        assert judge is replica.spice.recovered
         write_run(Path(folder) / f"{name}.txt", plan, levels, seen)
         return ""
 
@@ -248,7 +297,7 @@ def test_comparator_takes_both_trips_and_the_slower_chop(monkeypatch, slow_chop)
     trips = {0: -0.43, 1: 1.37}
     runs = []
 
-    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False, high_v=None):
         runs.append(name)
         return ideal_run(plan, trips[chop], chop, 90e-12 if chop == slow_chop else 70e-12)
 
@@ -261,7 +310,7 @@ def test_comparator_takes_both_trips_and_the_slower_chop(monkeypatch, slow_chop)
 
 
 def test_comparator_refuses_a_wrong_latency_decision(monkeypatch):
-    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False, high_v=None):
         # a trip beyond +2 mV turns the answer at the +2 mV overdrive
         return ideal_run(plan, 2.5, chop)
 
@@ -346,8 +395,8 @@ def test_worst_tau_takes_slower_step(tau_up, tau_down):
 
 
 def test_worst_tau_refuses_a_step_too_slow_for_its_hold():
-    # a time constant of 0.5 ns still moves the level by 0.4% in the last tenth of the hold
-    time, level = up_and_back(0.2e-9, 0.5e-9)
+    # a time constant of 1.4 ns leaves the level 2% short at the start of the last tenth of the hold
+    time, level = up_and_back(0.2e-9, 1.4e-9)
     with pytest.raises(MeasureError):
         replica.worst_tau(time, level)
 

@@ -165,13 +165,15 @@ def test_scaled_curve_rejects_bad_input(nominal, sampled):
 
 
 def sweep_report(codes, swing=lambda code: 0.25 + 0.001 * code):
-    return "".join(f"row {code} {0.005 + 1e-5 * code:.6e} {swing(code):.6e} 2.960000e-01\n" for code in codes)
+    # supply 0.7 V with ref at 0.404 V gives a target of 296 mV; the off drain is left at 0.69 V
+    return "".join(f"row {code} {0.005 + 1e-5 * code:.6e} 4.040000e-01 {0.404 - swing(code) + 0.296:.6e} 6.900000e-01\n"
+                   for code in codes)
 
 
 def test_rows_in_units():
     codes = np.array(bench.SAMPLED_CODES)
     assert bench.SAMPLED_CODES == (0, 9, 18, 27, 36, 45, 54, 63)
-    rows = replica.parse_sweep("Note: op\n" + sweep_report(codes), codes)
+    rows = replica.parse_sweep("Note: op\n" + sweep_report(codes), 0.7, codes)
     assert rows["swing_mv"][1] == pytest.approx(259.0)
     assert rows["current_ma"][-1] == pytest.approx(5.63)
     assert rows["target_mv"] == pytest.approx(296.0)
@@ -182,11 +184,11 @@ def test_rows_in_units():
     sweep_report(bench.SAMPLED_CODES[:-1]),
     sweep_report(reversed(bench.SAMPLED_CODES)),
     sweep_report(bench.SAMPLED_CODES).replace("row 27 ", "row 27 nan "),
-    sweep_report(bench.SAMPLED_CODES).replace("2.960000e-01\nrow 9", "2.96e-01x\nrow 9"),
+    sweep_report(bench.SAMPLED_CODES).replace("6.900000e-01\nrow 9", "6.9e-01x\nrow 9"),
 ])
 def test_rows_reject_garbled_report(report):
     with pytest.raises(MeasureError):
-        replica.parse_sweep(report, bench.SAMPLED_CODES)
+        replica.parse_sweep(report, 0.7, bench.SAMPLED_CODES)
 
 
 # comparator
@@ -214,7 +216,7 @@ def ideal_run(plan, trip, chop, latency=90e-12):
 def test_comparator_trip_on_the_grid(monkeypatch, trip, found, chop):
     seen = {}
 
-    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False, high_v=None):
         seen.update(name=name, stepped_op=stepped_op, strobes=plan["fixed_mv"].size)
         return ideal_run(plan, trip, chop)
 
@@ -224,7 +226,7 @@ def test_comparator_trip_on_the_grid(monkeypatch, trip, found, chop):
 
 
 def test_comparator_trip_checks_the_latency_decisions(monkeypatch):
-    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False):
+    def search_run(header, netlist, folder, target_v, supply, chop, plan, name, stepped_op=False, high_v=None):
         levels, overdrive, latency = ideal_run(plan, 5.0, chop)
         levels[-2] ^= 1
         return levels, overdrive, latency

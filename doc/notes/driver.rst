@@ -53,7 +53,21 @@ launch_swing_op_vppd        operating points of both data states, clocks held
 run_droop_mv                largest change of a run's level between its
                             settled window and the two bits before it
 deemph_error_max_db         largest difference from 20·log10(64/(64 − 2·post))
+tail_code_margin            the smaller of tail_code and 63 − tail_code
+tail_span                   driver current at tail_code 63 over code 0, taps
+                            off, from the replica's tail_code sweep
+driver_off_side_pct         off side's share of the main pair's current at
+                            the trained code, taps off
 =========================== ==================================================
+
+driver_off_side_pct comes from one operating point of the front end with taps
+off, main data high and the clock held, so main_p and main_n sit at the final
+mux's own high and low levels. Each side's current is read from its load: the
+current of the 50 ohm termination (times res_scale) at its drain plus or minus
+the current through the 100 ohm far end. The share is the off side over the sum
+of both. ``off_side(header, netlist, folder, tail_code)``,
+``tail_span(swing)`` and ``code_margin(tail_code)`` in ``gialt/driver.py`` give
+the three figures to other benches.
 
 ``gialt.driver.launch_swing(header, netlist, folder, tail_code)`` runs the post 0
 transient of this bench alone (15 CPU seconds at tt at a load average near 5)
@@ -97,6 +111,47 @@ level within its unit interval (at post 22 its peak is 0.192 V at tt against
 0.83 dB. Rising and falling figures agree to 0.013 dB or better.
 
 The bench's time is in the section below.
+
+Off side, span and code margin
+------------------------------
+
+With tail_dac's cascoded DAC, the bias diode under a pair copy and the
+replica's off side (mux_low from the front end's stand-in at 0.4 V times
+vdd/0.665 under vdd), the bench gives the figures below on the schematic. Runs:
+``signoff sim signoff/gialt.toml driver`` at each condition, folders
+``build/v5_driver_CONDITION``, with ``build/v6_driver_ss`` and
+``build/v6_driver_ff_phigh`` for ss and ff with high passives, whose v5 runs
+failed (see the replica note). The v5 runs held the replica's code step for
+4.0 ns, the v6 runs for 6.0 ns.
+
+=================== ===== ===== ===== ======= ====== =============== ================
+Figure              tt    ss    ff    ss_cold ff_hot ss_passives_low ff_passives_high
+=================== ===== ===== ===== ======= ====== =============== ================
+tail_code           24    14    37    17      28     43              14
+tail_code_margin    24    14    26    17      28     20              14
+aim_current_ma      7.95  7.00  9.44  6.81    8.76   10.21           7.42
+tail_span           1.765 1.678 1.821 1.703   1.778  1.939           1.731
+driver_off_side_pct 0.29  4.19  0.01  0.14    1.47   19.7            0.00
+launch_swing_vppd   0.398 0.351 0.433 0.364   0.394  0.305           0.396
+deemph_max_db       9.83  9.61  9.87  9.84    9.77   9.49            9.80
+deemph_step_db      0.831 0.827 0.831 0.835   0.826  0.792           0.834
+deemph_zero_db      0.053 0.153 0.118 0.006   0.124  0.927           0.126
+CPU seconds         299   304   260   277     215    277             356
+=================== ===== ===== ===== ======= ====== =============== ================
+
+The final muxes still set their own swing, so the driver's off side follows
+their low level (0.26 V of swing at ss with low passives, where it takes 19.7%
+of the tail current). At that condition the replica trains for a 2.9% off side
+on the stand-in level, and the driver launches 0.305 Vppd, under the 0.32 Vppd
+limit, with 0.93 dB of overshoot at post 0. At ss the off side is 4.2%. Both
+fall once the muxes follow the swing reference. tail_span is under 1.9 at every
+condition but ss with low passives, for the reason given in the tail_dac note.
+
+The bench took 215 to 356 CPU seconds a run against 141 s at tt before
+(``build/before_driver_tt``, load average near 1.5, against 4 to 6 for the new
+runs). About 80 s of the rise is the replica's code sweep, which now falls
+back to gmin stepping at every code (tail_dac note). The off-side run adds
+about 1 s.
 
 Return loss
 -----------

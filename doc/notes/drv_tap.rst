@@ -162,3 +162,24 @@ average near 8, took 53.5 CPU seconds against 63.9 with the m=0 devices. Runs:
 before ``build/driver/old_driver_tt`` (sign-off run of the earlier code) and
 ``build/driver/exp/a_old``, after ``build/driver/exp/full_side_old_deck_tt``
 and ``build/driver/exp/b_side``.
+
+Off side at ss with low passives
+--------------------------------
+
+With 6 pair fins a unit and the final muxes swinging 0.39 V, the driver bench
+at ss with res_scale 0.85 and cap_scale 0.90 trained tail_code 45 and the pair's
+off side carried 3.65% of the tail current, against the 2% row. The tail node
+sat at 0.089 V (cml_mux bench, same condition), so the off device saw about
+0.19 V from gate to source. A larger mux swing could not be had there: with the
+cml_bias target raised from 0.60 to 0.65 of vdd the swing moved only from 0.391
+to 0.395 V, because the mux stack cannot carry more current at 0.665 V, and the
+off side read 3.21%. A wider mux stack (34, 40 and 200 fins a slice with the
+0.65 target) reached 0.433 V but took the mux time constant at ss to 9.50 ps.
+
+Every pair unit is now 8 fins (the fixed units, the segments of drv_tap and
+drv_tap_side, the replica slice's on and off sides and tail_dac's pair copies
+with them). The off side at ss with low passives fell to 0.65% at tail_code 36,
+the time constant of the main mux at ss rose from 8.64 ps (6-fin pair, previous tail_dac) to 9.04 ps and the
+return loss at ss from the driver_rl bench is 9.38 dB against 10.35 dB in CI's
+run of 20a0d23 (row: at least 8 dB). These are hand runs of ``signoff sim``
+(driver at ss with low passives, cml_mux and driver_rl at ss) on the schematic.

@@ -59,9 +59,13 @@ power_drv_mw          mean power of vdd_drv (driver taps, loads and pads); power
                       (duty detector, tail_dac, replica and the 40 uA reference)
 crossing_margin_ps    smaller of setup and hold of the 4:2 outputs into the first tap latches
 plane_margin_ps       distance from a plane change to the nearest clk2g rising edge (100 ps or more)
+mid_bit_dip_pct       largest deviation in a bit's body that the next bit alone brings, at the pads,
+                      as a share of the settled differential swing (below)
 ===================== ============================================================================
 
 The PRBS-7 period is odd, so each bit takes the other half-rate path in the second period and settle_mv also bounds the mismatch between the even and odd paths. tail_current_ma holds because the far end takes no common-mode current, so the loads carry the whole tail current. On a channel wired from power-up (the hand runs) the near-end window opens 2 ns after the reflected power-up wave has come back to the pads.
+
+The mid-bit dip holds the idle-pair kick of the final muxes at the pads. During a bit the idle pair's data changes from the previous bit to the next one, so bits that share their own and the two previous bits are averaged, at 64 phases a bit, separately for a next bit of 1 and of 0, and their difference is taken. Once the pre tap's own step has settled, that difference is flat unless a kick rides on it. The figure is its largest deviation from its level late in the bit (0.7 to 0.8 UI after the zero crossing that opens the bit) over the body of the bit (0.15 to 0.8 UI), the worst of the eight contexts, over the settled swing of bits inside runs of three. It includes the pre tap's step where that tap is skewed, so it reads high rather than low. On the pads of CI's run of 20a0d23 (the mux before its kick was mended) it reads 4.8, 3.5 and 6.7% at tt, ss and ff. ``measure.mid_bit_dip`` is tested on synthetic pads with a known kick.
 
 Far end from the channel alone
 ------------------------------

@@ -3,27 +3,53 @@ replica
 
 The replica is a quarter-scale slice of the driver with taps off. Sixty-four
 tail units of 6 nmos_lvt fins, each a quarter of the driver's 24-fin unit at
-the same current density, hang on the shared ibias line and feed one side of a
-pair made of sixteen 6-fin nmos_slvt units, which is the driver's 6 pair fins
-for each 24 tail fins. Every unit is an instance of its own, so threshold
-mismatch averages over the array (see Mismatch mend). The pair's gate is tied
-to vdd through one load of the ten-slice main mux (112 ohm times res_scale),
-which is the high level of a mux output, so the slice's tail node sits where
-the driver's does (0.212 V against 0.212 V at tt).
+the same current density, hang on the shared ibias line and feed a pair of
+sixteen 6-fin nmos_slvt units a side, which is the driver's 6 pair fins for
+each 24 tail fins. Every unit is an instance of its own, so threshold mismatch
+averages over the array (see Mismatch mend). The on side's gate is tied to vdd
+through one load of the ten-slice main mux (112 ohm times res_scale), which is
+the high level of a mux output. The off side's gate goes through an equal
+resistor to mux_low, a DC copy of the mux output's low level. The slice thus
+sees the driver pair's own input levels, and its tail node sits where the
+driver's does.
 
-The slice drains into 150 ohm times res_scale. That is four times the 37.5 ohm
+The on side drains into 150 ohm times res_scale. That is four times the 37.5 ohm
 that the driver's on side sees with 50 ohm on die beside 150 ohm through the far
 end, so the drain sits at the driver's on-side low level and its drop is a
-quarter-scale copy of I times the on-die load.
+quarter-scale copy of I times the on-die load. The off side drains into a load
+of its own, and the target divider hangs from that drain (see Off side in the
+target).
 
-The target is a divider of vdd (4.29k and 8.22k, both times res_scale, with
-1 pF) with sixteen one-fin mirrors of iref drawing about 20 uA through it. At
-tt the drop aimed at is 0.3 V, of which 0.24 V follows vdd and 0.06 V follows
-iref times res_scale. A plain divider of vdd trained 6.66 mA at ss, which
-launched only 0.334 Vppd because the off side of the pair conducts about 6% at
-85 C, and left little room for the mismatch row. The mirror raises the ss
-current to 6.94 mA. This is the one input beyond the replica's own ports, and
-the front end has it.
+The target is a divider (4.10k and 8.41k, both times res_scale) from the off
+side's drain with sixteen one-fin mirrors of iref drawing about 20 uA through
+it. At tt the drop aimed at is 0.3 V, of which about four fifths follows the
+supply and one fifth follows iref times res_scale. A plain divider of vdd
+trained 6.66 mA at ss, which launched only 0.334 Vppd, and left little room for
+the mismatch row. The iref part raises the ss current. The divider is
+compensated (0.672 pF across the top resistor and 0.328 pF across the bottom
+one, both times cap_scale), so ref follows the off side's drain at once and at
+the divider's ratio, and 1 pF in all holds ref against the comparator's
+kickback.
+
+Off side in the target
+~~~~~~~~~~~~~~~~~~~~~~
+
+The driver launches (I_on − I_off) times 25 ohm differentially (50 ohm on die
+beside the 100 ohm far end, half on each side), so every unit of off-side
+current takes two units of swing away: one that the on side no longer carries
+and one that the off side pulls from the high pad. The slice carries the off
+side's current out of its own tail, which gives the first unit. The second is
+given by the off side's load, 150 ohm over the divider's ratio (223.1 ohm
+times res_scale), so the off current moves ref down by exactly 150 ohm times
+itself. The comparator, which sees ref against the on side's drain, then trips
+where 150 ohm times (I_on − I_off) of the slice meets the target, which is
+the launched swing at quarter scale. The divider's own current (about 75 uA)
+also flows in the off side's load, and that part is a fixed share of the
+target, which the divider values take up (4.29k and 8.22k before).
+
+Until the final muxes carry the swing reference (cell cml_bias), the front end
+drives mux_low from a stand-in divider of vdd_cal (60.15k and 39.85k, both
+times res_scale), which puts it 0.4 V times vdd/0.665 under vdd.
 
 A chopper of four transmission gates feeds a StrongARM latch. With chop low the
 output is high when the drain is under the reference, that is when the
@@ -42,6 +68,7 @@ iref         gate of the tail_dac reference diode, for the target
 chop         swing_chop from the logic, swaps the comparator inputs
 strobe       swing_strobe from the logic, decides on its rising edge
 swing_cmp    decision, held until the next rising strobe
+mux_low      DC copy of a mux output's low level, for the off side
 ===========  ======================================================
 
 Characterisation
@@ -51,10 +78,15 @@ Characterisation
 a corner. It sweeps tail_code from 0 to 63 in one dc sweep of the front end
 (taps off, main mux output high, 100 ohm across the pads), runs the comparator
 alone with its own reference in both chop states, and steps the front end from
-tail_code 24 to 40 and back, holding each code for 2.0 ns. In the sweep one
-swept source sets the six code bits through behavioural sources in the bench,
-so each code starts from the solution of the one before, and every row prints
-the code that its bit sources applied. Each chop state takes one comparator
+tail_code 24 to 40 and back, holding each code for 6.0 ns. In the sweep one
+swept source sets the six code bits through piecewise-linear behavioural
+sources in the bench (see Code sweep), and every row prints the code that its
+bit sources applied, the driver's current, ref and both drains of the slice. The off side's current moves ref with the code, so the
+target (target_mv) is the mean drop of ref under the supply over the sweep, and
+the replica's level (swing_mv) at each code is that target plus ref less the
+on side's drain. swing_mv less target_mv is then exactly the comparator's input
+at every code. The comparator run holds the divider's top at the mean level of
+the off side's drain, so its reference sits at the same level. Each chop state takes one comparator
 run. It first decides at alternating overdrives of 4 and 2 mV around the
 target, and then searches for its trip by successive approximation. The
 search starts at the target and moves by 3.2 mV, then 1.6 mV and so on down to
@@ -68,31 +100,92 @@ slowest decision in either run. The half difference of the two trip
 points is the chopped offset, and their mean moves the target. tau_ns is the
 larger of the 63% time and a third of the 95% time of either step, and the run
 fails if the level still moves by more than 0.2% of the step over the last
-tenth of a hold. Figures at each corner on the present cells (``signoff sim
-signoff/gialt.toml replica --corner``, folders ``build/swing/n2_replica_tt``,
-``n2_replica_ss`` and ``n2_replica_ff``):
+tenth of a hold. Figures at each corner and crossed condition on the present
+cells (``signoff sim signoff/gialt.toml replica``, folders
+``build/v5_replica_CONDITION`` and ``build/v6_replica_ss``, schematic; the v5
+runs held each code for 4.0 ns, which tt, ff and the crossed conditions passed):
 
-================================ ====== ====== ======
-Figure                           tt     ss     ff
-================================ ====== ====== ======
-target_mv                        299.23 295.26 303.20
-aim_current_ma                   7.982  6.941  9.495
-code at the target               28.5   26.9   38.8
-replica level at code 0 (mV)     230.3  241.8  212.4
-replica level at code 63 (mV)    357.3  330.8  351.0
-current at code 0 (mA)           6.14   5.62   6.66
-current at code 63 (mA)          9.58   8.00   10.98
-largest current step (%)         1.16   1.04   1.19
-tau_ns                           0.255  0.325  0.195
-comparator offset_mv             0.0    0.0    0.0
-comparator latency_ns            0.077  0.099  0.055
-================================ ====== ====== ======
+============================= ====== ====== ====== ======= ====== =============== ================
+Figure                        tt     ss     ff     ss_cold ff_hot ss_passives_low ff_passives_high
+============================= ====== ====== ====== ======= ====== =============== ================
+target_mv                     299.22 303.33 301.46 294.29  280.16 281.96          319.86
+aim_current_ma                7.950  7.002  9.440  6.811   8.764  10.208          7.417
+code at the target            23.1   13.3   36.7   16.5    27.3   42.7            13.9
+replica level at code 0 (mV)  227.9  262.6  201.2  239.9   206.5  195.0           270.2
+replica level at code 63 (mV) 382.2  362.1  367.1  385.2   341.9  295.5           458.8
+current at code 0 (mA)        6.04   5.92   6.31   5.54    6.40   6.00            6.26
+current at code 63 (mA)       10.65  9.92   11.49  9.43    11.38  11.63           10.84
+largest current step (%)      1.41   1.41   1.39   1.42    1.39   1.51            1.36
+tau_ns                        0.385  0.715  0.305  0.435   0.345  0.615           0.335
+comparator offset_mv          0.0    0.0    0.0    0.0     0.0    0.0             0.0
+comparator latency_ns         0.077  0.100  0.055  0.107   0.073  0.103           0.054
+============================= ====== ====== ====== ======= ====== =============== ================
 
-The offset is zero on nominal devices, and the mean of the two trip points moved
-the target by -0.75 mV at ss. With these figures and a neutral duty part the
-logic's chopped loop on the model (``gialt.train.train``) wrote tail_code 29,
-27 and 39 at tt, ss and ff, with no flag, where the driver carries 0.36%,
-0.12% and 0.13% more than aim_current_ma with taps off.
+The target lies inside the replica's range at every condition. tau_ns is
+longer than before (0.255, 0.325 and 0.195 ns at tt, ss and ff) because the
+bias diode now sits under a pair copy, which lowers the conductance that
+ibias sees where the tail units near triode. The swing loop's wait follows
+tau_ns. At ss with low passives the largest step is 1.51%, at code 0, where
+the driver's off side is large (see the driver note).
+
+Code sweep
+----------
+
+The sweep visits the codes in Gray order (0, 1, 3, 2, 6 and so on), so exactly
+one bit changes from one code to the next, and that bit's line moves from one
+level to the other over ten sweep points (``SWEEP_RAMP``). Each point then
+starts Newton's method from a solution a tenth of a bit away, and only the
+points that hold a code are read, in the order of the codes. The sampled sweep
+of the mismatch bench (codes 0, 9, 18 and so on) flips the bits that differ
+between two sampled codes one after the other in the same way. A bit that
+jumped from one level to the other moved a tail_dac cascode gate by about
+0.3 V, and every point fell back to gmin stepping. Several bits ramped together
+met points that gmin and source stepping could not solve. The sweep needs
+tail_dac's Rbleed, without which 16 of the 631 points still fell back at tt.
+
+Against the sweep of jumping codes on the same cells, the rows of the Gray sweep
+differ by 0.75 uA (1.2e-4 of the current) and 24 uV at most. With Rbleed the
+current at code 63 is 0.05% lower. The test ``tests/test_replica.py`` checks that
+the deck reads every code in order, that one bit moves at a time by a tenth of
+vdd at most, and the paths themselves.
+
+================ ========================== ==========================
+Condition        Points on gmin stepping    Sweep CPU seconds
+================ ========================== ==========================
+tt               1 of 631 (64 of 64 before) 8.6
+ss               2                          9.9
+ff               1                          8.7
+ss_cold          1                          8.1
+ff_hot           1                          7.4
+ss_passives_low  3                          10.4
+ff_passives_high 1                          8.3
+================ ========================== ==========================
+
+Sweeps run by hand on the cells of the front end (``build/diag/fs_gb_*.log``,
+schematic, with the machine's load average near 3). The whole characterisation,
+run by hand on the headers and cells of the replica bench runs before
+(``build/b0_replica_CORNER``) and after (``build/f_replica_CORNER``), gives:
+
+========================= ============= ============= ============= =============
+Figure                    tt before     tt after      ss before     ss after
+========================= ============= ============= ============= =============
+target_mv                 299.22        299.21        303.33        303.31
+aim_current_ma            7.94991       7.94993       7.00213       7.00214
+code at the target        23.052        23.088        13.290        13.311
+largest current step (%)  1.4061        1.4044        1.4100        1.4068
+tau_ns                    0.385         0.385         0.715         0.705
+comparator offset_mv      0.0           0.0           0.0           0.0
+comparator latency_ns     0.076962      0.076953      0.100204      0.100202
+CPU seconds               124.0         25.5          113.7         41.6
+========================= ============= ============= ============= =============
+
+The code at the target and the largest step move with Rbleed's 0.05% at the top
+codes. tau_ns at ss is the 95% time of the step back over three, which moved by
+one 10 ps time step of the step run, and the two waveforms lie on each other
+(``build/diag/step_ss_before_after.png``). A driver bench run at tt took 237 s
+of wall time against 300 s before, and the mismatch bench at ss
+(``build/f_swing_mismatch_ss``) gave launch_swing_mismatch 0.33652 Vppd
+(0.33656 before) with no flag in 618 s against 729 s.
 
 Bench time
 ----------
@@ -262,9 +355,10 @@ comparator, and for every tail unit of the three driver taps. The offset is
 set as the BSIM-CMG instance parameter delvtrand. Each inverter, gate and NOR
 of the comparator gets a copy of its subcircuit, and each tap instance of the
 front end (drv_tap, or drv_tap_side) a copy of its cell in a copy of the
-front end, so no two instances share a draw. That gives 400 devices a seed
-with the present front end (80 in the replica slice, 16 in its reference, 85
-in the comparator and its gates, 73 tail units in each tap), and the values
+front end, so no two instances share a draw. That gives 332 devices a seed
+with the present front end (96 in the replica slice with its off side, 16 in
+its reference, 85 in the comparator and its gates, 73 tail units in the main
+tap and 31 in each side tap), and the values
 are kept in ``seedNN/delvtrand.json``. The draws are made in that order, so a
 side tap placed as drv_tap_side, without the 42 fixed units, changes no value
 of the replica or the main tap.
@@ -474,3 +568,102 @@ failure and the bench stopped. The replica's sweeps now judge their logs with
 ``gialt.spice.recovered``, which passes a singular matrix only where gmin or
 source stepping then completed, as the dcc_mismatch seeds already did. The
 bench then met both rows at ss, worst seed 0.33911 Vppd (``build/lead/sm_ss``).
+
+Off side not seen
+-----------------
+
+The slice had no off side, and its drop was I times 150 ohm of the on side
+alone, so the swing loop trained a current whatever share of it the driver's
+off side took. At ss with low passives the target (278.0 mV) lay outside the
+replica's range (180.3 to 257.5 mV), and the loop could not train at all
+(``build/before_replica_ss_plow``). The slice now has its off side at mux_low,
+and the target hangs from the off side's own drain (see Off side in the target).
+With the stand-in at 0.4 V under vdd the off side carries 2.9% of the slice's
+current at the trained code at ss with low passives, 0.4% at ff_hot and 0.1% or
+less elsewhere (from the sweep rows of ``build/v5_replica_CONDITION``).
+
+Reference slowed by the off side
+--------------------------------
+
+With ref held by 1 pF to vss, the first runs with the off side failed the step
+at ss with low passives: the level crept by 0.5 mV over the second half of the
+hold (``build/v3_driver_ss_plow``, plot ``build/diag/step_ss_plow_v3.png``).
+The off side's current moves ref, and ref followed it through the divider's
+2.3 kohm and 1 pF, a 2 ns time constant. The divider is now compensated, so
+ref follows its top at once, and the same step settled
+(``build/v4_replica_ss_plow``, plot ``build/diag/step_ss_plow_v4.png``).
+
+Hold too short at ss
+--------------------
+
+At ss the step from code 24 to 40 reached 63% in about 0.6 ns and then crept
+in on a tail of about 0.85 ns, which left the level 0.25% short over the last
+tenth of a 4.0 ns hold (``build/v5_replica_ss``, ``build/v5_driver_ss``). Each
+code is now held for 6.0 ns, and the step settles (``build/v6_replica_ss``,
+plot ``build/diag/step_ss_v6.png``).
+
+Singular matrix in the comparator run
+-------------------------------------
+
+At ff with high passives the comparator run's operating point met a singular
+matrix at a sink of the reference on its first Newton pass, which gmin stepping
+then resolved, and the runner voided the run (``build/v5_driver_ff_phigh``). The comparator runs now take the same judge
+as the code sweep, under which a singular matrix that stepping resolves is no
+failure.
+
+Trained code against the mux's low level
+----------------------------------------
+
+The replica's code sweep was run by hand at ss with low passives with the
+stand-in set for three levels of mux_low (``build/diag/mux_low_sweep.py`` on the
+header and cells of ``build/v5_replica_ss_plow``, folders
+``build/mux_low_300mv`` and ``build/mux_low_450mv``, schematic). The code at
+the target is taken from the sweep alone, without the comparator's shift, and
+the off side's share of the slice's current from its load less the divider's
+current. The 0.40 V column is the sweep of ``build/v5_replica_ss_plow`` itself.
+
+======================= ============== ============== ==============
+mux_low under vdd       0.30 V         0.40 V         0.45 V
+======================= ============== ============== ==============
+target_mv               306.5          282.6          278.6
+replica range (mV)      211.0 to 266.8 195.0 to 295.5 191.4 to 303.1
+code at the target      none           43.3           37.9
+aim current (mA)        none           10.27          9.74
+off side at that code   none           2.87%          0.61%
+off side at code 63     17.1%          4.68%          1.53%
+======================= ============== ============== ==============
+
+With 0.30 V of mux swing the off side takes so much of the slice's current
+that the replica never reaches the target, and the swing loop would end on
+code 63 with swing_range flagged. Going from 0.40 to 0.45 V moves the trained
+code down by about 5 codes and the aim current by 5%.
+
+Mismatch run with the off side
+------------------------------
+
+With the off side, the compensated reference and the cascoded tail_dac,
+``signoff sim signoff/gialt.toml swing_mismatch --corner ss``
+(``build/v6_swing_mismatch_ss``, schematic, 725 CPU seconds) gives:
+
+============================== ========
+Figure                         ss
+============================== ========
+launch_swing_min_vppd          0.3366
+launch_swing_nominal_vppd      0.3513
+launch_swing_sigma_pct         2.47
+swing_flags                    0
+tail_code_min, tail_code_max   8, 21
+comparator_offset_sigma_mv     6.13
+worst_replica_error_pct        -6.93
+worst_loop_error_pct           0.59
+worst_driver_error_pct         0.84
+============================== ========
+
+Both rows hold. The worst seed (16) trains tail_code 8, at the edge of the
+margin that tail_dac keeps at the nominal ss code of 14. The draws now include
+the off side's sixteen units, which shifts every later draw of a seed, so the
+comparator's figures are not comparable seed by seed with the earlier runs. The
+bench took 725 CPU seconds against about 7 CPU minutes before. The nominal
+sweep (64 codes, each by gmin stepping) and step run took 86 seconds of it,
+and every seed's eight-code sweep also falls back to gmin stepping at every
+code.

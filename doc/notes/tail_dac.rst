@@ -1,21 +1,32 @@
 tail_dac
 ========
 
-The reference mirrors iref (40 uA) at 1.25 uA a fin into a DAC of 67 fixed fins
-and six binary bits, so the sum runs from 67 to 130 steps and no step exceeds
-1.5%. Each bit's step devices sit on the reference gate and are switched in
-their drains, by a switch of one fin a step fin. A pMOS mirror of 16 to 33 fins
-doubles the sum into a 44-fin diode with 0.5 pF, which sets ibias at the current
-density of a 24-fin tail unit. The diode carries about 200 to 340 uA, so the
-ibias node settles with a time constant of about 0.3 ns.
+The reference diode takes iref (40 uA) at 1.25 uA a fin, and a second nMOS of
+the same size draws about 40 uA through the pMOS reference leg. That leg is a
+32-fin pMOS under a 32-fin pMOS cascode, with the diode connection taken below
+the cascode, and its gate line (prime) sets the step density of the DAC. The DAC is a pMOS
+array on prime of 67 fixed steps and six binary bits, two fins a step, so the
+sum runs from 67 to 130 steps and no step exceeds 1.5%. Every step has its own
+cascode of the same size, whose gate is taken to vc while its bit is set and to
+vdd otherwise, so a step's drain sits at vc plus one cascode gate drive, which
+is where the reference device's drain sits, whatever ibias does. vc comes from
+an 8-fin pMOS diode at 40 uA, four times the step density, which puts the
+steps' drains about 0.1 V under vdd (0.617 V at tt, 0.562 V at ss and
+0.586 V at ss_cold).
 
-While rst_n is low, a second pMOS leg four times the mirror charges ibias into a
-second diode four times the bias diode. Both run at the bias diode's own current
-density, so ibias is within a few percent of its final level when rst_n rises
-and the two legs let go (3.0%, 5.6% and 2.4% low at tt, ss and ff). Each leg has
-its switch in series with its drain, and with rst_n high both switches are open
-and the legs carry no current. The frontend bench's operating point shows the
-legs' drains at vdd and within 2 uV of vss.
+The DAC's current flows into ibias, through a 12-fin nmos_slvt copy of the
+driver pair with its gate on vdd (a mux output's high level), and into the
+48-fin bias diode, whose gate is ibias. The copy has the driver's 6 pair fins
+for each 24 tail fins, so the diode's drain sits at a copy of the driver's tail
+node and not at ibias. 0.5 pF holds ibias against kicks from the tail nodes.
+A step carries 1.3 to 1.4 uA a fin (41 to 44 uA in the reference leg, whose
+sink's drain sits above the reference diode's), so the diode carries about 180
+to 350 uA.
+
+While rst_n is low, a pMOS leg four times the DAC at code 32 drives ibias into a
+diode four times the bias diode under a pair copy four times the copy. The
+copy's gate is the reset line, so the copy is also the leg's switch, and the
+pMOS leg's cascode gate goes from vc to vdd when rst_n rises.
 
 ========= ======================================================
 Port      Use
@@ -101,3 +112,201 @@ about 7 mV in the replica's level as the gates shared their charge with iref.
 The steps now sit on the reference gate and are switched in their drains, which
 removes the gate nodes. The sweep runs clean at every corner, and tau_ns at tt
 fell from 0.305 ns to 0.255 ns.
+
+Start-up with the cascoded DAC
+------------------------------
+
+The frontend bench (``signoff sim signoff/gialt.toml frontend``, schematic)
+repeats the start-up at tail_code 0 and 63 with rst_n released at 0.5 ns.
+
+=========================== ======= =======
+Figure                      tt      ss
+=========================== ======= =======
+code 0 error at 2 ns        0.034%  0.25%
+code 63 error at 2 ns       0.074%  4.93%
+code 0 highest ibias        +9.0%   +9.8%
+code 63 highest ibias       +0.04%  −3.1%
+kick at a data edge         0.45%   0.23%
+tail_code of its search     23      13
+CPU seconds                 462     438
+=========================== ======= =======
+
+The start-up leg is four times the DAC at code 32, the code that the lane holds
+while the logic is in reset, so it leaves ibias near its final level only near
+that code. At code 0 it drives ibias 9 to 10% high during reset, which settles
+by 2 ns. At code 63 at ss it leaves ibias low, and ibias then comes up with the
+slow time constant of a driver near triode, 4.9% low at 2 ns. A start-up leg
+that follows the code (a boost step beside every DAC step, on while both its
+bit and the reset line are set) would remove that, and was not built. ff was
+not run. Runs: ``build/v7_frontend_tt`` and ``build/v7_frontend_ss``. The first
+run (``build/v6_frontend_tt``) failed at its end because the deck reads the
+start-up leg's sink node by name, boost_sink, which the new leg had renamed;
+the node carries that name again.
+
+Span compressed by its own mirrors
+----------------------------------
+
+The review of the built lane found the driver current at ss with low passives
+going from 5.68 mA at code 0 to 8.55 mA at code 63, 1.50 to 1 against the
+1.94 that 130 over 67 steps give. An operating point of that front end at both
+codes (``build/diag/probe.sp``, schematic) split the loss over three mirrors.
+The nMOS DAC's step drains fell from 0.288 to 0.209 V with the code while the
+reference diode sat at 0.264 V, which cost 4.2% at code 63. The pMOS mirror's
+input diode went from 0.377 to 0.456 V of drain drop while its output went
+from 0.334 to 0.290 V, so the output-to-input ratio fell from 2.010 to 1.818.
+The bias diode's drain sat at ibias (0.331 to 0.375 V) while the tail units'
+drains sat at the driver's tail node (0.232 to 0.155 V), and the tail units'
+density fell from 0.956 to 0.859 of the diode's. The same sweep gave 1.56 to 1
+at tt (6.14 to 9.58 mA). Runs: ``build/before_replica_ss_plow`` and
+``build/before_driver_tt``.
+
+The DAC is now a pMOS array with a cascode in every step and in the reference
+leg, so every step's drain sits at the reference's level, and the bias diode
+sits under a copy of the driver pair. With the mirrors mended the DAC keeps its
+ratio within 1.3% over the code range at tt, ff and the crossed conditions
+other than the two at 85 C on ss transistors. There the DAC loses 6% at code
+63, because ibias rises to 0.48 V and leaves the step cascodes about 0.08 V.
+
+Span at the driver
+------------------
+
+The span from code 0 to 63 at the driver (the replica bench's code sweep,
+driver current with taps off, schematic) is still short of 1.9 everywhere but
+at ss with low passives.
+
+================ ============ ============= =====
+Condition        Code 0 (mA)  Code 63 (mA)  Span
+================ ============ ============= =====
+tt               6.04         10.65         1.76
+ss               5.92         9.93          1.68
+ff               6.31         11.49         1.82
+ss_cold          5.54         9.43          1.70
+ff_hot           6.40         11.38         1.78
+ss_passives_low  6.00         11.63         1.94
+ff_passives_high 6.26         10.84         1.73
+================ ============ ============= =====
+
+The rest of the loss is at the driver end, and the copy under the bias diode
+cannot remove it. The copy's drain is ibias (0.32 V at code 0 and 0.38 V at
+code 63 at tt), while the driver pair's drains sit at the driver's low output
+level (0.47 V falling to 0.31 V). At code 0 the copy runs with 0.11 V across it
+and holds its source 70 mV under the driver's tail node, so the tail units
+carry 3.9% more than the diode's density. At code 63 the pair runs near triode
+and its tail node (0.116 V) falls 15 mV under the copy's, and the units carry
+4.7% less. At 85 C with low passives the final mux's 0.26 V swing leaves the
+driver's off side at 20%, which lifts the driver's tail node and cancels the
+DAC's loss by chance. The copy's drain would have to follow the driver's low
+level, which falls while ibias rises. That needs a loaded copy whose drain an
+amplifier holds at the DAC's drop, or the replica's tail node brought into
+tail_dac through a port of its own, which benches/cml_mux.sp would have to
+follow. Neither is done. The codes that the swing loop trains stay well inside
+the range (see the replica note), because the loop closes on ibias through the
+replica and does not depend on tail_dac's linearity.
+
+Runs: ``build/v5_replica_CONDITION`` (``signoff sim signoff/gialt.toml replica``)
+and the operating points of ``build/diag/probe.py`` at codes 0 and 63.
+
+With Rbleed in every step (see Code sweep falling back to gmin stepping) the
+driver bench (``signoff sim signoff/gialt.toml driver``, schematic, folders
+``build/f_driver_CONDITION``) gives these figures. They differ from those of the
+cell without Rbleed by 0.001 of the span at most.
+
+================ ========== ========= ============= ============
+Condition        tail_span  tail_code Code margin   Wall seconds
+================ ========== ========= ============= ============
+tt               1.7636     24        24            237
+ss               1.6773     14        14            198
+ff               1.8199     37        26            259
+ss_cold          1.7023     17        17            243
+ff_hot           1.7770     28        28            218
+ss_passives_low  1.9384     43        20            237
+ff_passives_high 1.7309     14        14            237
+================ ========== ========= ============= ============
+
+tail_dac draws 186, 246 and 303 uW at tail_code 0, 32 and 63 at tt, with or
+without Rbleed (``build/diag/probe_pw.py``).
+
+Held copy of the driver's low level (tried, not built)
+------------------------------------------------------
+
+The second attempt at the span row tried the first option above. The DAC drove a
+node of its own (dac_out) into the copy and the bias unit, and a loaded copy of
+one driver tail unit in 128 (a 12-fin nmos_lvt unit on ibias, a 3-fin nmos_slvt
+copy of the pair with its gate on vdd, and 4.8 kohm times res_scale to vdd) put
+its drain (load) at the driver's low output level. A five-transistor amplifier
+(nmos_slvt pair on dac_out and load, pmos_lvt mirror, tail on iref) drove ibias
+so that dac_out sat at load, and a resistor from dac_out to load (Rlink) kept
+dac_out from being a second slow pole. The bias unit grew from 48 to 52 fins
+(copy 13 fins, start-up diode 208 fins), which lowers the current at code 0 by
+8% so that code 63 stays within the driver's reach at ss. Operating points of
+the front end at codes 0 and 63 (schematic, taps off) gave these spans:
+
+================ ============= ============== ====== =====
+Condition        Rlink 5 kohm  Rlink 20 kohm  Before Row
+================ ============= ============== ====== =====
+tt               2.022         2.045          1.765  1.9
+ss               2.001                        1.678  1.9
+ff               1.902         1.943          1.821  1.9
+ss_cold          2.084                        1.703  1.9
+ff_hot           1.985                        1.778  1.9
+ss_passives_low  2.353                        1.939  1.9
+ff_passives_high 2.014                        1.731  1.9
+================ ============= ============== ====== =====
+
+The driver bench at tt on this cell (``build/a1_driver_tt``) gave tail_span
+2.043, tail_code 34 and a margin of 29, and the replica bench at tt
+(``build/a1_replica_tt``) the same aim_current_ma (7.9499 mA) with tau_ns 0.575
+in place of 0.385. The cell was not kept, for three reasons:
+
+* At ss the replica's code step did not settle within its 6 ns hold
+  (``build/a1_replica_ss``). ibias must move by 50 mV there, and the amplifier,
+  whose output current is limited to its 22 uA tail, charges the ibias line
+  (0.5 pF and every tail unit gate) slowly and then creeps in. Three times the
+  amplifier current made the tt step ring and still left a creep at ss.
+* The amplifier's output (ibias, 0.29 to 0.65 V) sits below its inputs (0.21 to
+  0.55 V), so the output device runs near triode at the low codes, and at ff
+  the amplifier's gain falls to about one. The residual of 10 to 50 mV between dac_out
+  and load then drives a few uA through Rlink, which costs up to 2% of the
+  span at ff.
+* The loaded copy carries no off side, while the driver pair's off side
+  carries 9% of the tail current at code 63 at tt and more at 85 C with low
+  passives, which lifts the driver's tail node above the copy's. The driver's
+  units then run 3 to 20% over the bias unit at code 63 and the span overshoots
+  the 1.94 of the DAC. A copy with an off side needs mux_low inside tail_dac,
+  which is not one of its ports.
+
+At ss the driver itself limits the span. At code 63 its tail units run with
+0.05 V across them, and the amplifier had to raise ibias to 0.63 to 0.65 V, a
+few tens of mV under vdd, to reach 10.6 mA. With 48 bias fins, code 0 gives
+5.74 mA at ss, so the row needs 10.9 mA at code 63, and the highest ibias that
+the amplifier reached (0.651 V with a mirror of 32 fins) gave 10.59 mA. A pair with more fins in drv_tap lowers the pair's gate drive and gives
+the tail units more room, at the cost of more capacitance on the final muxes'
+outputs and the pads. The draft drew 228, 303 and 377 uW at tail_code 0, 32
+and 63 at tt. Runs and decks: ``build/diag`` (``held_copy.txt``,
+``td_held_copy.sp``, ``probe.py`` and the ``p_*.sp`` decks, the step plots
+``step_h11.png``, ``step_a1_ss.png`` and ``step_h12both.png``).
+
+Code sweep falling back to gmin stepping
+----------------------------------------
+
+With the cascode gates switched between vc and vdd, every point of the replica's
+tail_code sweep fell back to gmin stepping (64 of 64 at tt, ss and both cold
+conditions), and the sweep took 85 to 88 CPU seconds in place of 7 to 12. A
+sweep holding the code still converges from point to point. A sweep whose bit
+line moves in steps of 17.5 mV also converges, and so does one bit ramped from
+0 to vdd in ten steps. Two or more bits ramped together failed at some points,
+at some of them even after gmin and source stepping. Near mid-rail on its bit
+line both of a step's gate switches are nearly off, and the cascode's gate is
+held by neither. A 10 Mohm resistor (times res_scale) from each step's cascode gate
+to vdd (Rbleed) keeps that node driven, and the replica's sweep now moves one
+bit at a time over ten points (see the replica note). With both, the sweep of
+all 64 codes needs gmin stepping only at its first point, and at one or two more
+at ss and at ss with low passives, and takes 7 to 10 CPU seconds at the seven
+conditions (``build/diag/fs_gb_*.log``). Rbleed draws 35 nA through the pass
+device of every set bit, which lowers the current at code 63 by 0.05% at tt.
+The frontend bench with Rbleed (``build/f_frontend_tt`` and ``f_frontend_ss``,
+555 CPU seconds each) repeats the start-up figures of the cascoded DAC to 0.02
+percentage points (the code 63 error at 2 ns at ss is 4.94% against 4.93%, the
+kick at a data edge 0.455% and 0.233%).
+The same sweep without Rbleed fell back at 16 of its 631 points at tt, and a
+resistor to vc in place of vdd (tried on the held-copy cell) at 11 or more.

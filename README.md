@@ -1,6 +1,6 @@
 # Gialt
 
-Gialt is a 16 Gb/s NRZ transmitter lane for the uplink of a pixel-detector readout chip, in ASAP7 FinFETs at 0.7 V. It takes a 32-bit word at 500 MHz, serialises it through a CMOS double-data-rate tree and three CML 2:1 muxes, and drives 1 m of low-mass flex cable through a three-tap nMOS CML driver. The half-rate clock is distributed in CMOS and switches the tails of the CML muxes directly, so no CML clock buffer burns static current and the mux stack keeps its swing at 0.665 V. A duty-cycle corrector removes the duty distortion that this CMOS clock brings.
+Gialt is a 16 Gb/s NRZ transmitter lane for the uplink of a pixel-detector readout chip, in ASAP7 FinFETs at 0.7 V. It takes a 32-bit word at 500 MHz, serialises it through a CMOS double-data-rate tree and three CML 2:1 muxes, and drives 1 m of low-mass flex cable through a three-tap nMOS CML driver. The half-rate clock is distributed in CMOS and drives the CML muxes' clocked switches directly, so no CML clock buffer burns static current, and a replica bias holds the muxes' swing at 0.6 of vdd whatever the resistors' spread. A duty-cycle corrector removes the duty distortion that this CMOS clock brings.
 
 It is a pre-layout design on the PDK's predictive models. Every block of the data path and the clock path is a hand-written transistor subcircuit in `cells/`.
 
@@ -10,7 +10,7 @@ word[31:0] @500 MHz
   8:4 CMOS DDR muxes (clk2g)                       4 x 4 Gb/s
   4:2 CMOS DDR muxes (clk4g_i even, clk4g_q odd)   2 x 8 Gb/s
   tap-alignment latches (clk8g)                    pre, main, post, 1 UI apart
-  3 CML 2:1 muxes, clock on tail (clk8g)           16 Gb/s
+  3 CML 2:1 muxes, clocked switches (clk8g)        16 Gb/s
   nMOS CML driver, segmented tails, 50 ohm loads, pad 150 fF
   1 m flex (14 dB at 8 GHz)  ->  bench receiver, 100 ohm, 150 fF
 
