@@ -418,19 +418,33 @@ with its reason.
   delay that spreads about 2:1 from ss to ff. The loads need 22 ps at tt and
   18 ps at ff, which the phases there clear.
 
+- tail_dac_span is unmet at every corner and crossed condition. The driver
+  current at code 63 is 1.61 to 1.82 times that at code 0 against 1.9, because
+  the bias diode's pair copy has its drain at ibias while the driver pair nears
+  triode at code 63. Two attempts are recorded in the design note of tail_dac.
+  The trained code still sits 13 or more codes from either end.
+- lane_settle is unmet at ss (2.11 mV against 2 mV). One half-rate path's bits
+  read about 0.6 mV larger than the other's, a mismatch of the final muxes
+  since their clocked switches moved over the data devices, not yet traced.
+- lane_mid_bit_dip is unmet at tt and ff (5.36 and 6.04% against 5%). The pads'
+  response to the next bit decays over the first half of a bit with no bump in
+  mid-bit, while the cml_mux bench gives an idle-pair kick of 2.7%.
+
 The pending list also holds items that are not rows. The model bench does not
 measure the serialiser's blocks (they reach the model only through the lane),
 the corrector's curve reads the duty error at ff about 0.045 ps under a 1 ps
-run, the replica and tail_dac draw about 1.44 mW at tt against the plan's 0.8 mW, and three crossed corners of
-res_scale and cap_scale miss a block's own figure (the cml_mux time constant at
-ff with both high, the cml_mux swing and the replica's range at ss with both
-low). The duty detector was not run at the crossed corners.
+run, the calibration blocks draw 1.71 mW at tt against the plan's 0.8 mW,
+cml_bias settles in 1.10 ns at ss with low passives against about 1 ns,
+tail_dac's start-up leg matches the dac only at code 32, the IBIS file has not
+been written again from the present driver, and the wire-load movement table
+has not been written again since the wire loads of the final muxes' inputs and
+ibias were added.
 
 Codes found
 ~~~~~~~~~~~
 
 The logic found these codes on the model of each corner in the CI run of commit
-20a0d23, and the transistor lane of that run ran with them (schematic, wire
+7bf0276, and the transistor lane of that run ran with them (schematic, wire
 loads doubled).
 
 .. list-table::
@@ -442,12 +456,12 @@ loads doubled).
      - ff
    * - dcc_code
      - 66
+     - 67
      - 66
-     - 65
    * - tail_code
-     - 29
-     - 27
-     - 39
+     - 24
+     - 13
+     - 37
    * - pre / post / main
      - 2 / 18 / 44
      - 2 / 18 / 44
@@ -466,7 +480,7 @@ Eye at the bench receiver
 
    Far-end differential waveform folded on two UI at tt (schematic, wire loads
    doubled, codes of the logic), over the two compared PRBS-7 periods. Bench
-   lane in the CI run of commit 20a0d23, plotted by ``python -m gialt.eye_plot``.
+   lane in the CI run of commit 7bf0276, plotted by ``python -m gialt.eye_plot``.
 
 .. figure:: img/eye_ss.png
 
@@ -482,8 +496,8 @@ Eye at the bench receiver
    1e-9 and 1e-12, with 0.5 ps rms jitter and 1 mV rms noise, through the 1 m
    channel. The pulse record is the one that bench lane left at tt in the same
    CI run (its ``model/pulses_1m`` folder), plotted by ``python -m
-   gialt.datasheet_plots contour``. The 1e-12 contour opens 51.8 mVppd and
-   0.621 UI, which is the model bench's eye_height_1e12 figure in that run.
+   gialt.datasheet_plots contour``. The 1e-12 contour opens 54.1 mVppd and
+   0.633 UI, which is the model bench's eye_height_1e12 figure in that run.
 
 Training
 --------
@@ -493,12 +507,12 @@ Training
    dcc_code and tail_code at each comparison of the logic's bring-up at tt, on
    the model built from the corner's own block runs (RTL in Icarus under
    cocotb, model plant). The markers give the chop state and the dashed line
-   the code written. Bench lane in the CI run of commit 20a0d23 (its
+   the code written. Bench lane in the CI run of commit 7bf0276 (its
    ``train_1m/result.json``, whose trace ``verif/harness.py`` records), plotted
    by ``python -m gialt.datasheet_plots training``.
 
 In each chop state the duty loop dithers between codes 65 and 66 and the swing
-loop between 28 and 29. The means of the dithered codes, 66 and 29, are written.
+loop between 23 and 24. The means of the dithered codes, 66 and 24, are written.
 
 Channel
 -------

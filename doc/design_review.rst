@@ -173,7 +173,7 @@ B1 to B4 and B9 are covered below. B5 to B8 (the register block's refusals and t
    * - B2
      - tail_dac compressed its own span to 1.50 to 1 at ss with low passives, because its mirrors' two sides sat at different drain voltages.
      - serious
-     - A pMOS DAC with a cascode in every step, so every step's drain sits at the reference leg's level, and the bias diode under a copy of the driver pair, so its drain sits where the driver's tail node does. The trained code sits 18 or more codes from either end. The span at the driver is 1.67 to 1.82 and is still under 1.9, because the copy's drain sits at ibias while the driver pair nears triode at code 63.
+     - A pMOS DAC with a cascode in every step, so every step's drain sits at the reference leg's level, and the bias diode under a copy of the driver pair, so its drain sits where the driver's tail node does. In CI's run of commit 7bf0276 the trained code sits 13 or more codes from either end at every corner and crossed condition, and the span at the driver is 1.61 to 1.82, still under 1.9, because the copy's drain sits at ibias while the driver pair nears triode at code 63.
      - Bench driver (``gialt/driver.py``) prints ``tail_span`` and ``tail_code_margin`` at every corner (rows tail_dac_span and tail_code_margin) and bench crossed at the four crossed conditions. tail_dac_span stands unmet in the open items.
    * - B3
      - The final muxes' swing was set by nothing, 0.26 V at ss with low passives, so the driver pair's off side carried up to 14% of its tail current, which the one-sided replica could not see.
@@ -213,7 +213,7 @@ P1, P2, P3 and P5 are covered below. P4 stands in the open items with the tap-le
    * - P2
      - The CPU table did not close: the built CI's benches added to 284 CPU minutes, 35.5 minutes on 8 cores if packed perfectly, before the crossed rows and PyBERT.
      - serious
-     - A budget column that closes, seeds one after another, one run a core, each lane within 25 minutes of wall time and the faults within 15. In CI's run of commit 20a0d23 the rows' bench runs took 121.6 CPU minutes, every bench within its line of the table.
+     - A budget column that closes, seeds one after another, one run a core, each lane within 25 minutes of wall time and the faults within 15. In CI's run of commit 20a0d23 the rows' bench runs took 121.6 CPU minutes, every bench within its line of the table. In CI's run of commit 7bf0276, the first with the crossed rows, they took 179.6 CPU minutes and CI 45.1 minutes, with the crossed runs 2.6 CPU minutes over their 40 and the driver benches 1.6 over their 15.
      - CI's own run, recorded in the design note CI runs and bench time against the CPU table of Gialt architecture (Budgets).
    * - P3
      - The kick row looked at the half UI before an edge, while the lane's idle data changes one latch delay after the launching crossing, and the share of the swing was undefined.

@@ -68,10 +68,16 @@ def points(row, corners):
         raise DatasheetError(f"row {name} is judged at {', '.join(strange)}, which is not a corner")
 
     at = row.get("at", {})
-    if len(at) > 1:
-        raise DatasheetError(f"row {name} sweeps more than one parameter, which the datasheet can't place")
     if not at:
         return [(corner, "", corner) for corner in own]
+    if len(at) > 1:
+        # several parameters set once each are one condition; signoff writes them in name order
+        fixed = {key: value for key, value in at.items() if isinstance(value, (int, float)) and not isinstance(value, bool)}
+        if len(fixed) != len(at):
+            raise DatasheetError(f"row {name} sweeps more than one parameter, which the datasheet can't place")
+        label = ", ".join(f"{key} {value:g}" for key, value in sorted(fixed.items()))
+        settings = " ".join(f"{key}={value:g}" for key, value in sorted(fixed.items()))
+        return [(corner, label, f"{corner} {settings}") for corner in own]
     (key, values), = at.items()
     values = values if isinstance(values, list) else [values]
     if not values or not all(isinstance(value, (int, float)) for value in values):

@@ -193,3 +193,16 @@ def test_power_rows_all_or_none():
 def test_project_configuration_holds_the_power_rows():
     _, _, rows = datasheet.load_config()
     assert datasheet.has_power(rows)
+
+
+def test_row_at_one_condition_of_several_parameters():
+    row = {"name": "hot", "figure": "crossed.x", "min": 1, "corners": ["ff"], "at": {"vdd": 0.665, "temp": 85}}
+    assert datasheet.points(row, ["tt", "ss", "ff"]) == [("ff", "temp 85, vdd 0.665", "ff temp=85 vdd=0.665")]
+    passives = {"name": "low", "figure": "crossed.x", "min": 1, "corners": ["ss"], "at": {"res_scale": 0.85, "cap_scale": 0.90}}
+    assert datasheet.points(passives, ["tt", "ss"])[0][2] == "ss cap_scale=0.9 res_scale=0.85"
+
+
+def test_row_sweeping_two_parameters_fails():
+    row = {"name": "sweep", "figure": "crossed.x", "min": 1, "at": {"vdd": [0.665, 0.7], "temp": 85}}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.points(row, ["tt"])

@@ -5,6 +5,51 @@ signoff starts the bench runs in the order of the rows, one a core on the machin
 
 The table of a run is written by ``python -m gialt.ci_times table build/signoff/gialt --cpu FILE``. A run's start and end are the file times of its ``command.log.cmd`` and ``command.log``, counted from the first start. Its CPU time is the sum over every process whose environment names the run folder in SIGNOFF_DIR, read from /proc once a second by ``python -m gialt.ci_times sample FILE`` while CI runs. A process loses the last second before it ends, and one that lives less than a second is missed.
 
+CI run of commit 7bf0276
+------------------------
+
+``.ci/run`` on a clean clone with an empty HOME ended with exit code 0 and SIGNOFF OPEN in 45.1 minutes on this machine's 8 cores: about 3.1 minutes of set-up, 29.5 minutes of rows and 12.5 minutes of faults. It is the first run with the crossed rows, the final muxes set by cml_bias, the 8-fin driver pair, the cascoded tail_dac and the replica's off side. Every row fails only where signoff/pending lists it (dcc_narrowest_phase, tail_dac_span and its four crossed rows, lane_settle at ss and lane_mid_bit_dip at tt and ff), and the four planted faults are caught. The table gives every bench run, counted from the start of the rows, with its CPU time from the sampler (schematic runs, and the flow's layout).
+
+============================================================ =========== ========== =========
+Run                                                          Start (min) Wall (min) CPU (min)
+============================================================ =========== ========== =========
+spec/flow/tt                                                 0.0         9.6        15.7
+spec/dcc/ss_clk_duty_0.45                                    0.0         4.0        3.7
+spec/dcc/tt_clk_duty_0.45                                    0.0         4.2        3.9
+spec/dcc/tt_clk_duty_0.55                                    0.0         4.3        4.0
+spec/lane/tt                                                 0.0         18.4       17.3
+spec/lane/ff                                                 0.0         19.5       18.4
+spec/lane/ss                                                 0.0         18.1       17.0
+spec/model/tt                                                0.0         5.6        5.1
+spec/dcc/ss_clk_duty_0.55                                    4.0         4.9        3.9
+spec/dcc/ff_clk_duty_0.45                                    4.3         5.4        4.5
+spec/dcc/ff_clk_duty_0.55                                    4.3         5.4        4.5
+spec/dcc_mismatch/tt                                         5.7         12.4       11.2
+spec/driver/tt                                               8.9         4.8        4.7
+spec/driver/ss                                               9.6         4.7        4.6
+spec/driver/ff                                               9.7         5.3        5.2
+spec/driver_rl/tt                                            9.7         0.8        0.7
+spec/driver_rl/ss                                            10.5        0.7        0.6
+spec/driver_rl/ff                                            11.2        0.8        0.8
+spec/swing_mismatch/ss                                       12.1        11.7       10.7
+spec/logic/tt                                                13.7        0.5        0.5
+spec/crossed/ss_temp_-30                                     14.3        11.4       11.1
+spec/crossed/ff_temp_85_vdd_0.665                            14.3        10.5       10.4
+spec/crossed/ss_cap_scale_0.9_res_scale_0.85                 15.0        10.2       10.0
+spec/crossed/ff_cap_scale_1.1_res_scale_1.15                 18.1        11.3       11.1
+faults/fault_main_tap_not_reduced/run/spec/logic/tt          29.5        0.6        0.5
+faults/fault_layout/run/spec/flow/tt                         29.5        6.5        12.5
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.45 29.5        3.4        3.3
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.55 29.5        3.8        3.7
+faults/fault_swapped_tap_polarity/run/spec/model/tt          29.5        4.4        4.2
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.45 32.9        3.6        3.5
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.55 33.3        3.9        3.8
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.45 36.4        3.7        3.6
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.55 37.2        4.7        4.6
+============================================================ =========== ========== =========
+
+The rows' bench runs took 179.6 CPU minutes: lanes 52.7 (each within 19.5 minutes of wall time), crossed 42.6, dcc 24.5, driver and driver_rl 16.6, flow 15.7, dcc_mismatch 11.2, swing_mismatch 10.7, model 5.1 and logic 0.5. Against the CPU table of Gialt architecture (Budgets) the crossed rows are 2.6 CPU minutes over their 40 and the driver benches 1.6 over their 15; every other bench is within its line. The crossed runs start 14 to 18 minutes into the rows, because their rows follow the locked ones, and they end the rows at 29.5 minutes.
+
 CI run of commit 20a0d23
 ------------------------
 

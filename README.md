@@ -27,35 +27,37 @@ Each lane run first measures the corner's own blocks, one simulation after anoth
 
 Every row of the specification, with its figure at each corner, the run that made it and whether it comes from the model, the schematic or a layout, is in the datasheet (`doc/datasheet.rst`), whose row tables `make datasheet` writes from a whole sign-off run. The tables below are a summary.
 
-Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit 20a0d23, which ended SIGNOFF OPEN with the four planted faults caught.
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit 7bf0276, which ended SIGNOFF OPEN with the four planted faults caught.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| codes found by the logic (dcc, tail, pre/post) | 66, 29, 2/18 | 66, 27, 2/18 | 65, 39, 2/18 | |
+| codes found by the logic (dcc, tail, pre/post) | 66, 24, 2/18 | 67, 13, 2/18 | 66, 37, 2/18 | |
 | bit errors over bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 errors, 254 bits or more |
-| eye height at the bench receiver (mVppd) | 81.9 | 65.4 | 92.0 | 40 or more |
-| eye width (UI) | 0.875 | 0.875 | 0.875 | 0.5 or more |
-| energy (pJ/bit), a row at tt only | 0.81 | 0.64 | 1.06 | 1.9 or less at tt (stretch 1.2) |
-| statistical model's PRBS-7 eye against the lane, height (%) | 3.8 | 1.0 | 5.2 | 20 or less (model) |
-| statistical model's PRBS-7 eye against the lane, width (%) | 0.0 | 0.0 | 1.8 | 20 or less (model) |
-| IBIS-AMI model's PRBS-7 eye against the lane, height (%) | 6.5 | 14.3 | 3.7 | 20 or less (model) |
-| IBIS-AMI model's PRBS-7 eye against the lane, width (%) | 1.8 | 1.8 | 1.8 | 20 or less (model) |
-| largest difference between the two compared periods (mV) | 0.38 | 0.40 | 0.83 | 2 or less (own row) |
-| tail current against the swing loop's aim (%) | 0.57 | 0.56 | 0.33 | 3 or less (own row) |
-| 4:2 to tap-latch crossing margin (ps) | 33.6 | 46.3 | 24.6 | 10 or more (own row) |
-| CML mux output time constant (ps), bench cml_mux | 7.70 | 9.77 | 6.64 | 10 or less (own row) |
+| eye height at the bench receiver (mVppd) | 84.5 | 75.4 | 92.6 | 40 or more |
+| eye width (UI) | 0.891 | 0.891 | 0.891 | 0.5 or more |
+| energy (pJ/bit), a row at tt only | 0.88 | 0.72 | 1.11 | 1.9 or less at tt (stretch 1.2) |
+| statistical model's PRBS-7 eye against the lane, height (%) | 4.7 | 3.8 | 4.8 | 20 or less (model) |
+| statistical model's PRBS-7 eye against the lane, width (%) | 1.8 | 1.8 | 3.5 | 20 or less (model) |
+| IBIS-AMI model's PRBS-7 eye against the lane, height (%) | 3.2 | 0.9 | 3.0 | 20 or less (model) |
+| IBIS-AMI model's PRBS-7 eye against the lane, width (%) | 0.0 | 0.0 | 0.0 | 20 or less (model) |
+| largest difference between the two compared periods (mV) | 1.27 | **2.11** | 1.74 | 2 or less (own row) |
+| tail current against the swing loop's aim (%) | 1.12 | 0.78 | 0.58 | 3 or less (own row) |
+| mid-bit dip at the pads (% of the settled swing) | **5.36** | 3.88 | **6.04** | 5 or less (own row) |
+| 4:2 to tap-latch crossing margin (ps) | 33.0 | 46.0 | 22.6 | 10 or more (own row) |
+| CML mux output time constant (ps), bench cml_mux | 6.92 | 9.04 | 5.34 | 10 or less (own row) |
+| CML mux idle-pair kick (% of the differential swing), bench cml_mux | 2.68 | 2.26 | 2.74 | 5 or less (own row) |
 
 Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The lane feeds five block groups from supplies of their own, and the energy is the sum of their power while the compared bits leave the driver (same CI run, schematic):
 
 | Group power (mW) | tt | ss | ff |
 |---|---|---|---|
-| driver taps, loads and pads | 5.62 | 4.64 | 7.00 |
-| final CML muxes | 4.31 | 3.00 | 6.06 |
-| clock receiver, corrector and buffers | 1.10 | 0.92 | 1.37 |
-| reset synchroniser, dividers, DDR muxes and tap latches | 0.26 | 0.21 | 0.31 |
-| duty detector, tail_dac, replica and reference | 1.74 | 1.43 | 2.15 |
-| sum | 13.03 | 10.20 | 16.90 |
- The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern. The IBIS-AMI rows take the corner's column of `ibis/gialt.ibs` and the C++ transmitter with the trained taps through the same channel, in pyibis-ami, and measure the eye in the same way. That eye reads 4 to 14% above the transistors, because one C_comp can't hold the driver's port admittance below about 3 GHz (doc/notes/ami.rst).
+| driver taps, loads and pads | 5.62 | 4.59 | 6.98 |
+| final CML muxes and cml_bias | 5.49 | 4.37 | 7.02 |
+| clock receiver, corrector and buffers | 1.08 | 0.90 | 1.33 |
+| reset synchroniser, dividers, DDR muxes and tap latches | 0.26 | 0.21 | 0.30 |
+| duty detector, tail_dac, replica and reference | 1.71 | 1.41 | 2.11 |
+| sum | 14.16 | 11.47 | 17.74 |
+ The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern. The IBIS-AMI rows take the corner's column of `ibis/gialt.ibs` and the C++ transmitter with the trained taps through the same channel, in pyibis-ami, and measure the eye in the same way. In this run it reads 0.9 to 3.2% above the transistors, but the IBIS file was written from the driver before its pair was widened and its muxes given a set swing, and it has not been written again (an open item), so this agreement is not yet a check of the present driver. Against the previous driver it read 4 to 14% high, because one C_comp can't hold the driver's port admittance below about 3 GHz (doc/notes/ami.rst).
 
 The logic goes through the stock OpenROAD flow of the asap7 platform (bench `flow`, layout, same CI run): 3,228 cells on a 31.0 µm square die, 19.96 ps worst setup slack and 11.16 ps worst hold slack over the slow and fast corners with a measured 5.000% derate, and 0 route violations (doc/notes/flow.rst).
 
@@ -78,21 +80,44 @@ The driver bench (schematic, same CI run) measures the corner's replica, lets th
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| tail code found by the logic | 29 | 27 | 39 | |
-| launch swing with taps off (Vppd) | 0.397 | 0.348 | 0.435 | 0.32 or more |
-| de-emphasis at post 22 (dB) | 9.83 | 9.62 | 9.87 | 9.0 or more |
-| largest step between adjacent settings (dB) | 0.831 | 0.827 | 0.831 | 1.0 or less |
-| de-emphasis with taps off (dB) | 0.055 | 0.138 | 0.120 | 0.5 or less |
-| return loss, worst from 10 MHz to 8 GHz (dB), worst at 8 GHz | 10.84 | 10.35 | 11.09 | 8.0 or more |
+| tail code found by the logic | 24 | 13 | 37 | |
+| launch swing with taps off (Vppd) | 0.398 | 0.366 | 0.432 | 0.32 or more |
+| de-emphasis at post 22 (dB) | 9.84 | 9.80 | 9.84 | 9.0 or more |
+| largest step between adjacent settings (dB) | 0.828 | 0.831 | 0.827 | 1.0 or less |
+| de-emphasis with taps off (dB) | 0.019 | 0.113 | 0.095 | 0.5 or less |
+| return loss, worst from 10 MHz to 8 GHz (dB), worst at 8 GHz | 10.02 | 9.38 | 10.37 | 8.0 or more |
+| driver pair's off side at the trained code, taps off (% of the tail) | 0.013 | 0.131 | 0.001 | 2 or less (own row) |
+| tail_dac span, code 63 over code 0 | **1.77** | **1.61** | **1.82** | 1.9 or more (own row) |
+| trained code's distance from the nearer end code | 24 | 13 | 26 | 8 or more (own row) |
+
+The crossed bench (`gialt/crossed_bench.py`, schematic, same CI run) runs once at each of the four crossed conditions, at a locked corner with `at` settings: slow and cold (ss at -30 C), fast and hot at low supply (ff at 85 C and 0.665 V), slow with low passives (ss with res_scale 0.85 and cap_scale 0.90) and fast with high passives (ff with res_scale 1.15 and cap_scale 1.10). One run measures the main CML mux with its bench deck, trains the tail code on the condition's replica and measures the driver at it, sweeps the corrector at 45% and 55% input, and runs the duty detector and the serialiser deck.
+
+| Figure | ss cold | ff hot | ss low passives | ff high passives | Limit |
+|---|---|---|---|---|---|
+| final mux swing (V) | 0.411 | 0.414 | 0.391 | 0.448 | 0.3 or more |
+| main mux time constant (ps) | 8.18 | 6.58 | 8.00 | 6.39 | 10 or less |
+| main mux idle-pair kick (%) | 3.14 | 2.44 | 3.09 | 2.67 | 5 or less |
+| tail_dac span, code 63 over code 0 | **1.71** | **1.76** | **1.75** | **1.75** | 1.9 or more |
+| trained tail code's margin (codes) | 17 | 28 | 27 | 14 | 8 or more |
+| driver's off side at the trained code (%) | 0.002 | 0.117 | 0.652 | 0.001 | 2 or less |
+| launch swing after the swing loop (Vppd) | 0.364 | 0.399 | 0.395 | 0.396 | 0.32 or more |
+| corrector range, smallest end at 45% and 55% input (ps) | 15.52 | 15.69 | 15.47 | 15.54 | 15 or more |
+| corrector step, largest read (ps) | 0.275 | 0.262 | 0.341 | 0.284 | 0.35 or less |
+| corrector codes that lose a pulse | 0 | 0 | 0 | 0 | 0 |
+| 4:2 to tap-latch crossing margin (ps) | 37.9 | 29.5 | 41.3 | 24.3 | 10 or more |
+| serialiser bit errors | 0 | 0 | 0 | 0 | 0 |
+| wrong duty detector decisions | 0 | 0 | 0 | 0 | 0 |
+
+The corrector's step there is read at six steps of one code (both ends and either side of code 64), not over every code.
 
 The mismatch benches (schematic, same CI run) draw a 15 mV sigma threshold offset for every device concerned from 20 fixed seeds, measure each seed in one short run, and close the logic's chopped loop on the model with that seed's figures.
 
 | Figure | Value | Limit |
 |---|---|---|
 | detector offset before trim, worst seed, 45% and 55% input (ps), tt | 6.29 | stretch row, no limit |
-| duty error after the chopped loop, worst seed (ps), tt | 0.278 | 1.0 or less |
+| duty error after the chopped loop, worst seed (ps), tt | 0.246 | 1.0 or less |
 | seeds whose duty loop rests on an end code, tt | 0 | 0 (own row) |
-| launch swing after the chopped swing loop, worst seed (Vppd), ss | 0.339 | 0.32 or more |
+| launch swing after the chopped swing loop, worst seed (Vppd), ss | 0.345 | 0.32 or more |
 | seeds whose swing loop is flagged, ss | 0 | 0 (own row) |
 
 The swing_mismatch bench first missed its row at 0.297 Vppd with six of 20 seeds flagged, because the replica's reference sink and comparator pair were single devices. They are now unit arrays, as the driver's tail units are (doc/notes/replica.rst).
@@ -103,7 +128,7 @@ Every wire load in the final muxes and the driver is doubled in place of a layou
 
 Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-CI takes 34 minutes on a clean clone on 8 cores (set-up 2.3, rows 18.8, faults 12.8), within the 40 that the plan asks, and its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes take 17 to 18 minutes each, within 25.
+CI takes 45 minutes on a clean clone on 8 cores (the run of commit 7bf0276: set-up, rows and the crossed runs until 29.5 minutes into signoff, faults 12.5), within the 50 that the plan asks, and its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes take 18 to 20 minutes each, within 25. The four crossed runs took 42.6 CPU minutes, over the 40 of the plan's CPU table.
 
 ## Use
 
