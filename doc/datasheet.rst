@@ -436,9 +436,7 @@ the corrector's curve reads the duty error at ff about 0.045 ps under a 1 ps
 run, the calibration blocks draw 1.71 mW at tt against the plan's 0.8 mW,
 cml_bias settles in 1.10 ns at ss with low passives against about 1 ns,
 tail_dac's start-up leg matches the dac only at code 32, the IBIS file has not
-been written again from the present driver, and the wire-load movement table
-has not been written again since the wire loads of the final muxes' inputs and
-ibias were added.
+been written again from the present driver.
 
 Codes found
 ~~~~~~~~~~~
