@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/gialt.toml
 
-.PHONY: check channel rtl test lane model dcc logic flow lane-step crossed wire-scale driver driver-rl dcc-mismatch swing-mismatch ibis ami datasheet signoff pending lock
+.PHONY: check channel channel-write rtl test lane model dcc logic flow lane-step crossed wire-scale driver driver-rl dcc-mismatch swing-mismatch ibis ami datasheet signoff pending lock
 
 check: channel rtl test
 	status=0; signoff run $(CONFIG) || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
@@ -9,11 +9,16 @@ check: channel rtl test
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# the committed views are held to a fresh run of their generators; `make channel-write` rewrites them
 channel:
+	git ls-files --error-unmatch channel/channel_1m.sp channel/channel_18db.sp channel/channel_1m.s4p \
+		channel/preset_1m.txt rtl/presets_pkg.sv >/dev/null
+	$(PYTHON) channel/generate.py --check
+	$(PYTHON) channel/preset.py --check
+
+channel-write:
 	$(PYTHON) channel/generate.py
 	$(PYTHON) channel/preset.py
-	git ls-files --error-unmatch channel/channel_1m.s4p >/dev/null
-	git diff --exit-code -- channel/ rtl/presets_pkg.sv || { echo "channel netlists or presets differ from their generator" >&2; exit 1; }
 
 rtl:
 	cd rtl && yosys -q -s synth.ys

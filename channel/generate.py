@@ -1,7 +1,11 @@
+import copy
 import os
+import re
+import sys
+import tempfile
 import warnings
 
-# one BLAS thread keeps the fit, and so the committed netlists, identical on every run
+# one BLAS thread keeps the fit the same from run to run on one host
 os.environ["OPENBLAS_NUM_THREADS"] = "1"
 os.environ["OMP_NUM_THREADS"] = "1"
 os.environ["MKL_NUM_THREADS"] = "1"
@@ -41,6 +45,13 @@ TOUCHSTONE_FORMAT = "{:.5e}"
 POLES_REAL = 2
 POLES_COMPLEX = 12
 STATE_CONDUCTANCE = 1e-3
+
+# the line is lossless at dc to a wave that drives every port alike, so its largest
+# singular value is 1 there and a fit pinned to it sits on the passivity edge, where
+# BLAS rounding decides. the fit is scaled down by the margin, and a view is passive
+# only with half of it to spare.
+PASSIVITY_MARGIN = 1e-6
+FIT_TOLERANCE = 1e-5
 
 
 def frequency_grid():
@@ -162,26 +173,44 @@ def fit(f, s):
 
     # enforce_dc of this scikit-rf release leaves errors near 1e-2 on this data,
     # so the dc point is pinned afterwards through the constant term. the
-    # passivity warning of vector_fit comes before that and the checks below
-    # take its place.
+    # passivity warning of vector_fit comes before that and judge takes its place.
     with warnings.catch_warnings():
         warnings.filterwarnings("ignore", message="The fitted network is passive")
         fitter.vector_fit(n_poles_real=POLES_REAL, n_poles_cmplx=POLES_COMPLEX, init_pole_spacing="lin",
                           fit_constant=True, fit_proportional=False, enforce_dc=False)
     fitter.constant_coeff = fitter.constant_coeff + (s[0] - model_response(fitter, f[:1])[0]).real.ravel()
+    scale(fitter, min(1.0, (1 - PASSIVITY_MARGIN) / largest_singular_value(fitter)))
+    return fitter, *judge(fitter, f, s)
 
-    # stability and passivity
+
+def scale(fitter, factor):
+    fitter.residues = fitter.residues * factor
+    fitter.constant_coeff = fitter.constant_coeff * factor
+
+
+def largest_singular_value(fitter):
+    wide = np.concatenate([np.linspace(0, 400e9, 40001), np.logspace(np.log10(4e11), 14, 500)])
+    return np.linalg.svd(model_response(fitter, wide), compute_uv=False).max()
+
+
+def judge(fitter, f, s):
+    """Largest error on s and largest singular value of a rational model; raises where it fails."""
     if np.any(fitter.poles.real >= 0):
         raise RuntimeError("vector fit has an unstable pole")
-    if len(fitter.passivity_test()) > 0:
-        raise RuntimeError("vector fit is not passive")
-    wide = np.concatenate([np.linspace(0, 400e9, 40001), np.logspace(np.log10(4e11), 14, 500)])
-    largest = np.linalg.svd(model_response(fitter, wide), compute_uv=False).max()
-    if largest > 1 + 1e-9:
-        raise RuntimeError(f"vector fit has a singular value of {largest}")
-
     error = np.abs(model_response(fitter, f) - s).max()
-    return fitter, error, largest
+    if error > FIT_TOLERANCE:
+        raise RuntimeError(f"vector fit is {error:.2e} off the line on S, over {FIT_TOLERANCE}")
+
+    # half the margin must survive the rounding of a written view
+    ceiling = 1 - PASSIVITY_MARGIN / 2
+    largest = largest_singular_value(fitter)
+    if largest > ceiling:
+        raise RuntimeError(f"vector fit has a singular value of {largest:.12f}, over {ceiling}")
+    raised = copy.copy(fitter)
+    scale(raised, 1 / ceiling)
+    if len(raised.passivity_test()) > 0:
+        raise RuntimeError(f"vector fit is not passive with a margin of {PASSIVITY_MARGIN / 2}")
+    return error, largest
 
 
 def model_order(fitter):
@@ -192,7 +221,7 @@ def number(value):
     return f"{value:.8g}"
 
 
-def write_netlist(path, name, fitter, delay, summary):
+def netlist_text(name, fitter, delay, summary):
     g0 = STATE_CONDUCTANCE
     root = np.sqrt(Z_REFERENCE)
     ports = ["in_p", "in_n", "line_p", "line_n"]
@@ -253,10 +282,94 @@ def write_netlist(path, name, fitter, delay, summary):
     lines.append(f"Tline_p line_p 0 out_p 0 z0={number(Z_REFERENCE)} td={number(delay)} rel=10")
     lines.append(f"Tline_n line_n 0 out_n 0 z0={number(Z_REFERENCE)} td={number(delay)} rel=10")
     lines.append(f".ends {name}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
-def write_touchstone(path, f, s, summary):
+ELEMENT = re.compile(r"^(?P<name>[A-Za-z]\w*) (?:\S+ ){2,4}(?P<value>\S+)(?: td=(?P<delay>\S+) rel=10)?$")
+
+
+def read_netlist(path):
+    """The rational model and the pure delay that a written view holds, read back from its elements."""
+    values = {}
+    delays = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(("*", ".subckt", ".ends")):
+            continue
+        match = ELEMENT.match(line)
+        if not match:
+            raise ValueError(f"{path}: unread line: {line}")
+        try:
+            if match["delay"] is not None:
+                delays.append(float(match["delay"]))
+            else:
+                values[match["name"]] = float(match["value"])
+        except ValueError:
+            raise ValueError(f"{path}: unread value in line: {line}") from None
+    if len(delays) != 2 or delays[0] != delays[1]:
+        raise ValueError(f"{path}: the two lines of the pure delay are missing or differ")
+
+    # port networks and state gains as written, and every port's states as the first port's
+    g0 = STATE_CONDUCTANCE
+    root = np.sqrt(Z_REFERENCE)
+    constants = {"Rport": Z_REFERENCE, "Gwave": 1 / (2 * root), "Fwave": root / 2, "Rwave": 1,
+                 "Rx": 1 / g0, "Gx": g0, "Gu": g0}
+    twins = {"Cw": ("Cu", 1), "Rw": ("Ru", 1), "Gwu": ("Guw", -1)}
+    for name, value in values.items():
+        parts = re.fullmatch(r"([A-Z][a-z]*)(\d+)(?:_([1-4]))?(?:_[xuw]\d+)?", name)
+        if not parts:
+            raise ValueError(f"{path}: unread element name {name}")
+        kind, k, port = parts.groups()
+        expected = None
+        if kind in constants:
+            expected = float(number(constants[kind]))
+        elif kind in twins and port:
+            twin, sign = twins[kind]
+            expected = sign * values.get(f"{twin}{k}_{port}", np.nan)
+        if port and port != "1" and kind in ("Cx", "Cu", "Ru", "Guw") + tuple(twins):
+            expected = values.get(f"{kind}{k}_1", np.nan)
+        if expected is not None and value != expected:
+            raise ValueError(f"{path}: {name} is {value} where the generator writes {expected}")
+
+    # pole states of the first port: real x<k>, complex u<k> and w<k>
+    poles = []
+    for k in range(1, 1 + sum(1 for name in values if re.fullmatch(r"C[xu]\d+_1", name))):
+        if f"Cx{k}_1" in values:
+            poles.append(complex(-g0 / values[f"Cx{k}_1"], 0.0))
+        elif f"Cu{k}_1" in values:
+            capacitance = values[f"Cu{k}_1"]
+            poles.append(complex(-1 / (capacitance * values[f"Ru{k}_1"]), -values[f"Guw{k}_1"] / capacitance))
+        else:
+            raise ValueError(f"{path}: pole {k} has no state")
+    if not poles:
+        raise ValueError(f"{path}: no pole states")
+
+    gain = 2 / np.sqrt(Z_REFERENCE)
+    residues = np.zeros((16, len(poles)), dtype=complex)
+    constant = np.zeros(16)
+    for i in range(1, 5):
+        for j in range(1, 5):
+            index = (i - 1) * 4 + (j - 1)
+            constant[index] = values.get(f"Gd{i}_{j}", 0.0) / gain
+            for k, pole in enumerate(poles, 1):
+                size = abs(pole)
+                try:
+                    if pole.imag == 0:
+                        residues[index, k - 1] = values[f"Gb{i}_{j}_x{k}"] * size / gain
+                    else:
+                        residues[index, k - 1] = complex(values[f"Gb{i}_{j}_u{k}"],
+                                                         -values[f"Gb{i}_{j}_w{k}"]) * size / (2 * gain)
+                except KeyError as missing:
+                    raise ValueError(f"{path}: element {missing} is missing") from None
+
+    fitter = VectorFitting(None)
+    fitter.poles = np.array(poles)
+    fitter.residues = residues
+    fitter.constant_coeff = constant
+    fitter.proportional_coeff = np.zeros(16)
+    return fitter, delays[0]
+
+
+def touchstone_text(f, s, summary):
     """Single-ended 4-port S of a line in 50 ohm, real and imaginary parts, in the port order of s_parameters."""
     network = Network(frequency=Frequency.from_f(f[::TOUCHSTONE_STRIDE], unit="hz"), s=s[::TOUCHSTONE_STRIDE],
                       z0=Z_REFERENCE)
@@ -266,8 +379,11 @@ def write_touchstone(path, f, s, summary):
         " ports: 1 near end p, 2 near end n, 3 far end p, 4 far end n, 50 ohm each",
         " differential Sdd21 = (S31 - S32 - S41 + S42) / 2",
     ])
-    network.write_touchstone(str(path), skrf_comment=False, form="ri", format_spec_A=TOUCHSTONE_FORMAT,
-                             format_spec_B=TOUCHSTONE_FORMAT, format_spec_freq="{:.0f}")
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "line.s4p"
+        network.write_touchstone(str(path), skrf_comment=False, form="ri", format_spec_A=TOUCHSTONE_FORMAT,
+                                 format_spec_B=TOUCHSTONE_FORMAT, format_spec_freq="{:.0f}")
+        return path.read_text()
 
 
 def plot(path, f, curves):
@@ -297,30 +413,124 @@ def loss_db_from(f, s, at):
     return -20 * np.log10(np.abs(sdd21(s[index:index + 1])[0]))
 
 
-def main():
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def last_place(token):
+    mantissa, _, exponent = token.lower().partition("e")
+    return 10.0 ** (int(exponent or 0) - len(mantissa.partition(".")[2]))
+
+
+def text_differences(committed, fresh, masked=False):
+    """Lines where a committed text departs from a fresh one.
+
+    Words and integers must be equal. A decimal number may differ by one unit in its
+    last printed digit, which is where another host's rounding shows, or not at all
+    where masked.
+    """
+    committed_lines = committed.splitlines()
+    fresh_lines = fresh.splitlines()
+    if len(committed_lines) != len(fresh_lines):
+        return [f"{len(committed_lines)} lines where the generator writes {len(fresh_lines)}"]
+    differences = []
+    for number, (old, new) in enumerate(zip(committed_lines, fresh_lines), 1):
+        old_tokens = re.split(r"(\s+|[=,;:()])", old)
+        new_tokens = re.split(r"(\s+|[=,;:()])", new)
+        same = len(old_tokens) == len(new_tokens)
+        for a, b in zip(old_tokens, new_tokens) if same else ():
+            if a == b:
+                continue
+            if NUMBER.fullmatch(a) and NUMBER.fullmatch(b) and re.search(r"[.eE]", a + b):
+                if masked or abs(float(a) - float(b)) <= max(last_place(a), last_place(b)) * (1 + 1e-9):
+                    continue
+            same = False
+            break
+        if not same:
+            differences.append(f"line {number}: {old!r} where the generator writes {new!r}")
+    return differences
+
+
+def build():
+    """Every channel view as text, with the line and pure delay that each SPICE view must hold."""
     f = frequency_grid()
     rs, long_length = line_model()
     z_odd, z_even = modal_impedances()
     print(f"line: Z odd {z_odd:.2f} ohm, Z even {z_even:.2f} ohm, eps_r {EPSILON_R} and tan delta {TAN_DELTA} "
           f"at 8 GHz, Rdc {R_DC} ohm/m, Rs {rs:.5e} ohm/(m sqrt(Hz))")
 
-    curves = []
+    texts, lines, curves = {}, {}, []
     for name, label, length in (("channel_1m", "1 m", 1.0), ("channel_18db", f"{long_length:.3f} m", long_length)):
         full = s_parameters(f, length, rs)
         delay = pure_delay(length)
-        fitter, error, largest = fit(f, s_parameters(f, length, rs, delay))
+        line = s_parameters(f, length, rs, delay)
+        fitter, error, largest = fit(f, line)
         loss = loss_db_from(f, full, F_LOSS)
         summary = [
             f"{length:.4f} m of coupled flex, Sdd21 -{loss:.2f} dB at 8 GHz, pure delay {delay * 1e9:.4f} ns",
             f"vector fit of order {model_order(fitter)} per port, largest error {error:.1e} on S, "
             f"largest singular value {largest:.9f}",
         ]
-        write_netlist(HERE / f"{name}.sp", name, fitter, delay, summary)
+        texts[f"{name}.sp"] = netlist_text(name, fitter, delay, summary)
+        lines[f"{name}.sp"] = (line, delay)
         if name == "channel_1m":
-            write_touchstone(HERE / f"{name}.s4p", f, full, summary[:1])
+            texts[f"{name}.s4p"] = touchstone_text(f, full, summary[:1])
         curves.append((label, full))
         print(f"{name}: {summary[0]}, {summary[1]}")
+    return f, texts, lines, curves
 
+
+def check(f, texts, lines, folder=HERE):
+    """Failures of the committed views against fresh ones; nothing is written.
+
+    A vector fit differs from host to host in its poles, so a SPICE view is held to
+    the fresh one in its elements and nodes, and by the model that it holds, read
+    back, to the line and to the passivity margin.
+    """
+    failures = []
+    for file, text in texts.items():
+        path = Path(folder) / file
+        if not path.is_file():
+            failures.append(f"{file}: missing")
+            continue
+        committed = path.read_text()
+        if not file.endswith(".sp"):
+            failures += [f"{file}: {difference}" for difference in text_differences(committed, text)[:5]]
+            continue
+        failures += [f"{file}: {difference}" for difference in text_differences(committed, text, masked=True)[:5]]
+        line, delay = lines[file]
+        try:
+            model, written_delay = read_netlist(path)
+            error, largest = judge(model, f, line)
+        except (ValueError, RuntimeError) as failure:
+            failures.append(f"{file}: {failure}")
+            continue
+        if abs(written_delay / delay - 1) > 1e-7:
+            failures.append(f"{file}: pure delay {written_delay} s where the line has {delay} s")
+        print(f"{file} as committed: largest error {error:.1e} on S, largest singular value {largest:.9f}")
+    return failures
+
+
+def report(failures, held, broken):
+    for failure in failures:
+        print(failure, file=sys.stderr)
+    if failures:
+        raise SystemExit(broken)
+    print(held)
+
+
+def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--check"]):
+        raise SystemExit("usage: channel/generate.py [--check]")
+    f, texts, lines, curves = build()
+
+    if arguments:
+        report(check(f, texts, lines), "the committed channel views hold the channel model",
+               "the committed channel views do not hold the channel model")
+        return
+
+    for file, text in texts.items():
+        (HERE / file).write_text(text)
     plot(ROOT / "doc" / "img" / "channel_loss.png", f, curves)
 
 

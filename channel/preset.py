@@ -1,11 +1,14 @@
+import sys
 from pathlib import Path
 
 import numpy as np
 
 if __package__:
-    from .generate import F_STEP, Z_REFERENCE, frequency_grid, line_model, s_parameters
+    from .generate import (F_STEP, Z_REFERENCE, frequency_grid, line_model, report, s_parameters,
+                           text_differences)
 else:
-    from generate import F_STEP, Z_REFERENCE, frequency_grid, line_model, s_parameters
+    from generate import (F_STEP, Z_REFERENCE, frequency_grid, line_model, report, s_parameters,
+                          text_differences)
 
 HERE = Path(__file__).resolve().parent
 PACKAGE = HERE.parent / "rtl" / "presets_pkg.sv"
@@ -220,6 +223,10 @@ def presets():
 
 
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--check"]):
+        raise SystemExit("usage: channel/preset.py [--check]")
+
     response = pulse_response(SWING_SS)
     results = evaluate(response, legal_taps())
     best = choose(results)
@@ -247,14 +254,24 @@ def main():
         f"eye_height_tt_mvppd = {1e3 * tt['height']:.1f}",
         f"eye_width_tt_ui = {tt['width']:.3f}",
     ]
-    (HERE / "preset_1m.txt").write_text("\n".join(lines) + "\n")
 
     chosen = presets()
     print("presets for the logic (ss, widest eye)")
     print(" pre  post  main  PRBS-7 mVppd  width UI  any pattern mVppd  preset")
     for suffix, _, entry in chosen[1:]:
         print(f"{row(entry)}  {suffix}")
-    PACKAGE.write_text(package_text(chosen))
+    texts = {HERE / "preset_1m.txt": "\n".join(lines) + "\n", PACKAGE: package_text(chosen)}
+
+    # taps exactly, figures to one unit in their last digit
+    if arguments:
+        failures = [f"{path.name}: missing" for path in texts if not path.is_file()]
+        failures += [f"{path.name}: {difference}" for path, text in texts.items() if path.is_file()
+                     for difference in text_differences(path.read_text(), text)]
+        report(failures, "the committed presets are what the channel model gives",
+               "the committed presets are not what the channel model gives")
+        return
+    for path, text in texts.items():
+        path.write_text(text)
 
 
 if __name__ == "__main__":

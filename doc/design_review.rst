@@ -226,3 +226,28 @@ P1, P2, P3 and P5 are covered below. P4 stands in the open items with the tap-le
      - The cml_mux deck uses cap_scale on its input wire loads. The crossed bench is a command bench whose every deck includes signoff's header, and it stops unless that header sets res_scale and cap_scale to the values signoff passed.
      - Bench crossed (``header_scales`` in ``gialt/crossed_bench.py``, tested in ``tests/test_crossed_bench.py``) and the crossed rows, one run a crossing.
 
+
+Review of the 25 Gb/s plan
+--------------------------
+
+The findings Q6 to Q10 (an 8:4 output changing near its first latch's closing, the order of the quadrature phases, two chop inversions that cancel, four clocked switches on one CML node, and the 25 Gb/s lane's CPU time) are fixed in the plan of the 25 Gb/s mode. Nothing of that mode is built yet, so none is covered by a bench or test, and its rows and parts stand in the open items.
+
+Review of the crossed-conditions work in progress
+-------------------------------------------------
+
+C2 is covered below. C1, the cml_mux bench's kick window, stands in the open items with the mid-bit dip at the pads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2
+     - CI stopped at its first step on a host with AVX2 and no AVX-512: the regenerated 1 m channel view differed from the committed one in the fourth digit, and the 18 dB fit failed its passivity test, because the fit sat on the passivity edge and was compared byte for byte.
+     - serious
+     - The fit is scaled to a largest singular value of 1 − 1e-6, and a view must keep half that margin once written. ``make channel`` writes nothing: it holds each committed SPICE view by its elements and nodes, by its read-back model within 1e-5 of the line, and by its margin, and the Touchstone file and presets to one unit in each number's last digit (design note Channel views).
+     - ``tests/test_channel.py``: ``test_channel_views_hold_under_every_kernel_of_the_host`` runs both generators' checks under every OpenBLAS kernel that the host's CPU flags allow (Katmai, Nehalem, Sandybridge and Haswell on the AVX2 host), and the cases of ``test_check_finds_a_changed_view`` plant a doubled residue, a residue of the other sign, a moved pole, a lost margin, crossed ports, a missing element and a garbled value. CI's own run on the AVX2 host.

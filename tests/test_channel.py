@@ -259,3 +259,174 @@ def test_touchstone_reads_back_with_the_generators_loss():
     assert network.f[0] == 0
     assert sdd21[0].real == pytest.approx(200 / (200 + 2 * generate.R_DC), rel=1e-4)
     assert np.allclose(network.s[:, 2, 0], network.s[:, 0, 2])
+
+
+@pytest.fixture(scope="module")
+def fresh_views():
+    return generate.build()
+
+
+def copy_views(folder, edit=None):
+    """The committed channel views in folder, with edit applied to the text of channel_1m.sp."""
+    for file in ("channel_1m.sp", "channel_18db.sp", "channel_1m.s4p"):
+        text = (ROOT / "channel" / file).read_text()
+        if edit and file == "channel_1m.sp":
+            text = edit(text)
+        (folder / file).write_text(text)
+
+
+def scale_values(text, pattern, factor):
+    """Multiply the value of every element whose name matches pattern."""
+    def scaled(match):
+        return f"{match[1]}{generate.number(float(match[2]) * factor)}"
+    return re.sub(rf"^((?:{pattern}) .* )(\S+)$", scaled, text, flags=re.MULTILINE)
+
+
+def test_committed_views_hold_the_line(fresh_views):
+    assert generate.check(*fresh_views[:3]) == []
+
+
+def test_written_view_reads_back(fresh_views, tmp_path):
+    f, _, lines, _ = fresh_views
+    line, delay = lines["channel_1m.sp"]
+    fitter, _, _ = generate.fit(f, line)
+    path = tmp_path / "channel_1m.sp"
+    path.write_text(generate.netlist_text("channel_1m", fitter, delay, ["read-back case"]))
+
+    model, written_delay = generate.read_netlist(path)
+    assert written_delay == pytest.approx(delay, rel=1e-8)
+    assert np.allclose(model.poles, fitter.poles, rtol=1e-7, atol=0)
+    assert np.allclose(model.constant_coeff, fitter.constant_coeff, rtol=1e-7, atol=1e-12)
+    assert np.abs(generate.model_response(model, f) - generate.model_response(fitter, f)).max() < 1e-7
+
+
+@pytest.mark.parametrize("case, edit, found", [
+    ("a residue doubled", lambda text: scale_values(text, r"Gb3_1_u5", 2.0), "off the line"),
+    ("a residue of the other sign", lambda text: scale_values(text, r"Gb3_1_u5", -1.0), "off the line"),
+    ("a pole moved by half", lambda text: scale_values(text, r"C[uw]5_\d", 1.5), "off the line"),
+    ("the margin lost", lambda text: scale_values(text, r"Gb\S+|Gd\S+", 1 + 2e-6), "singular value"),
+    ("ports crossed", lambda text: text.replace("Vport1 in_p", "Vport1 in_n", 1), "where the generator writes"),
+    ("an element missing", lambda text: re.sub(r"^Gb2_3_x1 .*\n", "", text, flags=re.MULTILINE), "lines where"),
+    ("a garbled value", lambda text: re.sub(r"^(Gb1_1_x1 .* )\S+$", r"\g<1>1.2.3", text, flags=re.MULTILINE),
+     "unread value"),
+])
+def test_check_finds_a_changed_view(fresh_views, tmp_path, case, edit, found):
+    copy_views(tmp_path, edit)
+    failures = generate.check(*fresh_views[:3], folder=tmp_path)
+    assert failures and all(failure.startswith("channel_1m.sp") for failure in failures), case
+    assert any(found in failure for failure in failures), failures
+
+
+def test_check_fails_on_a_missing_view(fresh_views, tmp_path):
+    copy_views(tmp_path)
+    (tmp_path / "channel_18db.sp").unlink()
+    assert generate.check(*fresh_views[:3], folder=tmp_path) == ["channel_18db.sp: missing"]
+
+
+def test_check_holds_the_touchstone_to_its_last_digit(fresh_views, tmp_path):
+    copy_views(tmp_path)
+    path = tmp_path / "channel_1m.s4p"
+    text = path.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("8000000000 "))
+    value = row.split()[5]
+    mantissa, exponent = value.split("e")
+    next_digit = f"{float(mantissa) + 1e-5:.5f}e{exponent}"
+    next_but_one = f"{float(mantissa) + 2e-5:.5f}e{exponent}"
+
+    path.write_text(text.replace(row, row.replace(value, next_digit)))
+    assert generate.check(*fresh_views[:3], folder=tmp_path) == []
+    path.write_text(text.replace(row, row.replace(value, next_but_one)))
+    assert generate.check(*fresh_views[:3], folder=tmp_path) != []
+
+
+@pytest.mark.parametrize("old, new, masked, differs", [
+    ("eye = 66.5 mVppd", "eye = 66.6 mVppd", False, False),
+    ("eye = 66.5 mVppd", "eye = 66.7 mVppd", False, True),
+    ("x = 1.00000e-03", "x = 1.00001e-03", False, False),
+    ("x = 1.00000e-03", "x = 1.00000e-04", False, True),
+    ("x = -1.00000e-03", "x = 1.00000e-03", False, True),
+    ("pre = 2", "pre = 3", False, True),
+    ("pre = 2", "pre = 2.0", False, False),
+    ("C1 x1 0 9.5263285e-16", "C1 x1 0 4.2e-15", True, False),
+    ("C1 x1 0 9.5263285e-16", "C1 x1 0 4.2e-15", False, True),
+    ("C1 x1 0 1e-15", "C1 x2 0 1e-15", True, True),
+    ("Rx 0 1000", "Rx 0 1001", True, True),
+])
+def test_text_differences(old, new, masked, differs):
+    for a, b in ((old, new), (new, old)):
+        assert bool(generate.text_differences(a + "\n", b + "\n", masked)) == differs
+
+
+def test_text_differences_counts_lines():
+    assert generate.text_differences("a\nb\n", "a\n")
+    assert generate.text_differences("a\n", "a\nb\n")
+    assert generate.text_differences("", "a\n")
+
+
+def test_preset_check_finds_a_changed_tap(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(preset, "HERE", tmp_path)
+    monkeypatch.setattr(preset, "PACKAGE", tmp_path / "presets_pkg.sv")
+    monkeypatch.setattr(sys, "argv", ["preset.py", "--check"])
+    (tmp_path / "preset_1m.txt").write_text((ROOT / "channel" / "preset_1m.txt").read_text())
+    package = (ROOT / "rtl" / "presets_pkg.sv").read_text()
+    (tmp_path / "presets_pkg.sv").write_text(package)
+    preset.main()
+    assert "the committed presets are what the channel model gives" in capsys.readouterr().out
+
+    (tmp_path / "presets_pkg.sv").write_text(package.replace("POST_1M = 5'd18", "POST_1M = 5'd17"))
+    with pytest.raises(SystemExit, match="not what the channel model gives"):
+        preset.main()
+    assert "presets_pkg.sv: line" in capsys.readouterr().err
+
+    (tmp_path / "presets_pkg.sv").unlink()
+    with pytest.raises(SystemExit):
+        preset.main()
+    assert "presets_pkg.sv: missing" in capsys.readouterr().err
+
+
+# the flags that each OpenBLAS kernel needs; a host runs every kernel whose flags it has
+KERNELS = {
+    "Katmai": {"sse", "sse2"},
+    "Nehalem": {"sse4_2"},
+    "Sandybridge": {"avx"},
+    "Haswell": {"avx2", "fma"},
+    "SkylakeX": {"avx512f", "avx512cd", "avx512bw", "avx512dq", "avx512vl"},
+    "Cooperlake": {"avx512f", "avx512cd", "avx512bw", "avx512dq", "avx512vl", "avx512_bf16"},
+}
+
+
+def host_kernels():
+    flags = set()
+    for line in Path("/proc/cpuinfo").read_text().splitlines():
+        if line.startswith("flags"):
+            flags |= set(line.split(":", 1)[1].split())
+    if not flags:
+        raise RuntimeError("/proc/cpuinfo lists no cpu flags")
+    return [kernel for kernel, needed in KERNELS.items() if needed <= flags]
+
+
+def test_channel_views_hold_under_every_kernel_of_the_host():
+    kernels = host_kernels()
+    assert "Katmai" in kernels
+    for kernel in kernels:
+        environment = dict(os.environ, OPENBLAS_CORETYPE=kernel, OPENBLAS_VERBOSE="2")
+        for script in ("channel/generate.py", "channel/preset.py"):
+            result = subprocess.run([sys.executable, script, "--check"], cwd=ROOT, env=environment,
+                                    capture_output=True, text=True, timeout=300)
+            log = result.stdout + result.stderr
+            assert result.returncode == 0, f"{script} under {kernel}:\n{log}"
+            assert set(re.findall(r"^Core: (\w+)$", log, re.MULTILINE)) == {kernel}, log
+
+
+@pytest.mark.parametrize("case, edit", [
+    ("a port resistor", lambda text: text.replace("Rport3 s3 0 50", "Rport3 s3 0 25", 1)),
+    ("an incident-wave gain", lambda text: scale_values(text, r"Gwave2", 1.01)),
+    ("a state of the third port", lambda text: scale_values(text, r"Cu4_3", 1.01)),
+    ("one half of a complex state", lambda text: scale_values(text, r"Rw5_1", 1.01)),
+    ("a state input gain", lambda text: scale_values(text, r"Gx1_1", 2.0)),
+])
+def test_read_back_refuses_an_element_off_its_written_value(tmp_path, case, edit):
+    path = tmp_path / "channel_1m.sp"
+    path.write_text(edit((ROOT / "channel" / "channel_1m.sp").read_text()))
+    with pytest.raises(ValueError, match="where the generator writes"):
+        generate.read_netlist(path)

@@ -141,9 +141,9 @@ python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make lane
 ```
 
-Other targets run one bench at the typical corner (`make model`, `make dcc`, `make driver`, `make driver-rl`, `make dcc-mismatch`), the swing mismatch bench at ss (`make swing-mismatch`), the logic bench and the logic's routed flow (`make logic`, `make flow`), or longer checks outside CI whose results are recorded in `doc/` (`make lane-step`, `make crossed`, `make wire-scale`). `make ibis` runs bench ibis at tt, ss and ff and writes `ibis/gialt.ibs`, and `make ami` builds the AMI transmitter `ibis/gialt_tx.so` beside it. After a whole sign-off run, `make datasheet RUN="..."` writes the datasheet's row tables and plots from that run's folder.
+Other targets run one bench at the typical corner (`make model`, `make dcc`, `make driver`, `make driver-rl`, `make dcc-mismatch`), the swing mismatch bench at ss (`make swing-mismatch`), the logic bench and the logic's routed flow (`make logic`, `make flow`), or longer checks outside CI whose results are recorded in `doc/` (`make lane-step`, `make crossed`, `make wire-scale`). `make channel-write` writes the channel's SPICE views, its Touchstone file and the presets from the channel model (doc/notes/channel.rst). `make ibis` runs bench ibis at tt, ss and ff and writes `ibis/gialt.ibs`, and `make ami` builds the AMI transmitter `ibis/gialt_tx.so` beside it. After a whole sign-off run, `make datasheet RUN="..."` writes the datasheet's row tables and plots from that run's folder.
 
-Run every test, regenerate the channel and the presets, synthesise the logic, run the whole sign-off and print the open items (this is what CI runs):
+Check the committed channel views and presets against a fresh run of their generators, run every test, synthesise the logic, run the whole sign-off and print the open items (this is what CI runs):
 
 ```
 make check
