@@ -75,6 +75,13 @@ def test_missing_row_fails():
         lines_of("datasheet_values_missing_row.csv")
 
 
+def test_unmeasured_stretch_row_needs_no_pending_row():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    del values[("offset_untrimmed", "tt")]
+    stretch = line(lines_of(values=values), "offset_untrimmed")
+    assert (stretch["corners"], stretch["status"]) == (["none", "", ""], "not measured (stretch)")
+
+
 def test_missing_point_fails():
     with pytest.raises(DatasheetError, match="stat_height_agreement at some points but not at ss"):
         lines_of("datasheet_values_missing_point.csv")

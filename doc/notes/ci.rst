@@ -5,6 +5,51 @@ signoff starts the bench runs in the order of the rows, one a core on the machin
 
 The table of a run is written by ``python -m gialt.ci_times table build/signoff/gialt --cpu FILE``. A run's start and end are the file times of its ``command.log.cmd`` and ``command.log``, counted from the first start. Its CPU time is the sum over every process whose environment names the run folder in SIGNOFF_DIR, read from /proc once a second by ``python -m gialt.ci_times sample FILE`` while CI runs. A process loses the last second before it ends, and one that lives less than a second is missed.
 
+CI run of commit a519723
+------------------------
+
+``.ci/run`` on a clean clone with an empty HOME ended with exit code 0 and SIGNOFF OPEN in 19.8 minutes on an 8-core host with AVX2 and no AVX-512, where CI had stopped at its first step before the channel views got their passivity margin (design note Channel views): 1.7 minutes of set-up (the venv, the channel and preset checks under the host's OpenBLAS kernels, the logic's synthesis and 943 tests), 11.9 minutes of rows and 6.2 minutes of faults. Every row fails only where signoff/pending lists it: the 25 Gb/s rows, whose benches are not built, and the rows that the run of 7bf0276 left unmet, with the same figures. The four planted faults are caught. This host is about 2.4 times as fast as the one of the runs below, so its CPU minutes are not comparable with the CPU table of Gialt architecture (Budgets), which was set on the slower host. The table gives every bench run, counted from the start of the rows, with its CPU time from the sampler (schematic runs, and the flow's layout).
+
+============================================================ =========== ========== =========
+Run                                                          Start (min) Wall (min) CPU (min)
+============================================================ =========== ========== =========
+spec/flow/tt                                                 0.0         3.5        5.6
+spec/dcc/ss_clk_duty_0.45                                    0.0         1.5        1.4
+spec/dcc/tt_clk_duty_0.45                                    0.0         1.7        1.5
+spec/dcc/tt_clk_duty_0.55                                    0.0         1.6        1.5
+spec/lane/tt                                                 0.0         7.6        7.1
+spec/lane/ff                                                 0.0         7.8        7.3
+spec/lane/ss                                                 0.0         7.2        6.8
+spec/model/tt                                                0.0         2.2        1.9
+spec/dcc/ss_clk_duty_0.55                                    1.5         1.7        1.4
+spec/dcc/ff_clk_duty_0.45                                    1.6         2.0        1.6
+spec/dcc/ff_clk_duty_0.55                                    1.7         2.0        1.6
+spec/dcc_mismatch/tt                                         2.2         4.9        4.1
+spec/driver/tt                                               3.2         2.0        1.9
+spec/driver/ss                                               3.5         1.9        1.8
+spec/driver/ff                                               3.6         2.1        2.0
+spec/driver_rl/tt                                            3.7         0.3        0.3
+spec/driver_rl/ss                                            4.0         0.3        0.3
+spec/driver_rl/ff                                            4.3         0.3        0.3
+spec/swing_mismatch/ss                                       4.6         4.4        3.6
+spec/logic/tt                                                5.2         0.2        0.2
+spec/crossed/ss_temp_-30                                     5.4         4.6        4.5
+spec/crossed/ff_temp_85_vdd_0.665                            5.4         4.3        4.1
+spec/crossed/ss_cap_scale_0.9_res_scale_0.85                 5.6         4.1        4.0
+spec/crossed/ff_cap_scale_1.1_res_scale_1.15                 7.0         4.8        4.6
+faults/fault_layout/run/spec/flow/tt                         11.9        3.7        6.6
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.45 11.9        2.3        2.2
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.55 11.9        2.2        2.1
+faults/fault_main_tap_not_reduced/run/spec/logic/tt          11.9        0.3        0.3
+faults/fault_swapped_tap_polarity/run/spec/model/tt          11.9        2.6        2.5
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.45 14.1        1.8        1.7
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.55 14.2        1.9        1.8
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.45 15.9        1.8        1.7
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.55 16.1        2.0        1.9
+============================================================ =========== ========== =========
+
+The rows' bench runs took 69.4 CPU minutes: lanes 21.2 (each within 7.8 minutes of wall time), crossed 17.2, dcc 9.0, driver and driver_rl 6.6, flow 5.6, dcc_mismatch 4.1, swing_mismatch 3.6, model 1.9 and logic 0.2. The faults took 20.8. The logic found dcc_code 66, 67 and 66 and tail_code 24, 13 and 37 in the lanes, the codes that the run of 7bf0276 recorded, and dcc_code 92/40, 92/41 and 92/40 in the dcc runs, whose duty errors equal those of the datasheet rows of the run of 7bf0276 to the digits shown. The codes of that run's dcc runs were not recorded.
+
 CI run of commit 7bf0276
 ------------------------
 

@@ -27,7 +27,7 @@ Each lane run first measures the corner's own blocks, one simulation after anoth
 
 Every row of the specification, with its figure at each corner, the run that made it and whether it comes from the model, the schematic or a layout, is in the datasheet (`doc/datasheet.rst`), whose row tables `make datasheet` writes from a whole sign-off run. The tables below are a summary.
 
-Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit 7bf0276, which ended SIGNOFF OPEN with the four planted faults caught.
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit a519723, which ended SIGNOFF OPEN with the four planted faults caught. Every row figure of that run is the same, to the digits that the datasheet shows, as in the run of 7bf0276 before it, whose channel views had no passivity margin.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -63,14 +63,14 @@ The logic goes through the stock OpenROAD flow of the asap7 platform (bench `flo
 
 The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. It gives 0 failures, 16 cases passed, the unreachable input duty flagged, and 0 unknown output bits after reset. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
 
-The model bench (model) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 51.8 mVppd at tt on the 1 m channel (limit 30) and 21.9 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
+The model bench (model, same CI run) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 54.1 mVppd at tt on the 1 m channel (limit 30) and 23.6 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
 
 The dcc bench (schematic, same CI run) measures the duty detector at its corner with the detector loading clk8g and the corrector's curve at every code where the duty loop can come to rest (every eighth code elsewhere), trains the logic's duty loop on them, and then simulates the code found with the transistor detector in place. A second run steps through every code at 35% or 65% input for the narrowest phase, on the clock path alone, and runs the four codes of the narrowest phases again with every load of the lane in place to see that none loses a pulse.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| duty error after training, 45% / 55% input (ps) | 0.13 / 0.03 | 0.01 / 0.07 | 0.10 / 0.08 | 2 or less |
-| codes found, 45% / 55% input | 92 / 39 | 91 / 40 | 91 / 39 | |
+| duty error after training, 45% / 55% input (ps) | 0.01 / 0.13 | 0.07 / 0.13 | 0.20 / 0.19 | 2 or less |
+| codes found, 45% / 55% input | 92 / 40 | 92 / 41 | 92 / 40 | |
 | detector time constant (ns) | 8.0 | 10.1 | 6.1 | 5 or more (architecture) |
 | narrowest corrector output phase over every code, 35% / 65% input (ps) | 28.3 / 29.0 | 35.2 / 33.9 | 27.5 / 28.6 | 30 or more (own row), **unmet** |
 
@@ -128,7 +128,7 @@ Every wire load in the final muxes and the driver is doubled in place of a layou
 
 Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-CI takes 45 minutes on a clean clone on 8 cores (the run of commit 7bf0276: set-up, rows and the crossed runs until 29.5 minutes into signoff, faults 12.5), within the 50 that the plan asks, and its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes take 18 to 20 minutes each, within 25. The four crossed runs took 42.6 CPU minutes, over the 40 of the plan's CPU table.
+CI took 19.8 minutes on a clean clone with an empty HOME on an 8-core host with AVX2 and no AVX-512 (the run of commit a519723: set-up 1.7, rows and the crossed runs 11.9, faults 6.2), and 45 minutes on the slower host of the run of 7bf0276, within the 50 that the plan asks. Its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes took 7.2 to 7.8 minutes each on the faster host and 18 to 20 on the slower, within 25. The four crossed runs took 17.2 CPU minutes on the faster host and 42.6 on the slower, against the 40 of the plan's CPU table.
 
 ## Use
 
