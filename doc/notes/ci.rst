@@ -50,6 +50,8 @@ faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.55 16.1        2.0    
 
 The rows' bench runs took 69.4 CPU minutes: lanes 21.2 (each within 7.8 minutes of wall time), crossed 17.2, dcc 9.0, driver and driver_rl 6.6, flow 5.6, dcc_mismatch 4.1, swing_mismatch 3.6, model 1.9 and logic 0.2. The faults took 20.8. The logic found dcc_code 66, 67 and 66 and tail_code 24, 13 and 37 in the lanes, the codes that the run of 7bf0276 recorded, and dcc_code 92/40, 92/41 and 92/40 in the dcc runs, whose duty errors equal those of the datasheet rows of the run of 7bf0276 to the digits shown. The codes of that run's dcc runs were not recorded.
 
+CI's run of commit eacef1e, which recorded the run above and let the datasheet's generator show an unmeasured stretch row as not measured, passed on the same host in the same way in 20.2 minutes (rows 12.4, faults 5.6, 944 tests), with the same values.csv, line for line.
+
 CI run of commit 7bf0276
 ------------------------
 
