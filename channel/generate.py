@@ -450,6 +450,13 @@ def text_differences(committed, fresh, masked=False):
     return differences
 
 
+def text_failures(path, fresh, masked=False):
+    """Failures of a committed text file against the text that its generator writes now."""
+    if not path.is_file():
+        return [f"{path.name}: missing"]
+    return [f"{path.name}: {difference}" for difference in text_differences(path.read_text(), fresh, masked)[:5]]
+
+
 def build():
     """Every channel view as text, with the line and pure delay that each SPICE view must hold."""
     f = frequency_grid()
@@ -489,14 +496,9 @@ def check(f, texts, lines, folder=HERE):
     failures = []
     for file, text in texts.items():
         path = Path(folder) / file
-        if not path.is_file():
-            failures.append(f"{file}: missing")
+        failures += text_failures(path, text, masked=file.endswith(".sp"))
+        if not file.endswith(".sp") or not path.is_file():
             continue
-        committed = path.read_text()
-        if not file.endswith(".sp"):
-            failures += [f"{file}: {difference}" for difference in text_differences(committed, text)[:5]]
-            continue
-        failures += [f"{file}: {difference}" for difference in text_differences(committed, text, masked=True)[:5]]
         line, delay = lines[file]
         try:
             model, written_delay = read_netlist(path)

@@ -5,10 +5,10 @@ import numpy as np
 
 if __package__:
     from .generate import (F_STEP, Z_REFERENCE, frequency_grid, line_model, report, s_parameters,
-                           text_differences)
+                           text_failures)
 else:
     from generate import (F_STEP, Z_REFERENCE, frequency_grid, line_model, report, s_parameters,
-                          text_differences)
+                          text_failures)
 
 HERE = Path(__file__).resolve().parent
 PACKAGE = HERE.parent / "rtl" / "presets_pkg.sv"
@@ -264,9 +264,7 @@ def main():
 
     # taps exactly, figures to one unit in their last digit
     if arguments:
-        failures = [f"{path.name}: missing" for path in texts if not path.is_file()]
-        failures += [f"{path.name}: {difference}" for path, text in texts.items() if path.is_file()
-                     for difference in text_differences(path.read_text(), text)]
+        failures = [failure for path, text in texts.items() for failure in text_failures(path, text)]
         report(failures, "the committed presets are what the channel model gives",
                "the committed presets are not what the channel model gives")
         return
