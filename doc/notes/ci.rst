@@ -52,7 +52,7 @@ The rows' bench runs took 69.4 CPU minutes: lanes 21.2 (each within 7.8 minutes 
 
 CI's run of commit eacef1e, which recorded the run above and let the datasheet's generator show an unmeasured stretch row as not measured, passed on the same host in the same way in 20.2 minutes (rows 12.4, faults 5.6, 944 tests), with the same values.csv, line for line.
 
-CI's run of commit 9a8158c, which gave the channel and preset checks one helper for comparing a committed text file, passed in the same way in 23.4 minutes (rows 15.2, faults 6.1) with the same values.csv, line for line, while other work shared the host.
+CI's run of commit 9a8158c, which gave the channel and preset checks one helper for comparing a committed text file, passed in the same way in 23.4 minutes (rows 15.2, faults 6.1) with the same values.csv, line for line. Its rows took 3.3 minutes longer than those of the run of a519723 on the same host, for a cause not looked into here.
 
 CI run of commit 7bf0276
 ------------------------
