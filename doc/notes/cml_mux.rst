@@ -254,6 +254,37 @@ ss_cold and 3.94% at tt, and the bias settled in 1.1 ns, because the tail gates
 on ``bias`` were halved. Cs on the shared node brought the kick to 3.06% at
 ss_cold and 2.71% at tt (build/probe/SC_sscold and SC_tt).
 
+Kick against a reference path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's kick window opens after the launch, so it does not compare a bit
+with and without an idle change over the whole bit. A hand run of the bench
+deck added two reference copies of the whole path (tap latches, mux, a
+cml_bias of its own, main tap, load, far end and clock buffers of their own,
+on the same clock sources and ibias). The first carries the same active bits
+as the bench with no idle change in the held slots 8, 12, 17 and 21, the
+second with none in the launch slots 9, 13, 18 and 22. The difference of the
+outputs, less its value at the slot's crossing, was taken from the crossing
+to 8 ps before the next one (build/probe/kick at tt and build/probe/kick_ffph
+at ff with high passives, schematic).
+
+================ ============ ============ ============ ============
+Condition        Mux, held    Mux, launch  Pads, held   Pads, launch
+                 (mV)         (mV)         (mV)         (mV)
+================ ============ ============ ============ ============
+tt               27.4         25.7         0.14         1.10
+ff_passives_high 37.6         24.7         0.26         1.20
+================ ============ ============ ============ ============
+
+The mux swing is 864 and 902 mV and the pad swing 394 and 369 mVppd, so the
+kick is 3.2% at tt and 4.2% at ff with high passives at the mux, within the
+5% bound, and at most 0.3% at the pads of the main tap. The driver pair is
+fully switched, so the kick on the mux's low output does not reach the pads.
+The 4.5 to 6% mid-bit dip that the lane shows at its pads therefore does not
+come from the main mux's kick through the main tap. The side taps, the shared
+cml_bias and supplies of the lane and the lane's own measure were not probed.
+The bench deck, its tests and the row still use the old window.
+
 Open points
 -----------
 
