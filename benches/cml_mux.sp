@@ -79,6 +79,52 @@ Rfar pad_p pad_n 100
 Cfar_p pad_p 0 150f
 Cfar_n pad_n 0 150f
 
+* reference paths for the kick
+* Each copy of the path has clock buffers of its own on the same sources, because buffers shared with
+* the main path slowed its clock and moved cml_tau_ps. It has its own supply and its own 40 uA
+* reference diode, so the main path's supply currents and the code search's iref are untouched, and
+* only its driver tap shares ibias. The static mux keeps its mux_bias loaded as the main one is.
+.subckt reference_path d0_in d1_in ck_p_src ck_n_src q_p q_n pad_p pad_n ibias
+Vsupply supply 0 {vdd}
+Xck_p ck_p_src ck_p supply 0 bench_buffer n=30 p=45
+Xck_n ck_n_src ck_n supply 0 bench_buffer n=30 p=45
+Xlatch_d0 d0_in ck_n d0_n d0_p supply 0 tap_latch
+Xlatch_d1 d1_in ck_p d1_n d1_p supply 0 tap_latch
+Xnext_d0 d0_n ck_p next_d0 next_d0b supply 0 tap_latch
+Xnext_d1 d1_n ck_n next_d1 next_d1b supply 0 tap_latch
+Cw_d0_p d0_p 0 {0.15f*cap_scale*wire_scale}
+Cw_d0_n d0_n 0 {0.15f*cap_scale*wire_scale}
+Cw_d1_p d1_p 0 {0.15f*cap_scale*wire_scale}
+Cw_d1_n d1_n 0 {0.15f*cap_scale*wire_scale}
+Cw_ck_p ck_p 0 {0.15f*cap_scale*wire_scale}
+Cw_ck_n ck_n 0 {0.15f*cap_scale*wire_scale}
+Xmux d0_p d0_n d1_p d1_n ck_p ck_n q_p q_n mux_bias supply 0 cml_mux
+Iref supply iref 40u
+Nref iref iref 0 0 nmos_lvt nfin=32 l=20n asej=4.48e-14 adej=4.48e-14 psej=3.328e-6 pdej=3.328e-6
+Xbias iref mux_bias mux_low supply 0 cml_bias
+Cw_mux_bias mux_bias 0 {0.15f*cap_scale*wire_scale}
+Cw_mux_low mux_low 0 {0.15f*cap_scale}
+Xsettled supply 0 0 supply supply 0 settled_p settled_n mux_bias supply 0 cml_mux
+Xtap q_p q_n out_p out_n 0 supply supply 0 supply ibias supply 0 drv_tap fixed=42
+Xload out_p out_n pad_p pad_n supply 0 drv_load
+Rfar pad_p pad_n 100
+Cfar_p pad_p 0 150f
+Cfar_n pad_n 0 150f
+.ends
+
+* The held reference carries the main path's bits one slot later. It leaves out the idle changes of
+* slots 8, 12, 17 and 21, where its bit and the bit before are the main path's.
+Vref_held_d0_in ref_held_d0_in 0 pwl(0 {vdd} 631p {vdd} 643p 0 881p 0 893p {vdd} 1256p {vdd} 1268p 0 1506p 0 1518p {vdd})
+Vref_held_d1_in ref_held_d1_in 0 pwl(0 {vdd} 693.5p {vdd} 705.5p 0 943.5p 0 955.5p {vdd} 1193.5p {vdd} 1205.5p 0 1443.5p 0 1455.5p {vdd})
+Xref_held ref_held_d0_in ref_held_d1_in ck_p_src ck_n_src ref_held_q_p ref_held_q_n ref_held_pad_p ref_held_pad_n ibias reference_path
+
+* The launch reference carries the main path's bits with slots 10, 14, 19 and 23 inverted. It leaves out
+* the idle changes of slots 9, 13, 18 and 22, which launch the main path's edges from the same idle
+* history.
+Vref_launch_d0_in ref_launch_d0_in 0 pwl(0 {vdd} 756p {vdd} 768p 0 1006p 0 1018p {vdd} 1131p {vdd} 1143p 0 1381p 0 1393p {vdd})
+Vref_launch_d1_in ref_launch_d1_in 0 pwl(0 {vdd} 568.5p {vdd} 580.5p 0 818.5p 0 830.5p {vdd} 1318.5p {vdd} 1330.5p 0 1568.5p 0 1580.5p {vdd})
+Xref_launch ref_launch_d0_in ref_launch_d1_in ck_p_src ck_n_src ref_launch_q_p ref_launch_q_n ref_launch_pad_p ref_launch_pad_n ibias reference_path
+
 * tail reference, code set below as the swing loop would
 Iref vdd_bench iref 40u
 Vt0 t0 0 0
@@ -241,27 +287,6 @@ let cml_tau_ps = 1e12*(tau_d1 + tau_d0 + abs(tau_d1 - tau_d0))/2
 print tau_rise_d1 tau_fall_d1 tau_rise_d0 tau_fall_d0
 print cml_tau_ps
 
-* idle-pair kick, active data held
-* Slots 8 and 12 switch d1 up and down while d0 holds the output low and high, and slots 17 and 21 do
-* the same to d0. Each window is the idle pair's own clock below 10% of the supply, which leaves out
-* the crossing glitch at its start and the next launch at its end.
-meas tran idle8_from when v(ck_n)=$&ck_10 fall=1 from=$&c8
-meas tran idle8_to when v(ck_n)=$&ck_10 rise=1 from=$&idle8_from
-meas tran idle12_from when v(ck_n)=$&ck_10 fall=1 from=$&c12
-meas tran idle12_to when v(ck_n)=$&ck_10 rise=1 from=$&idle12_from
-meas tran idle17_from when v(ck_p)=$&ck_10 fall=1 from=$&c17
-meas tran idle17_to when v(ck_p)=$&ck_10 rise=1 from=$&idle17_from
-meas tran idle21_from when v(ck_p)=$&ck_10 fall=1 from=$&c21
-meas tran idle21_to when v(ck_p)=$&ck_10 rise=1 from=$&idle21_from
-meas tran min8 min vq from=$&idle8_from to=$&idle8_to
-meas tran max8 max vq from=$&idle8_from to=$&idle8_to
-meas tran min12 min vq from=$&idle12_from to=$&idle12_to
-meas tran max12 max vq from=$&idle12_from to=$&idle12_to
-meas tran min17 min vq from=$&idle17_from to=$&idle17_to
-meas tran max17 max vq from=$&idle17_from to=$&idle17_to
-meas tran min21 min vq from=$&idle21_from to=$&idle21_to
-meas tran max21 max vq from=$&idle21_from to=$&idle21_to
-
 * latch delay from the crossing that opens the latch to the crossing of its mux inputs
 let dd0 = v(d0_p) - v(d0_n)
 let dd1 = v(d1_p) - v(d1_n)
@@ -287,27 +312,141 @@ let margin_d0 = (margin17 + margin21 - abs(margin17 - margin21))/2
 let latch_margin_ps = 1e12*(margin_d1 + margin_d0 - abs(margin_d1 - margin_d0))/2
 print margin8 margin12 margin17 margin21 latch_margin_ps
 
+* idle-pair kick against the reference paths
+* The kick in a slot is the main output less the reference's, taken from the slot's crossing to 8 ps
+* before the next one, where one of the two paths launches. Its value at the crossing is taken off,
+* because the copies' bias loops carry 15 to 20 mV of their different earlier bits.
+let vq_held = v(ref_held_q_p) - v(ref_held_q_n)
+let vq_launch = v(ref_launch_q_p) - v(ref_launch_q_n)
+let kick_held = vq - vq_held
+let kick_launch = vq - vq_launch
+let vpad = v(pad_p) - v(pad_n)
+let pad_held = vpad - (v(ref_held_pad_p) - v(ref_held_pad_n))
+let pad_launch = vpad - (v(ref_launch_pad_p) - v(ref_launch_pad_n))
+
+let end8 = c9 - 8e-12
+let end9 = c10 - 8e-12
+let end12 = c13 - 8e-12
+let end13 = c14 - 8e-12
+let end17 = c18 - 8e-12
+let end18 = c19 - 8e-12
+let end21 = c22 - 8e-12
+let end22 = c23 - 8e-12
+
+meas tran kick8_at find kick_held at=$&c8
+meas tran kick8_min min kick_held from=$&c8 to=$&end8
+meas tran kick8_max max kick_held from=$&c8 to=$&end8
+meas tran kick9_at find kick_launch at=$&c9
+meas tran kick9_min min kick_launch from=$&c9 to=$&end9
+meas tran kick9_max max kick_launch from=$&c9 to=$&end9
+meas tran kick12_at find kick_held at=$&c12
+meas tran kick12_min min kick_held from=$&c12 to=$&end12
+meas tran kick12_max max kick_held from=$&c12 to=$&end12
+meas tran kick13_at find kick_launch at=$&c13
+meas tran kick13_min min kick_launch from=$&c13 to=$&end13
+meas tran kick13_max max kick_launch from=$&c13 to=$&end13
+meas tran kick17_at find kick_held at=$&c17
+meas tran kick17_min min kick_held from=$&c17 to=$&end17
+meas tran kick17_max max kick_held from=$&c17 to=$&end17
+meas tran kick18_at find kick_launch at=$&c18
+meas tran kick18_min min kick_launch from=$&c18 to=$&end18
+meas tran kick18_max max kick_launch from=$&c18 to=$&end18
+meas tran kick21_at find kick_held at=$&c21
+meas tran kick21_min min kick_held from=$&c21 to=$&end21
+meas tran kick21_max max kick_held from=$&c21 to=$&end21
+meas tran kick22_at find kick_launch at=$&c22
+meas tran kick22_min min kick_launch from=$&c22 to=$&end22
+meas tran kick22_max max kick_launch from=$&c22 to=$&end22
+
 * toward the other level and away from it, as shares of the differential swing
 let swing_d1 = high11 - low7
 let swing_d0 = high20 - low16
-let toward8 = (max8 - low7)/swing_d1
-let away8 = (low7 - min8)/swing_d1
-let toward12 = (high11 - min12)/swing_d1
-let away12 = (max12 - high11)/swing_d1
-let toward17 = (max17 - low16)/swing_d0
-let away17 = (low16 - min17)/swing_d0
-let toward21 = (high20 - min21)/swing_d0
-let away21 = (max21 - high20)/swing_d0
-let toward_d1 = (toward8 + toward12 + abs(toward8 - toward12))/2
-let toward_d0 = (toward17 + toward21 + abs(toward17 - toward21))/2
-let away_d1 = (away8 + away12 + abs(away8 - away12))/2
-let away_d0 = (away17 + away21 + abs(away17 - away21))/2
-let kick_toward_pct = 100*(toward_d1 + toward_d0 + abs(toward_d1 - toward_d0))/2
-let kick_away_pct = 100*(away_d1 + away_d0 + abs(away_d1 - away_d0))/2
+let toward8 = (kick8_max - kick8_at)/swing_d1
+let away8 = (kick8_at - kick8_min)/swing_d1
+let toward9 = (kick9_at - kick9_min)/swing_d1
+let away9 = (kick9_max - kick9_at)/swing_d1
+let toward12 = (kick12_at - kick12_min)/swing_d1
+let away12 = (kick12_max - kick12_at)/swing_d1
+let toward13 = (kick13_max - kick13_at)/swing_d1
+let away13 = (kick13_at - kick13_min)/swing_d1
+let toward17 = (kick17_max - kick17_at)/swing_d0
+let away17 = (kick17_at - kick17_min)/swing_d0
+let toward18 = (kick18_at - kick18_min)/swing_d0
+let away18 = (kick18_max - kick18_at)/swing_d0
+let toward21 = (kick21_at - kick21_min)/swing_d0
+let away21 = (kick21_max - kick21_at)/swing_d0
+let toward22 = (kick22_max - kick22_at)/swing_d0
+let away22 = (kick22_at - kick22_min)/swing_d0
+let toward_held_d1 = (toward8 + toward12 + abs(toward8 - toward12))/2
+let toward_held_d0 = (toward17 + toward21 + abs(toward17 - toward21))/2
+let toward_held = (toward_held_d1 + toward_held_d0 + abs(toward_held_d1 - toward_held_d0))/2
+let toward_launch_d1 = (toward9 + toward13 + abs(toward9 - toward13))/2
+let toward_launch_d0 = (toward18 + toward22 + abs(toward18 - toward22))/2
+let toward_launch = (toward_launch_d1 + toward_launch_d0 + abs(toward_launch_d1 - toward_launch_d0))/2
+let away_held_d1 = (away8 + away12 + abs(away8 - away12))/2
+let away_held_d0 = (away17 + away21 + abs(away17 - away21))/2
+let away_held = (away_held_d1 + away_held_d0 + abs(away_held_d1 - away_held_d0))/2
+let away_launch_d1 = (away9 + away13 + abs(away9 - away13))/2
+let away_launch_d0 = (away18 + away22 + abs(away18 - away22))/2
+let away_launch = (away_launch_d1 + away_launch_d0 + abs(away_launch_d1 - away_launch_d0))/2
+let kick_held_pct = 100*(toward_held + away_held + abs(toward_held - away_held))/2
+let kick_launch_pct = 100*(toward_launch + away_launch + abs(toward_launch - away_launch))/2
+let kick_toward_pct = 100*(toward_held + toward_launch + abs(toward_held - toward_launch))/2
+let kick_away_pct = 100*(away_held + away_launch + abs(away_held - away_launch))/2
 let cml_kick_pct = (kick_toward_pct + kick_away_pct + abs(kick_toward_pct - kick_away_pct))/2
-print toward8 toward12 toward17 toward21 away8 away12 away17 away21
-print kick_toward_pct kick_away_pct
+print toward8 toward9 toward12 toward13 toward17 toward18 toward21 toward22
+print away8 away9 away12 away13 away17 away18 away21 away22
+print kick_held_pct kick_launch_pct kick_toward_pct kick_away_pct
 print cml_kick_pct
+
+* the same kick at the main tap's pads, either sign
+meas tran pad_low7 avg vpad from=$&from7 to=$&to7
+meas tran pad_high11 avg vpad from=$&from11 to=$&to11
+meas tran pad_low16 avg vpad from=$&from16 to=$&to16
+meas tran pad_high20 avg vpad from=$&from20 to=$&to20
+let pad_swing_d1 = pad_high11 - pad_low7
+let pad_swing_d0 = pad_high20 - pad_low16
+meas tran pad8_at find pad_held at=$&c8
+meas tran pad8_min min pad_held from=$&c8 to=$&end8
+meas tran pad8_max max pad_held from=$&c8 to=$&end8
+meas tran pad9_at find pad_launch at=$&c9
+meas tran pad9_min min pad_launch from=$&c9 to=$&end9
+meas tran pad9_max max pad_launch from=$&c9 to=$&end9
+meas tran pad12_at find pad_held at=$&c12
+meas tran pad12_min min pad_held from=$&c12 to=$&end12
+meas tran pad12_max max pad_held from=$&c12 to=$&end12
+meas tran pad13_at find pad_launch at=$&c13
+meas tran pad13_min min pad_launch from=$&c13 to=$&end13
+meas tran pad13_max max pad_launch from=$&c13 to=$&end13
+meas tran pad17_at find pad_held at=$&c17
+meas tran pad17_min min pad_held from=$&c17 to=$&end17
+meas tran pad17_max max pad_held from=$&c17 to=$&end17
+meas tran pad18_at find pad_launch at=$&c18
+meas tran pad18_min min pad_launch from=$&c18 to=$&end18
+meas tran pad18_max max pad_launch from=$&c18 to=$&end18
+meas tran pad21_at find pad_held at=$&c21
+meas tran pad21_min min pad_held from=$&c21 to=$&end21
+meas tran pad21_max max pad_held from=$&c21 to=$&end21
+meas tran pad22_at find pad_launch at=$&c22
+meas tran pad22_min min pad_launch from=$&c22 to=$&end22
+meas tran pad22_max max pad_launch from=$&c22 to=$&end22
+let pad8 = (pad8_max - pad8_min + abs(pad8_max + pad8_min - 2*pad8_at))/2/pad_swing_d1
+let pad9 = (pad9_max - pad9_min + abs(pad9_max + pad9_min - 2*pad9_at))/2/pad_swing_d1
+let pad12 = (pad12_max - pad12_min + abs(pad12_max + pad12_min - 2*pad12_at))/2/pad_swing_d1
+let pad13 = (pad13_max - pad13_min + abs(pad13_max + pad13_min - 2*pad13_at))/2/pad_swing_d1
+let pad17 = (pad17_max - pad17_min + abs(pad17_max + pad17_min - 2*pad17_at))/2/pad_swing_d0
+let pad18 = (pad18_max - pad18_min + abs(pad18_max + pad18_min - 2*pad18_at))/2/pad_swing_d0
+let pad21 = (pad21_max - pad21_min + abs(pad21_max + pad21_min - 2*pad21_at))/2/pad_swing_d0
+let pad22 = (pad22_max - pad22_min + abs(pad22_max + pad22_min - 2*pad22_at))/2/pad_swing_d0
+let pad_d1_held = (pad8 + pad12 + abs(pad8 - pad12))/2
+let pad_d1_launch = (pad9 + pad13 + abs(pad9 - pad13))/2
+let pad_d0_held = (pad17 + pad21 + abs(pad17 - pad21))/2
+let pad_d0_launch = (pad18 + pad22 + abs(pad18 - pad22))/2
+let pad_d1 = (pad_d1_held + pad_d1_launch + abs(pad_d1_held - pad_d1_launch))/2
+let pad_d0 = (pad_d0_held + pad_d0_launch + abs(pad_d0_held - pad_d0_launch))/2
+let pad_kick_pct = 100*(pad_d1 + pad_d0 + abs(pad_d1 - pad_d0))/2
+print pad8 pad9 pad12 pad13 pad17 pad18 pad21 pad22 pad_swing_d1 pad_swing_d0
+print pad_kick_pct
 
 * crossing glitch in slots with no edge and no idle change, whole slot from crossing to crossing
 meas tran cmin7 min vq from=$&c7 to=$&c8

@@ -168,13 +168,13 @@ B1 to B4 and B9 are covered below. B5 to B8 (the register block's refusals and t
    * - B1
      - The crossed-corner miss of cml_mux at ff with high passives (19.0 ps) was the bench's 10%/90% search, which started 40 ps before the edge, where the idle pair's floating tail node pulled the high output down by 0.10 V. The kick is real and reached the pads as a 9.6% dip in mid-bit.
      - serious
-     - Each branch of the mux has its clocked switch between the output and its data device, and a one-fin pMOS holds an off branch's inner node at vdd, so an idle pair's data change moves only its own inner nodes. The bench takes the mux inputs from tap latches wired as in the lane, measures the time constant from the launching clock and prints the kick over the idle phase.
-     - Bench cml_mux (``benches/cml_mux.sp``) at every corner (rows cml_mux_time_constant and cml_mux_kick) and bench crossed (``gialt/crossed_bench.py``) at the four crossed conditions (rows crossed_*_mux_time_constant and crossed_*_mux_kick). Bench lane prints ``mid_bit_dip_pct`` at the pads (row lane_mid_bit_dip). Tests ``tests/test_cml_mux_bench.py`` and the mid-bit dip tests of ``tests/test_measure.py``.
+     - Each branch of the mux has its clocked switch between the output and its data device, and a one-fin pMOS holds an off branch's inner node at vdd, so an idle pair's data change moves only its own inner nodes. The bench takes the mux inputs from tap latches wired as in the lane, measures the time constant from the launching clock and compares the mux with two reference paths that lack the idle change, over the whole slot from its crossing. Most of the dip at the pads was not the mux: the side taps' off segments kept switching with the data and handed their floating tails between the pads, and each side-tap segment now reaches its pair through a switch closed by its code bit (design notes of drv_tap, Off segments that followed the data).
+     - Bench cml_mux (``benches/cml_mux.sp``) at every corner (rows cml_mux_time_constant and cml_mux_kick) and bench crossed (``gialt/crossed_bench.py``) at the four crossed conditions (rows crossed_*_mux_time_constant and crossed_*_mux_kick). Bench lane prints ``mid_bit_dip_pct`` at the pads (row lane_mid_bit_dip). Tests ``tests/test_cml_mux_bench.py``, the mid-bit dip tests of ``tests/test_measure.py`` and the segment switch tests of ``tests/test_drv_tap.py``. The bench's baseline at the crossing misreads where the reference's swing differs from the mux's, which stands in the open items (mux_kick_bench).
    * - B2
      - tail_dac compressed its own span to 1.50 to 1 at ss with low passives, because its mirrors' two sides sat at different drain voltages.
      - serious
-     - A pMOS DAC with a cascode in every step, so every step's drain sits at the reference leg's level, and the bias diode under a copy of the driver pair, so its drain sits where the driver's tail node does. In CI's run of commit 7bf0276 the trained code sits 13 or more codes from either end at every corner and crossed condition, and the span at the driver is 1.61 to 1.82, still under 1.9, because the copy's drain sits at ibias while the driver pair nears triode at code 63.
-     - Bench driver (``gialt/driver.py``) prints ``tail_span`` and ``tail_code_margin`` at every corner (rows tail_dac_span and tail_code_margin) and bench crossed at the four crossed conditions. tail_dac_span stands unmet in the open items.
+     - A pMOS DAC with a cascode in every step, so every step's drain sits at the reference leg's level, and the bias diode under a copy of the driver pair, so its drain sits where the driver's tail node does. In CI's run of commit 7bf0276 the trained code sits 13 or more codes from either end at every corner and crossed condition, and the span at the driver is 1.61 to 1.82, still under 1.9, because the driver compresses the top of the range, most at ss. A held copy of the driver's low level and a DAC with 50 fixed steps in place of 67 were tried and not kept (design notes of tail_dac).
+     - Bench driver (``gialt/driver.py``) prints ``tail_span`` and ``tail_code_margin`` at every corner (rows tail_dac_span and tail_code_margin) and bench crossed at the four crossed conditions. tail_dac_span and the crossed span rows stand unmet after three attempts in the open items.
    * - B3
      - The final muxes' swing was set by nothing, 0.26 V at ss with low passives, so the driver pair's off side carried up to 14% of its tail current, which the one-sided replica could not see.
      - serious
@@ -235,7 +235,7 @@ The findings Q6 to Q10 (an 8:4 output changing near its first latch's closing, t
 Review of the crossed-conditions work in progress
 -------------------------------------------------
 
-C2 is covered below. C1, the cml_mux bench's kick window, stands in the open items with the mid-bit dip at the pads.
+C1 and C2 are covered below.
 
 .. list-table::
    :header-rows: 1
@@ -246,6 +246,11 @@ C2 is covered below. C1, the cml_mux bench's kick window, stands in the open ite
      - Severity
      - Fix
      - Covered by
+   * - C1
+     - The cml_mux bench's kick window opened after the launch, while in the lane the idle data changes during the launch's own settling, and the pads showed a mid-bit dip of 9.5% with the pre tap off that the bench's 2.7% did not hold.
+     - serious
+     - The bench compares the mux with two reference copies of the whole path, one without the idle change in the held slots and one without it in the launch slots, from each slot's crossing. The dip at the pads came from the side taps' off segments, whose pairs handed their floating tails between the pads whenever the next bit changed the pre tap's input; each side-tap segment now reaches its pair through a switch closed by its code bit and an off pair's gates are held at vss. The lane's dip fell from 5.36, 3.88 and 6.04% to 2.45, 3.41 and 1.90% in hand runs of the lane (design notes of drv_tap).
+     - Rows cml_mux_kick, crossed_*_mux_kick and lane_mid_bit_dip. Tests ``tests/test_cml_mux_bench.py`` and ``tests/test_drv_tap.py``. The bench's baseline at the crossing reads the launch slots wrongly at ff with high passives, which stands in the open items (mux_kick_bench).
    * - C2
      - CI stopped at its first step on a host with AVX2 and no AVX-512: the regenerated 1 m channel view differed from the committed one in the fourth digit, and the 18 dB fit failed its passivity test, because the fit sat on the passivity edge and was compared byte for byte.
      - serious

@@ -17,6 +17,9 @@ LATCH_DELAY = 14.0
 SETTLED_SWING = 0.4
 BIAS = 0.3
 TARGET = 0.266
+PAD_LEVEL = 0.18
+HIGH_SLOTS = {9, 10, 11, 12, 18, 19, 20, 21}
+KICK_SLOTS = (8, 9, 12, 13, 17, 18, 21, 22)
 
 
 def crossing(slot):
@@ -49,18 +52,26 @@ def bump(t, centre, width, height):
     return height * 0.5 * (1 + math.cos(2 * math.pi * (t - centre) / width))
 
 
-def output(t, taus, dips):
+def output(t, taus, bumps=(), level=LEVEL):
     """Differential output of the bench's bit pattern, with exponential edges one ps after each
-    launching crossing and raised-cosine bumps (slot, offset from its crossing, volts toward zero)."""
-    value = -LEVEL
+    launching crossing and raised-cosine bumps (slot, offset from its crossing, volts toward the other
+    level of the slot's own bit)."""
+    value = -level
     for slot, name, sign in ((9, "rise_d1", 1), (13, "fall_d1", -1), (18, "rise_d0", 1), (22, "fall_d0", -1)):
         start = crossing(slot) + 1.0
         if t > start:
-            value += sign * 2 * LEVEL * (1 - math.exp(-(t - start) / taus[name]))
-    for slot, offset, height in dips:
-        toward = -1 if value > 0 else 1
+            value += sign * 2 * level * (1 - math.exp(-(t - start) / taus[name]))
+    for slot, offset, height in bumps:
+        toward = -1 if slot in HIGH_SLOTS else 1
         value += toward * bump(t, crossing(slot) + offset, 16.0, height)
     return value
+
+
+def staircase(t, size):
+    """An offset of size, alternating in sign from slot to slot, that steps over the last 7 to 1 ps of each slot."""
+    slot = math.floor((t - FIRST_CROSSING) / SLOT)
+    weight = min(max((7.0 - (crossing(slot + 1) - t)) / 6.0, 0.0), 1.0)
+    return size * (-1) ** slot * (1 - 2 * weight)
 
 
 def data(t, up, down, rail, delays=None):
@@ -93,14 +104,37 @@ def figures_section():
     return text[start:end]
 
 
-def run(tmp_path, taus, dips=(), flat=False, drop=None, delays=None, low=0.27, settle_tau=100.0):
+def run(tmp_path, taus, dips=(), flat=False, drop=None, delays=None, low=0.27, settle_tau=100.0, shared=(),
+        held_dips=(), launch_dips=(), offsets=(0.0, 0.0), pad_dips=()):
+    """dips are in the main output alone, shared ones in the references too, and held_dips and launch_dips
+    in one reference alone. offsets size a staircase added to the held and the launch reference, at the mux
+    and at the pads."""
     times = [STEP * i for i in range(int(STOP / STEP) + 1)]
-    vq = [0.0 if flat else output(t, taus, dips) for t in times]
+
+    def differential(bumps, level=LEVEL, offset=0.0):
+        return [0.0 if flat else output(t, taus, bumps, level) + staircase(t, offset) for t in times]
+
+    vq = differential([*dips, *shared])
+    held = differential([*held_dips, *shared], offset=offsets[0])
+    launch = differential([*launch_dips, *shared], offset=offsets[1])
+    pad = differential(pad_dips, PAD_LEVEL)
+    pad_held = differential((), PAD_LEVEL, offsets[0])
+    pad_launch = differential((), PAD_LEVEL, offsets[1])
     sources = {
         "ck_p": [clock(t, 0) for t in times],
         "ck_n": [clock(t, 1) for t in times],
         "q_p": [0.45 + v / 2 for v in vq],
         "q_n": [0.45 - v / 2 for v in vq],
+        "ref_held_q_p": [0.45 + v / 2 for v in held],
+        "ref_held_q_n": [0.45 - v / 2 for v in held],
+        "ref_launch_q_p": [0.45 + v / 2 for v in launch],
+        "ref_launch_q_n": [0.45 - v / 2 for v in launch],
+        "pad_p": [0.5 + v / 2 for v in pad],
+        "pad_n": [0.5 - v / 2 for v in pad],
+        "ref_held_pad_p": [0.5 + v / 2 for v in pad_held],
+        "ref_held_pad_n": [0.5 - v / 2 for v in pad_held],
+        "ref_launch_pad_p": [0.5 + v / 2 for v in pad_launch],
+        "ref_launch_pad_n": [0.5 - v / 2 for v in pad_launch],
         "d1_p": [data(t, 8, 12, 0, delays) for t in times],
         "d1_n": [data(t, 8, 12, 1, delays) for t in times],
         "d0_p": [data(t, 17, 21, 0, delays) for t in times],
@@ -163,31 +197,116 @@ def test_each_edge_can_set_the_time_constant(tmp_path, slowest):
 
 
 def test_kick_toward_the_other_level(tmp_path):
-    values, _ = run(tmp_path, TAUS, dips=[(12, 25.0, 0.06), (17, 30.0, 0.02)])
+    values, _ = run(tmp_path, TAUS, dips=[(12, 25.0, 0.06), (17, 30.0, 0.02), (13, 8.0, 0.03)])
     assert values["toward12"] == pytest.approx(0.06 / 0.8, rel=0.02)
     assert values["toward17"] == pytest.approx(0.02 / 0.8, rel=0.02)
+    assert values["toward13"] == pytest.approx(0.03 / 0.8, rel=0.02)
     assert values["kick_toward_pct"] == pytest.approx(7.5, rel=0.02)
+    assert values["kick_held_pct"] == pytest.approx(7.5, rel=0.02)
+    assert values["kick_launch_pct"] == pytest.approx(3.75, rel=0.02)
     assert values["kick_away_pct"] < 0.3
     assert values["cml_kick_pct"] == pytest.approx(7.5, rel=0.02)
 
 
-@pytest.mark.parametrize("slots", [(8, 21), (21, 8)])
-def test_kick_takes_the_larger_of_either_pair(tmp_path, slots):
+@pytest.mark.parametrize("slot", [9, 13, 18, 22])
+def test_kick_early_in_a_launch_slot(tmp_path, slot):
+    values, _ = run(tmp_path, TAUS, dips=[(slot, 8.0, 0.032)])
+    assert values[f"toward{slot}"] == pytest.approx(0.04, rel=0.02)
+    assert values["kick_launch_pct"] == pytest.approx(4.0, rel=0.02)
+    assert values["kick_held_pct"] < 0.3
+    assert values["kick_away_pct"] < 0.3
+    assert values["cml_kick_pct"] == pytest.approx(4.0, rel=0.02)
+
+
+@pytest.mark.parametrize("slots", [(8, 21), (21, 8), (13, 18), (18, 13), (12, 22), (22, 12), (9, 17), (17, 9)])
+def test_kick_takes_the_larger_of_either_slot(tmp_path, slots):
     values, _ = run(tmp_path, TAUS, dips=[(slots[0], 20.0, 0.04), (slots[1], 20.0, 0.024)])
+    assert values["cml_kick_pct"] == pytest.approx(5.0, rel=0.02)
+    assert values[f"toward{slots[0]}"] == pytest.approx(0.05, rel=0.02)
+    assert values[f"toward{slots[1]}"] == pytest.approx(0.03, rel=0.02)
+
+
+@pytest.mark.parametrize("slots", [(8, 22), (22, 8)])
+def test_held_and_launch_kicks_stay_apart(tmp_path, slots):
+    values, _ = run(tmp_path, TAUS, dips=[(slots[0], 20.0, 0.04), (slots[1], 8.0, 0.024)])
+    larger, smaller = ("kick_held_pct", "kick_launch_pct") if slots[0] == 8 else ("kick_launch_pct", "kick_held_pct")
+    assert values[larger] == pytest.approx(5.0, rel=0.02)
+    assert values[smaller] == pytest.approx(3.0, rel=0.02)
     assert values["cml_kick_pct"] == pytest.approx(5.0, rel=0.02)
 
 
-def test_kick_away_from_zero_counts_on_its_own_side(tmp_path):
-    values, _ = run(tmp_path, TAUS, dips=[(17, 25.0, -0.032)])
+@pytest.mark.parametrize("slot", [17, 18])
+def test_kick_away_from_the_other_level_counts_on_its_own_side(tmp_path, slot):
+    values, _ = run(tmp_path, TAUS, dips=[(slot, 25.0, -0.032)])
+    assert values[f"away{slot}"] == pytest.approx(0.04, rel=0.02)
     assert values["kick_away_pct"] == pytest.approx(4.0, rel=0.02)
     assert values["kick_toward_pct"] < 0.3
     assert values["cml_kick_pct"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_offset_present_at_the_crossing_is_not_a_kick(tmp_path):
+    values, _ = run(tmp_path, TAUS, offsets=(0.018, -0.024))
+    for slot in KICK_SLOTS:
+        assert values[f"toward{slot}"] == pytest.approx(0.0, abs=0.003)
+        assert values[f"away{slot}"] == pytest.approx(0.0, abs=0.003)
+        assert values[f"pad{slot}"] == pytest.approx(0.0, abs=0.003)
+    assert values["cml_kick_pct"] < 0.3
+    assert values["pad_kick_pct"] < 0.3
+    values, _ = run(tmp_path, TAUS, dips=[(21, 30.0, 0.04)], pad_dips=[(13, 30.0, 0.009)], offsets=(0.018, -0.024))
+    assert values["cml_kick_pct"] == pytest.approx(5.0, rel=0.02)
+    assert values["pad_kick_pct"] == pytest.approx(2.5, rel=0.02)
+
+
+def test_each_slot_is_compared_with_its_own_reference(tmp_path):
+    values, _ = run(tmp_path, TAUS, held_dips=[(9, 20.0, 0.04), (18, 8.0, 0.04)],
+                    launch_dips=[(12, 20.0, 0.04), (17, 20.0, 0.04)])
+    assert values["cml_kick_pct"] < 0.3
+    values, _ = run(tmp_path, TAUS, held_dips=[(12, 20.0, 0.024)], launch_dips=[(18, 8.0, 0.04)])
+    assert values["toward12"] == pytest.approx(0.0, abs=0.003)
+    assert values["away12"] == pytest.approx(0.03, rel=0.02)
+    assert values["away18"] == pytest.approx(0.05, rel=0.02)
+    assert values["kick_away_pct"] == pytest.approx(5.0, rel=0.02)
 
 
 def test_crossing_glitch_is_apart_from_the_kick(tmp_path):
     values, _ = run(tmp_path, TAUS, dips=[(19, 2.0, 0.048)])
     assert values["cml_crossing_pct"] == pytest.approx(6.0, rel=0.02)
     assert values["cml_kick_pct"] < 0.3
+
+
+def test_bump_in_the_references_too_is_no_kick(tmp_path):
+    values, _ = run(tmp_path, TAUS, shared=[(8, 8.0, 0.06), (13, 8.0, 0.06), (21, 30.0, -0.06)])
+    assert values["cml_kick_pct"] < 0.3
+
+
+@pytest.mark.parametrize("reference", ["ref_held_q_n", "ref_launch_q_p"])
+def test_missing_reference_prints_no_kick(tmp_path, reference):
+    values, log = run(tmp_path, TAUS, dips=[(12, 25.0, 0.06)], drop=reference)
+    assert "cml_kick_pct" not in values
+    assert re.search(r"error|failed", log, re.I)
+    assert values["cml_tau_ps"] == pytest.approx(8.0, rel=0.02)
+
+
+@pytest.mark.parametrize("slots", [(21, 13), (13, 21)])
+def test_pad_kick_takes_the_larger_in_either_order(tmp_path, slots):
+    values, _ = run(tmp_path, TAUS, pad_dips=[(slots[0], 30.0, 0.009), (slots[1], 8.0, 0.0054)])
+    assert values["pad_swing_d1"] == pytest.approx(2 * PAD_LEVEL, rel=0.01)
+    assert values["pad_kick_pct"] == pytest.approx(2.5, rel=0.02)
+    assert values["cml_kick_pct"] < 0.3
+
+
+def test_pad_kick_counts_either_sign(tmp_path):
+    values, _ = run(tmp_path, TAUS, pad_dips=[(9, 8.0, -0.009)])
+    assert values["pad_kick_pct"] == pytest.approx(2.5, rel=0.02)
+    values, _ = run(tmp_path, TAUS)
+    assert values["pad_kick_pct"] < 0.3
+
+
+def test_missing_pad_reference_prints_no_pad_kick(tmp_path):
+    values, log = run(tmp_path, TAUS, drop="ref_launch_pad_p")
+    assert "pad_kick_pct" not in values
+    assert re.search(r"error|failed", log, re.I)
+    assert "cml_kick_pct" in values
 
 
 def test_flat_output_prints_no_figure(tmp_path):

@@ -54,6 +54,8 @@ CI's run of commit eacef1e, which recorded the run above and let the datasheet's
 
 CI's run of commit 9a8158c, which gave the channel and preset checks one helper for comparing a committed text file, passed in the same way in 23.4 minutes (rows 15.2, faults 6.1) with the same values.csv, line for line. Its rows took 3.3 minutes longer than those of the run of a519723 on the same host, for a cause not looked into here.
 
+CI's run of commit bbd8b8d, which changed only design notes and the text of two open items, passed in the same way in 22.1 minutes (944 tests, SIGNOFF OPEN with 85 of 103 items of the specification met, faults 4 of 4, rows about 13.3 minutes and faults 6.7). Its run folder was not kept, so neither its table of bench times nor its values.csv was compared with the runs above.
+
 CI run of commit 7bf0276
 ------------------------
 

@@ -131,16 +131,23 @@ latches load the q rails as the next taps do. The bit pattern holds the active
 data while each pair's idle data switches up and down, and it has rising and
 falling edges launched by each pair. A second cml_bias on a supply that ramps
 from zero in 100 ps drives static copies of all three muxes, and a static main
-mux on the settled ``mux_bias`` gives its final level.
+mux on the settled ``mux_bias`` gives its final level. Two reference copies of
+the whole path (clock buffers, tap latches, mux with its own cml_bias and static
+mux, main tap, load and far end, on the same clock sources and ibias) carry the
+same active bits, one with no idle change in the held slots 8, 12, 17 and 21,
+the other with none in the launch slots 9, 13, 18 and 22.
 
 ================ ==============================================================
 Figure           Taken as
 ================ ==============================================================
 cml_tau_ps       (t90 − t10)/ln 9 of q_p − q_n, slowest of four edges, searched
                  from the launching clock's 10% point to the next crossing
-cml_kick_pct     largest deviation from the settled level while the idle pair's
-                 clock is under 10% of the supply, in % of the differential
-                 swing (kick_toward_pct and kick_away_pct give each sign)
+cml_kick_pct     largest difference of q_p − q_n from a reference path's, less
+                 its value at the slot's crossing, from the crossing to 8 ps
+                 before the next, over four held and four launch slots, in % of
+                 the differential swing (kick_toward_pct, kick_away_pct,
+                 kick_held_pct and kick_launch_pct give each part)
+pad_kick_pct     diagnostic, the same at the main tap's pads
 cml_crossing_pct diagnostic, largest deviation over whole slots with no edge
                  and no idle data change, crossing glitches included
 latch_d0_ps      opening crossing to the crossing of the mux inputs
@@ -280,10 +287,46 @@ The mux swing is 864 and 902 mV and the pad swing 394 and 369 mVppd, so the
 kick is 3.2% at tt and 4.2% at ff with high passives at the mux, within the
 5% bound, and at most 0.3% at the pads of the main tap. The driver pair is
 fully switched, so the kick on the mux's low output does not reach the pads.
-The 4.5 to 6% mid-bit dip that the lane shows at its pads therefore does not
-come from the main mux's kick through the main tap. The side taps, the shared
-cml_bias and supplies of the lane and the lane's own measure were not probed.
-The bench deck, its tests and the row still use the old window.
+The 4.5 to 6% mid-bit dip that the lane showed at its pads therefore did not
+come from the main mux's kick through the main tap. It came from the pre tap's
+off segments (design notes of drv_tap, Off segments that followed the data),
+and moving the main mux's idle data change to mid-slot moved the dip by 0.07
+percentage points only.
+
+Kick in the bench
+~~~~~~~~~~~~~~~~~
+
+The bench now holds both reference paths (``benches/cml_mux.sp``). Each copy
+also has a static mux on its own bias line, as the main path has, because
+without it the copies' bias line is lighter and the outputs differed by
+0.72 mV peak to peak with equal bits, against 0.04 mV with it. The kick peaks
+38 to 40 ps after the crossing, one latch delay and the mux's own buffers
+later, and the difference is flat at the end of each window.
+
+================ ====== ====== ======= ====== ======= =====
+Condition        Held   Launch Toward  Away   Kick    Pads
+                 (%)    (%)    (%)     (%)    (%)     (%)
+================ ====== ====== ======= ====== ======= =====
+tt               2.90   2.74   2.90    0.48   2.90    0.27
+ss               2.29   2.73   2.73    0.38   2.73    0.49
+ff               3.43   2.74   3.43    1.01   3.43    0.21
+ff_passives_high 4.02   2.65   4.02    2.30   4.02    0.32
+================ ====== ====== ======= ====== ======= =====
+
+tt is ``signoff sim signoff/gialt.toml cml_mux --corner tt``; the other rows
+are hand runs of that deck at each condition with the driver cells of commit
+bbd8b8d (schematic). The deck takes about 76 s in place of 25 s.
+
+The baseline at the crossing is not exact where the two copies' swings differ.
+At ff with high passives they differ by about 2%, and their crossing glitches
+by about 7 mV. The held slots then read 36 mV where a baseline taken 10 ps
+before the crossing gives 30 mV, so they read high. In the launch slots the
+level difference changes sign across the edge, so slots 13 and 22 read
+20.6 mV away from the other level while the kick toward it (23 to 30 mV from
+25 ps on) reads 5.5 mV. A reference scaled to the main path's level 8 ps before
+the crossing reads 30.7 mV toward and 1.3 mV away in those slots. The figure is
+still the held slots' 4.02% there, but the launch slots' share is not read
+right at that condition. At tt the error is about 4 mV in slots 13 and 22.
 
 Open points
 -----------

@@ -183,3 +183,77 @@ the time constant of the main mux at ss rose from 8.64 ps (6-fin pair, previous 
 return loss at ss from the driver_rl bench is 9.38 dB against 10.35 dB in CI's
 run of 20a0d23 (row: at least 8 dB). These are hand runs of ``signoff sim``
 (driver at ss with low passives, cml_mux and driver_rl at ss) on the schematic.
+
+Off segments that followed the data
+-----------------------------------
+
+The lane's mid-bit dip at the pads (5.36% at tt and 6.04% at ff in CI's run of
+7bf0276, against 5%) came from the driver's off segments, not from the final
+muxes. Every segment's pair was wired to the tap's input, so an off segment's
+pair kept switching with the data while its tail units were off. The pair's
+tail then floats, and the device whose gate is high runs in triode and ties
+the tail to that device's pad. The tail node carries the pair's sources and
+the off units' drains, so on every input change it is handed from one pad to
+the other, which pulls the pads toward each other and settles over half a bit.
+In the pre tap that change comes with the next bit, so the dip shows in the
+lane's measure. The floating tails of the pre tap followed the lower pad
+within 1 mV in a hand run at tt.
+
+The front end with PRBS-7 on all three muxes at the lane's timing, the 2/44/18
+split and the replica's tail code (hand runs ``build/probe/fe``, schematic,
+``gialt.measure.mid_bit_dip`` on the pads) separated the causes.
+
+=========================================================== ====== ======
+Front end at tt                                             Dip    At ff
+=========================================================== ====== ======
+As built                                                    4.88%  5.58%
+Pre tap at pre 0                                            4.78%
+Pre mux held static                                         0.23%
+Main mux's idle data moved to mid-slot                      4.81%
+Pre tap at pre 0 without its tail units                     1.17%
+Cross-coupled dummy pair of 248 fins on each side tap       6.17%
+Side taps' segment inputs switched, 2 fins a unit           2.73%  2.31%
+Side taps' segment inputs switched, 2 fins a unit, pre 0    0.59%
+Side taps' segment inputs switched, 1 fin a unit            2.86%  2.38%
+Side taps' segment inputs switched, 4 fins a unit           3.01%
+Every segment of all three taps switched, 2 fins a unit     2.78%  2.22%
+=========================================================== ====== ======
+
+A dummy pair only doubles the dip, because the charge moves between the pads
+like a switched capacitor, not through a gate-to-drain path that a
+neutralising device could cancel. Every segment of the side taps now reaches
+its pair through a transmission gate closed by its own code bit
+(drv_tap_side_switch), and a small nMOS holds an off segment's pair gates at
+vss, so the off pair never conducts and its tail stays where it is. With the
+switches, the difference that the next bit makes in mid-bit is the pre tap's
+own step decaying from the crossing, the same in all eight contexts.
+
+The main tap keeps its segments wired to its input. With the same switches
+there, the main mux's time constant at ss rose from 9.03 to 10.47 ps (9.88 ps
+with 1 fin a unit), over the 10 ps row, because the gates' junctions load the
+mux more than the off pairs' gates, whose sources float with them (hand runs of
+the cml_mux bench at ss, ``build/probe/mux``, schematic). The main tap's off
+segments still hand their tails between the pads, but at the main tap's own
+edges, which the mid-bit dip does not see. drv_tap_side is drv_tap less its
+fixed slice, with each segment's pair on its switch's outputs
+(``tests/test_drv_tap.py``).
+
+The whole lane with the side taps' switches (``signoff sim signoff/gialt.toml
+lane``, folder ``build/sim_lane``, schematic) against CI's run of 7bf0276:
+
+====================== ============= ============= =============
+Figure                 tt            ss            ff
+====================== ============= ============= =============
+mid_bit_dip_pct        2.45 (5.36)   3.41 (3.88)   1.90 (6.04)
+eye_height_mvppd       88.5 (84.5)   79.1 (75.4)   96.8 (92.6)
+eye_width_ui           0.875         0.891         0.891
+settle_mv              1.27          2.09 (2.11)   1.87
+tail_code              24            13            37
+energy_pj_per_bit      0.885         0.718         1.109
+====================== ============= ============= =============
+
+With the switches in all three taps the dip read 2.19, 3.25 and 1.54% and the
+eye 88.7, 79.9 and 97.1 mVppd in the same kind of run. The eye grew by about
+4 mVppd at every corner. The post tap's off segments no longer move their tails
+at the post tap's own edges either, but the edges themselves were not compared. lane_settle at ss is still 0.09 mV over
+its 2 mV.

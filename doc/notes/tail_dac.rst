@@ -286,6 +286,111 @@ and 63 at tt. Runs and decks: ``build/diag`` (``held_copy.txt``,
 ``td_held_copy.sp``, ``probe.py`` and the ``p_*.sp`` decks, the step plots
 ``step_h11.png``, ``step_a1_ss.png`` and ``step_h12both.png``).
 
+Fewer fixed steps (tried, not built)
+------------------------------------
+
+The third attempt at the span row lowered the current at code 0 in place of
+raising it at code 63. The DAC kept its six bits and had 50 fixed steps in place
+of 67, which raises the designed span from 1.94 to 2.26. The bias diode went
+from 48 to 45 fins with a 15-fin copy, so the copy kept the driver's 8 pair fins
+for each 24 tail fins. The start-up leg followed as four times the DAC at code
+32 (656 fins), with a 180-fin diode and a 60-fin copy.
+
+With F fixed steps and a bias diode of B fins, code c gives the driver the
+current of (F + c)·48/B steps of the built cell. The swing loop's aims at the
+seven conditions need 79 (ss) to 104 (ff) of those steps, a range of 1.31 to 1,
+so a diode can be found for any F up to about 140 that keeps both end codes 8
+away. The span is set by the driver, which compresses the top of the range, most
+at ss. On the present driver the built cell gives 1.61 at ss against 1.94
+designed, as in CI's run of 7bf0276 (1.68 in Span at the driver). Replica
+sweeps of the front end over F and B (schematic, code at the aim current in
+place of the trained code) gave:
+
+=== === ======== ======= ====================== ============= ============
+F   B   Designed Span at Nearest code to an     Codes at the  Largest step
+        span     ss      end (condition)        aim           (%)
+=== === ======== ======= ====================== ============= ============
+67  48  1.94     1.61    12.4 (ss)              12 to 37      1.42
+60  51  2.05     1.79    12.7 (ff)              24 to 50      1.60
+55  48  2.15     1.85    14.2 (ff)              24 to 49      1.74
+52  45  2.21     1.87    17.7 (ff)              22 to 45      1.84
+52  48  2.21     1.93    11.2 (ff)              27 to 52      1.84
+50  39  2.26     1.79    14.5 (ss)              14 to 34      1.91
+50  45  2.26     1.93    15.7 (ff)              24 to 47      1.92
+50  48  2.26     1.98    9.2 (ff)               29 to 54      1.92
+45  42  2.40     2.02    17.2 (ff)              24 to 46      2.13
+40  33  2.58     1.94    14.5 (ss)              14 to 31      2.39
+=== === ======== ======= ====================== ============= ============
+
+ss has the lowest span in every row. A designed span of 2.15 leaves ss at 1.85.
+A diode that keeps the codes where they were (B of 39 at F of 50) gains little,
+because the step current and with it the current at code 63 rise and the driver
+compresses more. Moving the codes up by about 12 lowers the current at both
+ends. 50 fixed steps with a 45-fin diode were taken, because they reach 1.9 at
+ss with 15 codes of margin and a smaller first step than 45 fixed steps. The
+driver bench on that cell gave:
+
+================ ========= ========= =========== ========== ============
+Condition        tail_span tail_code Code margin Span built Largest step
+                                                            (%)
+================ ========= ========= =========== ========== ============
+tt               2.0779    35        28          1.766      1.88
+ss               1.9256    25        25          1.611      1.87
+ff               2.1073    48        15          1.816      1.87
+ss_cold          2.0486    29        29          1.714      1.92
+ff_hot           2.0594    39        24          1.757      1.85
+ss_passives_low  2.0670    47        16          1.746      1.89
+ff_passives_high 2.0394    26        26          1.748      1.84
+================ ========= ========= =========== ========== ============
+
+The current rises with every code at every condition, and the launch
+swing, off side and de-emphasis rows of the driver bench were met at all seven.
+The replica's step from code 24 to 40 at ss settled cleanly within its hold.
+The replica and frontend benches on the built cell and on the tried cell, both
+on the same driver, gave:
+
+============================= ======== ======== ======== ========
+Figure                        tt built tt tried ss built ss tried
+============================= ======== ======== ======== ========
+replica tau_ns                0.375    0.395    0.445    0.475
+replica largest step          1.39%    1.88%    1.37%    1.87%
+code 0 error at 2 ns          0.028%   0.072%   0.16%    0.31%
+code 63 error at 2 ns         0.010%   0.008%   0.45%    0.25%
+code 0 highest ibias          +9.1%    +11.8%   +9.9%    +12.8%
+code 63 highest ibias         +0.09%   +0.08%   −0.16%   −0.06%
+kick at a data edge           0.34%    0.35%    0.24%    0.24%
+tail_code of its search       23       34       12       24
+============================= ======== ======== ======== ========
+
+The cell was not kept, for two reasons:
+
+* Every step below code 11 to 14, by condition, is larger than the 1.5% that the
+  architecture gives tail_dac, up to 1.84 to 1.92% at code 0. The trained codes
+  sit where the step is 1.2% or less, about 8% coarser than the built cell's at
+  the same current. On this driver a DAC that is linear in the code cannot meet
+  both figures. The driver takes up to 17% off the span at ss, so the DAC must
+  give about 2.3, and a first step of 1.5% at the driver needs about 64 fixed
+  steps, which give 1.98 at most.
+* At code 0 the start-up leg is 1.64 times the DAC in place of 1.48, and the
+  error at 2 ns grew 2.6 times at tt and 1.9 times at ss, beyond the 0.034%
+  and 0.25% recorded for the cascoded DAC, with the highest ibias about 3 points
+  higher. The code 63 error fell.
+
+Both figures could be met by a DAC whose step grows toward the top of the code
+range, where the driver compresses, or by more room for the driver's tail units
+at ss. Neither was tried.
+
+Runs: ``build/td3/driver_CONDITION`` (``signoff sim signoff/gialt.toml driver``
+at each condition, schematic), ``build/td3/replica_tt``, ``replica_ss``,
+``frontend_tt`` and ``frontend_ss`` on the tried cell, and
+``build/td3/base_replica_CONDITION``, ``base_frontend_tt`` and
+``base_frontend_ss`` on the built cell. The replica run of the built cell at
+ss_cold stopped at a singular matrix in its comparator's step run, after a
+complete sweep. The size sweep of 48 fixed steps with a 45-fin diode stopped at
+a singular matrix in a post-tap unit at ss_passives_low. The size sweeps are in
+``build/td3/x`` (``explore.py``), the tried cell in ``tail_dac.f50_b45.sp``, and
+the curves in ``curves.png`` and ``step_ss.png``.
+
 Code sweep falling back to gmin stepping
 ----------------------------------------
 
