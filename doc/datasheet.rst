@@ -99,7 +99,10 @@ master latch, so each first tap latch sees a window of about 110 ps. The pre and
 post pairs of the driver connect crosswise to the loads, so their weights
 subtract from main. The main tap has 42 fixed units and a 5-bit code of further
 units. Pre and post take their units from main, so main is always
-64 − pre − post and its code is 22 − pre − post. The dividers are
+64 − pre − post and its code is 22 − pre − post. Each segment of the pre and
+post taps takes its input through a switch closed by its code bit, so a segment
+that is off holds its pair shut and its idle tail is not handed between the
+pads with the data. The dividers are
 reset from rst_n through rst_sync on clk8g and never by the logic, which runs on
 the clock that they make.
 
@@ -420,29 +423,29 @@ with its reason.
 
 - tail_dac_span is unmet at every corner and crossed condition. The driver
   current at code 63 is 1.61 to 1.82 times that at code 0 against 1.9, because
-  the bias diode's pair copy has its drain at ibias while the driver pair nears
-  triode at code 63. Two attempts are recorded in the design note of tail_dac.
-  The trained code still sits 13 or more codes from either end.
-- lane_settle is unmet at ss (2.11 mV against 2 mV). One half-rate path's bits
+  the driver compresses the top of the range, most at ss. Three attempts are
+  recorded in the design note of tail_dac. The last reached the span with 50
+  fixed steps in place of 67 but gave steps of up to 1.92% near code 0 against
+  the 1.5% step of tail_dac, so it was not kept. The trained code still sits
+  13 or more codes from either end.
+- lane_settle is unmet at ss (2.09 mV against 2 mV). One half-rate path's bits
   read about 0.6 mV larger than the other's, a mismatch of the final muxes
   since their clocked switches moved over the data devices, not yet traced.
-- lane_mid_bit_dip is unmet at tt and ff (5.36 and 6.04% against 5%). The pads'
-  response to the next bit decays over the first half of a bit with no bump in
-  mid-bit, while the cml_mux bench gives an idle-pair kick of 2.7%.
 
 The pending list also holds items that are not rows. The model bench does not
 measure the serialiser's blocks (they reach the model only through the lane),
 the corrector's curve reads the duty error at ff about 0.045 ps under a 1 ps
 run, the calibration blocks draw 1.71 mW at tt against the plan's 0.8 mW,
 cml_bias settles in 1.10 ns at ss with low passives against about 1 ns,
-tail_dac's start-up leg matches the dac only at code 32, the IBIS file has not
-been written again from the present driver.
+tail_dac's start-up leg matches the dac only at code 32, and the cml_mux
+bench's baseline at the crossing misreads its launch slots at ff with high
+passives.
 
 Codes found
 ~~~~~~~~~~~
 
 The logic found these codes on the model of each corner in the CI run of commit
-7bf0276, and the transistor lane of that run ran with them (schematic, wire
+9778d98, and the transistor lane of that run ran with them (schematic, wire
 loads doubled).
 
 .. list-table::
@@ -478,7 +481,7 @@ Eye at the bench receiver
 
    Far-end differential waveform folded on two UI at tt (schematic, wire loads
    doubled, codes of the logic), over the two compared PRBS-7 periods. Bench
-   lane in the CI run of commit 7bf0276, plotted by ``python -m gialt.eye_plot``.
+   lane in the CI run of commit 9778d98, plotted by ``python -m gialt.eye_plot``.
 
 .. figure:: img/eye_ss.png
 
@@ -494,8 +497,8 @@ Eye at the bench receiver
    1e-9 and 1e-12, with 0.5 ps rms jitter and 1 mV rms noise, through the 1 m
    channel. The pulse record is the one that bench lane left at tt in the same
    CI run (its ``model/pulses_1m`` folder), plotted by ``python -m
-   gialt.datasheet_plots contour``. The 1e-12 contour opens 54.1 mVppd and
-   0.633 UI, which is the model bench's eye_height_1e12 figure in that run.
+   gialt.datasheet_plots contour``. The 1e-12 contour opens 60.6 mVppd and
+   0.621 UI, which is the model bench's eye_height_1e12 figure in that run.
 
 Training
 --------
@@ -505,7 +508,7 @@ Training
    dcc_code and tail_code at each comparison of the logic's bring-up at tt, on
    the model built from the corner's own block runs (RTL in Icarus under
    cocotb, model plant). The markers give the chop state and the dashed line
-   the code written. Bench lane in the CI run of commit 7bf0276 (its
+   the code written. Bench lane in the CI run of commit 9778d98 (its
    ``train_1m/result.json``, whose trace ``verif/harness.py`` records), plotted
    by ``python -m gialt.datasheet_plots training``.
 

@@ -5,6 +5,51 @@ signoff starts the bench runs in the order of the rows, one a core on the machin
 
 The table of a run is written by ``python -m gialt.ci_times table build/signoff/gialt --cpu FILE``. A run's start and end are the file times of its ``command.log.cmd`` and ``command.log``, counted from the first start. Its CPU time is the sum over every process whose environment names the run folder in SIGNOFF_DIR, read from /proc once a second by ``python -m gialt.ci_times sample FILE`` while CI runs. A process loses the last second before it ends, and one that lives less than a second is missed.
 
+CI run of commit 9778d98
+------------------------
+
+``.ci/run`` on a clean clone with an empty HOME ended with exit code 0 and SIGNOFF OPEN in 30.7 minutes on this machine's 8 cores: about 4.3 minutes of set-up and tests (969 passed), 18.2 minutes of rows and 8.2 minutes of faults. 86 of the 103 items of the specification passed, one more than in the run of bbd8b8d (lane_mid_bit_dip), and every item that failed stands in signoff/pending: the ten rows of the 25 Gb/s mode, tail_dac_span at three corners and four crossed conditions, lane_settle at ss and dcc_narrowest_phase. The four planted faults are caught. It is the first run with the side taps' segment switches, the cml_mux bench's reference paths and the IBIS file written again from the present driver. The CPU sampler was not run, so the table gives wall times only (schematic runs, and the flow's layout).
+
+============================================================ =========== ========== ===========
+Run                                                          Start (min) Wall (min) CPU (min)
+============================================================ =========== ========== ===========
+spec/flow/tt                                                 0.0         5.0        not sampled
+spec/dcc/tt_clk_duty_0.45                                    0.0         2.2        not sampled
+spec/dcc/tt_clk_duty_0.55                                    0.0         2.0        not sampled
+spec/dcc/ss_clk_duty_0.45                                    0.0         2.1        not sampled
+spec/lane/tt                                                 0.0         13.5       not sampled
+spec/lane/ff                                                 0.0         13.9       not sampled
+spec/model/tt                                                0.0         3.5        not sampled
+spec/lane/ss                                                 0.0         13.0       not sampled
+spec/dcc/ss_clk_duty_0.55                                    2.1         2.4        not sampled
+spec/dcc/ff_clk_duty_0.45                                    2.1         2.9        not sampled
+spec/dcc/ff_clk_duty_0.55                                    2.2         2.8        not sampled
+spec/dcc_mismatch/tt                                         3.5         6.4        not sampled
+spec/driver/tt                                               4.5         3.4        not sampled
+spec/driver/ss                                               5.0         2.9        not sampled
+spec/driver/ff                                               5.0         3.2        not sampled
+spec/driver_rl/tt                                            5.0         0.6        not sampled
+spec/driver_rl/ss                                            5.6         0.6        not sampled
+spec/driver_rl/ff                                            6.2         0.5        not sampled
+spec/swing_mismatch/ss                                       6.7         6.9        not sampled
+spec/logic/tt                                                7.8         0.3        not sampled
+spec/crossed/ss_temp_-30                                     7.9         7.8        not sampled
+spec/crossed/ff_temp_85_vdd_0.665                            8.1         7.3        not sampled
+spec/crossed/ss_cap_scale_0.9_res_scale_0.85                 8.2         6.5        not sampled
+spec/crossed/ff_cap_scale_1.1_res_scale_1.15                 9.9         8.2        not sampled
+faults/fault_layout/run/spec/flow/tt                         18.2        4.6        not sampled
+faults/fault_main_tap_not_reduced/run/spec/logic/tt          18.2        0.3        not sampled
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.45 18.2        2.5        not sampled
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.55 18.2        2.6        not sampled
+faults/fault_swapped_tap_polarity/run/spec/model/tt          18.2        3.7        not sampled
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.45 20.7        2.4        not sampled
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.55 20.8        2.7        not sampled
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.45 23.1        2.7        not sampled
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.55 23.5        2.8        not sampled
+============================================================ =========== ========== ===========
+
+The lanes took 13.0 to 13.9 minutes, against 7.2 to 7.8 in the run of a519723 on a host of the same kind. The switches are not the cause: a lane of commit bbd8b8d and one of 9778d98, run side by side at tt with nothing else on the machine, took 10.1 and 10.0 minutes (``signoff sim signoff/gialt.toml lane --corner tt``, schematic). Their eye heights were 84.5 and 88.5 mVppd and their mid-bit dips 5.36 and 2.45%, the figures of the CI runs of 7bf0276 and 9778d98. What made this run's lanes longer than those of a519723 was not looked into. The cml_mux deck now runs three copies of the path, 76 s at tt by hand against 25 s before (design notes of cml_mux, Kick in the bench), and the crossed runs run that deck once each. The table lists the command benches only, so the deck benches' times of this run are not in it.
+
 CI run of commit a519723
 ------------------------
 

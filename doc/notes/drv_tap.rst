@@ -255,5 +255,8 @@ energy_pj_per_bit      0.885         0.718         1.109
 With the switches in all three taps the dip read 2.19, 3.25 and 1.54% and the
 eye 88.7, 79.9 and 97.1 mVppd in the same kind of run. The eye grew by about
 4 mVppd at every corner. The post tap's off segments no longer move their tails
-at the post tap's own edges either, but the edges themselves were not compared. lane_settle at ss is still 0.09 mV over
+at the post tap's own edges either, but the edges themselves were not compared.
+A lane of the previous cells run beside one of these at tt on this machine
+gave 84.5 mVppd and 5.36% against 88.5 mVppd and 2.45%, and the same run time.
+CI's run of 9778d98 repeated the figures of the table above. lane_settle at ss is still 0.09 mV over
 its 2 mV.

@@ -27,43 +27,43 @@ Each lane run first measures the corner's own blocks, one simulation after anoth
 
 Every row of the specification, with its figure at each corner, the run that made it and whether it comes from the model, the schematic or a layout, is in the datasheet (`doc/datasheet.rst`), whose row tables `make datasheet` writes from a whole sign-off run. The tables below are a summary.
 
-Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit a519723, which ended SIGNOFF OPEN with the four planted faults caught. Every row figure of that run is the same, to the digits that the datasheet shows, as in the run of 7bf0276 before it, whose channel views had no passivity margin.
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit 9778d98, which ended SIGNOFF OPEN with the four planted faults caught. It is the first run in which each segment of the side taps reaches its pair through a switch closed by its code bit (doc/notes/drv_tap.rst, Off segments that followed the data).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | codes found by the logic (dcc, tail, pre/post) | 66, 24, 2/18 | 67, 13, 2/18 | 66, 37, 2/18 | |
 | bit errors over bits compared | 0 / 254 | 0 / 254 | 0 / 254 | 0 errors, 254 bits or more |
-| eye height at the bench receiver (mVppd) | 84.5 | 75.4 | 92.6 | 40 or more |
-| eye width (UI) | 0.891 | 0.891 | 0.891 | 0.5 or more |
+| eye height at the bench receiver (mVppd) | 88.5 | 79.1 | 96.8 | 40 or more |
+| eye width (UI) | 0.875 | 0.891 | 0.891 | 0.5 or more |
 | energy (pJ/bit), a row at tt only | 0.88 | 0.72 | 1.11 | 1.9 or less at tt (stretch 1.2) |
-| statistical model's PRBS-7 eye against the lane, height (%) | 4.7 | 3.8 | 4.8 | 20 or less (model) |
-| statistical model's PRBS-7 eye against the lane, width (%) | 1.8 | 1.8 | 3.5 | 20 or less (model) |
-| IBIS-AMI model's PRBS-7 eye against the lane, height (%) | 3.2 | 0.9 | 3.0 | 20 or less (model) |
-| IBIS-AMI model's PRBS-7 eye against the lane, width (%) | 0.0 | 0.0 | 0.0 | 20 or less (model) |
-| largest difference between the two compared periods (mV) | 1.27 | **2.11** | 1.74 | 2 or less (own row) |
-| tail current against the swing loop's aim (%) | 1.12 | 0.78 | 0.58 | 3 or less (own row) |
-| mid-bit dip at the pads (% of the settled swing) | **5.36** | 3.88 | **6.04** | 5 or less (own row) |
+| statistical model's PRBS-7 eye against the lane, height (%) | 4.4 | 2.9 | 5.0 | 20 or less (model) |
+| statistical model's PRBS-7 eye against the lane, width (%) | 1.8 | 3.5 | 3.5 | 20 or less (model) |
+| IBIS-AMI model's PRBS-7 eye against the lane, height (%) | 2.7 | 1.3 | 3.0 | 20 or less (model) |
+| IBIS-AMI model's PRBS-7 eye against the lane, width (%) | 1.8 | 1.8 | 0.0 | 20 or less (model) |
+| largest difference between the two compared periods (mV) | 1.27 | **2.09** | 1.87 | 2 or less (own row) |
+| tail current against the swing loop's aim (%) | 1.05 | 0.67 | 0.53 | 3 or less (own row) |
+| mid-bit dip at the pads (% of the settled swing) | 2.45 | 3.41 | 1.90 | 5 or less (own row) |
 | 4:2 to tap-latch crossing margin (ps) | 33.0 | 46.0 | 22.6 | 10 or more (own row) |
-| CML mux output time constant (ps), bench cml_mux | 6.92 | 9.04 | 5.34 | 10 or less (own row) |
-| CML mux idle-pair kick (% of the differential swing), bench cml_mux | 2.68 | 2.26 | 2.74 | 5 or less (own row) |
+| CML mux output time constant (ps), bench cml_mux | 6.92 | 9.03 | 5.33 | 10 or less (own row) |
+| CML mux idle-pair kick against reference paths (% of the differential swing), bench cml_mux | 2.90 | 2.73 | 3.43 | 5 or less (own row) |
 
 Energy counts the supply of the data path, clock path, duty detector, replica and tail reference, and leaves out the gearbox flops' own supply and the bench. The lane feeds five block groups from supplies of their own, and the energy is the sum of their power while the compared bits leave the driver (same CI run, schematic):
 
 | Group power (mW) | tt | ss | ff |
 |---|---|---|---|
-| driver taps, loads and pads | 5.62 | 4.59 | 6.98 |
-| final CML muxes and cml_bias | 5.49 | 4.37 | 7.02 |
+| driver taps, loads and pads | 5.62 | 4.58 | 6.97 |
+| final CML muxes and cml_bias | 5.50 | 4.38 | 7.03 |
 | clock receiver, corrector and buffers | 1.08 | 0.90 | 1.33 |
 | reset synchroniser, dividers, DDR muxes and tap latches | 0.26 | 0.21 | 0.30 |
 | duty detector, tail_dac, replica and reference | 1.71 | 1.41 | 2.11 |
-| sum | 14.16 | 11.47 | 17.74 |
- The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern. The IBIS-AMI rows take the corner's column of `ibis/gialt.ibs` and the C++ transmitter with the trained taps through the same channel, in pyibis-ami, and measure the eye in the same way. In this run it reads 0.9 to 3.2% above the transistors, but the IBIS file was written from the driver before its pair was widened and its muxes given a set swing, and it has not been written again (an open item), so this agreement is not yet a check of the present driver. Against the previous driver it read 4 to 14% high, because one C_comp can't hold the driver's port admittance below about 3 GHz (doc/notes/ami.rst).
+| sum | 14.16 | 11.48 | 17.74 |
+ The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern. The IBIS-AMI rows take the corner's column of `ibis/gialt.ibs` and the C++ transmitter with the trained taps through the same channel, in pyibis-ami, and measure the eye in the same way. In this run it reads 1.3 to 3.0% above the transistors, with the IBIS file written again by bench ibis from the present driver at tt, ss and ff. With an older file and driver it read 4 to 14% high, because one C_comp can't hold the driver's port admittance below about 3 GHz (doc/notes/ami.rst).
 
 The logic goes through the stock OpenROAD flow of the asap7 platform (bench `flow`, layout, same CI run): 3,228 cells on a 31.0 µm square die, 19.96 ps worst setup slack and 11.16 ps worst hold slack over the slow and fast corners with a measured 5.000% derate, and 0 route violations (doc/notes/flow.rst).
 
 The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. It gives 0 failures, 16 cases passed, the unreachable input duty flagged, and 0 unknown output bits after reset. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
 
-The model bench (model, same CI run) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 54.1 mVppd at tt on the 1 m channel (limit 30) and 23.6 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
+The model bench (model, same CI run) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 60.6 mVppd at tt on the 1 m channel (limit 30) and 27.0 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
 
 The dcc bench (schematic, same CI run) measures the duty detector at its corner with the detector loading clk8g and the corrector's curve at every code where the duty loop can come to rest (every eighth code elsewhere), trains the logic's duty loop on them, and then simulates the code found with the transistor detector in place. A second run steps through every code at 35% or 65% input for the narrowest phase, on the clock path alone, and runs the four codes of the narrowest phases again with every load of the lane in place to see that none loses a pulse.
 
@@ -128,7 +128,7 @@ Every wire load in the final muxes and the driver is doubled in place of a layou
 
 Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-CI took 19.8 minutes on a clean clone with an empty HOME on an 8-core host with AVX2 and no AVX-512 (the run of commit a519723: set-up 1.7, rows and the crossed runs 11.9, faults 6.2), and 45 minutes on the slower host of the run of 7bf0276, within the 50 that the plan asks. Its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes took 7.2 to 7.8 minutes each on the faster host and 18 to 20 on the slower, within 25. The four crossed runs took 17.2 CPU minutes on the faster host and 42.6 on the slower, against the 40 of the plan's CPU table.
+CI took 30.7 minutes on a clean clone with an empty HOME on this machine's 8 cores (the run of commit 9778d98: set-up and tests 4.3, rows and the crossed runs 18.2, faults 8.2), 19.8 minutes in the run of commit a519723 on a host of the same kind, and 45 minutes on the slower host of the run of 7bf0276, within the 50 that the plan asks. Its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes took 13.0 to 13.9 minutes each in the run of 9778d98, 7.2 to 7.8 in that of a519723 and 18 to 20 on the slower host, within 25. The four crossed runs took 17.2 CPU minutes on the faster host and 42.6 on the slower, against the 40 of the plan's CPU table.
 
 ## Use
 
