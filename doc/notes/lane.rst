@@ -74,7 +74,7 @@ eye_height_mvppd         79.8    79.1    78.4
 bit errors               0       0       0
 ======================== ======= ======= =======
 
-Code 67 repeats CI's figures exactly, so the period difference at ss is set by the duty code, not by a mismatch of the muxes' two halves. The logic, trained on the model, picks 67 where the transistor lane is best at 66: the model's corrector curve, taken from the corrector's own block run, misses about 0.3 ps of the duty distortion that the lane's clock path adds (the lane's zero lies near code 65.6, at 0.245 ps a code). The curve's deck was not changed. tail_current_ma holds because the far end takes no common-mode current, so the loads carry the whole tail current. On a channel wired from power-up (the hand runs) the near-end window opens 2 ns after the reflected power-up wave has come back to the pads.
+Code 67 repeats CI's figures exactly, so the period difference at ss is set by the duty code, not by a mismatch of the muxes' two halves. The logic, trained on the model, picks 67 where the transistor lane is best at 66. The model puts the duty zero about 0.3 ps (1.2 codes) from the lane's, which lies near code 65.6 at 0.245 ps a code. Which part of the model (the corrector's curve from its own block run, or the detector) carries that gap was not looked into. tail_current_ma holds because the far end takes no common-mode current, so the loads carry the whole tail current. On a channel wired from power-up (the hand runs) the near-end window opens 2 ns after the reflected power-up wave has come back to the pads.
 
 The mid-bit dip holds whatever the next bit brings into a bit at the pads besides the pre tap's settled step: the idle-pair kick of the final muxes, whose idle data changes from the previous bit to the next one during a bit, and the pre tap's own input change. Bits that share their own and the two previous bits are averaged, at 64 phases a bit, separately for a next bit of 1 and of 0, and their difference is taken. Once the pre tap's own step has settled, that difference is flat unless a kick rides on it. The figure is its largest deviation from its level late in the bit (0.7 to 0.8 UI after the zero crossing that opens the bit) over the body of the bit (0.15 to 0.8 UI), the worst of the eight contexts, over the settled swing of bits inside runs of three. It includes the pre tap's step where that tap is skewed, so it reads high rather than low. On the pads of CI's run of 20a0d23 it read 4.8, 3.5 and 6.7% at tt, ss and ff, and 5.36, 3.88 and 6.04% in CI's run of 7bf0276. Most of it was the off segments of the pre tap handing their floating tails between the pads whenever the next bit changed the tap's input (design notes of drv_tap, Off segments that followed the data). With the side taps' segment inputs switched by their code bits it reads 2.45, 3.41 and 1.90% (``signoff sim signoff/gialt.toml lane``, folder ``build/sim_lane``, schematic). ``measure.mid_bit_dip`` is tested on synthetic pads with a known kick.
 
