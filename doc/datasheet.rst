@@ -429,8 +429,10 @@ with its reason.
   the 1.5% step of tail_dac, so it was not kept. The trained code still sits
   13 or more codes from either end.
 - lane_settle is unmet at ss (2.09 mV against 2 mV). One half-rate path's bits
-  read about 0.6 mV larger than the other's, a mismatch of the final muxes
-  since their clocked switches moved over the data devices, not yet traced.
+  read about 0.6 mV larger than the other's, because the clock at the final
+  muxes keeps 0.35 ps of duty error at the code that the logic finds on the
+  model. Hand runs of the lane at ss give 1.12 mV one code lower (design notes
+  of the lane deck).
 
 The pending list also holds items that are not rows. The model bench does not
 measure the serialiser's blocks (they reach the model only through the lane),
