@@ -104,6 +104,11 @@ def figures_section():
     return text[start:end]
 
 
+def rails(node, differential, common):
+    """The two rails of a differential waveform about its common level."""
+    return {f"{node}_p": [common + v / 2 for v in differential], f"{node}_n": [common - v / 2 for v in differential]}
+
+
 def run(tmp_path, taus, dips=(), flat=False, drop=None, delays=None, low=0.27, settle_tau=100.0, shared=(),
         held_dips=(), launch_dips=(), offsets=(0.0, 0.0), pad_dips=()):
     """dips are in the main output alone, shared ones in the references too, and held_dips and launch_dips
@@ -123,18 +128,12 @@ def run(tmp_path, taus, dips=(), flat=False, drop=None, delays=None, low=0.27, s
     sources = {
         "ck_p": [clock(t, 0) for t in times],
         "ck_n": [clock(t, 1) for t in times],
-        "q_p": [0.45 + v / 2 for v in vq],
-        "q_n": [0.45 - v / 2 for v in vq],
-        "ref_held_q_p": [0.45 + v / 2 for v in held],
-        "ref_held_q_n": [0.45 - v / 2 for v in held],
-        "ref_launch_q_p": [0.45 + v / 2 for v in launch],
-        "ref_launch_q_n": [0.45 - v / 2 for v in launch],
-        "pad_p": [0.5 + v / 2 for v in pad],
-        "pad_n": [0.5 - v / 2 for v in pad],
-        "ref_held_pad_p": [0.5 + v / 2 for v in pad_held],
-        "ref_held_pad_n": [0.5 - v / 2 for v in pad_held],
-        "ref_launch_pad_p": [0.5 + v / 2 for v in pad_launch],
-        "ref_launch_pad_n": [0.5 - v / 2 for v in pad_launch],
+        **rails("q", vq, 0.45),
+        **rails("ref_held_q", held, 0.45),
+        **rails("ref_launch_q", launch, 0.45),
+        **rails("pad", pad, 0.5),
+        **rails("ref_held_pad", pad_held, 0.5),
+        **rails("ref_launch_pad", pad_launch, 0.5),
         "d1_p": [data(t, 8, 12, 0, delays) for t in times],
         "d1_n": [data(t, 8, 12, 1, delays) for t in times],
         "d0_p": [data(t, 17, 21, 0, delays) for t in times],

@@ -50,13 +50,18 @@ def test_side_tap_is_main_tap_without_fixed_slice():
     assert side_as_main(side[1]) == [line for line in main[1] if not FIXED_SLICE.match(line)]
 
 
-def test_side_tap_segments_reach_their_pairs_through_their_switches():
-    side = subckts(SIDE.read_text())["drv_tap_side"][1]
+def check_segment_switches(side):
+    """Every segment's switch and both of its pair devices on that switch's outputs."""
     switches = [line for line in side if line.startswith("Xswitch")]
     assert len(switches) == 5 and all(SIDE_SWITCH.match(line) for line in switches)
     pairs = [line.split() for line in side if line.lower().startswith("nseg")]
     assert len(pairs) == 10
     assert all(words[2] == f"pair_{words[0][-1]}{words[0][4]}" for words in pairs)
+    side_as_main(side)
+
+
+def test_side_tap_segments_reach_their_pairs_through_their_switches():
+    check_segment_switches(subckts(SIDE.read_text())["drv_tap_side"][1])
 
 
 def test_side_tap_switch_is_main_tap_switch_with_input_gates():
@@ -111,10 +116,5 @@ def test_segment_check_catches_a_pair_without_its_switch(broken):
         text = text.replace("Nseg2_p out_n pair_p2 tail2", "Nseg2_p out_n in_p tail2")
     else:
         text = text.replace("drv_tap_side_switch units=8", "drv_tap_side_switch units=4")
-    side = subckts(text)["drv_tap_side"][1]
     with pytest.raises(AssertionError):
-        switches = [line for line in side if line.startswith("Xswitch")]
-        assert all(SIDE_SWITCH.match(line) for line in switches)
-        pairs = [line.split() for line in side if line.lower().startswith("nseg")]
-        assert all(words[2] == f"pair_{words[0][-1]}{words[0][4]}" for words in pairs)
-        side_as_main(side)
+        check_segment_switches(subckts(text)["drv_tap_side"][1])
