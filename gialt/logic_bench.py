@@ -11,8 +11,8 @@ LOGIC_CASES = ("duty_trained_from_45_percent", "duty_trained_from_55_percent", "
                "unreachable_duty_flagged",
                "detector_offset_end_code_flagged", "detector_lag_settles_with_default_wait",
                "detector_lag_wanders_with_short_wait", "instant_detector_hides_limit_cycle", "swing_trained_at_ss",
-               "swing_short_wait_misses", "illegal_tap_write_refused", "clk2g_divider_obeys_reset",
-               "prbs7_polynomial", "prbs31_polynomial", "gearbox_serial_order")
+               "swing_short_wait_misses", "illegal_tap_write_refused", "buses_tie_to_lane_pins",
+               "clk2g_divider_obeys_reset", "prbs7_polynomial", "prbs31_polynomial", "gearbox_serial_order")
 
 
 def figure(figures, case, name):
@@ -49,12 +49,18 @@ def run(folder):
     if verdicts["unreachable_duty_flagged"] is None:
         unreachable = figure(figures, "unreachable_duty_flagged", "unreachable_duty_flagged")
     unknown = figure(figures, "reset_outputs_known", "unknown_outputs")
+    # a tie count from a case that did not finish its sweep is no count
+    ties = None
+    if verdicts["buses_tie_to_lane_pins"] is None:
+        ties = figure(figures, "buses_tie_to_lane_pins", "lane_tie_mismatches")
 
     failures = sum(message is not None for message in verdicts.values())
     print(f"failures = {failures}")
     print(f"cases_passed = {len(verdicts) - failures}")
     print(f"unreachable_duty_flagged = {int(unreachable)}")
     print(f"unknown_outputs = {int(unknown)}")
+    if ties is not None:
+        print(f"lane_tie_mismatches = {int(ties)}")
 
 
 def main():

@@ -10,7 +10,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from gialt.prbs import prbs7, prbs31
 from model.plant import DCC_CODES, plant_params, read_plant_file
-from verif.harness import FLAG_BITS, RESET_SETTINGS, Lane, bring_up
+from gialt import lane_pins
+from verif.harness import FLAG_BITS, PRESETS, RESET_SETTINGS, Lane, bring_up
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -271,6 +272,46 @@ async def illegal_tap_write_refused(dut):
     assert await taps(lane) == {"pre": 22, "post": 0, "main": 42}
     assert await illegal_flag(lane) == 0
     record("illegal_tap_write_refused", refused=1)
+
+
+async def tap_state(lane, label):
+    registers = {tap: await lane.read_register(tap) for tap in lane_pins.TAPS}
+    buses = {name: int(getattr(lane.dut, name).value) for name in lane_pins.BUSES}
+    return label, registers, buses
+
+
+@cocotb.test()
+async def buses_tie_to_lane_pins(dut):
+    # the lane's pins and tap units come from its netlists, so a lane that reads its pins otherwise is seen too
+    view = lane_pins.read()
+    widths = {name: len(getattr(dut, name).value) for name in lane_pins.BUSES}
+
+    lane = Lane(dut, plant("tt"))
+    lane.start()
+    await lane.release()
+    await lane.out_of_reset()
+
+    states = [await tap_state(lane, "reset")]
+    for name, preset in PRESETS.items():
+        await lane.write("ctrl", preset << 2)
+        states.append(await tap_state(lane, f"preset {name}"))
+
+    # every legal pair, each reached by legal writes
+    for pre in range(TAP_LIMIT + 1):
+        await lane.write("post", 0)
+        await lane.write("pre", pre)
+        for post in range(TAP_LIMIT + 1 - pre):
+            await lane.write("post", post)
+            states.append(await tap_state(lane, f"pre {pre} post {post}"))
+    assert await lane.read_register("flags") >> FLAG_BITS["illegal_write"] & 1 == 0, "a legal tap write was refused"
+
+    wrong = [(label, reason) for label, registers, buses in states
+             if (reason := lane_pins.state_mismatch(view, buses, registers))]
+    widths_wrong = lane_pins.width_mismatches(view, widths)
+    record("buses_tie_to_lane_pins", lane_tie_mismatches=len(wrong) + len(widths_wrong), states=len(states),
+           widths=widths, wrong_widths=widths_wrong, wrong_states=wrong[:5])
+    expected = 1 + len(PRESETS) + (TAP_LIMIT + 1) * (TAP_LIMIT + 2) // 2
+    assert len(states) == expected, f"{len(states)} tap states read, not {expected}"
 
 
 RESET_OUTPUTS = {"dcc_code": 64, "tail_code": 32, "det_chop": 0, "det_strobe": 0, "swing_chop": 0, "swing_strobe": 0,
