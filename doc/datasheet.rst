@@ -240,9 +240,9 @@ static pins (dcc0 to dcc6 and so on), tied to the logic's buses bit by bit.
      - pre and post tap units
    * - main
      - out
-     - 7
+     - 5
      - main0 to main4
-     - main tap units, of which the lane takes main − 42 on its five pins beside its 42 fixed units
+     - main tap code, the units beyond the tap's 42 fixed ones, 22 − pre − post
 
 Registers
 ---------
@@ -282,7 +282,7 @@ Unlisted addresses read 0 and ignore writes.
      - [6:0] main units
      - 44
      - r
-     - always 64 − pre − post, written with pre and post
+     - always 64 − pre − post, written with pre and post, and 42 more than the main bus
    * - 0x4
      - DCC_CODE
      - [6:0] corrector code
@@ -337,22 +337,26 @@ are chosen on the channel model for the widest eye at ss and are generated into
      - Channel
      - pre
      - post
-     - main
+     - main units
+     - main code
    * - 0
      - taps off
      - 0
      - 0
      - 64
+     - 22
    * - 1 (reset)
      - 1 m, 14 dB at 8 GHz
      - 2
      - 18
      - 44
+     - 2
    * - 2
      - 18 dB at 8 GHz
      - 1
      - 21
      - 42
+     - 0
 
 Bring-up
 --------

@@ -256,3 +256,21 @@ C1 and C2 are covered below.
      - serious
      - The fit is scaled to a largest singular value of 1 − 1e-6, and a view must keep half that margin once written. ``make channel`` writes nothing: it holds each committed SPICE view by its elements and nodes, by its read-back model within 1e-5 of the line, and by its margin, and the Touchstone file and presets to one unit in each number's last digit (design note Channel views).
      - ``tests/test_channel.py``: ``test_channel_views_hold_under_every_kernel_of_the_host`` runs both generators' checks under every OpenBLAS kernel that the host's CPU flags allow (Katmai, Nehalem, Sandybridge and Haswell on the AVX2 host), and the cases of ``test_check_finds_a_changed_view`` plant a doubled residue, a residue of the other sign, a moved pole, a lost margin, crossed ports, a missing element and a garbled value. CI's own run on the AVX2 host.
+
+Logic and lane pins
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The logic's main bus carried 64 − pre − post on seven bits, and tied bit by bit to main0 to main4 the taps-off preset launched 0.245 Vppd at ss.
+     - serious
+     - The logic drives the five-bit code 22 − pre − post.
+     - Row logic_lane_pins.

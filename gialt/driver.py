@@ -26,7 +26,6 @@ SLOT_ZERO = CLOCK_DELAY + EDGE / 2
 MAX_STEP = 2e-12
 
 UNITS = 64
-MAIN_FIXED = 42
 TAP_LIMIT = 22
 TAP_OFFSET = {"pre": -1, "main": 0, "post": 1}
 TAIL_CODES = 64
@@ -67,7 +66,8 @@ SIDES = re.compile(r"^sides\s+(\S+)\s+(\S+)\s*$", re.M)
 def taps(post, pre=0):
     if not isinstance(post, int) or not isinstance(pre, int) or pre < 0 or post < 0 or pre + post > TAP_LIMIT:
         raise ValueError(f"illegal taps pre={pre!r} post={post!r}: pre + post must be 0 to {TAP_LIMIT}")
-    return {"pre": pre, "post": post, "main": UNITS - pre - post}
+    # main is the code that the logic drives on main0 to main4
+    return {"pre": pre, "post": post, "main": TAP_LIMIT - pre - post}
 
 
 def code_bits(value, width):
@@ -75,9 +75,7 @@ def code_bits(value, width):
 
 
 def tap_bits(setting):
-    """Segment bits of each tap; main's segments hold the units beyond its fixed 42."""
-    return {"pre": code_bits(setting["pre"], 5), "post": code_bits(setting["post"], 5),
-            "main": code_bits(setting["main"] - MAIN_FIXED, 5)}
+    return {tap: code_bits(setting[tap], 5) for tap in ("pre", "post", "main")}
 
 
 def check_tail_code(tail_code):

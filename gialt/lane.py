@@ -77,10 +77,8 @@ FAR_VECTORS = ["rx_p", "rx_n"]
 # tail_dac's output, which the stand-ins lack
 BIAS = "xlane.xfe.ibias"
 
-# main counts every unit of the main tap, as the logic's MAIN register does; netlists/frontend.sp
-# fixes 42 of them, and the lane ties the rest as a 5-bit code
-MAIN_UNITS = 64
-MAIN_FIXED = 42
+# main is the code that the logic drives on main0 to main4, the main tap's units beyond its 42 fixed ones
+TAP_LIMIT = 22
 
 # The codes are given to the deck, by hand or from the logic trained on the model, so the duty
 # detector and the swing comparator are never strobed and their outputs are left on nets of their own.
@@ -95,11 +93,11 @@ def load_codes(path=ROOT / "netlists/codes.toml"):
     with open(path, "rb") as handle:
         codes = tomllib.load(handle)
     pre, post = codes["pre"], codes["post"]
-    if not (0 <= pre and 0 <= post and pre + post <= 22):
-        raise ValueError(f"illegal taps pre={pre} post={post}: pre + post must be 0 to 22")
+    if not (0 <= pre and 0 <= post and pre + post <= TAP_LIMIT):
+        raise ValueError(f"illegal taps pre={pre} post={post}: pre + post must be 0 to {TAP_LIMIT}")
     if not 0 <= codes["dcc_code"] < 128 or not 0 <= codes["tail_code"] < 64:
         raise ValueError("dcc_code is 7 bits and tail_code 6 bits")
-    codes["main"] = MAIN_UNITS - pre - post
+    codes["main"] = TAP_LIMIT - pre - post
     return codes
 
 
@@ -192,11 +190,11 @@ def deck(header, netlist, codes, stop, stream, cycles, netlists=NETLISTS, channe
     high_time = CLOCK_PERIOD / 2 - EDGE
     low, high = "{vdd/2-0.2}", "{vdd/2+0.2}"
     planes = plane_sources(stream, cycles)
-    if codes["main"] != MAIN_UNITS - codes["pre"] - codes["post"] or codes["pre"] + codes["post"] > 22:
+    if codes["main"] != TAP_LIMIT - codes["pre"] - codes["post"] or codes["pre"] + codes["post"] > TAP_LIMIT:
         raise ValueError(f"taps pre={codes['pre']} post={codes['post']} main={codes['main']} are not a legal split")
     ports = (["ck8_p", "ck8_n", "rst_n"] + [f"p{j}" for j in range(8)]
              + tie(codes["dcc_code"], 7) + tie(codes["tail_code"], 6)
-             + tie(codes["pre"], 5) + tie(codes["post"], 5) + tie(codes["main"] - MAIN_FIXED, 5)
+             + tie(codes["pre"], 5) + tie(codes["post"], 5) + tie(codes["main"], 5)
              + ["iref", *DETECTOR_PORTS, *SWING_PORTS, "pad_p", "pad_n", "clk2g", *SUPPLIES.values(), "vdd_gbx", "0"])
     lines = [
         "* gialt lane",

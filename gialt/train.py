@@ -13,7 +13,7 @@ SEED = 7
 # 62.5 ps clk8g half periods need a step finer than 1 ps
 TIMESCALE = ("1ps", "1fs")
 PRESETS = ("off", "1m", "18db")
-KEYS = ("dcc_code", "tail_code", "pre", "post", "main", "done", "flags", "trace")
+KEYS = ("dcc_code", "tail_code", "pre", "post", "main", "main_units", "done", "flags", "trace")
 
 
 class SimulationError(RuntimeError):

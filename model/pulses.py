@@ -25,8 +25,6 @@ MAX_STEP = 2.5e-12
 TAPS = ("pre", "main", "post")
 TAP_OFFSET = {"pre": -1, "main": 0, "post": 1}
 TAP_LIMIT = 22
-MAIN_FIXED = 42
-UNITS = 64
 
 # slots of the run: each window holds one isolated bit of one tap
 # The bias still creeps for about 30 slots after reset, and what is left of it under the first
@@ -72,7 +70,8 @@ def check_codes(codes):
         raise PulseError(f"tail_code {tail} is not a 6-bit code")
     if pre < 0 or post < 0 or pre + post > TAP_LIMIT:
         raise PulseError(f"illegal taps pre {pre} post {post}: pre + post must be 0 to {TAP_LIMIT}")
-    return {"tail_code": int(tail), "pre": int(pre), "post": int(post), "main": UNITS - pre - post}
+    # main as the logic drives it on main0 to main4
+    return {"tail_code": int(tail), "pre": int(pre), "post": int(post), "main": TAP_LIMIT - pre - post}
 
 
 def subckt_ports(path, name):
@@ -97,7 +96,7 @@ def connections(ports, codes):
         for half in ("d0", "d0b", "d1", "d1b"):
             fixed[f"{tap}_{half}"] = f"{tap}_{half}"
     bits = {"pre": tie(codes["pre"], 5), "post": tie(codes["post"], 5),
-            "main": tie(codes["main"] - MAIN_FIXED, 5), "tail": tie(codes["tail_code"], 6)}
+            "main": tie(codes["main"], 5), "tail": tie(codes["tail_code"], 6)}
     for group, nets in bits.items():
         for index, net in enumerate(nets):
             fixed[f"{group}{index}"] = net

@@ -23,7 +23,7 @@ module gialt_logic (
 
   output logic [4:0]  pre,
   output logic [4:0]  post,
-  output logic [6:0]  main,
+  output logic [4:0]  main,
   output logic        done
 );
 

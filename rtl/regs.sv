@@ -14,7 +14,7 @@ module regs
   output logic       retrain,
   output logic [4:0] pre,
   output logic [4:0] post,
-  output logic [6:0] main,
+  output logic [4:0] main,
   output logic [7:0] dcc_wait,
   output logic [7:0] swing_wait,
   output logic [7:0] dither,
@@ -40,7 +40,9 @@ module regs
   localparam logic [3:0] ADDR_SWING_WAIT = 4'h9;
   localparam logic [3:0] ADDR_DITHER = 4'hA;
 
-  localparam int UNITS = 64;
+  // main drives the lane's main0 to main4 as they are, the code of the main tap's units beyond its 42
+  // fixed ones; MAIN reads the tap's whole unit count
+  localparam int MAIN_FIXED = 42;
   localparam int TAP_LIMIT = 22;
 
   localparam logic [1:0] PRESET_OFF = 2'd0;
@@ -91,7 +93,7 @@ module regs
       retrain <= 1'b0;
       pre <= PRE_1M;
       post <= POST_1M;
-      main <= 7'(UNITS) - 7'(PRE_1M) - 7'(POST_1M);
+      main <= 5'(TAP_LIMIT) - PRE_1M - POST_1M;
     end else begin
       retrain <= write_ctrl && wdata[4];
       if (write_ctrl) begin
@@ -100,15 +102,15 @@ module regs
         preset <= requested;
         pre <= preset_pre;
         post <= preset_post;
-        main <= 7'(UNITS) - 7'(preset_pre) - 7'(preset_post);
+        main <= 5'(TAP_LIMIT) - preset_pre - preset_post;
       end
       if (write_pre) begin
         pre <= wdata[4:0];
-        main <= 7'(UNITS) - 7'(wdata[4:0]) - 7'(post);
+        main <= 5'(TAP_LIMIT) - wdata[4:0] - post;
       end
       if (write_post) begin
         post <= wdata[4:0];
-        main <= 7'(UNITS) - 7'(pre) - 7'(wdata[4:0]);
+        main <= 5'(TAP_LIMIT) - pre - wdata[4:0];
       end
     end
   end
@@ -147,7 +149,7 @@ module regs
       ADDR_CTRL:       rdata = {4'd0, preset, prbs31, data_sel};
       ADDR_PRE:        rdata = {3'd0, pre};
       ADDR_POST:       rdata = {3'd0, post};
-      ADDR_MAIN:       rdata = {1'b0, main};
+      ADDR_MAIN:       rdata = 8'(MAIN_FIXED) + {3'd0, main};
       ADDR_DCC_CODE:   rdata = {1'b0, dcc_code};
       ADDR_TAIL_CODE:  rdata = {2'd0, tail_code};
       ADDR_STATUS:     rdata = {2'd0, step, swing_done, duty_done, done};

@@ -18,7 +18,7 @@ def test_agreement_needs_a_positive_transistor_figure(transistors):
 
 def fake_training(done, **raised):
     flags = dict.fromkeys(bench.FLAGS_THAT_STOP, 0) | raised
-    result = {"dcc_code": 65, "tail_code": 29, "pre": 2, "post": 18, "main": 44, "done": done, "flags": flags,
+    result = {"dcc_code": 65, "tail_code": 29, "pre": 2, "post": 18, "main": 2, "main_units": 44, "done": done, "flags": flags,
               "trace": [{"loop": "duty", "code": 65, "chop": 0}]}
     return lambda params, folder, preset: result
 
@@ -26,11 +26,11 @@ def fake_training(done, **raised):
 SHORT = {"duty": {"measured_codes": [0, 64, 65, 127], "error_ps": [0.0] * 128, "detector": {}}}
 
 
-def test_trained_codes_are_the_logic_registers(monkeypatch, tmp_path):
+def test_trained_codes_are_the_logic_buses(monkeypatch, tmp_path):
     monkeypatch.setattr(train, "train", fake_training(1))
     monkeypatch.setattr(bench.corrector, "unsafe_codes", lambda trace, code, curve, figures: [])
     assert bench.trained_codes(SHORT, tmp_path, "1m") == {"dcc_code": 65, "tail_code": 29, "pre": 2, "post": 18,
-                                                          "main": 44}
+                                                          "main": 2}
 
 
 def test_training_on_an_unmeasured_code_near_a_turn_fails_the_bench(monkeypatch, tmp_path):

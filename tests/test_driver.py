@@ -45,9 +45,9 @@ def window(bits=driver.BITS):
 # tap settings and stimulus
 
 def test_taps_take_post_from_main():
-    assert driver.taps(0) == {"pre": 0, "post": 0, "main": 64}
-    assert driver.taps(22) == {"pre": 0, "post": 22, "main": 42}
-    assert driver.taps(18, 2) == {"pre": 2, "post": 18, "main": 44}
+    assert driver.taps(0) == {"pre": 0, "post": 0, "main": 22}
+    assert driver.taps(22) == {"pre": 0, "post": 22, "main": 0}
+    assert driver.taps(18, 2) == {"pre": 2, "post": 18, "main": 2}
 
 
 @pytest.mark.parametrize("post, pre", [(23, 0), (21, 2), (-1, 0), (1.0, 0)])

@@ -13,8 +13,9 @@ def write_codes(tmp_path, pre, post, dcc=64, tail=32):
 
 
 def test_main_tap_takes_what_pre_and_post_use(tmp_path):
+    # the main code as the logic drives it, 45 units with the 42 fixed ones
     codes = lane.load_codes(write_codes(tmp_path, pre=3, post=16))
-    assert codes["main"] == 45
+    assert codes["main"] == 3
 
 
 @pytest.mark.parametrize("pre, post", [(0, 23), (12, 11), (-1, 4)])
@@ -88,7 +89,7 @@ def test_step_limit_refuses_garbage(text):
 
 
 def lane_deck(**options):
-    codes = {"dcc_code": 64, "tail_code": 21, "pre": 2, "post": 18, "main": 44}
+    codes = {"dcc_code": 64, "tail_code": 21, "pre": 2, "post": 18, "main": 2}
     stream = np.resize(lane.prbs7(127), 8 * 4)
     return lane.deck("header.sp", "cells.sp", codes, 2e-9, stream, 4, **options)
 
@@ -141,14 +142,13 @@ def test_deck_fills_every_port_of_the_lane():
     assert len(instance.split()) - 2 == len(wanted)
 
 
-def test_deck_ties_the_switched_main_units():
-    # 44 main units are the 42 fixed ones and code 2
+def test_deck_ties_the_main_code_as_it_comes():
     instance = next(line for line in lane_deck().splitlines() if line.startswith("xlane ")).split()
     main_code = instance[1 + 3 + 8 + 7 + 6 + 5 + 5:][:5]
     assert main_code == ["0", "vdd", "0", "0", "0"]
 
 
-@pytest.mark.parametrize("main", [2, 45])
+@pytest.mark.parametrize("main", [1, 3, 44])
 def test_deck_refuses_a_main_tap_that_does_not_fit(main):
     codes = {"dcc_code": 64, "tail_code": 21, "pre": 2, "post": 18, "main": main}
     with pytest.raises(ValueError):

@@ -26,7 +26,8 @@ def test_codes_land_where_the_curves_say(typical, trained):
     assert not any(trained["flags"].values()), trained["flags"]
     assert abs(typical["duty"]["error_ps"][trained["dcc_code"]]) <= 1.0
     assert abs(trained["tail_code"] - SwingPlant(typical).target_code()) <= 1.0
-    assert trained["main"] == 64 - trained["pre"] - trained["post"]
+    assert trained["main"] == 22 - trained["pre"] - trained["post"]
+    assert trained["main_units"] == 64 - trained["pre"] - trained["post"]
     assert trained["pre"] + trained["post"] <= 22
 
 
@@ -50,7 +51,7 @@ def test_moved_curve_moves_the_code(typical, trained, tmp_path):
 
 def test_preset_sets_the_taps(typical, tmp_path):
     result = train(typical, tmp_path, preset="off")
-    assert (result["pre"], result["post"], result["main"]) == (0, 0, 64)
+    assert (result["pre"], result["post"], result["main"], result["main_units"]) == (0, 0, 22, 64)
 
 
 def test_missing_key_raises_before_simulating(typical, tmp_path):

@@ -20,7 +20,7 @@ SAMPLE_DELAY = 7
 LOGIC_RESET_EDGES = 2
 
 OUTPUTS = {"word_clk": 1, "planes": 8, "reg_rdata": 8, "dcc_code": 7, "det_chop": 1, "det_strobe": 1,
-           "tail_code": 6, "swing_chop": 1, "swing_strobe": 1, "pre": 5, "post": 5, "main": 7, "done": 1}
+           "tail_code": 6, "swing_chop": 1, "swing_strobe": 1, "pre": 5, "post": 5, "main": 5, "done": 1}
 
 
 def sequence_cycles(settings):
@@ -207,9 +207,12 @@ class Lane:
     async def results(self):
         flags = await self.read_register("flags")
         status = await self.read_register("status")
-        codes = {name: await self.read_register(name) for name in ("dcc_code", "tail_code", "pre", "post", "main")}
+        main_units = await self.read_register("main")
+        # the lane's code pins take these buses bit by bit
+        codes = {name: self.read(name) for name in ("dcc_code", "tail_code", "pre", "post", "main")}
         return {
             **codes,
+            "main_units": main_units,
             "done": status & 1,
             "duty_done": status >> 1 & 1,
             "swing_done": status >> 2 & 1,

@@ -223,12 +223,19 @@ async def swing_short_wait_misses(dut):
     assert spread >= WANDER_SPREAD, f"with a one-cycle wait the dither codes spread over only {spread} codes"
 
 
+async def tap_state(lane, label):
+    registers = {tap: await lane.read_register(tap) for tap in lane_pins.TAPS}
+    buses = {name: int(getattr(lane.dut, name).value) for name in lane_pins.BUSES}
+    return label, registers, buses
+
+
 async def taps(lane):
-    values = {name: await lane.read_register(name) for name in ("pre", "post", "main")}
-    ports = {name: int(getattr(lane.dut, name).value) for name in ("pre", "post", "main")}
-    assert values == ports, f"registers {values} differ from ports {ports}"
+    """Tap units as the registers read them, held to the units that the buses place at the lane's pins."""
+    _, values, ports = await tap_state(lane, "")
     assert values["main"] == UNITS - values["pre"] - values["post"], f"main is not 64 - pre - post: {values}"
     assert values["pre"] + values["post"] <= TAP_LIMIT, values
+    placed = lane_pins.tied_units(lane_pins.read(), ports)
+    assert placed == values, f"the buses {ports} place {placed} at the lane, the registers read {values}"
     return values
 
 
@@ -272,12 +279,6 @@ async def illegal_tap_write_refused(dut):
     assert await taps(lane) == {"pre": 22, "post": 0, "main": 42}
     assert await illegal_flag(lane) == 0
     record("illegal_tap_write_refused", refused=1)
-
-
-async def tap_state(lane, label):
-    registers = {tap: await lane.read_register(tap) for tap in lane_pins.TAPS}
-    buses = {name: int(getattr(lane.dut, name).value) for name in lane_pins.BUSES}
-    return label, registers, buses
 
 
 @cocotb.test()

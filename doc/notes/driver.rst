@@ -21,7 +21,8 @@ stand-in (a straight corrector curve and a clean detector), because only
 tail_code and the taps are read from the training.
 
 Every post setting from 0 to 22 runs with pre off and main = 64 − post, so the
-main tap's segments hold 22 − post units beyond its fixed 42. Each setting is
+main tap's segments hold 22 − post units beyond its fixed 42, the code that the
+logic drives. Each setting is
 one transient of 20 bits from its own operating point: two zeros, eight ones,
 eight zeros and two ones. The clock starts 20 ps after the operating point,
 and the step limit is 2 ps. The settings run one after another in one deck of

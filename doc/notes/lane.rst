@@ -1,7 +1,7 @@
 Lane deck
 =========
 
-The lane bench (``gialt.lane``) runs the whole transistor lane of ``netlists/lane.sp`` at one corner. Run by hand (``python -m gialt.lane``) it takes the codes of ``netlists/codes.toml``, and in the sign-off bench ``lane`` (``python -m gialt.bench lane``) it takes the codes that the logic found on the corner's model in the same run. The lane's five supply groups (driver and pads, final muxes, clock path, serialiser, calibration blocks), the gearbox flops' own supply and the net that the static codes are tied to each have a source of their own at vdd, and all ramp up from zero in 100 ps. rst_n is released at 0.5 ns, the 8 GHz clock comes through 50 ohm, and the eight gearbox planes are the recorded output of the gearbox RTL fed by its PRBS-7 generator (``gialt.rtl_planes``). The bench refuses a recorded stream that is not PRBS-7. The pads drive the 1 m channel model into the bench receiver (100 ohm and 150 fF a side). ngspice runs on one thread with KLU, a 2 ps step limit and a 1 ps output grid. The transistors stop once the last compared bit has left the pads, and a second run of the channel and receiver alone, driven by the pads' recorded waveform, gives the far end (see Far end from the channel alone). The same run serves other benches as ``gialt.lane.run``, which takes the codes as the logic's registers hold them, with main as 64 − pre − post. The front end fixes 42 main units and the lane ties the rest as the 5-bit main code. The duty detector and the swing comparator are not strobed, because the codes are given.
+The lane bench (``gialt.lane``) runs the whole transistor lane of ``netlists/lane.sp`` at one corner. Run by hand (``python -m gialt.lane``) it takes the codes of ``netlists/codes.toml``, and in the sign-off bench ``lane`` (``python -m gialt.bench lane``) it takes the codes that the logic found on the corner's model in the same run. The lane's five supply groups (driver and pads, final muxes, clock path, serialiser, calibration blocks), the gearbox flops' own supply and the net that the static codes are tied to each have a source of their own at vdd, and all ramp up from zero in 100 ps. rst_n is released at 0.5 ns, the 8 GHz clock comes through 50 ohm, and the eight gearbox planes are the recorded output of the gearbox RTL fed by its PRBS-7 generator (``gialt.rtl_planes``). The bench refuses a recorded stream that is not PRBS-7. The pads drive the 1 m channel model into the bench receiver (100 ohm and 150 fF a side). ngspice runs on one thread with KLU, a 2 ps step limit and a 1 ps output grid. The transistors stop once the last compared bit has left the pads, and a second run of the channel and receiver alone, driven by the pads' recorded waveform, gives the far end (see Far end from the channel alone). The same run serves other benches as ``gialt.lane.run``, which takes the codes as the logic's buses drive them, main as the 5-bit code 22 − pre − post beside the front end's 42 fixed main units. The duty detector and the swing comparator are not strobed, because the codes are given.
 
 Compared window
 ---------------

@@ -19,7 +19,7 @@ module rtl_logic_tb;
   logic        swing_cmp = 1'b0;
   logic [4:0]  pre;
   logic [4:0]  post;
-  logic [6:0]  main;
+  logic [4:0]  main;
   logic        done;
 
   // comparator thresholds and offsets in code steps, latency in ps
@@ -151,14 +151,14 @@ module rtl_logic_tb;
       read_reg(4'h7, value);
       $display("flags_end = %0d", value);
     end else if (mode == "reset") begin
-      logic [70:0] outputs;
+      logic [69:0] outputs;
       integer unknown;
       repeat (3) @(posedge clk2g);
       @(negedge clk2g);
       outputs = {word_clk, planes, reg_rdata, dcc_code, det_chop, det_strobe, tail_code, swing_chop,
                  swing_strobe, pre, post, main, done, 20'd0};
       unknown = 0;
-      for (int i = 0; i < 71; i++)
+      for (int i = 0; i < 70; i++)
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
           unknown = unknown + 1;
       $display("unknown = %0d", unknown);
