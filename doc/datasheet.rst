@@ -35,7 +35,7 @@ Operating conditions
    * - input word
      - 32 bits at 500 MHz, word bit 0 sent first
    * - clock input
-     - 8 GHz differential on ck8_p and ck8_n from a 50 ohm source, 45% to 55% duty
+     - 8 GHz differential on ck8_p and ck8_n, 45% to 55% duty, DC-coupled from a 50 ohm source with its common mode at vdd/2, 0.4 V peak to peak a side and 20 ps edges, as the lane and dcc benches drive it. ck_rx is self-biased and sets no input common mode of its own, so the source must hold it near vdd/2. A CML-level clock, with its common mode near vdd, fails with no clock or with a duty error beyond the corrector's reach.
    * - bias input
      - 40 µA into iref from the chip's bias block
    * - channel
