@@ -609,7 +609,8 @@ derate on every cell and net in its constraints, and routing to the end. The
 bench times the routed result with both corners loaded and the flow's extracted
 parasitics, and measures the derate on the worst paths against the same paths
 with the derate unset. Its figures stand in the row table above. The die is
-31.0 µm by 31.0 µm at 45% core utilisation, with 3,228 cells (311 flops), and
+30.9 µm by 30.9 µm at 45% core utilisation, with 3,213 cells (309 flops) in CI's run
+of commit cc1987a, and
 repair may use lvt and slvt cells. The design notes of the flow give the
 floorplan, the port budgets and the corners.
 

@@ -5,6 +5,51 @@ signoff starts the bench runs in the order of the rows, one a core on the machin
 
 The table of a run is written by ``python -m gialt.ci_times table build/signoff/gialt --cpu FILE``. A run's start and end are the file times of its ``command.log.cmd`` and ``command.log``, counted from the first start. Its CPU time is the sum over every process whose environment names the run folder in SIGNOFF_DIR, read from /proc once a second by ``python -m gialt.ci_times sample FILE`` while CI runs. A process loses the last second before it ends, and one that lives less than a second is missed.
 
+CI run of commit cc1987a
+------------------------
+
+``.ci/run`` on a clean clone with an empty HOME ended with exit code 0 and SIGNOFF OPEN in 28.7 minutes on this machine's 8 cores: about 3.6 minutes of set-up and tests (995 passed), 17.0 minutes of rows and 8.1 minutes of faults. 87 of the 104 items of the specification passed, the new row logic_lane_pins among them, and every item that failed stands in signoff/pending, as in the run of 9778d98. The four planted faults are caught. It is the first run in which the logic drives the main tap's five-bit code. The lane, dcc, driver, model, mismatch and crossed figures are those of the run of 9778d98 to the digits of the datasheet's rows, and the logic found the same codes. The routed logic changed with its narrower main bus (setup slack 18.97 ps, hold slack 14.35 ps, 3,213 cells with 309 flops). The clone had no ../shared beside it, so signoff's lock check was not applicable there, and ``signoff lock`` in the working tree passed. The table gives every bench run, counted from the start of the rows, with its CPU time from the sampler (schematic runs, and the flow's layout).
+
+============================================================ =========== ========== =========
+Run                                                          Start (min) Wall (min) CPU (min)
+============================================================ =========== ========== =========
+spec/flow/tt                                                 0.0         4.7        7.3
+spec/dcc/tt_clk_duty_0.45                                    0.0         2.3        2.1
+spec/dcc/tt_clk_duty_0.55                                    0.0         2.3        2.1
+spec/dcc/ss_clk_duty_0.45                                    0.0         2.1        1.9
+spec/lane/ss                                                 0.0         10.4       9.7
+spec/model/tt                                                0.0         3.2        2.7
+spec/lane/tt                                                 0.0         11.0       10.4
+spec/lane/ff                                                 0.0         11.4       10.7
+spec/dcc/ss_clk_duty_0.55                                    2.1         2.6        2.1
+spec/dcc/ff_clk_duty_0.45                                    2.3         2.7        2.3
+spec/dcc/ff_clk_duty_0.55                                    2.3         2.6        2.2
+spec/dcc_mismatch/tt                                         3.2         6.8        6.0
+spec/driver/tt                                               4.7         3.1        3.0
+spec/driver/ss                                               4.7         2.9        2.8
+spec/driver/ff                                               4.9         3.2        3.1
+spec/driver_rl/tt                                            5.0         0.4        0.4
+spec/driver_rl/ss                                            5.4         0.5        0.5
+spec/driver_rl/ff                                            6.0         0.5        0.4
+spec/swing_mismatch/ss                                       6.5         6.3        5.3
+spec/logic/tt                                                7.6         0.3        0.3
+spec/crossed/ss_temp_-30                                     7.7         7.0        6.8
+spec/crossed/ff_temp_85_vdd_0.665                            7.9         6.7        6.5
+spec/crossed/ss_cap_scale_0.9_res_scale_0.85                 8.1         6.1        5.9
+spec/crossed/ff_cap_scale_1.1_res_scale_1.15                 10.0        7.0        6.8
+faults/fault_main_tap_not_reduced/run/spec/logic/tt          17.1        0.3        0.3
+faults/fault_layout/run/spec/flow/tt                         17.1        3.7        6.9
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.45 17.1        2.0        2.0
+faults/fault_swapped_tap_polarity/run/spec/model/tt          17.1        2.9        2.7
+faults/fault_dcc_code_reversed/run/spec/dcc/tt_clk_duty_0.55 17.1        2.4        2.3
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.45 19.1        2.1        2.0
+faults/fault_dcc_code_reversed/run/spec/dcc/ss_clk_duty_0.55 19.5        2.7        2.6
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.45 21.2        2.4        2.3
+faults/fault_dcc_code_reversed/run/spec/dcc/ff_clk_duty_0.55 22.3        2.8        2.7
+============================================================ =========== ========== =========
+
+The rows' bench runs took 101.3 CPU minutes: lanes 30.8 (10.4 to 11.4 minutes of wall time each), crossed 26.0, dcc 12.7, driver and driver_rl 10.2, flow 7.3, dcc_mismatch 6.0, swing_mismatch 5.3, model 2.7 and logic 0.3. The faults took 23.8.
+
 CI run of commit 9778d98
 ------------------------
 

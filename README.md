@@ -27,7 +27,7 @@ Each lane run first measures the corner's own blocks, one simulation after anoth
 
 Every row of the specification, with its figure at each corner, the run that made it and whether it comes from the model, the schematic or a layout, is in the datasheet (`doc/datasheet.rst`), whose row tables `make datasheet` writes from a whole sign-off run. The tables below are a summary.
 
-Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit 9778d98, which ended SIGNOFF OPEN with the four planted faults caught. It is the first run in which each segment of the side taps reaches its pair through a switch closed by its code bit (doc/notes/drv_tap.rst, Off segments that followed the data).
+Lane figures come from bench `lane` of `signoff run signoff/gialt.toml` on the schematic with the wire loads of the final muxes and the driver doubled, in the CI run of commit cc1987a, which ended SIGNOFF OPEN with the four planted faults caught. Its lane figures are those of the run of 9778d98, the first run in which each segment of the side taps reaches its pair through a switch closed by its code bit (doc/notes/drv_tap.rst, Off segments that followed the data).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -59,9 +59,9 @@ Energy counts the supply of the data path, clock path, duty detector, replica an
 | sum | 14.16 | 11.48 | 17.74 |
  The model rows compare the statistical model's PRBS-7 eye, built from pulse responses of the corner's own front end through the channel's S-parameters, with the transistor lane on the same pattern. The IBIS-AMI rows take the corner's column of `ibis/gialt.ibs` and the C++ transmitter with the trained taps through the same channel, in pyibis-ami, and measure the eye in the same way. In this run it reads 1.3 to 3.0% above the transistors, with the IBIS file written again by bench ibis from the present driver at tt, ss and ff. With an older file and driver it read 4 to 14% high, because one C_comp can't hold the driver's port admittance below about 3 GHz (doc/notes/ami.rst).
 
-The logic goes through the stock OpenROAD flow of the asap7 platform (bench `flow`, layout, same CI run): 3,228 cells on a 31.0 µm square die, 19.96 ps worst setup slack and 11.16 ps worst hold slack over the slow and fast corners with a measured 5.000% derate, and 0 route violations (doc/notes/flow.rst).
+The logic goes through the stock OpenROAD flow of the asap7 platform (bench `flow`, layout, same CI run): 3,213 cells on a 30.9 µm square die, 18.97 ps worst setup slack and 14.35 ps worst hold slack over the slow and fast corners with a measured 5.000% derate, and 0 route violations (doc/notes/flow.rst).
 
-The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. It gives 0 failures, 16 cases passed, the unreachable input duty flagged, and 0 unknown output bits after reset. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
+The logic bench (`gialt/logic_bench.py`, model, no corners) closes the logic's loops around the plant model in 16 cases and runs a reset test in Icarus. One of the cases ties the logic's tap buses bit by bit to the lane's pins at the reset, every preset and every legal pre and post, and counts the states whose units at the lane differ from the registers or from 64. It gives 0 failures, 17 cases passed, the unreachable input duty flagged, 0 unknown output bits after reset and 0 such tap states. The logic synthesises in Yosys with no latch and no multiple driver (`make rtl`).
 
 The model bench (model, same CI run) estimates the eye height at 1e-12 with 0.5 ps rms jitter and 1 mV rms noise at 60.6 mVppd at tt on the 1 m channel (limit 30) and 27.0 mVppd on the 18 dB channel with its preset of 1 pre and 21 post units (stretch limit 20). These are estimates from the model, not error rates of the transistors.
 
@@ -128,7 +128,7 @@ Every wire load in the final muxes and the driver is doubled in place of a layou
 
 Every row that is not met or not built yet stands in `signoff/pending` with its reason, and CI prints that list.
 
-CI took 30.7 minutes on a clean clone with an empty HOME on this machine's 8 cores (the run of commit 9778d98: set-up and tests 4.3, rows and the crossed runs 18.2, faults 8.2), 19.8 minutes in the run of commit a519723 on a host of the same kind, and 45 minutes on the slower host of the run of 7bf0276, within the 50 that the plan asks. Its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes took 13.0 to 13.9 minutes each in the run of 9778d98, 7.2 to 7.8 in that of a519723 and 18 to 20 on the slower host, within 25. The four crossed runs took 17.2 CPU minutes on the faster host and 42.6 on the slower, against the 40 of the plan's CPU table.
+CI took 28.7 minutes on a clean clone with an empty HOME on this machine's 8 cores (the run of commit cc1987a: set-up and tests 3.6, rows and the crossed runs 17.0, faults 8.1), 30.7 minutes in the run of 9778d98, 19.8 minutes in the run of commit a519723 on a host of the same kind, and 45 minutes on the slower host of the run of 7bf0276, within the 50 that the plan asks. Its bench runs, their starts and CPU times are in doc/notes/ci.rst. The lanes took 10.4 to 11.4 minutes each in the run of cc1987a, 13.0 to 13.9 in that of 9778d98, 7.2 to 7.8 in that of a519723 and 18 to 20 on the slower host, within 25. The four crossed runs took 26.0 CPU minutes in the run of cc1987a, 17.2 on the faster host of a519723 and 42.6 on the slower, against the 40 of the plan's CPU table.
 
 ## Use
 
