@@ -46,9 +46,8 @@ def pin_groups(ports):
     return {stem: len(found[stem]) for stem in BUSES.values()}
 
 
-def segment_weights(cell_text, cell):
-    """Tail units behind each segment pin s0, s1, ... of a driver tap cell."""
-    ports, _, body = block_words(cell_text, cell)
+def segment_weights(ports, body, cell):
+    """Tail units behind each segment pin s0, s1, ... of a driver tap cell, from its ports and body words."""
     segments = sorted(int(port[1:]) for port in ports if re.fullmatch(r"s\d+", port))
     if segments != list(range(len(segments))) or not segments:
         raise NetlistError(f"{cell} has segment pins {segments}")
@@ -74,13 +73,13 @@ def tap_view(frontend_text, cells=CELLS):
         path = Path(cells) / f"{cell}.sp"
         if not path.exists():
             raise NetlistError(f"the {tap} tap's cell {cell} has no file {path}")
-        _, defaults, _ = block_words(path.read_text(), cell)
+        ports, defaults, cell_body = block_words(path.read_text(), cell)
         settings = defaults | dict(word.split("=", 1) for word in words if "=" in word)
         try:
             fixed = int(settings.get("fixed", "0"))
         except ValueError:
             raise NetlistError(f"the {tap} tap's fixed units are {settings['fixed']!r}") from None
-        view[tap] = (fixed, segment_weights(path.read_text(), cell))
+        view[tap] = (fixed, segment_weights(ports, cell_body, cell))
     return view
 
 

@@ -304,7 +304,7 @@ async def buses_tie_to_lane_pins(dut):
         for post in range(TAP_LIMIT + 1 - pre):
             await lane.write("post", post)
             states.append(await tap_state(lane, f"pre {pre} post {post}"))
-    assert await lane.read_register("flags") >> FLAG_BITS["illegal_write"] & 1 == 0, "a legal tap write was refused"
+    assert await illegal_flag(lane) == 0, "a legal tap write was refused"
 
     wrong = [(label, reason) for label, registers, buses in states
              if (reason := lane_pins.state_mismatch(view, buses, registers))]
